@@ -1,0 +1,50 @@
+# AROW: 16 x 16 register file, two read ports, one write port, IHP SG13G2.
+# `make demo` simulates the macro at the typical corner writing and reading words and draws
+# one read; `make test` runs the project's sign-off (only SIGNOFF PASS is signed off).
+
+PY      ?= python3
+VENV    := build/venv
+VPY     := $(VENV)/bin/python
+CONFIG  := signoff/arow.toml
+CORNER  ?= tt
+BENCH   ?= boost
+
+.PHONY: all setup macro benches check-generated demo sim test clean
+
+all: demo
+
+# Python packages the project imports (plots; the model later): a venv of its own.
+$(VPY):
+	$(PY) -m venv $(VENV)
+	$(VPY) -m pip install -q --upgrade pip
+	$(VPY) -m pip install -q numpy scipy matplotlib
+
+setup: $(VPY)
+
+# Generated netlists and decks, from their generators.
+macro:
+	$(PY) macro/gen_macro.py
+
+benches:
+	$(PY) benches/gen_benches.py
+
+check-generated:
+	$(PY) macro/gen_macro.py --check
+	$(PY) benches/gen_benches.py --check
+
+# One bench at one corner while designing: make sim BENCH=boost CORNER=ss_cold
+sim:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# The demo: the readpath bench writes words 0 and 1 and reads them back on both ports at
+# the typical corner; docs/plots/read.png shows one read (CLK, RWL, LBL, GBL, Q).
+demo: $(VPY)
+	signoff sim $(CONFIG) readpath --corner tt
+	$(VPY) docs/plot_read.py build/signoff/arow.sim.readpath/spec/readpath/tt/readpath.dat docs/plots/read.png
+
+# The project's sign-off: every row of the specification, at every corner it names.
+test:
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

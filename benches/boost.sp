@@ -1,0 +1,117 @@
+* AROW boost bench: three rf_wldrv at 0.5x, 1x and 2x the design read word-line load
+*
+* Load (1x): 26 fF of wire plus 16 read-select gates; each read-select is the bit cell's
+* sg13_hv_nmos w=0.30u l=0.45u (gate on RWL, drain on a precharged bit-line held at VDD by
+* VLBL, source on a conducting sg13_lv data NMOS), as in rf_bitcell.  0.5x: 8 gates and 13 fF;
+* 2x: 32 gates and 52 fF.  RS comes from an sg13g2_buf_4 fed by a 100 ps pulse, as from the
+* decoder's last gate.  Two read cycles: 4.0 ns high, 2.5 ns low, 4.0 ns high (re-arm, R3).
+*
+* Each driver has its own supply (VD05, VD1, VD2) so that its energy is measured alone.
+*
+* Peaks are taken over the whole first cycle (rise, hold and fall), so a kick at RS fall counts.
+*
+* Unclamped margin (R1): a second transient (first cycle only) in which the clamp's actuator
+* in every driver, XMS (it clears the go flag P once the sense device XMC has fired), is made
+* inert from this bench only: alter of that instance's multiplier to 1e-6 in .control; the
+* product cell is not edited and has no switch.  Y then rises fully, as with no clamp.  The
+* 2x peak of that run minus VDD is the unclamped boost at 2x; the clamp level is the 0.5x
+* boost of the normal run (the highest clamped peak, set by the clamp alone).
+* unclamped_margin_v = unclamped boost at 2x - clamp level (R1 asks >= +0.1 V at ss_cold).
+
+.subckt rsel8 G LBL VSS
+* eight read stacks: HV read-select over a conducting LV data NMOS (gate held at VDD = LBL)
+XH1 LBL G S1 VSS sg13_hv_nmos w=0.30u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XL1 S1 LBL VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XH2 LBL G S2 VSS sg13_hv_nmos w=0.30u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XL2 S2 LBL VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XH3 LBL G S3 VSS sg13_hv_nmos w=0.30u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XL3 S3 LBL VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XH4 LBL G S4 VSS sg13_hv_nmos w=0.30u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XL4 S4 LBL VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XH5 LBL G S5 VSS sg13_hv_nmos w=0.30u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XL5 S5 LBL VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XH6 LBL G S6 VSS sg13_hv_nmos w=0.30u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XL6 S6 LBL VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XH7 LBL G S7 VSS sg13_hv_nmos w=0.30u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XL7 S7 LBL VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XH8 LBL G S8 VSS sg13_hv_nmos w=0.30u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XL8 S8 LBL VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+.ends rsel8
+
+VSS VSS 0 0
+VDD VDD 0 {vdd}
+VLBL LBL 0 {vdd}
+VD05 VD05 0 {vdd}
+VD1 VD1 0 {vdd}
+VD2 VD2 0 {vdd}
+
+* RS: 100 ps pulse into an sg13g2_buf_4; high 0.5..4.5 ns, low 4.5..7.0 ns, high 7.0..11.0 ns
+VIN IN 0 PWL(0 0 0.5n 0 0.6n {vdd} 4.5n {vdd} 4.6n 0 7.0n 0 7.1n {vdd} 11.0n {vdd} 11.1n 0)
+XB RS IN VDD VSS sg13g2_buf_4
+
+* 0.5x
+XD05 RS RWL05 VD05 VSS rf_wldrv
+Xc05 RWL05 VSS cparasitic c=13f
+XL05a RWL05 LBL VSS rsel8
+* 1x (design load)
+XD1 RS RWL1 VD1 VSS rf_wldrv
+Xc1 RWL1 VSS cparasitic c=26f
+XL1a RWL1 LBL VSS rsel8
+XL1b RWL1 LBL VSS rsel8
+* 2x
+XD2 RS RWL2 VD2 VSS rf_wldrv
+Xc2 RWL2 VSS cparasitic c=52f
+XL2a RWL2 LBL VSS rsel8
+XL2b RWL2 LBL VSS rsel8
+XL2c RWL2 LBL VSS rsel8
+XL2d RWL2 LBL VSS rsel8
+
+.save v(VDD) v(RS) v(RWL05) v(RWL1) v(RWL2) v(xd1.x) v(xd1.y) i(VD1)
+.tran 2p 12n
+
+.control
+run
+let vh = v(VDD)[0]/2
+let vsup = v(VDD)[0]
+let v90 = 0.9*v(VDD)[0]
+* first cycle: RS high 0.5..4.5 ns
+meas tran pk05 max v(RWL05) from=0.5n to=7.0n
+meas tran pk1 max v(RWL1) from=0.5n to=7.0n
+meas tran pk2 max v(RWL2) from=0.5n to=7.0n
+meas tran trs when v(RS)=$&vh rise=1
+meas tran t90 when v(RWL1)=$&v90 rise=1
+let dv_v = pk1 - vsup
+let spread_mv = 1000*(max(max(pk05,pk1),pk2) - min(min(pk05,pk1),pk2))
+let t_rs_rwl_ns = (t90 - trs)*1e9
+* t_peak_ns: from RWL at 0.9 VDD to RWL at VDD + 0.9 dV (1x), the boost's own stage time (R9)
+let v9pk = vsup + 0.9*(pk1 - vsup)
+meas tran tpk when v(RWL1)=$&v9pk rise=1
+let t_peak_ns = (tpk - t90)*1e9
+* energy of the 1x driver over the first cycle (0 .. 7.0 ns), from its own supply
+meas tran q1 integ i(VD1) from=0 to=7.0n
+let e_1x_pj = -q1*vsup*1e12
+* re-arm at the end of the 2.5 ns low phase (RS falls at 4.55 ns, rises at 7.05 ns)
+meas tran rwl_lo_v find v(RWL1) at=7.0n
+meas tran y_lo_v find v(xd1.y) at=7.0n
+meas tran x_lo find v(xd1.x) at=7.0n
+let x_deficit_mv = 1000*(vsup - x_lo)
+* dv2_v: boost of the back-to-back second cycle (4.0 ns high, 2.5 ns low), shows re-arm
+meas tran pk1b max v(RWL1) from=7.0n to=11.0n
+let dv2_v = pk1b - vsup
+let dv05_v = pk05 - vsup
+let dv2x_v = pk2 - vsup
+print dv_v spread_mv t_rs_rwl_ns t_peak_ns
+print dv05_v dv2x_v e_1x_pj rwl_lo_v y_lo_v x_deficit_mv dv2_v
+* second run: clamp actuator inert in all three drivers, first cycle only
+alter @n.xd05.xms.nsg13_hv_nmos[mult]=1e-6
+alter @n.xd1.xms.nsg13_hv_nmos[mult]=1e-6
+alter @n.xd2.xms.nsg13_hv_nmos[mult]=1e-6
+tran 2p 7.0n
+meas tran pku2 max v(RWL2) from=0.5n to=7.0n
+meas tran pku05 max v(RWL05) from=0.5n to=7.0n
+let unclamped_2x_v = pku2 - v(VDD)[0]
+let unclamped_05x_v = pku05 - v(VDD)[0]
+let unclamped_margin_v = unclamped_2x_v - tran1.dv05_v
+print unclamped_margin_v unclamped_2x_v unclamped_05x_v
+.endc
+.end

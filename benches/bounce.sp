@@ -1,0 +1,250 @@
+AROW rail-bounce bench
+* No false read under rail bounce (review R7; second review, case 4).
+* One column of the macro (column 15, with rf_core) with its control, port A's decoder and
+* word-line drivers and both replicas, on rails VDDN/VSSN that it shares with an aggressor
+* of sg13g2 inverters.  The rails reach the ideal supply through 0.5 nH each.
+* The aggressor's size (agg, a multiplier of its cells) is calibrated in the run: a short
+* aggressor-only transient with the column idle, then alterparam and reset, twice, aiming at
+* 175 mV on the weaker rail (150 to 200 mV wanted), so the bounce is the same disturbance at
+* every corner; the deck learns its corner only through {vdd} and the models.
+* The aggressor switches six times in every read cycle, at CLK rise + 0.45, 1.05, 1.65, 2.25,
+* 2.85 and 3.45 ns: after the precharge release, during the word line's rise, through the
+* evaluation and while LE is high; half its cells rise while half fall, so both rails bounce at
+* each event, and successive events reverse the direction.
+* Data (.ic): word 0 holds 1 in this column, words 1-7 hold 0 (an all-ones word whose other
+* cells store zeros), word 8 holds 1 and words 9-15 hold 0, so each read of word 0 or 8 has a
+* wholly zero, unselected other segment on the same merge.
+* Cycles: read word 0, word 8, word 0 (the ones: Q must stay high throughout cycles 1 and 2),
+* then word 1 (a zero: Q must fall).  benches/post_bounce.py counts false zeros and measures
+* the bounce at the column's own rail pins on the aggressor's events.
+.include $ROOT/macro/rf_col.sp
+.include $ROOT/macro/rf_replica.sp
+.param lrail=0.5n
+
+* ---- supply: ideal source, package and grid inductance, the shared rails
+Vdd VDDI 0 {vdd}
+Lvdd VDDI VDDN {lrail}
+Rvdd VDDI VDDN 20
+Lvss VSSN 0 {lrail}
+Rvss VSSN 0 20
+
+* ---- the aggressor: sg13g2 inverters with their wire loads, two halves in opposition.
+* Its size is agg = b0 + 2 b1 + 4 b2 + 8 b3 + 16 b4 + 32 b5 + 64 b6 copies of an inv_8 with 60 fF of
+* wire and fan-out in each half; bit g switches a bank of 2^g copies (a bank whose bit is 0
+* sits still), so the calibration can set any size from 1 to 127 with alterparam.
+.param b0=0 b1=0 b2=0 b3=1 b4=0 b5=0 b6=0
+.subckt agg1 A Y VDD VSS
+X1 Y A VDD VSS sg13g2_inv_8
+Xc Y VSS cparasitic c=60f
+.ends agg1
+.subckt agg2 A Y VDD VSS
+Xa A Y VDD VSS agg1
+Xb A Y VDD VSS agg1
+.ends agg2
+.subckt agg4 A Y VDD VSS
+Xa A Y VDD VSS agg2
+Xb A Y VDD VSS agg2
+.ends agg4
+.subckt agg8 A Y VDD VSS
+Xa A Y VDD VSS agg4
+Xb A Y VDD VSS agg4
+.ends agg8
+.subckt agg16 A Y VDD VSS
+Xa A Y VDD VSS agg8
+Xb A Y VDD VSS agg8
+.ends agg16
+.subckt agg32 A Y VDD VSS
+Xa A Y VDD VSS agg16
+Xb A Y VDD VSS agg16
+.ends agg32
+.subckt agg64 A Y VDD VSS
+Xa A Y VDD VSS agg32
+Xb A Y VDD VSS agg32
+.ends agg64
+* banks: P halves follow AGGU (the unit timing waveform), N halves its complement
+BP0 AP0 0 V = {vdd*b0} * v(AGGU)
+BN0 AN0 0 V = {vdd*b0} * (1 - v(AGGU))
+BP1 AP1 0 V = {vdd*b1} * v(AGGU)
+BN1 AN1 0 V = {vdd*b1} * (1 - v(AGGU))
+BP2 AP2 0 V = {vdd*b2} * v(AGGU)
+BN2 AN2 0 V = {vdd*b2} * (1 - v(AGGU))
+BP3 AP3 0 V = {vdd*b3} * v(AGGU)
+BN3 AN3 0 V = {vdd*b3} * (1 - v(AGGU))
+BP4 AP4 0 V = {vdd*b4} * v(AGGU)
+BN4 AN4 0 V = {vdd*b4} * (1 - v(AGGU))
+BP5 AP5 0 V = {vdd*b5} * v(AGGU)
+BN5 AN5 0 V = {vdd*b5} * (1 - v(AGGU))
+BP6 AP6 0 V = {vdd*b6} * v(AGGU)
+BN6 AN6 0 V = {vdd*b6} * (1 - v(AGGU))
+XP0 AP0 YP0 VDDN VSSN agg1
+XN0 AN0 YN0 VDDN VSSN agg1
+XP1 AP1 YP1 VDDN VSSN agg2
+XN1 AN1 YN1 VDDN VSSN agg2
+XP2 AP2 YP2 VDDN VSSN agg4
+XN2 AN2 YN2 VDDN VSSN agg4
+XP3 AP3 YP3 VDDN VSSN agg8
+XN3 AN3 YN3 VDDN VSSN agg8
+XP4 AP4 YP4 VDDN VSSN agg16
+XN4 AN4 YN4 VDDN VSSN agg16
+XP5 AP5 YP5 VDDN VSSN agg32
+XN5 AN5 YN5 VDDN VSSN agg32
+XP6 AP6 YP6 VDDN VSSN agg64
+XN6 AN6 YN6 VDDN VSSN agg64
+
+* ---- the column and its periphery on the shared rails
+Xctrl CLK DONEA DONEB RDYA RDYB REAL REBL CKE LG PCHLB PCHGB LEA LEB VDDN VSSN rf_ctrl
+XrepA CKE PCHLB PCHGB DONEA RDYA VDDN VSSN rf_replica
+XrepB CKE PCHLB PCHGB DONEB RDYB VDDN VSSN rf_replica
+XdecA RAA0 RAA1 RAA2 RAA3 REA CKE LG RSA0 RSA1 RSA2 RSA3 RSA4 RSA5 RSA6 RSA7 RSA8 RSA9 RSA10
++ RSA11 RSA12 RSA13 RSA14 RSA15 REAL VDDN VSSN rf_dec4
+XwA1 RSA1 RWLA1 VDDN VSSN rf_wldrv
+XwA2 RSA2 RWLA2 VDDN VSSN rf_wldrv
+XwA3 RSA3 RWLA3 VDDN VSSN rf_wldrv
+XwA4 RSA4 RWLA4 VDDN VSSN rf_wldrv
+XwA5 RSA5 RWLA5 VDDN VSSN rf_wldrv
+XwA6 RSA6 RWLA6 VDDN VSSN rf_wldrv
+XwA7 RSA7 RWLA7 VDDN VSSN rf_wldrv
+XwA8 RSA8 RWLA8 VDDN VSSN rf_wldrv
+XwA9 RSA9 RWLA9 VDDN VSSN rf_wldrv
+XwA10 RSA10 RWLA10 VDDN VSSN rf_wldrv
+XwA11 RSA11 RWLA11 VDDN VSSN rf_wldrv
+XwA12 RSA12 RWLA12 VDDN VSSN rf_wldrv
+XwA13 RSA13 RWLA13 VDDN VSSN rf_wldrv
+XwA14 RSA14 RWLA14 VDDN VSSN rf_wldrv
+XwA15 RSA15 RWLA15 VDDN VSSN rf_wldrv
+* port B and the write port are idle: their word lines sit on the local ground (held by
+* their drivers and decoders in the macro); REB low keeps LEB low
+Xcol WWL WWL WWL WWL WWL WWL WWL WWL WWL WWL WWL WWL WWL WWL WWL WWL
++ RWLA0 RWLA1 RWLA2 RWLA3 RWLA4 RWLA5 RWLA6 RWLA7 RWLA8 RWLA9 RWLA10 RWLA11 RWLA12 RWLA13
++ RWLA14 RWLA15 RWLB RWLB RWLB RWLB RWLB RWLB RWLB RWLB RWLB RWLB RWLB RWLB RWLB RWLB RWLB RWLB
++ WD LG PCHLB PCHGB LEA LEB QA QB VDDN VSSN RSA0 rf_col15
+Rwwl WWL VSSN 1
+Rrwlb RWLB VSSN 1
+* wire loads: each RWL 26 fF of wire plus the other 15 columns' read-select gates
+* (15 x sg13_hv_nmos 0.30 x 0.45 um, about 0.6 fF each: 9 fF)
+Xc_RWLA0 RWLA0 VSSN cparasitic c=35f
+Xc_RWLA1 RWLA1 VSSN cparasitic c=35f
+Xc_RWLA2 RWLA2 VSSN cparasitic c=35f
+Xc_RWLA3 RWLA3 VSSN cparasitic c=35f
+Xc_RWLA4 RWLA4 VSSN cparasitic c=35f
+Xc_RWLA5 RWLA5 VSSN cparasitic c=35f
+Xc_RWLA6 RWLA6 VSSN cparasitic c=35f
+Xc_RWLA7 RWLA7 VSSN cparasitic c=35f
+Xc_RWLA8 RWLA8 VSSN cparasitic c=35f
+Xc_RWLA9 RWLA9 VSSN cparasitic c=35f
+Xc_RWLA10 RWLA10 VSSN cparasitic c=35f
+Xc_RWLA11 RWLA11 VSSN cparasitic c=35f
+Xc_RWLA12 RWLA12 VSSN cparasitic c=35f
+Xc_RWLA13 RWLA13 VSSN cparasitic c=35f
+Xc_RWLA14 RWLA14 VSSN cparasitic c=35f
+Xc_RWLA15 RWLA15 VSSN cparasitic c=35f
+Xc_CKE CKE VSSN cparasitic c=20f
+Xc_LG LG VSSN cparasitic c=30f
+Xc_PCHLB PCHLB VSSN cparasitic c=51f
+Xc_PCHGB PCHGB VSSN cparasitic c=26f
+Xc_LEA LEA VSSN cparasitic c=26f
+Xc_LEB LEB VSSN cparasitic c=26f
+Xl_QA QA 0 cparasitic c=5f
+
+* ---- stimulus (ideal sources referred to the outside ground)
+* bench clock: 100 ps edges through 100 ohm; first rise at 4.5 ns, period 6.5 ns (4.0 high)
+Vclk CLKS 0 pwl(0 0 4.5n 0 4.625n {vdd} 8.5n {vdd} 8.625n 0 11n 0 11.125n {vdd} 15n {vdd}
++ 15.125n 0 17.5n 0 17.625n {vdd} 21.5n {vdd} 21.625n 0 24n 0 24.125n {vdd} 28n {vdd} 28.125n 0)
+Rclk CLKS CLK 100
+* read addresses: word 0, 8, 0, 1 (changed 100 ps after CLK falls); REA high, REB low
+Vra0 RAA0 0 pwl(0 0 21.6n 0 21.725n {vdd})
+Vra1 RAA1 0 0
+Vra2 RAA2 0 0
+Vra3 RAA3 0 pwl(0 0 8.6n 0 8.725n {vdd} 15.1n {vdd} 15.225n 0)
+Vrea REA 0 {vdd}
+Vreb REB 0 0
+Vwd WD 0 0
+* the aggressor's unit timing waveform (0..1 V): a calibration event at 2.5 ns (column idle,
+* CLK low), then six events in each read cycle.  Edges of 30 ps.
+Vagg AGGU 0 pwl(0 0 2.5n 0 2.53n 1
++ 4.95n 1 4.98n 0 5.55n 0 5.58n 1 6.15n 1 6.18n 0 6.75n 0 6.78n 1 7.35n 1 7.38n 0 7.95n 0 7.98n 1
++ 11.45n 1 11.48n 0 12.05n 0 12.08n 1 12.65n 1 12.68n 0 13.25n 0 13.28n 1 13.85n 1 13.88n 0 14.45n 0 14.48n 1
++ 17.95n 1 17.98n 0 18.55n 0 18.58n 1 19.15n 1 19.18n 0 19.75n 0 19.78n 1 20.35n 1 20.38n 0 20.95n 0 20.98n 1
++ 24.45n 1 24.48n 0 25.05n 0 25.08n 1 25.65n 1 25.68n 0 26.25n 0 26.28n 1 26.85n 1 26.88n 0 27.45n 0 27.48n 1)
+
+* ---- data: .ic on the cells of this column (rf_core holds rows 0-7)
+.ic v(xcol.xcore.xc0.q)={vdd} v(xcol.xcore.xc0.qb)=0
+.ic v(xcol.xcore.xc1.q)=0 v(xcol.xcore.xc1.qb)={vdd}
+.ic v(xcol.xcore.xc2.q)=0 v(xcol.xcore.xc2.qb)={vdd}
+.ic v(xcol.xcore.xc3.q)=0 v(xcol.xcore.xc3.qb)={vdd}
+.ic v(xcol.xcore.xc4.q)=0 v(xcol.xcore.xc4.qb)={vdd}
+.ic v(xcol.xcore.xc5.q)=0 v(xcol.xcore.xc5.qb)={vdd}
+.ic v(xcol.xcore.xc6.q)=0 v(xcol.xcore.xc6.qb)={vdd}
+.ic v(xcol.xcore.xc7.q)=0 v(xcol.xcore.xc7.qb)={vdd}
+.ic v(xcol.xs1.xc0.q)={vdd} v(xcol.xs1.xc0.qb)=0
+.ic v(xcol.xs1.xc1.q)=0 v(xcol.xs1.xc1.qb)={vdd}
+.ic v(xcol.xs1.xc2.q)=0 v(xcol.xs1.xc2.qb)={vdd}
+.ic v(xcol.xs1.xc3.q)=0 v(xcol.xs1.xc3.qb)={vdd}
+.ic v(xcol.xs1.xc4.q)=0 v(xcol.xs1.xc4.qb)={vdd}
+.ic v(xcol.xs1.xc5.q)=0 v(xcol.xs1.xc5.qb)={vdd}
+.ic v(xcol.xs1.xc6.q)=0 v(xcol.xs1.xc6.qb)={vdd}
+.ic v(xcol.xs1.xc7.q)=0 v(xcol.xs1.xc7.qb)={vdd}
+
+* no operating point (uic): the cells start from their .ic states and every other node from
+* 0 V; the rails settle through their 25 ps L/R within the first nanosecond.  The default
+* relative tolerance (1e-3) serves these edges of a few hundred millivolts.
+.options reltol=1e-3
+.save v(CLK) v(VDDN) v(VSSN) v(VDDI) v(QA) v(LEA) v(PCHLB) v(RWLA0) v(AGGU)
+.control
+set wr_singlescale
+set wr_vecnames
+* calibration: the aggressor alone (CLK low, the column precharged and idle), twice; its
+* size scales its current, so the weaker rail's bounce scales with it
+set aggs = 8
+repeat 2
+  tran 20p 3.3n uic
+  let vnom = v(VDDI)[0]
+  meas tran vdn min v(VDDN) from=2.45n to=3.2n
+  meas tran vsp max v(VSSN) from=2.45n to=3.2n
+  let b = vnom - vdn
+  if vsp < b
+    let b = vsp
+  end
+  let n = ceil($aggs * 0.175 / b)
+  if n < 1
+    let n = 1
+  end
+  if n > 127
+    let n = 127
+  end
+  set aggs = "$&n"
+  let r = n
+  let g0 = r - 2 * floor(r / 2)
+  let r = floor(r / 2)
+  let g1 = r - 2 * floor(r / 2)
+  let r = floor(r / 2)
+  let g2 = r - 2 * floor(r / 2)
+  let r = floor(r / 2)
+  let g3 = r - 2 * floor(r / 2)
+  let r = floor(r / 2)
+  let g4 = r - 2 * floor(r / 2)
+  let r = floor(r / 2)
+  let g5 = r - 2 * floor(r / 2)
+  let r = floor(r / 2)
+  let g6 = r - 2 * floor(r / 2)
+  set s0 = "$&g0"
+  set s1 = "$&g1"
+  set s2 = "$&g2"
+  set s3 = "$&g3"
+  set s4 = "$&g4"
+  set s5 = "$&g5"
+  set s6 = "$&g6"
+  alterparam b0 = $s0
+  alterparam b1 = $s1
+  alterparam b2 = $s2
+  alterparam b3 = $s3
+  alterparam b4 = $s4
+  alterparam b5 = $s5
+  alterparam b6 = $s6
+  reset
+end
+echo "agg_cells = $aggs"
+tran 20p 29n uic
+wrdata bounce.dat v(CLK) v(VDDN) v(VSSN) v(QA) v(LEA) v(PCHLB) v(RWLA0) v(AGGU)
+.endc
+.end

@@ -1,0 +1,61 @@
+* AROW read replica, one per read port (review R3, R8).
+* A level above the leaves, .included by macro/arow.sp and never listed in signoff/arow.toml.
+* It fires every cycle from CKE, through the same kind of gates as a decoder output, and
+* gives rf_ctrl two timing signals:
+*   DONE rises once the replica's GBL has fallen: the latest a real 0 read can settle, since
+*        the replica's RWL carries a full row's gate load, its LBL a full segment and its
+*        GBL the real load plus a margin capacitor (CMARG);
+*   RDY  is high while the replica RWL is below about 0.3 V (rf_rdysense, sg13_hv input):
+*        the word-line drivers have re-armed, so the local precharge may start.
+* Its one active cell always stores 0: its write pair is held on with WBL low.
+.subckt rf_replica CKE PCHLB PCHGB DONE RDY VDD VSS
+* RS as a decoder output makes it (rf_dec4): clock-gating nand2, final nor2, buf_4; the
+* nand2 output also carries three more nor2 inputs, as a predecoder line does
+XgP RSP CKE VDD VDD VSS sg13g2_nand2_1
+XgF RSF VSS RSP VDD VSS sg13g2_nor2_1
+XgL1 RSL1 VSS RSP VDD VSS sg13g2_nor2_1
+XgL2 RSL2 VSS RSP VDD VSS sg13g2_nor2_1
+XgL3 RSL3 VSS RSP VDD VSS sg13g2_nor2_1
+XgB RSR RSF VDD VSS sg13g2_buf_4
+Xdrv RSR RWLR VDD VSS rf_wldrv
+* the always-0 cell on the replica LBL, row 0
+Xa0 VDD VSS VDD RWLR VSS LBLR VDD VDD VSS rf_bitcell
+* 15 cells that give RWLR a full row of read-select gates; they store 1 with their LBL at
+* VDD, so they draw no read current
+Xl1 VDD VDD VSS RWLR VSS VDD VDD VDD VSS rf_bitcell
+Xl2 VDD VDD VSS RWLR VSS VDD VDD VDD VSS rf_bitcell
+Xl3 VDD VDD VSS RWLR VSS VDD VDD VDD VSS rf_bitcell
+Xl4 VDD VDD VSS RWLR VSS VDD VDD VDD VSS rf_bitcell
+Xl5 VDD VDD VSS RWLR VSS VDD VDD VDD VSS rf_bitcell
+Xl6 VDD VDD VSS RWLR VSS VDD VDD VDD VSS rf_bitcell
+Xl7 VDD VDD VSS RWLR VSS VDD VDD VDD VSS rf_bitcell
+Xl8 VDD VDD VSS RWLR VSS VDD VDD VDD VSS rf_bitcell
+Xl9 VDD VDD VSS RWLR VSS VDD VDD VDD VSS rf_bitcell
+Xl10 VDD VDD VSS RWLR VSS VDD VDD VDD VSS rf_bitcell
+Xl11 VDD VDD VSS RWLR VSS VDD VDD VDD VSS rf_bitcell
+Xl12 VDD VDD VSS RWLR VSS VDD VDD VDD VSS rf_bitcell
+Xl13 VDD VDD VSS RWLR VSS VDD VDD VDD VSS rf_bitcell
+Xl14 VDD VDD VSS RWLR VSS VDD VDD VDD VSS rf_bitcell
+Xl15 VDD VDD VSS RWLR VSS VDD VDD VDD VSS rf_bitcell
+* 7 unselected cells storing 1 on the replica LBL, as a segment's drains and leakage
+Xb1 VDD VDD VSS VSS VSS LBLR VDD VDD VSS rf_bitcell
+Xb2 VDD VDD VSS VSS VSS LBLR VDD VDD VSS rf_bitcell
+Xb3 VDD VDD VSS VSS VSS LBLR VDD VDD VSS rf_bitcell
+Xb4 VDD VDD VSS VSS VSS LBLR VDD VDD VSS rf_bitcell
+Xb5 VDD VDD VSS VSS VSS LBLR VDD VDD VSS rf_bitcell
+Xb6 VDD VDD VSS VSS VSS LBLR VDD VDD VSS rf_bitcell
+Xb7 VDD VDD VSS VSS VSS LBLR VDD VDD VSS rf_bitcell
+Xp PCHLB LBLR VDD VSS rf_lblpre
+* merge with the other segment's LBL idle (high), as in a real column
+Xm LBLR VDD GBLR VDD VSS rf_merge
+* the GBL's own precharge, keeper and latch input; the latch is never opened
+Xo PCHGB VSS GBLR QR VDD VSS rf_rdout
+Xd DONE GBLR VDD VSS sg13g2_inv_1
+Xs RWLR RDY VDD VSS rf_rdysense
+* wire loads: a full row (26 fF), a full segment (6.4 fF), the GBL (2 fF) plus the margin
+Xc_RWLR RWLR VSS cparasitic c=26f
+Xc_LBLR LBLR VSS cparasitic c=6.4f
+Xc_GBLR GBLR VSS cparasitic c=2f
+Xc_MARG GBLR VSS cparasitic c=3f
+Xc_QR QR VSS cparasitic c=8f
+.ends rf_replica
