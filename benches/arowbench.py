@@ -20,7 +20,7 @@ TL = 2.5      # ns, minimum CLK low time (set at ss_cold, review R3)
 T0 = 2.5      # ns, first CLK rise: one low phase after start
 EDGE = 0.1    # ns, 10-90 % edges of the bench clock and the input sources
 LATE = 0.1    # ns, inputs change this long after CLK falls (review R5)
-HOLD = 0.15   # ns, hold after CLK rises that the macro states; inputs are disturbed then
+HOLD = 0.10   # ns, hold after CLK rises that the macro states; inputs are disturbed then
 
 CHECKER = 0x5555  # checkerboard row pattern: even words 0x5555, odd words 0xAAAA
 

@@ -3,10 +3,14 @@ AROW rail-bounce bench
 * One column of the macro (column 15, with rf_core) with its control, port A's decoder and
 * word-line drivers and both replicas, on rails VDDN/VSSN that it shares with an aggressor
 * of sg13g2 inverters.  The rails reach the ideal supply through 0.5 nH each.
-* The aggressor's size (agg, a multiplier of its cells) is calibrated in the run: a short
-* aggressor-only transient with the column idle, then alterparam and reset, twice, aiming at
-* 175 mV on the weaker rail (150 to 200 mV wanted), so the bounce is the same disturbance at
-* every corner; the deck learns its corner only through {vdd} and the models.
+* The aggressor's size (its number of cells) is calibrated in the run: a short aggressor-only
+* transient with the column idle, then alterparam and reset, four times (the rail load grows
+* with the aggressor, so the size converges over a few steps), aiming at 160 mV on the
+* weaker rail, so the bounce is the same disturbance at every corner; the deck learns its
+* corner only through {vdd} and the models.  In the read cycles the column's own switching adds
+* to it (aimed at 175 mV, the read cycles gave 183 to 200 mV at tt, ff_hot and ss_cold and
+* 235 mV at ss_hot, 2 samples each), so 160 mV keeps the weaker rail above 150 mV with the
+* least overshoot of the 150 to 200 mV that review R7 asks for.
 * The aggressor switches six times in every read cycle, at CLK rise + 0.45, 1.05, 1.65, 2.25,
 * 2.85 and 3.45 ns: after the precharge release, during the word line's rise, through the
 * evaluation and while LE is high; half its cells rise while half fall, so both rails bounce at
@@ -193,10 +197,10 @@ Vagg AGGU 0 pwl(0 0 2.5n 0 2.53n 1
 .control
 set wr_singlescale
 set wr_vecnames
-* calibration: the aggressor alone (CLK low, the column precharged and idle), twice; its
+* calibration: the aggressor alone (CLK low, the column precharged and idle), four times; its
 * size scales its current, so the weaker rail's bounce scales with it
 set aggs = 8
-repeat 2
+repeat 4
   tran 20p 3.3n uic
   let vnom = v(VDDI)[0]
   meas tran vdn min v(VDDN) from=2.45n to=3.2n
@@ -205,7 +209,7 @@ repeat 2
   if vsp < b
     let b = vsp
   end
-  let n = ceil($aggs * 0.175 / b)
+  let n = ceil($aggs * 0.160 / b)
   if n < 1
     let n = 1
   end

@@ -44,8 +44,8 @@ XLG4 LG CLK lgx VDD VSS sg13g2_nor2_2
 XLG5 LG CLK lgx VDD VSS sg13g2_nor2_2
 XLG6 LG CLK lgx VDD VSS sg13g2_nor2_2
 * lgx = CKE | CKED, from the output net CKE: LG cannot reopen while the decoders' clock enable
-* is up, nor until the decoders' outputs (CKE to Y: nand2, nor2, buf_4, about 0.3 ns at
-* ss_hot) and the write word lines have fallen after it.  dlygate4sd1_1: about 0.3 ns at the
+* is up, nor until the decoders' outputs (CKE to Y: nand2_1, inv_4, 0.16 to 0.21 ns falling
+* at ss_hot) and the write word lines have fallen after it.  dlygate4sd1_1: about 0.3 ns at the
 * slow corner.  or2_2: its 1.5/2.2 um output stage drives the six nor2_2 B inputs (22 um,
 * about 30 fF)
 XCKD cked CKE VDD VSS sg13g2_dlygate4sd1_1

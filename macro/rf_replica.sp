@@ -9,14 +9,10 @@
 *        the word-line drivers have re-armed, so the local precharge may start.
 * Its one active cell always stores 0: its write pair is held on with WBL low.
 .subckt rf_replica CKE PCHLB PCHGB DONE RDY VDD VSS
-* RS as a decoder output makes it (rf_dec4): clock-gating nand2, final nor2, buf_4; the
-* nand2 output also carries three more nor2 inputs, as a predecoder line does
+* RS as a decoder output makes it (rf_dec4): the clock-gating nand2_1 with the full decode
+* high, then the inv_4 output stage
 XgP RSP CKE VDD VDD VSS sg13g2_nand2_1
-XgF RSF VSS RSP VDD VSS sg13g2_nor2_1
-XgL1 RSL1 VSS RSP VDD VSS sg13g2_nor2_1
-XgL2 RSL2 VSS RSP VDD VSS sg13g2_nor2_1
-XgL3 RSL3 VSS RSP VDD VSS sg13g2_nor2_1
-XgB RSR RSF VDD VSS sg13g2_buf_4
+XgB RSR RSP VDD VSS sg13g2_inv_4
 Xdrv RSR RWLR VDD VSS rf_wldrv
 * the always-0 cell on the replica LBL, row 0
 Xa0 VDD VSS VDD RWLR VSS LBLR VDD VDD VSS rf_bitcell

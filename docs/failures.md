@@ -50,3 +50,45 @@ bench and corner that showed them. Newest last.
     no operating point (`uic` from the cells' `.ic` states, one low phase to settle), a 50 ps
     ceiling with the time-step control refining every edge, reltol 1e-3 in the macro decks, and
     only the needed nodes saved: 10 ns of the macro in 94 s at tt.
+11. **The ss corners stalled in the low phase.** At ss_hot the replica's word line took 2.4 ns
+    after CLK fell to drop below 0.3 V (M7's gate rose slowly, so M7 passed the restored X back
+    to RWL against the 4 um pull-down, and E re-armed Y's fall and M5 only once RWL was low), so
+    PCHLB, and with it the input latches, never reopened before the next CLK rise: every read
+    returned the previous cycle's word (readpath, ss_hot and ss_cold). Fix: E re-arms at RS fall
+    (an RS-gated foot under the HV detector and an NMOS follower from RSBN), the pull-down MN is
+    8 um, RSB's rise waits for a delayed copy of RS (below), the ready sensor's first stage is
+    three times wider, and the input latches reopen a delay after CKE falls rather than on
+    PCHLB (rf_ctrl). readpath then read 3.16 ns at ss_hot and 3.27 ns at ss_cold (sim).
+12. **M7's gate kick at RS fall set the peak.** Turning M7 off fast with RS (a 2 um pull-up on
+    its gate) kicked RWL up through M7's gate-drain capacitance after the boost: the 0.5x peak
+    rose 86 mV and the spread reached 138 to 178 mV (boost bench, ss_cold). Fix: RSB falls with
+    RS but rises only after RS delayed by two inverters, once MN and Y's fall have taken RWL
+    below its peak: spread 41 to 77 mV at all corners (boost bench).
+13. **LV nodes of the driver overshot VDD (found by hvcheck).** E (70 mV over VDD, RS's edge
+    through a 2 um XE1P), RSD (63 mV through a NOR's middle node, then 80 mV of Miller kick
+    through its second inverter) and RSD1 (52 mV) rose above VDD + 50 mV, so hvcheck counted the
+    LV devices on them. Fix: XE1P back to 0.5 um with an NMOS follower for speed, a plain
+    inverter for RSB's delayed rise, MOS capacitors on RSD and RSD1. hvcheck's driver run now
+    takes RS from an sg13g2_buf_4, as the macro does, not from an ideal source.
+14. **The bounce bench's aggressor would not scale.** An `m=` multiplier on a subcircuit
+    instance stopped ngspice under signoff ("0 formal but 1 actual params"). Fix: binary-weighted
+    banks of 1 to 64 inverters, each switched by a parameter that the calibration sets with
+    alterparam. Its first runs also timed out (5 ps steps, an operating point each run): uic and
+    a 20 ps ceiling brought a sample to about 2.6 minutes at tt, still over the 45 s of R10.
+
+## Decoder and control (rf_dec4, rf_ctrl)
+
+15. **Net names that clashed by case.** Inner nets a0, en and y0 of rf_dec4 were the same nodes
+    as the pins A0, EN and Y0 (SPICE ignores case): each latch's Q was shorted to its D and each
+    gate's output to Y. It showed when a `.save` of the inner node failed. Fix: inner names
+    differ from the pins in more than case (la0, len, s/g).
+16. **CKE to Y too slow through a CKE-gated predecoder.** Four gates from CKE took 0.39 ns
+    (8 fF) and 0.45 ns (45 fF) at ss_hot against 0.20 ns (scratch deck). Fix: a static full
+    decode, then CKE into a final nand2_1 and an inv_4: 0.20 and 0.26 ns, at about the same
+    energy.
+17. **LG fell after CKE rose.** LG as buf_8(nor3) was three gates from CLK: 0.22 ns at ss_hot
+    against CKE at 0.13 ns, so a change 100 ps after CLK rose would have reached Y. Fix: LG one
+    gate from CLK, six nor2_2 in parallel; the latches' hold is then at most 60 ps at ss_hot
+    (scratch sweep).
+18. **LE buffering ate the replica margin.** nand3_1 then inv_4 took 0.32 ns from DONE at
+    ss_hot. Fix: CLK & REx formed early, DONE into a nand2_2: 0.19 ns.
