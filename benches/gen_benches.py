@@ -74,54 +74,44 @@ def tran(cyc, saves):
             f".tran 50p {ab.fmt(ab.t_stop(cyc))} uic"]
 
 
-def readpath():
-    cyc = ab.readpath_schedule()
-    lines = head("read access", [
-        "Read access on the whole macro (review R6): word 0 on port A, whose top segment in",
-        "column 15 is rf_core and whose word-line driver is rf_core's own.",
-        *[f"cycle {k}: {c.note}" for k, c in enumerate(cyc)],
-        "benches/post_readpath.py judges the waveforms: t_access_ns is CLK pin (50 %) to the",
-        "last 50 % crossing of each latched output, worst bit, both data values."])
+def waveform_deck(title, purpose, cyc, vecs, datfile):
+    """A whole-macro deck that runs the schedule and writes the waveforms its post script
+    judges (wrdata, one time column)."""
+    lines = head(title, purpose)
     lines.append(f"Xdut {PINS} VDD 0 arow")
     lines += loads()
     lines += ab.sources(cyc)
     lines += ic_lines({})
+    lines += tran(cyc, vecs)
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "run",
+              f"wrdata {datfile} " + " ".join(vecs), ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def readpath():
+    cyc = ab.readpath_schedule()
     top = "xdut.x0"
     inner = [f"{top}.cke", f"{top}.rsa0", f"{top}.rwla0", f"{top}.xcol15.lbla0",
              f"{top}.xcol15.gbla", f"{top}.lea", f"{top}.pchlb", f"{top}.pchgb", f"{top}.lg"]
     vecs = ["v(CLK)"] + [f"v(QA{i})" for i in range(16)] + [f"v({n})" for n in inner]
-    lines += tran(cyc, vecs)
-    lines.append(".control")
-    lines.append("set wr_singlescale")
-    lines.append("set wr_vecnames")
-    lines.append("run")
-    lines.append("wrdata readpath.dat " + " ".join(vecs))
-    lines.append(".endc")
-    lines.append(".end")
-    return "\n".join(lines) + "\n"
+    return waveform_deck("read access", [
+        "Read access on the whole macro (review R6): word 0 on port A, whose top segment in",
+        "column 15 is rf_core and whose word-line driver is rf_core's own.",
+        *[f"cycle {k}: {c.note}" for k, c in enumerate(cyc)],
+        "benches/post_readpath.py judges the waveforms: t_access_ns is CLK pin (50 %) to the",
+        "last 50 % crossing of each latched output, worst bit, both data values."],
+        cyc, vecs, "readpath.dat")
 
 
 def checker():
     cyc = ab.checker_schedule()
-    lines = head("checkerboard", [
+    vecs = ["v(CLK)"] + [f"v({q})" for q in ab.OUTPUT_PINS]
+    return waveform_deck("checkerboard", [
         "Whole macro: a checkerboard and its inverse written, then read on both ports, with",
         "reads overlapped with writes at the minimum period, port-disabled cycles (review R4),",
         "inputs disturbed at the stated hold after CLK rises and changed 100 ps after CLK falls",
-        "(review R5; second review, cases 1 and 3).  benches/post_checker.py counts errors."])
-    lines.append(f"Xdut {PINS} VDD 0 arow")
-    lines += loads()
-    lines += ab.sources(cyc)
-    lines += ic_lines({})
-    vecs = ["v(CLK)"] + [f"v({q})" for q in ab.OUTPUT_PINS]
-    lines += tran(cyc, vecs)
-    lines.append(".control")
-    lines.append("set wr_singlescale")
-    lines.append("set wr_vecnames")
-    lines.append("run")
-    lines.append("wrdata checker.dat " + " ".join(vecs))
-    lines.append(".endc")
-    lines.append(".end")
-    return "\n".join(lines) + "\n"
+        "(review R5; second review, cases 1 and 3).  benches/post_checker.py counts errors."],
+        cyc, vecs, "checker.dat")
 
 
 def energy():

@@ -55,9 +55,63 @@ generators' output, runs `make test`, prints `signoff/pending` and its own wall 
 | rf_*_lv | cells/rf_bitcell_lv.sp, rf_wldrv_lv.sp, rf_core_lv.sp | the all-sg13_lv, unboosted twin |
 | levels above | macro/gen_macro.py writes macro/rf_col.sp and macro/arow.sp; macro/rf_replica.sp | one column, the macro (column 15's top segment is rf_core), the read replica |
 
+## Departures from the architecture
+
+- rf_dec4's third control pin is LG (input latches transparent while LG is high) in place of
+  PCHLB, and it has one more output, ENL (its latched enable), which rf_ctrl takes as REA/REB
+  (second review, case 1).
+- rf_wrdrv has a pin LG: it latches WD with the addresses (second review, case 1).
+- rf_ctrl has an output LG. It falls one gate after CLK rises, ahead of CKE (second review, case
+  3), and rises once CKE and a copy of it delayed by about 0.3 ns are low, not once PCHLB is low:
+  at the ss corners PCHLB falls only about 0.5 ns before the next CLK rise, which left the latches
+  no time (docs/failures.md, item 11). CKE holds every decoder output low while the latches are
+  open, and the delay covers the fall of every decoder output and write word line.
+- rf_rdysense is a leaf of its own (the replica's RWL-low sensor with an sg13_hv first stage),
+  listed with the other leaves.
+- rf_wldrv re-arms (E high, Y low, M5 on) as soon as RS falls, not once RWL is low, and M7's
+  gate rises only after a delayed copy of RS (docs/failures.md, items 11 to 13).
+- macro/arow.sp is arow_g with its five supply groups tied together; the energy bench keeps them
+  apart.
+
 ## Results
 
-RESULTS_TABLE
+Figures of the sign-off run of `.ci/run` on a clean clone of this design (this session's CI run:
+SIGNOFF OPEN, 56 minutes of wall time on 8 cores, 340 core-minutes), judged against the
+specification's limits (signoff/arow.limits.toml). All on the schematic: the segment is not drawn
+yet. Corners: tt, ss_hot, ss_cold, sf_hot, ff_hot.
+
+| row | limit | result (CI) | status |
+|---|---|---|---|
+| read_access | <= 4.0 ns | 1.11 (ff_hot), 1.61 (tt), 2.21 (sf_hot), 2.95 (ss_hot), 3.06 (ss_cold) | met |
+| boost_peak | 0.25 to 1.0 V | 0.70 (sf_hot) to 0.85 (tt) | met |
+| clamp_limited | <= 100 mV | 41 (ff_hot) to 77 (ss_cold) | met |
+| leakage_ratio | >= 20 | 39.1 (ff_hot) | met |
+| droop | <= 100 mV | 0.019 (ff_hot) | met |
+| no_false_read | <= 0 | 0 in all 50 samples (10 a corner) | met |
+| bounce_peak | >= 150 mV | 198 to 214 over the 50 samples | met |
+| bounce_edge | <= 100 ps | 26 to 56 over the 50 samples | met |
+| read_energy | <= 4.0 pJ | 6.77 at tt (control 1.36, decoders 0.37, word-line drivers 0.80, replicas 1.93, array 2.31) | **not met** (pending) |
+| model_delay | <= 15 % | the model is not built | pending |
+| checkerboard | <= 0 | 0 errors of 1072 port-bit reads at every corner | met |
+| hv_on_boost | <= 0 | 0 (136 boosted nets in 34 drivers, tt) | met |
+| twin_delay_ratio (stretch) | <= 1.15 | 2.22 (tt) to 2.37 (ss_hot) | not met, gates nothing |
+| false_read_rate (stretch) | <= 1e-6 | the model is not built | not measured |
+
+Planted faults (tests/faults), both caught in that run: no_clamp (the clamp's sense device
+removed) fails clamp_limited (spread 105, 101 and 103 mV at tt, ss_hot and ss_cold, 98 and 99
+at sf_hot and ff_hot; a narrow catch, since the clamp does not yet limit at 2x load); lv_on_boost (the clamp actuator made sg13_lv) makes hvcheck count 34
+LV devices on boosted nets.
+
+Other figures the benches print (CI): the boost's unclamped margin at 2x load is -0.07 V at
+ss_cold (review R1 asks +0.1 V); X ends the 2.5 ns low phase 38 to 96 mV below VDD (R3 asks 20
+mV); one boost costs 0.73 pJ at tt; the back-to-back read of one word reaches its GBL 0.27 ns later
+than the first read at ss_cold. These budgets are listed in signoff/pending.
+
+![one read at tt](docs/plots/read.png)
+
+*One read of word 0 on port A at tt (0 after 1): the CLK pin, the boosted word line, column
+15's local and global bit-lines and QA15 (readpath bench, signoff sim at tt of this design;
+drawn by docs/plot_read.py, `make demo`).*
 
 ## Benches
 
@@ -76,7 +130,12 @@ RESULTS_TABLE
 The generated decks come from `benches/gen_benches.py` and the schedules in
 `benches/arowbench.py`; the post scripts `benches/post_*.py` judge their waveforms.
 
-BENCH_MINUTES
+Minutes a run, on one core (signoff sim runs of this design; CI ran them 8 at a time): readpath
+5 to 7 (48.5 ns of the whole macro), checker 28 to 32 (230.5 ns of the whole macro; about 30 in
+CI), energy 3, boost 0.4, twin 0.6, bounce about 3 a sample (50 samples in CI), leak and droop
+0.1, hvcheck 0.1, the two faults 1 together. CI took 56 minutes of wall time and 340
+core-minutes on 8 cores; review R10's budget (150 core-minutes, 45 s a bounce sample) is not met
+(signoff/pending), and a 2-core machine would need about three hours.
 
 ## Files
 
