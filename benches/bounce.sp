@@ -5,12 +5,12 @@ AROW rail-bounce bench
 * of sg13g2 inverters.  The rails reach the ideal supply through 0.5 nH each.
 * The aggressor's size (its number of cells) is calibrated in the run: a short aggressor-only
 * transient with the column idle, then alterparam and reset, four times (the rail load grows
-* with the aggressor, so the size converges over a few steps), aiming at 160 mV on the
-* weaker rail, so the bounce is the same disturbance at every corner; the deck learns its
-* corner only through {vdd} and the models.  In the read cycles the column's own switching adds
-* to it (aimed at 175 mV, the read cycles gave 183 to 200 mV at tt, ff_hot and ss_cold and
-* 235 mV at ss_hot, 2 samples each), so 160 mV keeps the weaker rail above 150 mV with the
-* least overshoot of the 150 to 200 mV that review R7 asks for.
+* with the aggressor, so one step does not settle the size), aiming at 160 mV on the weaker
+* rail, so the bounce is the same disturbance at every corner; the deck learns its corner only
+* through {vdd} and the models.  In the read cycles the column's own switching adds to it:
+* aimed at 160 mV, the read cycles gave 198 to 214 mV on the weaker rail and 214 to 259 mV on
+* the larger (this session's CI run, 50 samples), so the 150 mV row holds with margin but the
+* larger rail exceeds the 150 to 200 mV window of review R7 (open, in signoff/pending).
 * The aggressor switches six times in every read cycle, at CLK rise + 0.45, 1.05, 1.65, 2.25,
 * 2.85 and 3.45 ns: after the precharge release, during the word line's rise, through the
 * evaluation and while LE is high; half its cells rise while half fall, so both rails bounce at

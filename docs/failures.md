@@ -22,7 +22,7 @@ bench and corner that showed them. Newest last.
 5. **Boost capacitor and clamp sense too small.** With CB 12 x 12 um and a 1 um clamp sense
    device, the clamp level sat above the unclamped boost, so the load set the peak (spread 120
    to 160 mV). Fix: CB 16 x 16 um, sense device 12 um, Y paced by a 4 um pull-up; spread 41 to
-   85 mV (boost bench, all corners). The unclamped margin at 2x load is still below the
+   85 mV (boost bench, all corners, helper's runs of that version). The unclamped margin at 2x load is still below the
    +0.1 V of review R1 at tt and the ss corners: open, see signoff/pending.
 
 ## Bit cell and read path
@@ -49,7 +49,8 @@ bench and corner that showed them. Newest last.
     and a 5 ps print step capped every time step at 5 ps, at a relative tolerance of 1e-4. Fix:
     no operating point (`uic` from the cells' `.ic` states, one low phase to settle), a 50 ps
     ceiling with the time-step control refining every edge, reltol 1e-3 in the macro decks, and
-    only the needed nodes saved: 10 ns of the macro in 94 s at tt.
+    only the needed nodes saved: 10 ns of the macro in 94 s at tt (plain ngspice on the
+    readpath deck, cut to 10 ns, in a scratch folder).
 11. **The ss corners stalled in the low phase.** At ss_hot the replica's word line took 2.4 ns
     after CLK fell to drop below 0.3 V (M7's gate rose slowly, so M7 passed the restored X back
     to RWL against the 4 um pull-down, and E re-armed Y's fall and M5 only once RWL was low), so
@@ -58,12 +59,13 @@ bench and corner that showed them. Newest last.
     (an RS-gated foot under the HV detector and an NMOS follower from RSBN), the pull-down MN is
     8 um, RSB's rise waits for a delayed copy of RS (below), the ready sensor's first stage is
     three times wider, and the input latches reopen a delay after CKE falls rather than on
-    PCHLB (rf_ctrl). readpath then read 3.16 ns at ss_hot and 3.27 ns at ss_cold (sim).
+    PCHLB (rf_ctrl). readpath then read 3.16 ns at ss_hot and 3.27 ns at ss_cold (sim of that version; 2.95
+    and 3.06 ns in this session's CI run of the final one).
 12. **M7's gate kick at RS fall set the peak.** Turning M7 off fast with RS (a 2 um pull-up on
     its gate) kicked RWL up through M7's gate-drain capacitance after the boost: the 0.5x peak
     rose 86 mV and the spread reached 138 to 178 mV (boost bench, ss_cold). Fix: RSB falls with
     RS but rises only after RS delayed by two inverters, once MN and Y's fall have taken RWL
-    below its peak: spread 41 to 77 mV at all corners (boost bench).
+    below its peak: spread 41 to 77 mV at all corners (boost bench, CI).
 13. **LV nodes of the driver overshot VDD (found by hvcheck).** E (70 mV over VDD, RS's edge
     through a 2 um XE1P), RSD (63 mV through a NOR's middle node, then 80 mV of Miller kick
     through its second inverter) and RSD1 (52 mV) rose above VDD + 50 mV, so hvcheck counted the
@@ -74,7 +76,7 @@ bench and corner that showed them. Newest last.
     instance stopped ngspice under signoff ("0 formal but 1 actual params"). Fix: binary-weighted
     banks of 1 to 64 inverters, each switched by a parameter that the calibration sets with
     alterparam. Its first runs also timed out (5 ps steps, an operating point each run): uic and
-    a 20 ps ceiling brought a sample to about 2.6 minutes at tt, still over the 45 s of R10.
+    a 20 ps ceiling brought a sample to about 3 minutes (sim, tt), still over the 45 s of R10.
 
 ## Decoder and control (rf_dec4, rf_ctrl)
 
