@@ -37,10 +37,10 @@ sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # The demo: the readpath bench writes words 0 and 1 and reads them back on both ports at
-# the typical corner; docs/plots/read.png shows one read (CLK, RWL, LBL, GBL, Q).
+# the typical corner; doc/plots/read.png shows one read (CLK, RWL, LBL, GBL, Q).
 demo: $(VPY)
 	signoff sim $(CONFIG) readpath --corner tt
-	$(VPY) docs/plot_read.py build/signoff/arow.sim.readpath/spec/readpath/tt/readpath.dat docs/plots/read.png
+	$(VPY) doc/plot_read.py build/signoff/arow.sim.readpath/spec/readpath/tt/readpath.dat doc/plots/read.png
 
 # The project's sign-off: every row of the specification, at every corner it names.
 test:

@@ -81,7 +81,7 @@ def column():
 # ---------------------------------------------------------------- the macro
 # Control-net wire loads (estimates until the macro is drawn, 0.2 fF/um):
 WIRE = {
-    "CKE": 20,     # to three decoders and two replicas, about 100 um
+    "CKE": 20,     # to three decoders and the replica, about 100 um
     "LG": 30,      # to 15 address/enable latches and 16 write-data latches, about 150 um
     "PCHLB": 51,   # two 128 um lines over the local precharge gates
     "PCHGB": 26,   # one 128 um line over the global precharge gates
@@ -95,7 +95,7 @@ def macro():
 * The macro arow (one supply) is arow_g with its supply groups tied together; arow_g keeps
 * the groups apart for the energy bench (review R8):
 *   VDDC control (rf_ctrl), VDDD the three decoders with their input latches,
-*   VDDW the 31 word-line drivers outside rf_core, VDDR the two replicas,
+*   VDDW the 31 word-line drivers outside rf_core, VDDR the replica,
 *   VDDA the 16 columns (cells, precharge, merges, output latches, write drivers, and
 *   rf_core's own RWLA0 driver, which is drawn inside the column).
 * Wire loads: RWL and WWL 128 um = 26 fF each; control nets as listed below.
@@ -109,9 +109,8 @@ def macro():
     o.append(".ends arow\n")
     o.append(f".subckt arow_g {pins} VDDC VDDD VDDW VDDR VDDA VSS")
     o.append("* control: clock, enables, precharge and latch timing (replica-timed)")
-    o.append("Xctrl CLK DONEA DONEB RDYA RDYB REAL REBL CKE LG PCHLB PCHGB LEA LEB VDDC VSS rf_ctrl")
-    o.append("XrepA CKE PCHLB PCHGB DONEA RDYA VDDR VSS rf_replica")
-    o.append("XrepB CKE PCHLB PCHGB DONEB RDYB VDDR VSS rf_replica")
+    o.append("Xctrl CLK DONE RDY REAL REBL CKE LG PCHLB PCHGB LEA LEB REN VDDC VSS rf_ctrl")
+    o.append("Xrep CKE REN PCHLB PCHGB DONE RDY VDDR VSS rf_replica")
     o.append("* decoders: read A, read B, write (input latches inside, transparent while LG high)")
     o.append(f"XdecA {seq('RAA',0,4)} REA CKE LG {seq('RSA',0,16)} REAL VDDD VSS rf_dec4")
     o.append(f"XdecB {seq('RAB',0,4)} REB CKE LG {seq('RSB',0,16)} REBL VDDD VSS rf_dec4")

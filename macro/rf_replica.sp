@@ -1,17 +1,17 @@
-* AROW read replica, one per read port (review R3, R8).
+* AROW read replica, one for both read ports (review R3, R8, V2, V3, V7).
 * A level above the leaves, .included by macro/arow.sp and never listed in signoff/arow.toml.
-* It fires every cycle from CKE, through the same kind of gates as a decoder output, and
-* gives rf_ctrl two timing signals:
+* It fires from CKE in every cycle in which either port reads (REN = REA | REB, latched),
+* through the same gates as a decoder output, and gives rf_ctrl two timing signals:
 *   DONE rises once the replica's GBL has fallen: the latest a real 0 read can settle, since
 *        the replica's RWL carries a full row's gate load, its LBL a full segment and its
 *        GBL the real load plus a margin capacitor (CMARG);
 *   RDY  is high while the replica RWL is below about 0.3 V (rf_rdysense, sg13_hv input):
 *        the word-line drivers have re-armed, so the local precharge may start.
 * Its one active cell always stores 0: its write pair is held on with WBL low.
-.subckt rf_replica CKE PCHLB PCHGB DONE RDY VDD VSS
-* RS as a decoder output makes it (rf_dec4): the clock-gating nand2_1 with the full decode
-* high, then the inv_4 output stage
-XgP RSP CKE VDD VDD VSS sg13g2_nand2_1
+.subckt rf_replica CKE REN PCHLB PCHGB DONE RDY VDD VSS
+* RS as a decoder output makes it (rf_dec4): the clock-gating nand2_1 with the decode (here
+* the enable REN) high, then the inv_4 output stage
+XgP RSP CKE REN VDD VSS sg13g2_nand2_1
 XgB RSR RSP VDD VSS sg13g2_inv_4
 Xdrv RSR RWLR VDD VSS rf_wldrv
 * the always-0 cell on the replica LBL, row 0

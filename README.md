@@ -16,7 +16,7 @@ at transistor level, every bench, judged by the sign-off in CI. What is not met 
 ## Use
 
     make demo      # sets up (a Python venv for the plots), simulates the macro at the typical corner
-                   # writing and reading words, and draws one read: docs/plots/read.png
+                   # writing and reading words, and draws one read: doc/plots/read.png
     make test      # the sign-off: `signoff run signoff/arow.toml`, every row at every corner
 
 `make sim BENCH=boost CORNER=ss_cold` runs one bench at one corner while designing.
@@ -64,12 +64,12 @@ generators' output, runs `make test`, prints `signoff/pending` and its own wall 
 - rf_ctrl has an output LG. It falls one gate after CLK rises, ahead of CKE (second review, case
   3), and rises once CKE and a copy of it delayed by about 0.3 ns are low, not once PCHLB is low:
   at the ss corners PCHLB falls only about 0.5 ns before the next CLK rise, which left the latches
-  no time (docs/failures.md, item 11). CKE holds every decoder output low while the latches are
+  no time (doc/failures.md, item 11). CKE holds every decoder output low while the latches are
   open, and the delay covers the fall of every decoder output and write word line.
 - rf_rdysense is a leaf of its own (the replica's RWL-low sensor with an sg13_hv first stage),
   listed with the other leaves.
 - rf_wldrv re-arms (E high, Y low, M5 on) as soon as RS falls, not once RWL is low, and M7's
-  gate rises only after a delayed copy of RS (docs/failures.md, items 11 to 13).
+  gate rises only after a delayed copy of RS (doc/failures.md, items 11 to 13).
 - macro/arow.sp is arow_g with its five supply groups tied together; the energy bench keeps them
   apart.
 
@@ -107,11 +107,11 @@ ss_cold (review R1 asks +0.1 V); X ends the 2.5 ns low phase 38 to 96 mV below V
 mV); one boost costs 0.73 pJ at tt; the back-to-back read of one word reaches its GBL 0.27 ns later
 than the first read at ss_cold. These budgets are listed in signoff/pending.
 
-![one read at tt](docs/plots/read.png)
+![one read at tt](doc/plots/read.png)
 
 *One read of word 0 on port A at tt (0 after 1): the CLK pin, the boosted word line, column
 15's local and global bit-lines and QA15 (readpath bench, signoff sim at tt of this design;
-drawn by docs/plot_read.py, `make demo`).*
+drawn by doc/plot_read.py, `make demo`).*
 
 ## Benches
 
@@ -142,5 +142,5 @@ core-minutes on 8 cores; review R10's budget (150 core-minutes, 45 s a bounce sa
 - `cells/` leaf blocks, one subcircuit a file; `macro/` the levels above; `benches/` the decks
   and scripts; `signoff/arow.toml` the sign-off configuration, `signoff/arow.limits.toml` the
   equal copy of the locked limits, `signoff/pending` the open items; `tests/faults/` the planted
-  faults (patches); `docs/failures.md` the design failures met, `docs/review.md` the review
-  table, `docs/plots/` the plots.
+  faults (patches); `doc/failures.md` the design failures met, `doc/review.md` the review
+  table, `doc/plots/` the plots.

@@ -29,5 +29,5 @@ clean clone.
 |---|---|---|---|
 | S1 | write data and the read enables used by rf_ctrl had no latch | rf_wrdrv latches WD (sg13g2_dlhq_1, gate LG); rf_dec4 exports its latched enable ENL, which rf_ctrl takes as REA/REB; the checker drives every input to its complement at the stated hold (0.10 ns) after CLK rises, as well as changing it 100 ps after CLK falls | fixed; checkerboard met at every corner (CI) |
 | S2 | hvcheck never examined the replica's boosted word line | rf_rdysense has an sg13_hv first stage; hvcheck simulates rf_wldrv (RS from an sg13g2_buf_4, as in the macro), then flattens the whole macro (replicas, rf_core, columns) and counts every non-sg13_hv device with a terminal on a boosted net | fixed; hv_on_boost met (CI: 0 LV devices on 136 boosted nets in 34 drivers); the fault lv_on_boost is caught (34) |
-| S3 | the input latches closed on the late precharge signal | LG = NOR(CLK, CKE | CKED) in rf_ctrl (six nor2_2 in parallel): the latches close one gate after CLK rises, ahead of CKE; they reopen once CKE and a copy of it delayed by about 0.3 ns are low, after every decoder output and write word line has fallen (not on PCHLB, which at the ss corners left the latches no time: docs/failures.md, item 11). The macro states a hold of 0.10 ns; a scratch sweep of the latches measured at most 60 ps at ss_hot and 40 ps at tt and ff_hot (a flip-flop's clock-to-output is longer); the checker disturbs every input 0.10 ns after CLK rises at every corner | fixed; checkerboard met at every corner (CI) |
+| S3 | the input latches closed on the late precharge signal | LG = NOR(CLK, CKE | CKED) in rf_ctrl (six nor2_2 in parallel): the latches close one gate after CLK rises, ahead of CKE; they reopen once CKE and a copy of it delayed by about 0.3 ns are low, after every decoder output and write word line has fallen (not on PCHLB, which at the ss corners left the latches no time: doc/failures.md, item 11). The macro states a hold of 0.10 ns; a scratch sweep of the latches measured at most 60 ps at ss_hot and 40 ps at tt and ff_hot (a flip-flop's clock-to-output is longer); the checker disturbs every input 0.10 ns after CLK rises at every corner | fixed; checkerboard met at every corner (CI) |
 | S4 | the bounce bench did not say when the bounce strikes | six aggressor events per read cycle at CLK rise + 0.45 to 3.45 ns (after the precharge release, during the RWL rise, while LE is high), alternating direction, with both data cases (ones read after ones, a zero after ones) | fixed; no false read in 50 samples (CI) |
