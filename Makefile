@@ -9,7 +9,7 @@ CONFIG  := signoff/arow.toml
 CORNER  ?= tt
 BENCH   ?= boost
 
-.PHONY: all setup macro benches check-generated demo sim test clean
+.PHONY: all setup macro benches check-generated demo sim test crossings clean
 
 all: demo
 
@@ -45,6 +45,14 @@ demo: $(VPY)
 # The project's sign-off: every row of the specification, at every corner it names.
 test:
 	signoff run $(CONFIG)
+
+# The crossings of the specification's ranges, outside CI: each block's shortest bench at
+# every corner of crossings/arow_crossings.toml, recorded in doc/crossings.md.
+XBENCHES := write droop leak boost readpath
+crossings:
+	mkdir -p build/crossings
+	for b in $(XBENCHES); do signoff sim crossings/arow_crossings.toml $$b > build/crossings/$$b.log 2>&1; done
+	$(PY) crossings/report.py build/crossings crossings/arow_crossings.toml doc/crossings.md
 
 clean:
 	rm -rf build
