@@ -42,9 +42,11 @@ demo: $(VPY)
 	signoff sim $(CONFIG) readpath --corner tt
 	$(VPY) doc/plot_read.py build/signoff/arow.sim.readpath/spec/readpath/tt/readpath.dat doc/plots/read.png
 
-# The project's sign-off: every row of the specification, at every corner it names.
+# The project's sign-off: every configuration in signoff/ (the macro's rows at every corner
+# they name, and the drawn segment's DRC, LVS and extracted rows), each with its own verdict.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 test:
-	signoff run $(CONFIG)
+	@rc=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || rc=1; done; exit $$rc
 
 # The crossings of the specification's ranges, outside CI: each block's shortest bench at
 # every corner of crossings/arow_crossings.toml, recorded in doc/crossings.md.
