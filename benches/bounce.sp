@@ -96,9 +96,8 @@ XP6 AP6 YP6 VDDN VSSN agg64
 XN6 AN6 YN6 VDDN VSSN agg64
 
 * ---- the column and its periphery on the shared rails
-Xctrl CLK DONEA DONEB RDYA RDYB REAL REBL CKE LG PCHLB PCHGB LEA LEB VDDN VSSN rf_ctrl
-XrepA CKE PCHLB PCHGB DONEA RDYA VDDN VSSN rf_replica
-XrepB CKE PCHLB PCHGB DONEB RDYB VDDN VSSN rf_replica
+Xctrl CLK DONE RDY REAL REBL CKE LG PCHLB PCHGB LEA LEB REN VDDN VSSN rf_ctrl
+Xrep CKE REN PCHLB PCHGB DONE RDY VDDN VSSN rf_replica
 XdecA RAA0 RAA1 RAA2 RAA3 REA CKE LG RSA0 RSA1 RSA2 RSA3 RSA4 RSA5 RSA6 RSA7 RSA8 RSA9 RSA10
 + RSA11 RSA12 RSA13 RSA14 RSA15 REAL VDDN VSSN rf_dec4
 XwA1 RSA1 RWLA1 VDDN VSSN rf_wldrv

@@ -25,124 +25,124 @@ passed at the corners named), *open* (tested, not yet met; it stands in ``signof
      - high
      - accumulation-mode sg13_hv CB sized in charge for 2x load at ss_cold
      - rows boost_peak, clamp_limited; boost bench unclamped_margin_v
-     - STATUS_R1
+     - not yet re-run on this design; see signoff/pending
    * - R2
      - the restore device returns the injected charge; no active clamp
      - high
      - restore gated from an early tap, off before Y moves; self-limiting clamp
      - fault no_clamp fails clamp_limited
-     - STATUS_R2
+     - not yet re-run on this design; see signoff/pending
    * - R3
      - the low phase cannot re-arm driver and precharge at ss_cold
      - high
      - PCHLB released by the replica word line below 0.3 V (rf_rdysense); driver re-arms at RS fall
      - readpath and checker back-to-back reads at 4.0 ns high, 2.5 ns low; boost x_deficit_mv
-     - STATUS_R3
+     - not yet re-run on this design; see signoff/pending
    * - R4
      - a disabled read port's latch is overwritten
      - high
      - per-port LEA, LEB from the latched enables
      - checker disabled-port cycles
-     - STATUS_R4
+     - not yet re-run on this design; see signoff/pending
    * - R5
      - the write word line outlives the pin hold
      - high
      - input latches transparent only while LG is high
      - checker: inputs changed 100 ps after CLK falls
-     - STATUS_R5
+     - not yet re-run on this design; see signoff/pending
    * - R6
      - readpath lighter and fresher than the macro
      - medium
      - readpath simulates the whole macro with back-to-back reads
      - readpath
-     - STATUS_R6
+     - not yet re-run on this design; see signoff/pending
    * - R7
      - the bounce is not the same disturbance at every corner
      - medium
      - aggressor calibrated inside the run at each corner
      - rows bounce_peak, bounce_edge; bounce_max_mv
-     - STATUS_R7
+     - not yet re-run on this design; see signoff/pending
    * - R8
      - the energy budget does not add up
      - high
      - replica-timed latches, short GBL, small C0 and CB, supply groups measured apart
      - row read_energy and its shares
-     - STATUS_R8
+     - not yet re-run on this design; see signoff/pending
    * - R9
      - the word-line stage and the segment are under-budgeted
      - medium
      - RS to RWL budget 0.8 ns; wells counted in C0 and C_X; segment budget 600 um2
      - readpath stage times; boost t_rs_rwl_ns; rf_core.area_um2
-     - STATUS_R9
+     - not yet re-run on this design; see signoff/pending
    * - R10
      - the benches do not fit CI on a 2-core machine
      - high
      - a budget of 150 core-minutes; shorter macro decks; faster bounce samples
      - ``.ci/run`` prints its wall time; README bench minutes
-     - STATUS_R10
+     - not yet re-run on this design; see signoff/pending
    * - S1
      - write data and the read enables had no input latch
      - high
      - rf_wrdrv latches WD; rf_dec4 exports its latched enable ENL to rf_ctrl
      - checker: inputs disturbed at the stated hold
-     - STATUS_S1
+     - not yet re-run on this design; see signoff/pending
    * - S2
      - hvcheck never examined the replica's boosted word line
      - medium
      - sg13_hv first stage in rf_rdysense; hvcheck traces the flattened macro
      - row hv_on_boost; fault lv_on_boost
-     - STATUS_S2
+     - not yet re-run on this design; see signoff/pending
    * - S3
      - the input latches closed on the late precharge signal
      - high
      - LG one gate from CLK, reopened a delay after CKE falls
      - checker: inputs disturbed 0.10 ns after CLK rises
-     - STATUS_S3
+     - not yet re-run on this design; see signoff/pending
    * - S4
      - the bounce bench did not say when the bounce strikes
      - medium
      - aggressor events through the whole read cycle, both directions
      - bounce bench
-     - STATUS_S4
+     - not yet re-run on this design; see signoff/pending
    * - V1
      - the boost arrives after the bit-line has swung
      - high
      - injection overlaps the RWL rise
      - project row boost_lead (readpath); boost lead05_ns, lead_ns, lead2_ns; twin ratio
-     - STATUS_V1
+     - not yet re-run on this design; see signoff/pending
    * - V2
      - read energy 6.77 pJ against 4.0
      - high
      - one replica for both ports; smaller boost; lighter control
      - row read_energy and its shares
-     - STATUS_V2
+     - not yet re-run on this design; see signoff/pending
    * - V3
      - the replica waits too long at the slow corners
      - medium
      - DONE follows the slowest column's GBL by 0.1 to 0.3 ns, set with mismatch
      - project row replica_margin (bounce, mismatch samples)
-     - STATUS_V3
+     - not yet re-run on this design; see signoff/pending
    * - V4
      - restore off at RS makes CB carry the word line's whole charge
      - medium
      - restore feeds RWL from VDD until the injection starts
      - boost unclamped_margin_v and spread at every corner
-     - STATUS_V4
+     - not yet re-run on this design; see signoff/pending
    * - V5
      - a 0.3 pJ boost is impossible at the first cut's clamp level
      - high
      - clamp near VDD + 0.45 to 0.6 V, CB about once the load, small C_X
      - boost e_1x_pj and unclamped_margin_v
-     - STATUS_V5
+     - not yet re-run on this design; see signoff/pending
    * - V6
      - the replica always reads back-to-back, its X not restored
      - medium
      - X restored within 20 mV in the 2.5 ns low phase
      - boost x_deficit_mv, dv2_v; readpath fresh and back-to-back reads
-     - STATUS_V6
+     - not yet re-run on this design; see signoff/pending
    * - V7
      - the ready sensor doubles a scaled replica's row load
      - medium
      - the sensor counted in the replica's row load; PCHLB at least 0.31 ns before the next CLK rise
      - project row pchlb_lead (readpath, ss_hot and ss_cold)
-     - STATUS_V7
+     - not yet re-run on this design; see signoff/pending
