@@ -9,7 +9,7 @@ AROW rail-bounce bench
 * rail, so the bounce is the same disturbance at every corner; the deck learns its corner only
 * through {vdd} and the models.  In the read cycles the column's own switching adds to it:
 * aimed at 160 mV, the read cycles gave 198 to 214 mV on the weaker rail and 214 to 259 mV on
-* the larger (this session's CI run, 50 samples), so the 150 mV row holds with margin but the
+* the larger (CI run of commit d6f85be, 50 samples), so the 150 mV row holds with margin but the
 * larger rail exceeds the 150 to 200 mV window of review R7 (open, in signoff/pending).
 * The aggressor switches six times in every read cycle, at CLK rise + 0.45, 1.05, 1.65, 2.25,
 * 2.85 and 3.45 ns: after the precharge release, during the word line's rise, through the

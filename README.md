@@ -9,7 +9,7 @@ back the speed that a thick-oxide select costs. Two 8-cell local bit-lines per c
 meet in a static NAND on a short global bit-line; a latch opened by a replica of the read path
 holds each port's word.
 
-This is the first cut (issue "First cut: the whole AROW macro at transistor level"): every block
+This is the first cut: every block
 at transistor level, every bench, judged by the sign-off in CI. What is not met yet is listed in
 `signoff/pending`, which CI prints.
 
@@ -75,7 +75,7 @@ generators' output, runs `make test`, prints `signoff/pending` and its own wall 
 
 ## Results
 
-Figures of the sign-off run of `.ci/run` on a clean clone of this design (this session's CI run:
+Figures of the sign-off run of `.ci/run` on a clean clone of this design (the CI run of commit d6f85be:
 SIGNOFF OPEN, 56 minutes of wall time on 8 cores, 340 core-minutes), judged against the
 specification's limits (signoff/arow.limits.toml). All on the schematic: the segment is not drawn
 yet. Corners: tt, ss_hot, ss_cold, sf_hot, ff_hot.

@@ -22,7 +22,7 @@ bench and corner that showed them. Newest last.
 5. **Boost capacitor and clamp sense too small.** With CB 12 x 12 um and a 1 um clamp sense
    device, the clamp level sat above the unclamped boost, so the load set the peak (spread 120
    to 160 mV). Fix: CB 16 x 16 um, sense device 12 um, Y paced by a 4 um pull-up; spread 41 to
-   85 mV (boost bench, all corners, helper's runs of that version). The unclamped margin at 2x load is still below the
+   85 mV (boost bench, all corners, signoff sim runs of that version). The unclamped margin at 2x load is still below the
    +0.1 V of review R1 at tt and the ss corners: open, see signoff/pending.
 
 ## Bit cell and read path
@@ -60,7 +60,7 @@ bench and corner that showed them. Newest last.
     8 um, RSB's rise waits for a delayed copy of RS (below), the ready sensor's first stage is
     three times wider, and the input latches reopen a delay after CKE falls rather than on
     PCHLB (rf_ctrl). readpath then read 3.16 ns at ss_hot and 3.27 ns at ss_cold (sim of that version; 2.95
-    and 3.06 ns in this session's CI run of the final one).
+    and 3.06 ns in the CI run of commit d6f85be).
 12. **M7's gate kick at RS fall set the peak.** Turning M7 off fast with RS (a 2 um pull-up on
     its gate) kicked RWL up through M7's gate-drain capacitance after the boost: the 0.5x peak
     rose 86 mV and the spread reached 138 to 178 mV (boost bench, ss_cold). Fix: RSB falls with
