@@ -27,6 +27,8 @@ import sys
 
 MARGIN = 0.050          # V above VDD that makes a net boosted
 DRIVER = "rf_wldrv"
+# the replica's driver: rf_wldrv scaled by macro/gen_macro.py, same nets, so the same boosted nets
+SCALED = ("rf_wldrv_rep",)
 TOP = "arow"
 HV = {"sg13_hv_nmos", "sg13_hv_pmos"}
 LV = {"sg13_lv_nmos", "sg13_lv_pmos"}
@@ -373,9 +375,9 @@ def main():
         boosted = set()
         ndrv = 0
         for (ipath, kind, model, flat) in devices:
-            if kind == "inst" and model == DRIVER:
+            if kind == "inst" and (model == DRIVER or model in SCALED):
                 ndrv += 1
-                m = dict(zip(defs[DRIVER][0], flat))
+                m = dict(zip(defs[model][0], flat))
                 for loc in local:
                     boosted.add(m.get(loc, ipath + "." + loc))
         if ndrv == 0:

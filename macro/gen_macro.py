@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Writes macro/rf_col.sp and macro/arow.sp, the levels above AROW's leaf blocks.
+"""Writes macro/rf_col.sp, macro/arow.sp and macro/rf_wldrv_rep.sp, the levels above AROW's leaf blocks.
 
 Both files are generated: edit this script, then run `python3 macro/gen_macro.py`
 (`make macro`).  The structure follows the architecture's block diagram; wire loads are
@@ -78,6 +78,70 @@ def column():
     return "\n".join(o) + "\n"
 
 
+# ---------------------------------------------------------------- the replica's driver
+REP_SCALE = 0.5     # the replica's word line is a half-scale row (architecture, V7)
+MIN_FINGER = {"sg13_lv_nmos": 0.15, "sg13_lv_pmos": 0.15, "sg13_hv_nmos": 0.15, "sg13_hv_pmos": 0.15}
+
+
+def _um(v):
+    """'0.30u' -> 0.30 (um); '1.02p' -> 1.02 (um2 as written: p for area, u for length)."""
+    return float(v[:-1])
+
+
+def wldrv_rep(src=os.path.join(HERE, "..", "cells", "rf_wldrv.sp")):
+    """rf_wldrv_rep: rf_wldrv with every device at REP_SCALE of its width (halved fingers where
+    the count is even, else narrower fingers), junctions scaled alike: the same waveform into
+    REP_SCALE of the load at REP_SCALE of the charge."""
+    o = [HEAD, "* rf_wldrv_rep: the replica's word-line driver, rf_wldrv (cells/rf_wldrv.sp) with every",
+         f"* device at {REP_SCALE} of its width, junction areas and perimeters alike.",
+         "* A level above the leaves, .included by macro/rf_replica.sp and never listed in signoff/arow.toml."]
+    inside = False
+    kept = []
+    for line in open(src):
+        t = line.split()
+        if not t or line.startswith("*"):
+            continue
+        if t[0].lower() == ".subckt":
+            if t[1] != "rf_wldrv":
+                raise SystemExit(f"{src}: unexpected subcircuit {t[1]}")
+            inside = True
+            o.append(".subckt rf_wldrv_rep " + " ".join(t[2:]))
+            continue
+        if t[0].lower() == ".ends":
+            o.append(".ends rf_wldrv_rep")
+            inside = False
+            continue
+        if not inside:
+            continue
+        if not t[0].upper().startswith("X") or len(t) < 6:
+            raise SystemExit(f"{src}: cannot scale the line: {line.strip()}")
+        model = t[5]
+        if model not in MIN_FINGER:
+            raise SystemExit(f"{src}: device model {model} is not a kit MOS: {line.strip()}")
+        par = dict(x.split("=", 1) for x in t[6:])
+        w, ng = _um(par["w"]), int(par.get("ng", "1"))
+        if ng % 2 == 0:
+            w2, ng2 = w * REP_SCALE, int(ng * REP_SCALE)
+        else:
+            w2, ng2 = w * REP_SCALE, ng
+        if w2 / ng2 < MIN_FINGER[model] - 1e-9:
+            kept.append(t[0])       # a minimum finger stays as drawn in the full driver
+            o.append(" ".join(t))
+            continue
+        par["w"] = f"{w2:.4g}u"
+        par["ng"] = str(ng2)
+        for k in ("as", "ad"):
+            if k in par:
+                par[k] = f"{_um(par[k]) * REP_SCALE:.4g}p"
+        for k in ("ps", "pd"):
+            if k in par:
+                par[k] = f"{_um(par[k]) * REP_SCALE:.4g}u"
+        o.append(" ".join(t[:6] + [f"{k}={v}" for k, v in par.items()]))
+    if kept:
+        o.insert(4, "* Kept at full size (fingers at the minimum width): " + " ".join(kept))
+    return "\n".join(o) + "\n"
+
+
 # ---------------------------------------------------------------- the macro
 # Control-net wire loads (estimates until the macro is drawn, 0.2 fF/um):
 WIRE = {
@@ -143,7 +207,7 @@ def macro():
 if __name__ == "__main__":
     import sys
     bad = 0
-    for name, text in (("rf_col.sp", column()), ("arow.sp", macro())):
+    for name, text in (("rf_col.sp", column()), ("arow.sp", macro()), ("rf_wldrv_rep.sp", wldrv_rep())):
         path = os.path.join(HERE, name)
         if "--check" in sys.argv:
             old = open(path).read() if os.path.exists(path) else ""

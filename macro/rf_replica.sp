@@ -3,21 +3,25 @@
 * It fires from CKE in every cycle in which either port reads (REN = REA | REB, latched),
 * through the same gates as a decoder output, and gives rf_ctrl two timing signals:
 *   DONE rises once the replica's GBL has fallen: the latest a real 0 read can settle, since
-*        the replica's RWL carries a full row's gate load, its LBL a full segment and its
+*        the replica's RWL is a half-scale row (driver and load), its LBL a full segment and its
 *        GBL the real load plus a margin capacitor (CMARG);
 *   RDY  is high while the replica RWL is below about 0.3 V (rf_rdysense, sg13_hv input):
 *        the word-line drivers have re-armed, so the local precharge may start.
 * Its one active cell always stores 0: its write pair is held on with WBL low.
+.include $ROOT/macro/rf_wldrv_rep.sp
 .subckt rf_replica CKE REN PCHLB PCHGB DONE RDY VDD VSS
-* RS as a decoder output makes it (rf_dec4): the clock-gating nand2_1 with the decode (here
-* the enable REN) high, then the inv_4 output stage
+* The replica's word line is a half-scale row (V7): its driver is rf_wldrv_rep, rf_wldrv with every
+* device at half width (macro/gen_macro.py), so the same waveform at half the charge; its load half a row's: 8
+* read-select gates, the ready sensor's sg13_hv gates and wire.  RS as a decoder output makes
+* it (rf_dec4): the clock-gating nand2_1 with the decode (here the enable REN) high, then the
+* output stage at half the decoder's inv_4, for the same RS edge into half the gate load
 XgP RSP CKE REN VDD VSS sg13g2_nand2_1
-XgB RSR RSP VDD VSS sg13g2_inv_4
-Xdrv RSR RWLR VDD VSS rf_wldrv
+XgB RSR RSP VDD VSS sg13g2_inv_2
+Xdrv RSR RWLR VDD VSS rf_wldrv_rep
 * the always-0 cell on the replica LBL, row 0
 Xa0 VDD VSS VDD RWLR VSS LBLR VDD VDD VSS rf_bitcell
-* 15 cells that give RWLR a full row of read-select gates; they store 1 with their LBL at
-* VDD, so they draw no read current
+* 7 cells that with Xa0 give RWLR half a row of read-select gates (4.4 fF for eight, switched
+* 0 to VDD at tt); they store 1 with their LBL at VDD, so they draw no read current
 Xl1 VDD VDD VSS RWLR VSS VDD VDD VDD VSS rf_bitcell
 Xl2 VDD VDD VSS RWLR VSS VDD VDD VDD VSS rf_bitcell
 Xl3 VDD VDD VSS RWLR VSS VDD VDD VDD VSS rf_bitcell
@@ -25,14 +29,6 @@ Xl4 VDD VDD VSS RWLR VSS VDD VDD VDD VSS rf_bitcell
 Xl5 VDD VDD VSS RWLR VSS VDD VDD VDD VSS rf_bitcell
 Xl6 VDD VDD VSS RWLR VSS VDD VDD VDD VSS rf_bitcell
 Xl7 VDD VDD VSS RWLR VSS VDD VDD VDD VSS rf_bitcell
-Xl8 VDD VDD VSS RWLR VSS VDD VDD VDD VSS rf_bitcell
-Xl9 VDD VDD VSS RWLR VSS VDD VDD VDD VSS rf_bitcell
-Xl10 VDD VDD VSS RWLR VSS VDD VDD VDD VSS rf_bitcell
-Xl11 VDD VDD VSS RWLR VSS VDD VDD VDD VSS rf_bitcell
-Xl12 VDD VDD VSS RWLR VSS VDD VDD VDD VSS rf_bitcell
-Xl13 VDD VDD VSS RWLR VSS VDD VDD VDD VSS rf_bitcell
-Xl14 VDD VDD VSS RWLR VSS VDD VDD VDD VSS rf_bitcell
-Xl15 VDD VDD VSS RWLR VSS VDD VDD VDD VSS rf_bitcell
 * 7 unselected cells storing 1 on the replica LBL, as a segment's drains and leakage
 Xb1 VDD VDD VSS VSS VSS LBLR VDD VDD VSS rf_bitcell
 Xb2 VDD VDD VSS VSS VSS LBLR VDD VDD VSS rf_bitcell
@@ -48,8 +44,9 @@ Xm LBLR VDD GBLR VDD VSS rf_merge
 Xo PCHGB VSS GBLR QR VDD VSS rf_rdout
 Xd DONE GBLR VDD VSS sg13g2_inv_1
 Xs RWLR RDY VDD VSS rf_rdysense
-* wire loads: a full row (26 fF), a full segment (6.4 fF), the GBL (2 fF) plus the margin
-Xc_RWLR RWLR VSS cparasitic c=26f
+* wire loads: half a row (13 fF of wire and 4.4 fF of gates) less the ready sensor's input
+* (7.9 fF at tt, 0 to VDD), a full segment (6.4 fF), the GBL (2 fF) plus the margin
+Xc_RWLR RWLR VSS cparasitic c=5.2f
 Xc_LBLR LBLR VSS cparasitic c=6.4f
 Xc_GBLR GBLR VSS cparasitic c=2f
 Xc_MARG GBLR VSS cparasitic c=3f
