@@ -15,7 +15,7 @@ BENCHES = ["write", "droop", "leak", "boost", "readpath"]
 SHOWN = {
     "write": ["t_flip_ns", "held_errors"],
     "droop": ["droop_mv", "nand_trip_v"],
-    "leak": ["ratio"],
+    "leak": ["ratio", "i_core_pa", "i_twin_pa"],
     "boost": ["dv_v", "spread_mv", "unclamped_margin_v", "e_1x_pj", "x_deficit_mv"],
     "readpath": ["t_access_ns", "boost_lead_ns", "pchlb_lead_ns"],
 }
