@@ -217,7 +217,11 @@ def read_wrdata(path):
                 raise ValueError(f"{path}:{n}: {len(parts)} fields, expected {len(header)}")
             for i, x in enumerate(parts):
                 cols[i].append(float(x))
+    if not cols[0]:
+        raise ValueError(f"{path}: no data rows")
     names = [h.lower() for h in header]
+    if len(set(names)) != len(names):
+        raise ValueError(f"{path}: a column name appears twice")
     return names, dict(zip(names, cols))
 
 
@@ -249,6 +253,51 @@ def crossings(t, y, level, t_from, t_to):
             if t_from <= tc <= t_to:
                 out.append(tc)
     return out
+
+
+def edges(t, y, level, t_from, t_to, rising=None):
+    """Crossings of `level` within [t_from, t_to] in one direction: rising=True keeps those
+    where y goes from below to at-or-above the level, False those going the other way, None
+    both (as crossings())."""
+    out = []
+    for i in range(1, len(t)):
+        if t[i] < t_from or t[i - 1] > t_to:
+            continue
+        a, b = y[i - 1] - level, y[i] - level
+        up = a < 0 <= b
+        down = a >= 0 > b
+        if not (up or down) or (rising is True and not up) or (rising is False and not down):
+            continue
+        tc = t[i - 1] + (t[i] - t[i - 1]) * (-a) / (b - a) if b != a else t[i]
+        if t_from <= tc <= t_to:
+            out.append(tc)
+    return out
+
+
+def first_edge(t, y, level, t_from, t_to, rising, what):
+    """The first crossing of `level` in the given direction within [t_from, t_to]; raises
+    ValueError naming `what` when there is none."""
+    cr = edges(t, y, level, t_from, t_to, rising)
+    if not cr:
+        sense = {True: "rise through", False: "fall through", None: "cross"}[rising]
+        raise ValueError(f"{what} does not {sense} {level:.4g} V between "
+                         f"{t_from * 1e9:.3f} and {t_to * 1e9:.3f} ns")
+    return cr[0]
+
+
+def window(t, y, t_from, t_to, what):
+    """The samples of y with t_from <= t <= t_to; raises ValueError when there are none."""
+    pts = [v for tt, v in zip(t, y) if t_from <= tt <= t_to]
+    if not pts:
+        raise ValueError(f"{what}: no samples between {t_from * 1e9:.3f} and {t_to * 1e9:.3f} ns")
+    return pts
+
+
+def column(col, name):
+    """The waveform `name` of a wrdata file; raises ValueError naming it when it is missing."""
+    if name not in col:
+        raise ValueError(f"the waveform file has no column {name}")
+    return col[name]
 
 
 def figure(name, value):
