@@ -9,7 +9,7 @@ CONFIG  := signoff/arow.toml
 CORNER  ?= tt
 BENCH   ?= boost
 
-.PHONY: all setup macro benches check-generated demo sim test crossings clean
+.PHONY: all setup macro benches check-generated demo sim test crossings clean unit
 
 all: demo
 
@@ -47,6 +47,11 @@ demo: $(VPY)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 test:
 	@rc=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || rc=1; done; exit $$rc
+
+# Unit tests of the benches' own scripts (schedules, post scripts, hvcheck): synthetic
+# waveforms and netlists only, no simulator, no network.
+unit:
+	python3 -m unittest discover -s tests/unit -v
 
 # The crossings of the specification's ranges, outside CI: each block's shortest bench at
 # every corner of crossings/arow_crossings.toml, recorded in doc/crossings.md.
