@@ -92,14 +92,17 @@ def readpath():
     cyc = ab.readpath_schedule()
     top = "xdut.x0"
     inner = [f"{top}.cke", f"{top}.rsa0", f"{top}.rwla0", f"{top}.xcol15.lbla0",
-             f"{top}.xcol15.gbla", f"{top}.lea", f"{top}.pchlb", f"{top}.pchgb", f"{top}.lg"]
+             f"{top}.xcol15.gbla", f"{top}.lea", f"{top}.pchlb", f"{top}.pchgb", f"{top}.lg",
+             f"{top}.xcol15.xcore.xmrg.n"]
     vecs = ["v(CLK)"] + [f"v(QA{i})" for i in range(16)] + [f"v({n})" for n in inner]
     return waveform_deck("read access", [
         "Read access on the whole macro (review R6): word 0 on port A, whose top segment in",
         "column 15 is rf_core and whose word-line driver is rf_core's own.",
         *[f"cycle {k}: {c.note}" for k, c in enumerate(cyc)],
         "benches/post_readpath.py judges the waveforms: t_access_ns is CLK pin (50 %) to the",
-        "last 50 % crossing of each latched output, worst bit, both data values."],
+        "last 50 % crossing of each latched output, worst bit, both data values;",
+        "boost_lead_ns is rf_core's merge NAND output at VDD/2 minus RWLA0 at VDD + 0.9 dV in",
+        "the 0-reads; pchlb_lead_ns is PCHLB's fall before the next CLK rise."],
         cyc, vecs, "readpath.dat")
 
 
