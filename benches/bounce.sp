@@ -1,26 +1,33 @@
 AROW rail-bounce bench
 * No false read under rail bounce (review R7; second review, case 4).
 * One column of the macro (column 15, with rf_core) with its control, port A's decoder and
-* word-line drivers and both replicas, on rails VDDN/VSSN that it shares with an aggressor
+* word-line drivers and the read replica, on rails VDDN/VSSN that it shares with an aggressor
 * of sg13g2 inverters.  The rails reach the ideal supply through 0.5 nH each.
-* The aggressor's size (its number of cells) is calibrated in the run: a short aggressor-only
-* transient with the column idle, then alterparam and reset, four times (the rail load grows
-* with the aggressor, so one step does not settle the size), aiming at 160 mV on the weaker
-* rail, so the bounce is the same disturbance at every corner; the deck learns its corner only
-* through {vdd} and the models.  In the read cycles the column's own switching adds to it:
-* aimed at 160 mV, the read cycles gave 198 to 214 mV on the weaker rail and 214 to 259 mV on
-* the larger (CI run of commit d6f85be, 50 samples), so the 150 mV row holds with margin but the
-* larger rail exceeds the 150 to 200 mV window of review R7 (open, in signoff/pending).
+* The aggressor's size (its number of cells) is calibrated in the run, in one pass: a short
+* aggressor-only transient with the column idle (CLK held low) in which 48, 80 and 112 cells
+* switch at 2.5, 5.75 and 9.0 ns (the rails ring down to a few per cent of a bounce in 2 ns, so
+* each is measured alone), each with the banks in the static states that the read cycles give
+* that size (an idle bank's outputs are all high and its 60 fF loads decouple the rails, a
+* switching bank's half of them: the bounce depends on it), then the size at which the weaker
+* rail's bounce reaches 160 mV on the power law through the two nearest sizes (the bounce grows
+* faster than the size),
+* set by alterparam and reset, so the bounce is the same disturbance at every corner; the deck
+* learns its corner only through {vdd} and the models.  In the read cycles the column's own
+* switching and the ringing of the events before add to it.
 * The aggressor switches six times in every read cycle, at CLK rise + 0.45, 1.05, 1.65, 2.25,
 * 2.85 and 3.45 ns: after the precharge release, during the word line's rise, through the
 * evaluation and while LE is high; half its cells rise while half fall, so both rails bounce at
 * each event, and successive events reverse the direction.
 * Data (.ic): word 0 holds 1 in this column, words 1-7 hold 0 (an all-ones word whose other
 * cells store zeros), word 8 holds 1 and words 9-15 hold 0, so each read of word 0 or 8 has a
-* wholly zero, unselected other segment on the same merge.
-* Cycles: read word 0, word 8, word 0 (the ones: Q must stay high throughout cycles 1 and 2),
-* then word 1 (a zero: Q must fall).  benches/post_bounce.py counts false zeros and measures
-* the bounce at the column's own rail pins on the aggressor's events.
+* wholly zero, unselected other segment on the same merge.  QA starts high (.ic on its latch).
+* Cycles: read word 0 and word 8 (the ones: QA must stay high throughout both cycles), then
+* word 1 (a zero: QA must fall) and word 1 again, back to back (QA must stay low).
+* benches/post_bounce.py counts false zeros and lost zeros, measures the bounce at the
+* column's own rail pins on the aggressor's events, the replica's margin (DONE after the
+* column's GBL in the two zero reads) and the merge NAND's margin in the one reads: the
+* lowest LBL above the local VSS minus the NAND trip, which two rf_merge copies on the ideal
+* supply give in the same run, each with one input ramped slowly from VDD to 0.
 .include $ROOT/macro/rf_col.sp
 .include $ROOT/macro/rf_replica.sp
 .param lrail=0.5n
@@ -36,7 +43,9 @@ Rvss VSSN 0 20
 * Its size is agg = b0 + 2 b1 + 4 b2 + 8 b3 + 16 b4 + 32 b5 + 64 b6 copies of an inv_8 with 60 fF of
 * wire and fan-out in each half; bit g switches a bank of 2^g copies (a bank whose bit is 0
 * sits still), so the calibration can set any size from 1 to 127 with alterparam.
-.param b0=0 b1=0 b2=0 b3=1 b4=0 b5=0 b6=0
+* cal = 1 in the calibration transient: the banks follow CAL0..CAL6 and the clock is held low;
+* cal = 0 in the read cycles: the banks chosen by b0..b6 follow AGGU.
+.param cal=1 b0=0 b1=0 b2=0 b3=0 b4=0 b5=0 b6=0
 .subckt agg1 A Y VDD VSS
 X1 Y A VDD VSS sg13g2_inv_8
 Xc Y VSS cparasitic c=60f
@@ -65,7 +74,8 @@ Xb A Y VDD VSS agg16
 Xa A Y VDD VSS agg32
 Xb A Y VDD VSS agg32
 .ends agg64
-* banks: P halves follow AGGU (the unit timing waveform), N halves its complement
+* banks: P halves follow AGGU (the unit timing waveform), N halves its complement; in the
+* calibration, the P and N halves of banks 4, 5 and 6 follow CP4..CP6 and CN4..CN6
 BP0 AP0 0 V = {vdd*b0} * v(AGGU)
 BN0 AN0 0 V = {vdd*b0} * (1 - v(AGGU))
 BP1 AP1 0 V = {vdd*b1} * v(AGGU)
@@ -74,12 +84,12 @@ BP2 AP2 0 V = {vdd*b2} * v(AGGU)
 BN2 AN2 0 V = {vdd*b2} * (1 - v(AGGU))
 BP3 AP3 0 V = {vdd*b3} * v(AGGU)
 BN3 AN3 0 V = {vdd*b3} * (1 - v(AGGU))
-BP4 AP4 0 V = {vdd*b4} * v(AGGU)
-BN4 AN4 0 V = {vdd*b4} * (1 - v(AGGU))
-BP5 AP5 0 V = {vdd*b5} * v(AGGU)
-BN5 AN5 0 V = {vdd*b5} * (1 - v(AGGU))
-BP6 AP6 0 V = {vdd*b6} * v(AGGU)
-BN6 AN6 0 V = {vdd*b6} * (1 - v(AGGU))
+BP4 AP4 0 V = {vdd*b4} * v(AGGU) + {vdd*cal} * v(CP4)
+BN4 AN4 0 V = {vdd*b4} * (1 - v(AGGU)) + {vdd*cal} * v(CN4)
+BP5 AP5 0 V = {vdd*b5} * v(AGGU) + {vdd*cal} * v(CP5)
+BN5 AN5 0 V = {vdd*b5} * (1 - v(AGGU)) + {vdd*cal} * v(CN5)
+BP6 AP6 0 V = {vdd*b6} * v(AGGU) + {vdd*cal} * v(CP6)
+BN6 AN6 0 V = {vdd*b6} * (1 - v(AGGU)) + {vdd*cal} * v(CN6)
 XP0 AP0 YP0 VDDN VSSN agg1
 XN0 AN0 YN0 VDDN VSSN agg1
 XP1 AP1 YP1 VDDN VSSN agg2
@@ -151,24 +161,42 @@ Xl_QA QA 0 cparasitic c=5f
 
 * ---- stimulus (ideal sources referred to the outside ground)
 * bench clock: 100 ps edges through 100 ohm; first rise at 4.5 ns, period 6.5 ns (4.0 high)
-Vclk CLKS 0 pwl(0 0 4.5n 0 4.625n {vdd} 8.5n {vdd} 8.625n 0 11n 0 11.125n {vdd} 15n {vdd}
+Vclk CLKP 0 pwl(0 0 4.5n 0 4.625n {vdd} 8.5n {vdd} 8.625n 0 11n 0 11.125n {vdd} 15n {vdd}
 + 15.125n 0 17.5n 0 17.625n {vdd} 21.5n {vdd} 21.625n 0 24n 0 24.125n {vdd} 28n {vdd} 28.125n 0)
+BCLK CLKS 0 V = (1 - {cal}) * v(CLKP)
 Rclk CLKS CLK 100
-* read addresses: word 0, 8, 0, 1 (changed 100 ps after CLK falls); REA high, REB low
-Vra0 RAA0 0 pwl(0 0 21.6n 0 21.725n {vdd})
+* read addresses: word 0, 8, 1, 1 (changed 100 ps after CLK falls); REA high, REB low
+Vra0 RAA0 0 pwl(0 0 15.1n 0 15.225n {vdd})
 Vra1 RAA1 0 0
 Vra2 RAA2 0 0
 Vra3 RAA3 0 pwl(0 0 8.6n 0 8.725n {vdd} 15.1n {vdd} 15.225n 0)
 Vrea REA 0 {vdd}
 Vreb REB 0 0
 Vwd WD 0 0
-* the aggressor's unit timing waveform (0..1 V): a calibration event at 2.5 ns (column idle,
-* CLK low), then six events in each read cycle.  Edges of 30 ps.
+* the aggressor's unit timing waveform (0..1 V): an event at 2.5 ns (column idle, CLK low),
+* then six events in each read cycle.  Edges of 30 ps.
 Vagg AGGU 0 pwl(0 0 2.5n 0 2.53n 1
 + 4.95n 1 4.98n 0 5.55n 0 5.58n 1 6.15n 1 6.18n 0 6.75n 0 6.78n 1 7.35n 1 7.38n 0 7.95n 0 7.98n 1
 + 11.45n 1 11.48n 0 12.05n 0 12.08n 1 12.65n 1 12.68n 0 13.25n 0 13.28n 1 13.85n 1 13.88n 0 14.45n 0 14.48n 1
 + 17.95n 1 17.98n 0 18.55n 0 18.58n 1 19.15n 1 19.18n 0 19.75n 0 19.78n 1 20.35n 1 20.38n 0 20.95n 0 20.98n 1
 + 24.45n 1 24.48n 0 25.05n 0 25.08n 1 25.65n 1 25.68n 0 26.25n 0 26.28n 1 26.85n 1 26.88n 0 27.45n 0 27.48n 1)
+* calibration waveforms (0..1 V, edges of 30 ps) of the P and N halves of banks 4 (16 cells),
+* 5 (32) and 6 (64); banks 0 to 3 stay idle.  48 cells (banks 4 and 5) switch at 2.5 ns; at
+* 3.75 ns bank 5 goes idle and bank 6 is set to switch; 80 cells (banks 4 and 6) switch at
+* 5.75 ns; at 7.0 ns bank 5 is set to switch; 112 cells (banks 4, 5, 6) switch at 9.0 ns
+VCP4 CP4 0 pwl(0 0 2.50n 0 2.53n 1 5.75n 1 5.78n 0 9.00n 0 9.03n 1)
+VCN4 CN4 0 pwl(0 1 2.50n 1 2.53n 0 5.75n 0 5.78n 1 9.00n 1 9.03n 0)
+VCP5 CP5 0 pwl(0 0 2.50n 0 2.53n 1 3.75n 1 3.78n 0 9.00n 0 9.03n 1)
+VCN5 CN5 0 pwl(0 1 2.50n 1 2.53n 0 7.00n 0 7.03n 1 9.00n 1 9.03n 0)
+VCP6 CP6 0 pwl(0 0 5.75n 0 5.78n 1 9.00n 1 9.03n 0)
+VCN6 CN6 0 pwl(0 0 3.75n 0 3.78n 1 5.75n 1 5.78n 0 9.00n 0 9.03n 1)
+
+* ---- the merge NAND's trip: two rf_merge on the ideal supply, one input of each ramped from
+* VDD to 0 over the read cycles (about 40 mV/ns, slow against the NAND's own edge), the other
+* held at VDD; the ramp's value where a NAND's output rises through VDD/2 is that input's trip
+Vtrip TRIPIN 0 pwl(0 {vdd} 4.5n {vdd} 28.5n 0)
+Xtrip0 TRIPIN VDDI VDDI VDDI 0 rf_merge
+Xtrip1 VDDI TRIPIN VDDI VDDI 0 rf_merge
 
 * ---- data: .ic on the cells of this column (rf_core holds rows 0-7)
 .ic v(xcol.xcore.xc0.q)={vdd} v(xcol.xcore.xc0.qb)=0
@@ -187,67 +215,98 @@ Vagg AGGU 0 pwl(0 0 2.5n 0 2.53n 1
 .ic v(xcol.xs1.xc5.q)=0 v(xcol.xs1.xc5.qb)={vdd}
 .ic v(xcol.xs1.xc6.q)=0 v(xcol.xs1.xc6.qb)={vdd}
 .ic v(xcol.xs1.xc7.q)=0 v(xcol.xs1.xc7.qb)={vdd}
+* QA's latch holds a one (its node S low), so a false zero shows in the first read as well
+.ic v(xcol.xoa.s)=0 v(QA)={vdd}
 
 * no operating point (uic): the cells start from their .ic states and every other node from
 * 0 V; the rails settle through their 25 ps L/R within the first nanosecond.  The default
 * relative tolerance (1e-3) serves these edges of a few hundred millivolts.
 .options reltol=1e-3
-.save v(CLK) v(VDDN) v(VSSN) v(VDDI) v(QA) v(LEA) v(PCHLB) v(RWLA0) v(AGGU)
+.save v(CLK) v(VDDN) v(VSSN) v(VDDI) v(QA) v(LEA) v(PCHLB) v(RWLA0) v(AGGU) v(DONE)
++ v(xcol.gbla) v(xcol.lbla0) v(xcol.lbla1) v(TRIPIN) v(xtrip0.n) v(xtrip1.n)
 .control
 set wr_singlescale
 set wr_vecnames
-* calibration: the aggressor alone (CLK low, the column precharged and idle), four times; its
-* size scales its current, so the weaker rail's bounce scales with it
-set aggs = 8
-repeat 4
-  tran 20p 3.3n uic
-  let vnom = v(VDDI)[0]
-  meas tran vdn min v(VDDN) from=2.45n to=3.2n
-  meas tran vsp max v(VSSN) from=2.45n to=3.2n
-  let b = vnom - vdn
-  if vsp < b
-    let b = vsp
-  end
-  let n = ceil($aggs * 0.160 / b)
-  if n < 1
-    let n = 1
-  end
-  if n > 127
-    let n = 127
-  end
-  set aggs = "$&n"
-  let r = n
-  let g0 = r - 2 * floor(r / 2)
-  let r = floor(r / 2)
-  let g1 = r - 2 * floor(r / 2)
-  let r = floor(r / 2)
-  let g2 = r - 2 * floor(r / 2)
-  let r = floor(r / 2)
-  let g3 = r - 2 * floor(r / 2)
-  let r = floor(r / 2)
-  let g4 = r - 2 * floor(r / 2)
-  let r = floor(r / 2)
-  let g5 = r - 2 * floor(r / 2)
-  let r = floor(r / 2)
-  let g6 = r - 2 * floor(r / 2)
-  set s0 = "$&g0"
-  set s1 = "$&g1"
-  set s2 = "$&g2"
-  set s3 = "$&g3"
-  set s4 = "$&g4"
-  set s5 = "$&g5"
-  set s6 = "$&g6"
-  alterparam b0 = $s0
-  alterparam b1 = $s1
-  alterparam b2 = $s2
-  alterparam b3 = $s3
-  alterparam b4 = $s4
-  alterparam b5 = $s5
-  alterparam b6 = $s6
-  reset
+* calibration, one pass: the aggressor alone (CLK held low, the column precharged and idle)
+* at 48, 80 and 112 cells; the weaker rail's bounce (VDDN's drop or VSSN's rise, whichever is
+* smaller) within 0.75 ns of each event; the size for 160 mV on the power law through the two
+* nearest sizes (the lower pair below 80 cells, the upper pair above)
+tran 20p 9.8n uic
+let vnom = v(VDDI)[0]
+meas tran vdn1 min v(VDDN) from=2.45n to=3.25n
+meas tran vsp1 max v(VSSN) from=2.45n to=3.25n
+meas tran vdn2 min v(VDDN) from=5.70n to=6.50n
+meas tran vsp2 max v(VSSN) from=5.70n to=6.50n
+meas tran vdn3 min v(VDDN) from=8.95n to=9.75n
+meas tran vsp3 max v(VSSN) from=8.95n to=9.75n
+let b1 = vnom - vdn1
+if vsp1 < b1
+  let b1 = vsp1
 end
+let b2 = vnom - vdn2
+if vsp2 < b2
+  let b2 = vsp2
+end
+let b3 = vnom - vdn3
+if vsp3 < b3
+  let b3 = vsp3
+end
+echo "calibration: weaker rail $&b1 V at 48 cells, $&b2 V at 80, $&b3 V at 112"
+let sa = 48
+let sb = 80
+let ba = b1
+let bb = b2
+if b2 < 0.160
+  let sa = 80
+  let sb = 112
+  let ba = b2
+  let bb = b3
+end
+if bb > ba
+  let alpha = ln(bb / ba) / ln(sb / sa)
+  let n = ceil(sa * exp(ln(0.160 / ba) / alpha))
+else
+  let n = ceil(sb * 0.160 / bb)
+end
+if n < 1
+  let n = 1
+end
+if n > 127
+  let n = 127
+end
+set aggs = "$&n"
+let r = n
+let g0 = r - 2 * floor(r / 2)
+let r = floor(r / 2)
+let g1 = r - 2 * floor(r / 2)
+let r = floor(r / 2)
+let g2 = r - 2 * floor(r / 2)
+let r = floor(r / 2)
+let g3 = r - 2 * floor(r / 2)
+let r = floor(r / 2)
+let g4 = r - 2 * floor(r / 2)
+let r = floor(r / 2)
+let g5 = r - 2 * floor(r / 2)
+let r = floor(r / 2)
+let g6 = r - 2 * floor(r / 2)
+set s0 = "$&g0"
+set s1 = "$&g1"
+set s2 = "$&g2"
+set s3 = "$&g3"
+set s4 = "$&g4"
+set s5 = "$&g5"
+set s6 = "$&g6"
+alterparam cal = 0
+alterparam b0 = $s0
+alterparam b1 = $s1
+alterparam b2 = $s2
+alterparam b3 = $s3
+alterparam b4 = $s4
+alterparam b5 = $s5
+alterparam b6 = $s6
+reset
 echo "agg_cells = $aggs"
 tran 20p 29n uic
-wrdata bounce.dat v(CLK) v(VDDN) v(VSSN) v(QA) v(LEA) v(PCHLB) v(RWLA0) v(AGGU)
+wrdata bounce.dat v(CLK) v(VDDN) v(VSSN) v(QA) v(LEA) v(PCHLB) v(RWLA0) v(AGGU) v(DONE) v(xcol.gbla) v(xcol.lbla0) v(xcol.lbla1) v(TRIPIN) v(xtrip0.n) v(xtrip1.n)
 .endc
 .end
