@@ -42,10 +42,10 @@ demo: $(VPY)
 	signoff sim $(CONFIG) readpath --corner tt
 	$(VPY) doc/plot_read.py build/signoff/arow.sim.readpath/spec/readpath/tt/readpath.dat doc/plots/read.png
 
-# The project's sign-off: every configuration in signoff/ (the macro's rows at every corner
+# The project's sign-off, after the unit tests of the measurement scripts: every configuration in signoff/ (the macro's rows at every corner
 # they name, and the drawn segment's DRC, LVS and extracted rows), each with its own verdict.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-test:
+test: unit
 	@rc=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || rc=1; done; exit $$rc
 
 # Unit tests of the benches' own scripts (schedules, post scripts, hvcheck): synthetic
