@@ -9,7 +9,7 @@ CONFIG  := signoff/arow.toml
 CORNER  ?= tt
 BENCH   ?= boost
 
-.PHONY: all setup macro benches check-generated demo sim test crossings clean unit
+.PHONY: all setup macro benches check-generated demo plots sim test crossings clean unit
 
 all: demo
 
@@ -37,13 +37,18 @@ sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # The demo: the readpath bench writes words 0 and 1 and reads them back on both ports at
-# the typical corner; doc/plots/read.png shows one read (CLK, RWL, LBL, GBL, Q).
+# the typical corner; build/demo/read.png shows one read (CLK, RWL, LBL, GBL, Q).
 demo: $(VPY)
 	signoff sim $(CONFIG) readpath --corner tt
-	$(VPY) doc/plot_read.py build/signoff/arow.sim.readpath/spec/readpath/tt/readpath.dat doc/plots/read.png
+	mkdir -p build/demo
+	$(VPY) doc/plot_read.py build/signoff/arow.sim.readpath/spec/readpath/tt/readpath.dat build/demo/read.png
 
-# The project's sign-off, after the unit tests of the measurement scripts: every configuration in signoff/ (the macro's rows at every corner
-# they name, and the drawn segment's DRC, LVS and extracted rows), each with its own verdict.
+# The committed plot of one read, doc/plots/read.png, from the same run
+plots: demo
+	cp build/demo/read.png doc/plots/read.png
+
+# The project's sign-off, after the unit tests of the measurement scripts: every configuration
+# in signoff/ (the macro's rows at every corner they name, and the drawn segment's DRC, LVS and extracted rows), each with its own verdict.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 test: unit
 	@rc=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || rc=1; done; exit $$rc
