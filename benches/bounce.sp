@@ -220,8 +220,13 @@ Xtrip1 VDDI TRIPIN VDDI VDDI 0 rf_merge
 
 * no operating point (uic): the cells start from their .ic states and every other node from
 * 0 V; the rails settle through their 25 ps L/R within the first nanosecond.  The default
-* relative tolerance (1e-3) serves these edges of a few hundred millivolts.
-.options reltol=1e-3
+* relative tolerance (1e-3) serves these edges of a few hundred millivolts.  KLU, a node
+* tolerance of 0.1 mV and a current tolerance of 0.1 nA took a sample at tt from 97 to 66 s
+* of analysis with every figure the same to 0.2 mV and 0.2 ps (plain ngspice on a copy of
+* this deck, sample 1); a 50 ps step ceiling would save 9 s more but moved the replica margin
+* by 5 ps, and reltol=2e-3 the rail edge by 11 ps.  The step ceiling stays at 20 ps, so the
+* rails' 30 ps edges and their ringing are sampled finely.
+.options reltol=1e-3 klu vntol=1e-4 abstol=1e-10
 .save v(CLK) v(VDDN) v(VSSN) v(VDDI) v(QA) v(LEA) v(PCHLB) v(RWLA0) v(AGGU) v(DONE)
 + v(xcol.gbla) v(xcol.lbla0) v(xcol.lbla1) v(TRIPIN) v(xtrip0.n) v(xtrip1.n)
 .control

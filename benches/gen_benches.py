@@ -63,18 +63,38 @@ def loads():
 GROUPS = [("ctrl", "VddC"), ("dec", "VddD"), ("wl", "VddW"), ("rep", "VddR"), ("array", "VddA")]
 
 
-def tran(cyc, saves):
+# Solver and tolerances of the macro decks (review R10).  Measured on a 28.5 ns cut of the
+# checker at tt with plain ngspice (four cycles; the largest shift of any output's 50 %
+# crossing against the first line):
+#   reltol=1e-3, step ceiling 50 ps (the first cut)               174 s
+#   + klu, vntol=1e-4, abstol=1e-10, step ceiling 200 ps          121 s, 5.5 ps
+#   the same with reltol=2e-3                                       99 s, 23 ps
+#   the same with reltol=1e-3 and method=trap                       87 s, 33 ps
+#   reltol=2e-3 and method=trap                                     71 s, 98 ps
+# ACCURATE serves the benches whose figures are times and energies (readpath, energy);
+# FAST the checker, whose figure is the count of wrong bits sampled 50 ps before the next
+# CLK rise; its outputs move by at most 23 ps against the first line's.
+ACCURATE = ("reltol=1e-3 klu vntol=1e-4 abstol=1e-10", "200p")
+FAST = ("reltol=2e-3 klu vntol=1e-4 abstol=1e-10", "200p")
+
+
+def tran(cyc, saves, opts=ACCURATE):
     """The transient: no operating point (uic) -- the macro's 5,000 devices took minutes of
     gmin stepping -- from the .ic cell states, one low phase (T0) to settle before the first
-    CLK rise; a 50 ps step ceiling, finer at every edge by the time-step control; only the
-    nodes a figure needs are saved.  The macro's edges are hundreds of millivolts in a few
-    tens of picoseconds: the default relative tolerance (1e-3) suffices here and halves the
-    run time against the project-wide 1e-4 that the leaf benches' picoampere figures need."""
-    return [".options reltol=1e-3", f".save {' '.join(saves)}",
-            f".tran 50p {ab.fmt(ab.t_stop(cyc))} uic"]
+    CLK rise; a step ceiling of 200 ps, finer at every edge by the time-step control (the
+    quiet stretches between edges need no more); only the nodes a figure needs are saved.
+    KLU factors the macro's matrix four to seven times faster than the default solver; a node
+    tolerance of 0.1 mV and a current tolerance of 0.1 nA (the leaf benches' picoampere
+    figures keep the defaults) spare Newton iterations on nodes that sit at a rail.  The
+    macro's edges are hundreds of millivolts in a few tens of picoseconds: a relative
+    tolerance of 1e-3 (or 2e-3 for the checker, see FAST) suffices here, against the
+    project-wide 1e-4 that the leaf benches need."""
+    options, ceiling = opts
+    return [f".options {options}", f".save {' '.join(saves)}",
+            f".tran {ceiling} {ab.fmt(ab.t_stop(cyc))} uic"]
 
 
-def waveform_deck(title, purpose, cyc, vecs, datfile):
+def waveform_deck(title, purpose, cyc, vecs, datfile, opts=ACCURATE):
     """A whole-macro deck that runs the schedule and writes the waveforms its post script
     judges (wrdata, one time column)."""
     lines = head(title, purpose)
@@ -82,7 +102,7 @@ def waveform_deck(title, purpose, cyc, vecs, datfile):
     lines += loads()
     lines += ab.sources(cyc)
     lines += ic_lines({})
-    lines += tran(cyc, vecs)
+    lines += tran(cyc, vecs, opts)
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "run",
               f"wrdata {datfile} " + " ".join(vecs), ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -114,7 +134,7 @@ def checker():
         "reads overlapped with writes at the minimum period, port-disabled cycles (review R4),",
         "inputs disturbed at the stated hold after CLK rises and changed 100 ps after CLK falls",
         "(review R5; second review, cases 1 and 3).  benches/post_checker.py counts errors."],
-        cyc, vecs, "checker.dat")
+        cyc, vecs, "checker.dat", FAST)
 
 
 def energy():
