@@ -1,14 +1,22 @@
-* AROW boost bench: three rf_wldrv at 0.5x, 1x and 2x the design read word-line load
+* AROW boost bench: three rf_wldrv at 0.5x, 1x and 2x the design read word-line load, each
+* with a real 8-cell local bit-line segment evaluating a 0-read
 *
-* Load (1x): 26 fF of wire plus 16 read-select gates; each read-select is the bit cell's
-* sg13_hv_nmos w=0.30u l=0.45u (gate on RWL, drain on a precharged bit-line held at VDD by
-* VLBL, source on a conducting sg13_lv data NMOS), as in rf_bitcell.  0.5x: 8 gates and 13 fF;
-* 2x: 32 gates and 52 fF.  RS comes from an sg13g2_buf_4 fed by a 100 ps pulse, as from the
-* decoder's last gate.  Two read cycles: 4.0 ns high, 2.5 ns low, 4.0 ns high (re-arm, R3).
+* Load (1x): 26 fF of wire plus 16 read-select gates: 15 read stacks (the bit cell's sg13_hv
+* read-select w=0.30u l=0.45u, gate on RWL, drain on a bit-line held at VDD by VLBL, source on a
+* conducting sg13_lv data NMOS, as in rf_bitcell) and row 0 of a real segment.  0.5x: 8 gates
+* and 13 fF; 2x: 32 gates and 52 fF.  The segment: eight rf_bitcell storing 0 (written by WWL at
+* the start), row 0 on the driven word line, rows 1..7 unselected; rf_lblpre; 6.4 fF of LBL
+* wire; rf_merge with its other bit-line idle high, 2 fF of GBL.  RS comes from an sg13g2_buf_4
+* fed by a 100 ps pulse, as from the decoder's last gate.  Two read cycles: 4.0 ns high, 2.5 ns
+* low, 4.0 ns high (back-to-back, re-arm).  PCHLB releases the bit-lines before each RS rise
+* and precharges them once the word lines are down.
 *
 * Each driver has its own supply (VD05, VD1, VD2) so that its energy is measured alone.
-*
 * Peaks are taken over the whole first cycle (rise, hold and fall), so a kick at RS fall counts.
+*
+* Lead (review V1): the time the merge output of the segment crosses VDD/2 (its LBL at the NAND
+* trip) minus the time RWL reaches VDD + 0.9 dV, dV being that load's own peak boost; positive
+* when the boost is up before the bit-line has swung.  lead05_ns, lead_ns, lead2_ns.
 *
 * Unclamped margin (R1): a second transient (first cycle only) in which the clamp's actuator
 * in every driver, XMS (it clears the go flag P once the sense device XMC has fired), is made
@@ -16,10 +24,9 @@
 * product cell is not edited and has no switch.  Y then rises fully, as with no clamp.  The
 * 2x peak of that run minus VDD is the unclamped boost at 2x; the clamp level is the 0.5x
 * boost of the normal run (the highest clamped peak, set by the clamp alone).
-* unclamped_margin_v = unclamped boost at 2x - clamp level (R1 asks >= +0.1 V at ss_cold).
+* unclamped_margin_v = unclamped boost at 2x - clamp level (R1 asks >= +0.1 V).
 
 .subckt rsel8 G LBL VSS
-* eight read stacks: HV read-select over a conducting LV data NMOS (gate held at VDD = LBL)
 XH1 LBL G S1 VSS sg13_hv_nmos w=0.30u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XL1 S1 LBL VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XH2 LBL G S2 VSS sg13_hv_nmos w=0.30u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -38,6 +45,42 @@ XH8 LBL G S8 VSS sg13_hv_nmos w=0.30u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u 
 XL8 S8 LBL VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 .ends rsel8
 
+.subckt rsel7 G LBL VSS
+XH1 LBL G S1 VSS sg13_hv_nmos w=0.30u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XL1 S1 LBL VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XH2 LBL G S2 VSS sg13_hv_nmos w=0.30u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XL2 S2 LBL VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XH3 LBL G S3 VSS sg13_hv_nmos w=0.30u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XL3 S3 LBL VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XH4 LBL G S4 VSS sg13_hv_nmos w=0.30u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XL4 S4 LBL VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XH5 LBL G S5 VSS sg13_hv_nmos w=0.30u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XL5 S5 LBL VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XH6 LBL G S6 VSS sg13_hv_nmos w=0.30u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XL6 S6 LBL VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XH7 LBL G S7 VSS sg13_hv_nmos w=0.30u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XL7 S7 LBL VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+.ends rsel7
+
+.subckt seg8 RWL WWL LBL GBL PCHLB LBLH VDD VSS
+* row 0 on the driven word line; rows 1..7 unselected (read word lines at VSS); all store 0
+Xc0 WWL VSS VDD RWL VSS LBL LBLH VDD VSS rf_bitcell
+Xc1 WWL VSS VDD VSS VSS LBL LBLH VDD VSS rf_bitcell
+Xc2 WWL VSS VDD VSS VSS LBL LBLH VDD VSS rf_bitcell
+Xc3 WWL VSS VDD VSS VSS LBL LBLH VDD VSS rf_bitcell
+Xc4 WWL VSS VDD VSS VSS LBL LBLH VDD VSS rf_bitcell
+Xc5 WWL VSS VDD VSS VSS LBL LBLH VDD VSS rf_bitcell
+Xc6 WWL VSS VDD VSS VSS LBL LBLH VDD VSS rf_bitcell
+Xc7 WWL VSS VDD VSS VSS LBL LBLH VDD VSS rf_bitcell
+Xw LBL VSS cparasitic c=6.4f
+Xpre PCHLB LBL VDD VSS rf_lblpre
+* merge NAND: the other segment's bit-line idle high
+Xm LBL VDD GBL VDD VSS rf_merge
+Xg GBL VSS cparasitic c=2f
+* GBL precharge (bench only)
+XPG GBL PCHLB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+.ends seg8
+
 VSS VSS 0 0
 VDD VDD 0 {vdd}
 VLBL LBL 0 {vdd}
@@ -48,25 +91,33 @@ VD2 VD2 0 {vdd}
 * RS: 100 ps pulse into an sg13g2_buf_4; high 0.5..4.5 ns, low 4.5..7.0 ns, high 7.0..11.0 ns
 VIN IN 0 PWL(0 0 0.5n 0 0.6n {vdd} 4.5n {vdd} 4.6n 0 7.0n 0 7.1n {vdd} 11.0n {vdd} 11.1n 0)
 XB RS IN VDD VSS sg13g2_buf_4
+* WWL writes 0 into every bit cell during the first 0.3 ns; PCHLB: precharge low, released
+* 0.45 ns (before RS rises), low again 5.3..6.9 ns (word lines down), released for cycle 2
+VWWL WWL 0 PWL(0 {vdd} 0.2n {vdd} 0.3n 0)
+VPCH PCHLB 0 PWL(0 0 0.4n 0 0.45n {vdd} 5.3n {vdd} 5.35n 0 6.85n 0 6.9n {vdd})
 
 * 0.5x
 XD05 RS RWL05 VD05 VSS rf_wldrv
 Xc05 RWL05 VSS cparasitic c=13f
-XL05a RWL05 LBL VSS rsel8
+XL05a RWL05 LBL VSS rsel7
+XS05 RWL05 WWL LBL05 GBL05 PCHLB LBL VDD VSS seg8
 * 1x (design load)
 XD1 RS RWL1 VD1 VSS rf_wldrv
 Xc1 RWL1 VSS cparasitic c=26f
 XL1a RWL1 LBL VSS rsel8
-XL1b RWL1 LBL VSS rsel8
+XL1b RWL1 LBL VSS rsel7
+XS1 RWL1 WWL LBL1 GBL1 PCHLB LBL VDD VSS seg8
 * 2x
 XD2 RS RWL2 VD2 VSS rf_wldrv
 Xc2 RWL2 VSS cparasitic c=52f
 XL2a RWL2 LBL VSS rsel8
 XL2b RWL2 LBL VSS rsel8
 XL2c RWL2 LBL VSS rsel8
-XL2d RWL2 LBL VSS rsel8
+XL2d RWL2 LBL VSS rsel7
+XS2 RWL2 WWL LBL2 GBL2 PCHLB LBL VDD VSS seg8
 
 .save v(VDD) v(RS) v(RWL05) v(RWL1) v(RWL2) v(xd1.x) v(xd1.y) i(VD1)
+.save v(xs05.xm.n) v(xs1.xm.n) v(xs2.xm.n)
 .tran 2p 12n
 
 .control
@@ -87,9 +138,24 @@ let t_rs_rwl_ns = (t90 - trs)*1e9
 let v9pk = vsup + 0.9*(pk1 - vsup)
 meas tran tpk when v(RWL1)=$&v9pk rise=1
 let t_peak_ns = (tpk - t90)*1e9
+* lead of the boost over the 0-read (V1): merge output at VDD/2 minus RWL at VDD + 0.9 dV
+let v9pk05 = vsup + 0.9*(pk05 - vsup)
+let v9pk2 = vsup + 0.9*(pk2 - vsup)
+meas tran tpk05 when v(RWL05)=$&v9pk05 rise=1
+meas tran tpk2 when v(RWL2)=$&v9pk2 rise=1
+meas tran tn05 when v(xs05.xm.n)=$&vh rise=1
+meas tran tn1 when v(xs1.xm.n)=$&vh rise=1
+meas tran tn2 when v(xs2.xm.n)=$&vh rise=1
+let lead05_ns = (tn05 - tpk05)*1e9
+let lead_ns = (tn1 - tpk)*1e9
+let lead2_ns = (tn2 - tpk2)*1e9
 * energy of the 1x driver over the first cycle (0 .. 7.0 ns), from its own supply
 meas tran q1 integ i(VD1) from=0 to=7.0n
 let e_1x_pj = -q1*vsup*1e12
+* fall: RS at VDD/2 to RWL (1x) below 0.3 V
+meas tran trsf when v(RS)=$&vh fall=1
+meas tran tlo when v(RWL1)=0.3 fall=1 from=4.5n
+let t_rwl_low_ns = (tlo - trsf)*1e9
 * re-arm at the end of the 2.5 ns low phase (RS falls at 4.55 ns, rises at 7.05 ns)
 meas tran rwl_lo_v find v(RWL1) at=7.0n
 meas tran y_lo_v find v(xd1.y) at=7.0n
@@ -102,6 +168,7 @@ let dv05_v = pk05 - vsup
 let dv2x_v = pk2 - vsup
 print dv_v spread_mv t_rs_rwl_ns t_peak_ns
 print dv05_v dv2x_v e_1x_pj rwl_lo_v y_lo_v x_deficit_mv dv2_v
+print lead05_ns lead_ns lead2_ns t_rwl_low_ns
 * second run: clamp actuator inert in all three drivers, first cycle only
 alter @n.xd05.xms.nsg13_hv_nmos[mult]=1e-6
 alter @n.xd1.xms.nsg13_hv_nmos[mult]=1e-6
