@@ -149,6 +149,9 @@ meas tran tn2 when v(xs2.xm.n)=$&vh rise=1
 let lead05_ns = (tn05 - tpk05)*1e9
 let lead_ns = (tn1 - tpk)*1e9
 let lead2_ns = (tn2 - tpk2)*1e9
+* idle supply current of the 1x driver (RS low, before the first read): leakage and any bias
+meas tran iidle avg i(VD1) from=0.1n to=0.4n
+let i_idle_ua = -iidle*1e6
 * energy of the 1x driver over the first cycle (0 .. 7.0 ns), from its own supply
 meas tran q1 integ i(VD1) from=0 to=7.0n
 let e_1x_pj = -q1*vsup*1e12
@@ -168,7 +171,7 @@ let dv05_v = pk05 - vsup
 let dv2x_v = pk2 - vsup
 print dv_v spread_mv t_rs_rwl_ns t_peak_ns
 print dv05_v dv2x_v e_1x_pj rwl_lo_v y_lo_v x_deficit_mv dv2_v
-print lead05_ns lead_ns lead2_ns t_rwl_low_ns
+print lead05_ns lead_ns lead2_ns t_rwl_low_ns i_idle_ua
 * second run: clamp actuator inert in all three drivers, first cycle only
 alter @n.xd05.xms.nsg13_hv_nmos[mult]=1e-6
 alter @n.xd1.xms.nsg13_hv_nmos[mult]=1e-6

@@ -71,9 +71,12 @@ XMPY Y GY VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2
 XMNY Y EF VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * --- CB: accumulation-mode HV PMOS, gate on X, well and diffusions on Y
 XCB Y X Y Y sg13_hv_pmos w=12u l=12u ng=1 as=4.08p ad=4.08p ps=24.7u pd=24.7u
-* --- clamp reference GC: LV PMOS diode from VDD, biased while RS and P are high
-XGD GC GC VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XGB1 GC VDD VSS VSS sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* --- clamp reference GC: LV PMOS diode from VDD on a static sink of about 0.5 uA.  The sink is
+* what every idle driver draws: at 0.3/4 um it took 9 uA a driver (boost bench i_idle_ua, tt),
+* 2 pJ a cycle over the macro's 33 drivers.  XGD at 0.15/1.2 um keeps the first design's current
+* density, so GC and the clamp level stay where they were; XCG holds GC against MC's coupling.
+XGD GC GC VDD VDD sg13_lv_pmos w=0.15u l=1.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XGB1 GC VDD VSS VSS sg13_lv_nmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XCG VSS GC VSS VSS sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * --- clamp: MC senses X against GC into D; MS clears P; MDR resets D while E is high
 XMC D GC RWL RWL sg13_hv_pmos w=12u l=0.4u ng=4 as=3.18p ad=2.28p ps=20.1u pd=13.5u
