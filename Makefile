@@ -9,7 +9,7 @@ CONFIG  := signoff/arow.toml
 CORNER  ?= tt
 BENCH   ?= boost
 
-.PHONY: all setup macro benches check-generated demo sim test crossings clean
+.PHONY: all setup macro benches check-generated demo sim test crossings clean layout
 
 all: demo
 
@@ -55,6 +55,12 @@ crossings:
 	mkdir -p build/crossings
 	for b in $(XBENCHES); do signoff sim crossings/arow_crossings.toml $$b > build/crossings/$$b.log 2>&1; done
 	$(PY) crossings/report.py build/crossings crossings/arow_crossings.toml doc/crossings.md
+
+# The drawn segment rf_core (IHP PCells through KLayout): build/layout/rf_core.gds
+KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+layout:
+	mkdir -p build/layout
+	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/rf_core.py
 
 clean:
 	rm -rf build
