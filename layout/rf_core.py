@@ -248,11 +248,162 @@ def draw_bitcell():
     return c
 
 
+
+# =============================================================================================
+# rf_lblpre: 8.0 x 3.6 um, above the column; LBL continues the bit cells' LBLA track (x 0.70)
+# =============================================================================================
+PH = 3.6
+
+
+def draw_lblpre():
+    c = ly.create_cell("rf_lblpre")
+    # keeper inverter: MIN under MIP, one gate line (LBL)
+    mn = Dev(c, "nmos", "0.15u", "0.13u", 2.40, 0.60)
+    mp = Dev(c, "pmos", "0.15u", "0.13u", 2.40, 1.60)
+    # precharge PMOS (left pad LBL, right pad VDD) and the HV keeper (left LBL, right VDD)
+    mpc = Dev(c, "pmos", "0.5u", "0.13u", 3.75, 1.60)
+    mk = Dev(c, "pmosHV", "0.3u", "0.8u", 5.45, 1.60)
+    rect(c, "NWell", mp.L[0] - 0.38, 1.25, 7.85, PH)
+    # LBL: gate contact of the inverter left of its gate line, on Metal2 to the track
+    rect(c, "GatPoly", mn.G[0], mn.G[3], mn.G[2], mp.G[1])
+    cont_poly(c, 2.68, 1.25)
+    rect(c, "GatPoly", 2.68, 1.10, mn.G[2], 1.40)
+    via1(c, 2.50, 1.25, m2=None, m1="h")
+    rect(c, "M2", X_LBLA - 0.10, 0.0, X_LBLA + 0.10, PH)
+    rect(c, "M2", X_LBLA - 0.10, 1.15, 4.00, 1.35)
+    rect(c, "M2", 3.80, 1.15, 4.00, 1.95)
+    via1(c, Dev.cx(mpc.L), 1.80, m2=None, m1="h")
+    rect(c, "M2", 3.80, 1.70, Dev.cx(mk.L) + 0.145, 1.90)
+    via1(c, Dev.cx(mk.L), 1.80, m2=None, m1="h")
+    # p+ implant bridged between the inverter and precharge PMOS (pSD space)
+    rect(c, "pSD", mp.L[0] - 0.25, 1.375, mpc.R[2] + 0.25, 2.125)
+    # KB: inverter drains, and under the precharge PMOS to the keeper's gate contact
+    rect(c, "M1", mn.R[0], mn.R[1], mn.R[2], mp.R[3])
+    kx = Dev.cx(mk.G)
+    rect(c, "GatPoly", kx - 0.15, 1.00, kx + 0.15, mk.G[1] + 0.01)
+    cont_poly(c, kx, 1.15, m1=False)
+    rect(c, "M1", mn.R[0], 1.05, kx + 0.21, 1.25)
+    # PCHLB: contact on a poly tab left of the precharge gate, above its active, to Metal3
+    rect(c, "GatPoly", 3.70, mpc.G[3] - 0.01, mpc.G[2], 2.67)
+    cont_poly(c, 3.85, 2.52)
+    via1(c, 3.85, 2.52)
+    via2(c, 3.85, 2.52, m2=None)
+    # VDD: inverter, precharge and keeper sources up to a Metal1 rail, an n+ well tap
+    for p in (mp.L, mpc.R, mk.R):
+        rect(c, "M1", p[0], p[1], p[2], 3.40)
+    rect(c, "M1", mp.L[0], 3.20, mk.R[2], 3.40)
+    nx, ny = 3.20, 2.95
+    rect(c, "Activ", nx - 0.18, ny - 0.18, nx + 0.18, ny + 0.18)
+    cont_diff(c, nx, ny)
+    rect(c, "M1", nx - 0.08, ny - 0.13, nx + 0.08, 3.40)
+    via1(c, 5.50, 3.30, m1="h")
+    via2(c, 5.50, 3.30, m2=None)
+    # VSS: inverter source down to the VSS line, a p+ tap beside it
+    via1(c, Dev.cx(mn.L), 0.45)
+    via2(c, Dev.cx(mn.L), 0.45, m2=None)
+    tx, ty = 1.60, 0.75
+    rect(c, "Activ", tx - 0.18, ty - 0.18, tx + 0.18, ty + 0.18)
+    rect(c, "pSD", tx - 0.36, ty - 0.36, tx + 0.36, ty + 0.36)
+    cont_diff(c, tx, ty)
+    rect(c, "M1", tx - 0.08, 0.67, mn.L[2], 0.83)
+    rect(c, "M1", tx - 0.08, ty - 0.13, tx + 0.08, ty + 0.13)
+    label(c, "M2", "LBL", X_LBLA, 0.5, pin=(X_LBLA - 0.10, 0.0, X_LBLA + 0.10, PH))
+    for name, y in (("VSS", 0.45), ("PCHLB", 2.52), ("VDD", 3.30)):
+        rect(c, "M3", 0.0, y - 0.10, BW, y + 0.10)
+        label(c, "M3", name, BW / 2, y, pin=(0.0, y - 0.10, BW, y + 0.10))
+    return c
+
+
+# =============================================================================================
+# rf_merge: 8.0 x 3.8 um, above rf_lblpre; LBL0 continues the LBL track (x 0.70)
+# =============================================================================================
+MH = 3.8
+X_GBL = 5.71
+
+
+def draw_merge():
+    c = ly.create_cell("rf_merge")
+    # NAND2 pull-down stack on one active: N | LBL0 | NX | LBL1 | VSS (the PCells abut on NX)
+    mn0 = Dev(c, "nmos", "0.15u", "0.13u", 2.40, 0.60)
+    mn1 = Dev(c, "nmos", "0.15u", "0.13u", 2.97, 0.60)
+    # pull-ups: MP0 (left pad VDD, right N) over LBL0's gate, MP1 (left N, right VDD)
+    mp0 = Dev(c, "pmos", "0.3u", "0.13u", 2.43, 1.70)
+    mp1 = Dev(c, "pmos", "0.3u", "0.13u", 3.45, 1.70)
+    # GBL pull-down: left pad VSS, right GBL
+    mpd = Dev(c, "nmos", "1.0u", "0.13u", 5.05, 0.40)
+    rect(c, "NWell", mp0.L[0] - 0.38, 1.39, mp1.R[2] + 0.38, 3.62)
+    # NX: shared diffusion; its Metal1 pad grown to the minimum area
+    rect(c, "M1", mn0.R[0], 0.30, mn0.R[2], mn0.R[3])
+    # LBL0 gate line, contact above MP0, Metal2 to the track
+    rect(c, "GatPoly", mn0.G[0], mn0.G[3], mn0.G[2], mp0.G[1])
+    g0 = Dev.cx(mp0.G)
+    rect(c, "GatPoly", mp0.G[0], mp0.G[3] - 0.01, mp0.G[2], 2.40)
+    cont_poly(c, g0, 2.32)
+    via1(c, g0, 2.45, m2=None)
+    rect(c, "M2", X_LBLA - 0.10, 0.0, X_LBLA + 0.10, 2.55)
+    rect(c, "M2", X_LBLA - 0.10, 2.35, g0 + 0.145, 2.55)
+    # LBL1 gate: dog-leg from the stack's second gate to MP1's, contact above MP1, to Metal3
+    rect(c, "GatPoly", mn1.G[0], mn1.G[3], mn1.G[2], 1.33)
+    rect(c, "GatPoly", mn1.G[0], 1.20, mp1.G[2], 1.33)
+    rect(c, "GatPoly", mp1.G[0], 1.20, mp1.G[2], mp1.G[1])
+    g1 = Dev.cx(mp1.G)
+    rect(c, "GatPoly", mp1.G[0], mp1.G[3] - 0.01, mp1.G[2], 2.40)
+    cont_poly(c, g1, 2.32)
+    via1(c, g1, 2.45)
+    via2(c, g1, 2.45, m2=None)
+    rect(c, "M3", g1 - 0.50, 2.35, g1 + 0.50, 2.55)
+    # N: stack top, both pull-up drains, to the pull-down's gate contact above it
+    rect(c, "M1", mn0.L[0], mn0.L[1], mn0.L[2], 1.35)
+    rect(c, "M1", mn0.L[0], 1.15, 4.85, 1.35)
+    rect(c, "M1", mp0.R[0], 1.15, mp0.R[2], mp0.R[3])
+    rect(c, "M1", mp1.L[0], 1.15, mp1.L[2], mp1.L[3])
+    gx = Dev.cx(mpd.G)
+    rect(c, "GatPoly", mpd.G[0], mpd.G[3] - 0.01, mpd.G[2], 1.85)
+    cont_poly(c, gx, 1.70)
+    rect(c, "M1", 4.65, 1.15, 4.85, 1.80)
+    rect(c, "M1", 4.65, 1.60, gx + 0.08, 1.80)
+    # GBL: drain to its Metal2 pin line
+    via1(c, X_GBL, 0.90, m2=None)
+    rect(c, "M2", X_GBL - 0.10, 0.65, X_GBL + 0.10, MH)
+    # VSS: stack source and pull-down source, stacked to the VSS line; p+ tap with its own stack
+    rect(c, "M1", mn1.R[0], 0.65, mpd.L[2], 0.85)
+    via1(c, 4.30, 0.75, m1="h")
+    via2(c, 4.30, 0.75, m2=None)
+    tx, ty = 1.60, 0.75
+    rect(c, "Activ", tx - 0.18, ty - 0.18, tx + 0.18, ty + 0.18)
+    rect(c, "pSD", tx - 0.36, ty - 0.36, tx + 0.36, ty + 0.36)
+    cont_diff(c, tx, ty)
+    via1(c, tx, ty)
+    via2(c, tx, ty, m2=None)
+    # VDD: outer pull-up pads to a Metal1 rail with an n+ well tap, stacked to the VDD line
+    rect(c, "M1", 1.90, 1.75, mp0.L[2], 1.95)
+    rect(c, "M1", 1.90, 1.75, 2.10, 3.30)
+    rect(c, "M1", mp1.R[0], mp1.R[1], 4.46, mp1.R[3])
+    rect(c, "M1", 4.30, 1.75, 4.46, 3.30)
+    rect(c, "M1", 1.90, 3.10, 4.46, 3.30)
+    nx, ny = 3.30, 3.20
+    rect(c, "Activ", nx - 0.18, ny - 0.18, nx + 0.18, ny + 0.18)
+    cont_diff(c, nx, ny)
+    via1(c, 2.00, 3.20, m2="h")
+    via2(c, 2.00, 3.20, m2=None)
+    label(c, "M2", "LBL0", X_LBLA, 0.5, pin=(X_LBLA - 0.10, 0.0, X_LBLA + 0.10, 2.55))
+    label(c, "M2", "GBL", X_GBL, 3.0, pin=(X_GBL - 0.10, 0.65, X_GBL + 0.10, MH))
+    label(c, "M3", "LBL1", g1, 2.45, pin=(g1 - 0.50, 2.35, g1 + 0.50, 2.55))
+    for name, y in (("VSS", 0.75), ("VDD", 3.20)):
+        rect(c, "M3", 0.0, y - 0.10, BW, y + 0.10)
+        label(c, "M3", name, BW / 2, y, pin=(0.0, y - 0.10, BW, y + 0.10))
+    return c
+
+
 def main():
     bit = draw_bitcell()
+    pre = draw_lblpre()
+    mrg = draw_merge()
     top = ly.create_cell("rf_core")
     for k in range(8):
         top.insert(db.CellInstArray(bit.cell_index(), db.Trans(0, um(k * BH))))
+    top.insert(db.CellInstArray(pre.cell_index(), db.Trans(0, um(8 * BH))))
+    top.insert(db.CellInstArray(mrg.cell_index(), db.Trans(0, um(8 * BH + PH))))
     os.makedirs(os.path.dirname(OUT), exist_ok=True)
     ly.write(OUT)
     print("wrote", OUT)
