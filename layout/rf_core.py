@@ -395,15 +395,46 @@ def draw_merge():
     return c
 
 
+# =============================================================================================
+# rf_core: the column (rows 0..7 upwards), rf_lblpre and rf_merge above it, the row-0 driver
+# to the left of row 0.  Metal4 straps along the column join the rows' VDD and VSS lines.
+# =============================================================================================
+X_VDD4, X_VSS4 = 7.20, 7.70
+
+
+def draw_core(bit, pre, mrg):
+    top = ly.create_cell("rf_core")
+    for k in range(8):
+        top.insert(db.CellInstArray(bit.cell_index(), db.Trans(0, um(k * BH))))
+    y_pre, y_mrg = 8 * BH, 8 * BH + PH
+    top.insert(db.CellInstArray(pre.cell_index(), db.Trans(0, um(y_pre))))
+    top.insert(db.CellInstArray(mrg.cell_index(), db.Trans(0, um(y_mrg))))
+    y_top = y_mrg + MH
+    vdd = [k * BH + Y_VDD for k in range(8)] + [y_pre + 3.30, y_mrg + 3.20]
+    vss = [k * BH + Y_VSS for k in range(8)] + [y_pre + 0.45, y_mrg + 0.75]
+    for x, ys, name in ((X_VDD4, vdd, "VDD"), (X_VSS4, vss, "VSS")):
+        rect(top, "M4", x - 0.12, 0.0, x + 0.12, y_top)
+        for y in ys:
+            via3(top, x, y)
+        label(top, "M4", name, x, y_top - 1.0, pin=(x - 0.12, 0.0, x + 0.12, y_top))
+    # port labels of the segment, on the leaves' metal
+    for k in range(8):
+        for name, y in (("WWL", Y_WWL), ("RWLB", Y_RWLB), ("RWLA", Y_RWLA)):
+            label(top, "M3", "%s%d" % (name, k), 4.0, k * BH + y)
+    for name, x in (("LBLB", X_LBLB), ("WBL", X_WBL), ("WBLB", X_WBLB)):
+        label(top, "M2", name, x, 2.0)
+    label(top, "M2", "LBLA", X_LBLA, 2.0)
+    label(top, "M3", "PCHLB", 4.0, y_pre + 2.52)
+    label(top, "M3", "LBL1", 3.855, y_mrg + 2.45)
+    label(top, "M2", "GBL", X_GBL, y_mrg + 3.0)
+    return top
+
+
 def main():
     bit = draw_bitcell()
     pre = draw_lblpre()
     mrg = draw_merge()
-    top = ly.create_cell("rf_core")
-    for k in range(8):
-        top.insert(db.CellInstArray(bit.cell_index(), db.Trans(0, um(k * BH))))
-    top.insert(db.CellInstArray(pre.cell_index(), db.Trans(0, um(8 * BH))))
-    top.insert(db.CellInstArray(mrg.cell_index(), db.Trans(0, um(8 * BH + PH))))
+    draw_core(bit, pre, mrg)
     os.makedirs(os.path.dirname(OUT), exist_ok=True)
     ly.write(OUT)
     print("wrote", OUT)
