@@ -74,6 +74,44 @@ class Dev:
         return round((b[1] + b[3]) / 2, 3)
 
 
+class Fingers:
+    """A multi-finger PCell transistor (gates vertical) with its own wiring: the fingers' gates
+    joined by a poly bar above the active with the gate contact over the first (source) pad,
+    the sources (even pads) joined by a Metal1 comb below the active, the drains (odd pads)
+    by a comb above the poly bar.  S, D: the combs, G: the gate contact's Metal1, as boxes."""
+
+    def __init__(self, cell, kind, w, l, ng, x, y):
+        wf = w / ng
+        c = ly.create_cell(kind, "SG13_dev", {"w": "%gu" % w, "l": "%gu" % l, "ng": str(ng)})
+        cell.insert(db.CellInstArray(c.cell_index(), db.Trans(um(x), um(y))))
+        pads = sorted((p.bbox() for p in db.Region(c.begin_shapes_rec(LI["M1"])).merged().each()),
+                      key=lambda b: b.left)
+        act = db.Region(c.begin_shapes_rec(LI["Activ"])).merged().bbox()
+        polys = sorted((p.bbox() for p in db.Region(c.begin_shapes_rec(LI["GatPoly"])).merged().each()),
+                       key=lambda b: b.left)
+        self.pads = [(x + b.left / 1000, y + b.bottom / 1000, x + b.right / 1000, y + b.top / 1000)
+                     for b in pads]
+        self.act = (x + act.left / 1000, y + act.bottom / 1000, x + act.right / 1000, y + act.top / 1000)
+        a = self.act
+        p0, p1 = polys[0], polys[-1]
+        # gate bar and contact
+        rect(cell, "GatPoly", a[0], a[3] + 0.10, x + p1.right / 1000, a[3] + 0.48)
+        gx = (self.pads[0][0] + self.pads[0][2]) / 2
+        rect(cell, "Cont", gx - 0.08, a[3] + 0.25, gx + 0.08, a[3] + 0.41)
+        self.G = (gx - 0.08, a[3] + 0.20, gx + 0.08, a[3] + 0.84)
+        rect(cell, "M1", *self.G)
+        # source comb below, drain comb above
+        src, drn = self.pads[0::2], self.pads[1::2]
+        self.S = (src[0][0], a[1] - 0.45, src[-1][2], a[1] - 0.25)
+        rect(cell, "M1", *self.S)
+        for p in src:
+            rect(cell, "M1", p[0], a[1] - 0.45, p[2], p[3])
+        self.D = (drn[0][0], a[3] + 0.64, drn[-1][2], a[3] + 0.84)
+        rect(cell, "M1", *self.D)
+        for p in drn:
+            rect(cell, "M1", p[0], p[1], p[2], a[3] + 0.84)
+
+
 # --- vias and contacts (sizes from the kit's rules: Cont 0.16, Via1/Via2/Via3 0.19)
 def cont_poly(cell, x, y, m1=True):
     """A gate contact centred at (x, y): Cont, GatPoly enclosing by 0.07, Metal1 by 0.05 in y."""
