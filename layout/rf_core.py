@@ -156,6 +156,31 @@ def _pad(cell, layer, x, y, kind):
         rect(cell, layer, x - 0.25, y - 0.145, x + 0.25, y + 0.145)
 
 
+def drop(cell, x, y_term, y_track, m1="h", via_2=True, up=None):
+    """A terminal at (x, y_term) on Metal1 taken to a Metal3 track at y_track: Via1, a Metal2
+    run along y (0.20 wide, at least 0.72 long for the minimum area, grown on the terminal's
+    side so it never passes its track by more than the via's endcap), Via2."""
+    via1(cell, x, y_term, m2=None, m1=m1)
+    if via_2:
+        via2(cell, x, y_track, m2=None)
+    if up is None:
+        up = y_term <= y_track
+    if up:
+        y0, y1 = min(y_term - 0.145, y_track + 0.145 - 0.72), y_track + 0.145
+    else:
+        y0, y1 = y_track - 0.145, max(y_term + 0.145, y_track - 0.145 + 0.72)
+    rect(cell, "M2", x - 0.10, y0, x + 0.10, y1)
+
+
+def track(cell, y, x0, x1):
+    """A Metal3 track along x, 0.20 wide, ending 0.145 past its outermost vias, at least 0.72
+    long (the minimum area)."""
+    x0, x1 = x0 - 0.145, x1 + 0.145
+    if x1 - x0 < 0.72:
+        x0, x1 = (x0 + x1) / 2 - 0.36, (x0 + x1) / 2 + 0.36
+    rect(cell, "M3", x0, y - 0.10, x1, y + 0.10)
+
+
 def label(cell, layer, name, x, y, pin=None):
     """A port: text on the metal's pin layer over a pin shape (pin = box) and the label layer."""
     t = db.Text(name, db.Trans(um(x), um(y)))
@@ -171,6 +196,8 @@ def label(cell, layer, name, x, y, pin=None):
 BW, BH = 8.0, 4.0
 # Metal2 tracks along the column (x centres, 0.20 wide) and Metal3 lines along the row (y)
 X_LBLB, X_LBLA, X_WBL, X_WBLB = 0.20, 0.70, 3.70, 7.40
+# Metal4 supply straps of rf_core along the column (and through the driver)
+X_VDD4, X_VSS4 = 7.20, 7.70
 Y_WWL, Y_VSS, Y_RWLB, Y_VDD, Y_RWLA = 0.20, 0.80, 1.33, 2.30, 3.33
 TGO_X = (0.28, 1.95)   # read-select stripe: PCell ThickGateOx edges of the HV devices at x 0.55
 
@@ -434,14 +461,273 @@ def draw_merge():
 
 
 # =============================================================================================
+# rf_wldrv: the row-0 read word-line driver (cells/rf_wldrv.sp), below the column, 8.0 um wide.
+# Devices stand in rows, each row's actives aligned at the top: sources combed below the
+# active, drains above, the gate contact over the first source pad (class Fingers).  Every
+# terminal drops on Metal2 to a Metal3 track of its net in the channel next to it: drains and
+# gates up, sources down.  A net with tracks in several channels is joined by a Metal4 riser
+# (x hand-placed below); VDD and VSS rise on the column's straps.
+# Groups from the bottom: LV NMOS, LV PMOS (N-well on VDD), HV NMOS, CB (N-well on Y), the
+# HV PMOS on X (M7, MGP, M5, MC: one N-well on X).  ThickGateOx covers the HV groups.
+# =============================================================================================
+# name: (PCell, W um, L um, fingers, drain, gate, source); the schematic's sizes (W, L) with
+# the fingers chosen for the 8 um width
+DRV = {
+    "D1N": ("nmos", 0.15, 0.13, 1, "RSD1", "RS", "VSS"),
+    "CD1": ("nmos", 0.6, 0.6, 1, "VSS", "RSD1", "VSS"),
+    "D2N": ("nmos", 0.3, 0.13, 1, "RSD", "RSD1", "VSS"),
+    "CD": ("nmos", 1.0, 1.0, 1, "VSS", "RSD", "VSS"),
+    "I1N": ("nmos", 2.0, 0.13, 2, "RSB", "RS", "VSS"),
+    "I1M": ("nmos", 0.3, 0.13, 1, "RSB", "RSD", "VSS"),
+    "I2N": ("nmos", 1.0, 0.13, 1, "RSBN", "RS", "VSS"),
+    "EN": ("nmos", 1.0, 0.13, 1, "E", "RSD", "VSS"),
+    "EBN": ("nmos", 0.5, 0.13, 1, "EB", "E", "VSS"),
+    "GN1": ("nmos", 2.0, 0.13, 2, "GY", "EB", "GN"),
+    "GN2": ("nmos", 1.0, 0.13, 1, "GN", "P", "VSS"),
+    "MNY": ("nmos", 2.0, 0.13, 2, "Y", "E", "VSS"),
+    "GB1": ("nmos", 1.0, 0.5, 1, "GC", "RS", "NB"),
+    "GB2": ("nmos", 1.0, 0.5, 1, "NB", "P", "VSS"),
+    "CG": ("nmos", 2.0, 2.0, 1, "VSS", "GC", "VSS"),
+    "D1P": ("pmos", 0.3, 0.13, 1, "RSD1", "RS", "VDD"),
+    "D2P": ("pmos", 0.6, 0.13, 1, "RSD", "RSD1", "VDD"),
+    "I1Q": ("pmos", 2.0, 0.13, 2, "RSM", "RSD", "VDD"),
+    "I1P": ("pmos", 2.0, 0.13, 2, "RSB", "RS", "RSM"),
+    "I2P": ("pmos", 2.0, 0.13, 2, "RSBN", "RS", "VDD"),
+    "EP": ("pmos", 1.0, 0.13, 1, "E", "RSD", "VDD"),
+    "EBP": ("pmos", 1.0, 0.13, 1, "EB", "E", "VDD"),
+    "PP": ("pmos", 0.5, 0.13, 1, "P", "EB", "VDD"),
+    "PK": ("pmos", 0.15, 1.0, 1, "P", "GY", "VDD"),
+    "GP1": ("pmos", 1.0, 0.13, 1, "GY", "EB", "VDD"),
+    "GP2": ("pmos", 1.0, 0.13, 1, "GY", "P", "VDD"),
+    "MPY": ("pmos", 2.0, 0.13, 2, "Y", "GY", "VDD"),
+    "GD": ("pmos", 4.0, 0.13, 2, "GC", "GC", "VDD"),
+    "MN": ("nmosHV", 8.0, 0.45, 4, "RWL", "RSBN", "VSS"),
+    "MGN": ("nmosHV", 1.0, 0.45, 1, "G5", "E", "VSS"),
+    "MS": ("nmosHV", 2.0, 0.45, 1, "P", "D", "VSS"),
+    "MDR": ("nmosHV", 0.3, 0.45, 1, "D", "E", "VSS"),
+    "MDK": ("nmosHV", 0.3, 1.0, 1, "D", "P", "VSS"),
+    "CB": ("pmosHV", 10.0, 10.0, 1, "Y", "X", "Y"),
+    "M7": ("pmosHV", 20.0, 0.4, 5, "RWL", "RSB", "X"),
+    "MGP": ("pmosHV", 4.0, 0.4, 2, "G5", "E", "X"),
+    "M5": ("pmosHV", 16.0, 0.4, 4, "X", "G5", "VDD"),
+    "MC": ("pmosHV", 12.0, 0.4, 3, "D", "GC", "X"),
+}
+# groups from the bottom, each a hand-ordered list of devices and taps ("T:NET"); the rows of
+# a group are filled in this order up to the cell's width
+DRV_GROUPS = [
+    ("n", ["T:VSS", "D1N", "CD1", "D2N", "CD", "I1M", "I1N", "I2N", "EN", "EBN", "MNY",
+           "GN2", "GN1", "GB2", "GB1", "CG", "T:VSS"]),
+    ("p", ["T:VDD", "D1P", "D2P", "I1Q", "I1P", "I2P", "EP", "EBP", "PP", "GP2", "GP1",
+           "PK", "MPY", "GD", "T:VDD"]),
+    ("hn", ["T:VSS", "MN", "MGN", "MDR", "MS", "MDK"]),
+    ("cb", ["CB", "T:Y"]),
+    ("x", ["M7", "MGP", "M5", "MC", "T:X"]),
+]
+DRV_W = 8.0
+DRV_ROWS = []
+# Metal4 riser columns: VDD and VSS rise on the column's straps; the other nets whose tracks
+# lie in several channels take the first free column (0.45 um pitch from the left) whose
+# risers do not overlap theirs along y
+DRV_RISER = {"VDD": X_VDD4, "VSS": X_VSS4}
+RISER_X = [0.35 + 0.45 * k for k in range(15)]
+MARGIN = {"n": 0.35, "p": 0.45, "hn": 0.70, "cb": 0.75, "x": 0.75}
+GAP = {"n": 0.35, "p": 0.35, "hn": 0.35, "cb": 0.5, "x": 0.35}
+# channel height added between groups for the wells' rules (N-wells of different nets 1.8 apart)
+GROUP_SEP = {("n", "p"): 0.0, ("p", "hn"): 0.6, ("hn", "cb"): 0.9, ("cb", "x"): 2.6}
+
+
+class Tap:
+    """A well or substrate tap: 0.36 um active, one contact, Metal1 up to the drain combs'
+    height for its drop."""
+
+    def __init__(self, cell, net, x, y_top, group):
+        self.net = net
+        self.act = (x, y_top - 0.36, x + 0.36, y_top)
+        rect(cell, "Activ", *self.act)
+        cx, cy = x + 0.18, y_top - 0.18
+        cont_diff(cell, cx, cy)
+        if group in ("n", "hn"):
+            rect(cell, "pSD", x - 0.18, y_top - 0.54, x + 0.54, y_top + 0.18)
+        rect(cell, "M1", cx - 0.08, cy - 0.13, cx + 0.08, y_top + 0.84)
+
+
+def _add(lst, v):
+    if v not in lst:
+        lst.append(v)
+
+
+def _width(it):
+    if it.startswith("T:"):
+        return 0.36
+    k, w, l, ng = DRV[it][:4]
+    c = ly.create_cell(k, "SG13_dev", {"w": "%gu" % w, "l": "%gu" % l, "ng": str(ng)})
+    return db.Region(c.begin_shapes_rec(LI["Activ"])).merged().bbox().width() / 1000
+
+
+def _rows():
+    rows = []
+    for grp, items in DRV_GROUPS:
+        row, x = [], MARGIN[grp]
+        for it in items:
+            wd = _width(it) + (0.30 if it.startswith("T:") else 0.0)
+            if row and x + wd > max(DRV_W, 12.0 if grp == "cb" else 0.0) - MARGIN[grp]:
+                rows.append((grp, row))
+                row, x = [], MARGIN[grp]
+            row.append(it)
+            x += wd + GAP[grp]
+        rows.append((grp, row))
+    return rows
+
+
+def draw_wldrv():
+    c = ly.create_cell("rf_wldrv")
+    DRV_ROWS[:] = _rows()
+    # nets each row sends up (gates, drains, taps) and down (sources)
+    ups, downs, hmax = [], [], []
+    for grp, items in DRV_ROWS:
+        u, d, h = [], [], 0.36
+        for it in items:
+            if it.startswith("T:"):
+                _add(u, it[2:])
+                continue
+            k, w, l, ng, dn, gn, sn = DRV[it]
+            _add(u, gn)
+            _add(u, dn)
+            _add(d, sn)
+            h = max(h, w / ng, 0.3)
+        ups.append(u)
+        downs.append(d)
+        hmax.append(h)
+    # channels: channel r lies above row r; its tracks from the bottom: nets only going up
+    # from row r, nets going both ways, nets only coming down from row r + 1 (0.5 um pitch)
+    n = len(DRV_ROWS)
+    tops, chans = [], []
+    top = 0.4 + 0.35 + hmax[0]
+    for r in range(n):
+        tops.append(top)
+        below = ups[r]
+        above = downs[r + 1] if r + 1 < n else []
+        order = [v for v in below if v not in above] + [v for v in below if v in above] + \
+                [v for v in above if v not in below]
+        # the first channel below row 0 holds row 0's sources
+        chans.append({v: top + 1.10 + 0.5 * k for k, v in enumerate(order)})
+        if r + 1 < n:
+            ytop = top + 1.10 + 0.5 * max(len(order) - 1, 0)
+            ytop += GROUP_SEP.get((DRV_ROWS[r][0], DRV_ROWS[r + 1][0]), 0.0)
+            top = ytop + 0.35 + hmax[r + 1]
+    low = {v: 0.4 - 0.5 * k for k, v in enumerate(downs[0])}
+    # place the rows and drop every terminal to its net's track
+    tracks = {}       # (channel, net) -> [y, xmin, xmax]
+    acts = {}         # group -> list of active boxes
+    for r, (grp, items) in enumerate(DRV_ROWS):
+        top = tops[r]
+        x = MARGIN[grp]
+        for it in items:
+            if it.startswith("T:"):
+                net = it[2:]
+                x += 0.15
+                Tap(c, net, x, top, grp)
+                acts.setdefault(grp, []).append((x, top - 0.36, x + 0.36, top))
+                _drop_to(c, tracks, chans, r, net, x + 0.18, top + 0.52, "v")
+                x += 0.36 + GAP[grp] + 0.15
+                continue
+            k, w, l, ng, dn, gn, sn = DRV[it]
+            f = Fingers(c, k, w, l, ng, x, top - max(w / ng, 0.3))
+            acts.setdefault(grp, []).append(f.act)
+            _drop_to(c, tracks, chans, r, gn, (f.G[0] + f.G[2]) / 2, top + 0.52, "v")
+            dp = f.pads[1]
+            _drop_to(c, tracks, chans, r, dn, (dp[0] + dp[2]) / 2, top + 0.74, "v")
+            sp = f.pads[0]
+            if r == 0:
+                ch, yt = -1, low[sn]
+            else:
+                ch, yt = r - 1, chans[r - 1][sn]
+            _drop(c, tracks, ch, sn, (sp[0] + sp[2]) / 2, f.act[1] - 0.35, yt, "h")
+            x = f.act[2] + GAP[grp]
+    # tracks, and the risers that join a net's tracks in different channels
+    spans = {}
+    for (ch, net), (yt, x0, x1) in tracks.items():
+        spans.setdefault(net, []).append((ch, yt, x0, x1))
+    used = {x: [] for x in RISER_X}
+    for net in sorted(spans, key=lambda n: min(sg[1] for sg in spans[n])):
+        segs = spans[net]
+        if net in DRV_RISER or len(segs) < 2:
+            continue
+        y0, y1 = min(sg[1] for sg in segs) - 0.4, max(sg[1] for sg in segs) + 0.4
+        for xr in RISER_X:
+            if all(y1 < a or y0 > b for a, b in used[xr]):
+                used[xr].append((y0, y1))
+                DRV_RISER[net] = xr
+                break
+        else:
+            raise SystemExit("no riser column left for " + net)
+    for net, segs in spans.items():
+        xr = DRV_RISER.get(net) if len(segs) > 1 or net in ("VDD", "VSS") else None
+        for ch, yt, x0, x1 in segs:
+            if xr is not None:
+                x0, x1 = min(x0, xr), max(x1, xr)
+                via3(c, xr, yt)
+            track(c, yt, x0, x1)
+        if xr is not None:
+            ys = [sg[1] for sg in segs]
+            rect(c, "M4", xr - 0.10, min(ys) - 0.145, xr + 0.10, max(ys) + 0.145)
+    # wells and thick oxide
+    def bb(boxes, m):
+        return (min(b[0] for b in boxes) - m, min(b[1] for b in boxes) - m,
+                max(b[2] for b in boxes) + m, max(b[3] for b in boxes) + m)
+    rect(c, "NWell", *bb(acts["p"], 0.31))
+    rect(c, "NWell", *bb(acts["cb"], 0.62))
+    rect(c, "NWell", *bb(acts["x"], 0.62))
+    rect(c, "TGO", *bb(acts["hn"] + acts["cb"] + acts["x"], 0.62))
+    # ports
+    height = max(tops) + 0.84 + 1.10 + 0.5 * max(len(chans[-1]) - 1, 0) + 0.5
+    for net in ("RS", "RWL", "VDD", "VSS"):
+        ch, yt, x0, x1 = spans[net][-1]
+        label(c, "M3", net, (x0 + x1) / 2, yt)
+    return c, height, spans
+
+
+def _track(tracks, ch, net, yt, x):
+    t = tracks.setdefault((ch, net), [yt, x, x])
+    t[1], t[2] = min(t[1], x), max(t[2], x)
+
+
+_VIA2 = {}
+
+
+def _drop(c, tracks, ch, net, x, y, yt, m1):
+    """A terminal's drop to its net's track in channel ch; a drop of the same net that lands
+    within 0.45 um of an earlier one shares its Via2 through a Metal2 bridge."""
+    near = [xe for xe in _VIA2.get((ch, net), []) if abs(xe - x) < 0.45]
+    if os.environ.get("DRV_DEBUG"):
+        print("drop", ch, net, round(x, 3), round(y, 3), round(yt, 3))
+    drop(c, x, y, yt, m1=m1, via_2=not near, up=(m1 == "v"))
+    if near:
+        # fill between the two runs over the new one's length: no notch between them
+        xe = near[0]
+        y0, y1 = min(y, yt) - 0.145, max(y, yt) + 0.145
+        if y1 - y0 < 0.72:
+            y0, y1 = (y1 - 0.72, y1) if m1 == "v" else (y0, y0 + 0.72)
+        rect(c, "M2", min(x, xe) - 0.10, y0, max(x, xe) + 0.10, y1)
+    else:
+        _VIA2.setdefault((ch, net), []).append(x)
+    _track(tracks, ch, net, yt, x)
+
+
+def _drop_to(c, tracks, chans, r, net, x, y, m1):
+    _drop(c, tracks, r, net, x, y, chans[r][net], m1)
+
+
+# =============================================================================================
 # rf_core: the column (rows 0..7 upwards), rf_lblpre and rf_merge above it, the row-0 driver
 # to the left of row 0.  Metal4 straps along the column join the rows' VDD and VSS lines.
 # =============================================================================================
-X_VDD4, X_VSS4 = 7.20, 7.70
 
 
-def draw_core(bit, pre, mrg):
+def draw_core(bit, pre, mrg, drv):
     top = ly.create_cell("rf_core")
+    dcell, dh, dspans = drv
+    top.insert(db.CellInstArray(dcell.cell_index(), db.Trans(0, um(-dh - 1.5))))
     for k in range(8):
         top.insert(db.CellInstArray(bit.cell_index(), db.Trans(0, um(k * BH))))
     y_pre, y_mrg = 8 * BH, 8 * BH + PH
@@ -472,7 +758,8 @@ def main():
     bit = draw_bitcell()
     pre = draw_lblpre()
     mrg = draw_merge()
-    draw_core(bit, pre, mrg)
+    drv = draw_wldrv()
+    draw_core(bit, pre, mrg, drv)
     os.makedirs(os.path.dirname(OUT), exist_ok=True)
     ly.write(OUT)
     print("wrote", OUT)
