@@ -651,9 +651,11 @@ def draw_wldrv():
     used = {x: [] for x in RISER_X}
     for net in sorted(spans, key=lambda n: min(sg[1] for sg in spans[n])):
         segs = spans[net]
-        if net in DRV_RISER or len(segs) < 2:
+        if net in DRV_RISER or (len(segs) < 2 and net != "RWL"):
             continue
         y0, y1 = min(sg[1] for sg in segs) - 0.4, max(sg[1] for sg in segs) + 0.4
+        if net == "RWL":
+            y1 = 1e9      # RWL rises on past the driver's top to row 0 of the column
         for xr in RISER_X:
             if all(y1 < a or y0 > b for a, b in used[xr]):
                 used[xr].append((y0, y1))
@@ -662,7 +664,7 @@ def draw_wldrv():
         else:
             raise SystemExit("no riser column left for " + net)
     for net, segs in spans.items():
-        xr = DRV_RISER.get(net) if len(segs) > 1 or net in ("VDD", "VSS") else None
+        xr = DRV_RISER.get(net) if len(segs) > 1 or net in ("VDD", "VSS", "RWL") else None
         for ch, yt, x0, x1 in segs:
             if xr is not None:
                 x0, x1 = min(x0, xr), max(x1, xr)
@@ -726,8 +728,18 @@ def _drop_to(c, tracks, chans, r, net, x, y, m1):
 
 def draw_core(bit, pre, mrg, drv):
     top = ly.create_cell("rf_core")
+    # the driver below the column, its bounding box 1.5 um under row 0
     dcell, dh, dspans = drv
-    top.insert(db.CellInstArray(dcell.cell_index(), db.Trans(0, um(-dh - 1.5))))
+    yd = -1.5 - dcell.bbox().top / 1000
+    top.insert(db.CellInstArray(dcell.cell_index(), db.Trans(0, um(yd))))
+    y_bot = yd + dcell.bbox().bottom / 1000
+    # RWL: from the driver's highest RWL track on Metal4 to row 0's RWLA line
+    ch, yt, x0, x1 = max(dspans["RWL"], key=lambda sg: sg[1])
+    xr = DRV_RISER["RWL"]
+    rect(top, "M4", xr - 0.10, yd + yt - 0.145, xr + 0.10, Y_RWLA + 0.145)
+    via3(top, xr, Y_RWLA)
+    ch, yt, x0, x1 = dspans["RS"][-1]
+    label(top, "M3", "RS0", (x0 + x1) / 2, yd + yt)
     for k in range(8):
         top.insert(db.CellInstArray(bit.cell_index(), db.Trans(0, um(k * BH))))
     y_pre, y_mrg = 8 * BH, 8 * BH + PH
@@ -737,10 +749,10 @@ def draw_core(bit, pre, mrg, drv):
     vdd = [k * BH + Y_VDD for k in range(8)] + [y_pre + 3.30, y_mrg + 3.20]
     vss = [k * BH + Y_VSS for k in range(8)] + [y_pre + 0.45, y_mrg + 0.75]
     for x, ys, name in ((X_VDD4, vdd, "VDD"), (X_VSS4, vss, "VSS")):
-        rect(top, "M4", x - 0.12, 0.0, x + 0.12, y_top)
+        rect(top, "M4", x - 0.10, y_bot, x + 0.10, y_top)
         for y in ys:
             via3(top, x, y)
-        label(top, "M4", name, x, y_top - 1.0, pin=(x - 0.12, 0.0, x + 0.12, y_top))
+        label(top, "M4", name, x, y_top - 1.0, pin=(x - 0.10, y_bot, x + 0.10, y_top))
     # port labels of the segment, on the leaves' metal
     for k in range(8):
         for name, y in (("WWL", Y_WWL), ("RWLB", Y_RWLB), ("RWLA", Y_RWLA)):
