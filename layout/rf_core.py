@@ -222,9 +222,14 @@ def draw_bitcell():
     mpu2 = Dev(c, "pmos", "0.15u", "0.2u", Dev.cx(mpd2.G) - 0.47, 1.75)
     rect(c, "NWell", mpu1.L[0] - 0.38, 1.44, mpu2.R[2] + 0.38, 3.08)
 
-    # --- port B: LBLB via a Metal1 jog to its track at the cell's left edge
+    # --- port B: LBLB via a Metal1 jog to its track at the cell's left edge, on Metal4 so
+    # that port A's LBLA (Metal2, 0.3 um beside it) does not couple to it: on two Metal2
+    # tracks LBLA had 5.1 fF of its 11 fF to LBLB (extraction of the first cut)
     rect(c, "M1", X_LBLB - 0.105, 0.705, mrb.L[2], 0.995)
-    via1(c, X_LBLB, 0.85, m2=None)
+    via1(c, X_LBLB, 0.85)
+    via2(c, X_LBLB, 0.85, m2=None)
+    rect(c, "M3", X_LBLB - 0.145, 0.705, X_LBLB + 0.355, 0.995)
+    via3(c, X_LBLB, 0.85)
     # SB: read-select source to data NMOS drain
     rect(c, "M1", mrb.R[0], 0.75, mdb.L[2], 0.95)
     # RWLB: gate contact above the read-select, stacked to its Metal3 line
@@ -303,13 +308,17 @@ def draw_bitcell():
     via2(c, nx, Y_VDD, m2=None)
 
     # --- wires along the column (Metal2) and the row (Metal3), with their port labels
-    for name, x in (("LBLB", X_LBLB), ("LBLA", X_LBLA), ("WBL", X_WBL), ("WBLB", X_WBLB)):
+    for name, x in (("LBLA", X_LBLA), ("WBL", X_WBL), ("WBLB", X_WBLB)):
         rect(c, "M2", x - 0.10, 0.0, x + 0.10, BH)
         label(c, "M2", name, x, BH / 2, pin=(x - 0.10, 0.0, x + 0.10, BH))
+    rect(c, "M4", X_LBLB - 0.10, 0.0, X_LBLB + 0.10, BH)
+    label(c, "M4", "LBLB", X_LBLB, BH / 2, pin=(X_LBLB - 0.10, 0.0, X_LBLB + 0.10, BH))
     for name, y in (("WWL", Y_WWL), ("VSS", Y_VSS), ("RWLB", Y_RWLB), ("VDD", Y_VDD),
                     ("RWLA", Y_RWLA)):
-        rect(c, "M3", 0.0, y - 0.10, BW, y + 0.10)
-        label(c, "M3", name, BW / 2, y, pin=(0.0, y - 0.10, BW, y + 0.10))
+        # the VSS line starts clear of LBLB's Metal3 landing
+        x0 = 2.50 if name == "VSS" else 0.0
+        rect(c, "M3", x0, y - 0.10, BW, y + 0.10)
+        label(c, "M3", name, BW / 2, y, pin=(x0, y - 0.10, BW, y + 0.10))
     return c
 
 
@@ -526,10 +535,11 @@ DRV_GROUPS = [
 DRV_W = 8.0
 DRV_ROWS = []
 # Metal4 riser columns: VDD and VSS rise on the column's straps; the other nets whose tracks
-# lie in several channels take the first free column (0.45 um pitch from the left) whose
+# lie in several channels take the first free column (0.45 um pitch, right of the column's
+# LBLB on Metal4) whose
 # risers do not overlap theirs along y
 DRV_RISER = {"VDD": X_VDD4, "VSS": X_VSS4}
-RISER_X = [0.35 + 0.45 * k for k in range(15)]
+RISER_X = [0.80 + 0.45 * k for k in range(14)]
 MARGIN = {"n": 0.35, "p": 0.45, "hn": 0.70, "cb": 0.75, "x": 0.75}
 GAP = {"n": 0.35, "p": 0.35, "hn": 0.35, "cb": 0.5, "x": 0.35}
 # channel height added between groups for the wells' rules (N-wells of different nets 1.8 apart)
@@ -757,8 +767,9 @@ def draw_core(bit, pre, mrg, drv):
     for k in range(8):
         for name, y in (("WWL", Y_WWL), ("RWLB", Y_RWLB), ("RWLA", Y_RWLA)):
             label(top, "M3", "%s%d" % (name, k), 4.0, k * BH + y)
-    for name, x in (("LBLB", X_LBLB), ("WBL", X_WBL), ("WBLB", X_WBLB)):
+    for name, x in (("WBL", X_WBL), ("WBLB", X_WBLB)):
         label(top, "M2", name, x, 2.0)
+    label(top, "M4", "LBLB", X_LBLB, 2.0)
     label(top, "M2", "LBLA", X_LBLA, 2.0)
     label(top, "M3", "PCHLB", 4.0, y_pre + 2.52)
     label(top, "M3", "LBL1", 3.855, y_mrg + 2.45)
