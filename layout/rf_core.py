@@ -482,53 +482,50 @@ def draw_merge():
 # name: (PCell, W um, L um, fingers, drain, gate, source); the schematic's sizes (W, L) with
 # the fingers chosen for the 8 um width
 DRV = {
+    "D1P": ("pmos", 0.3, 0.13, 1, "RSD1", "RS", "VDD"),
     "D1N": ("nmos", 0.15, 0.13, 1, "RSD1", "RS", "VSS"),
     "CD1": ("nmos", 0.6, 0.6, 1, "VSS", "RSD1", "VSS"),
+    "D2P": ("pmos", 0.6, 0.13, 1, "RSD", "RSD1", "VDD"),
     "D2N": ("nmos", 0.3, 0.13, 1, "RSD", "RSD1", "VSS"),
     "CD": ("nmos", 1.0, 1.0, 1, "VSS", "RSD", "VSS"),
-    "I1N": ("nmos", 2.0, 0.13, 2, "RSB", "RS", "VSS"),
-    "I1M": ("nmos", 0.3, 0.13, 1, "RSB", "RSD", "VSS"),
-    "I2N": ("nmos", 1.0, 0.13, 1, "RSBN", "RS", "VSS"),
-    "EN": ("nmos", 1.0, 0.13, 1, "E", "RSD", "VSS"),
-    "EBN": ("nmos", 0.5, 0.13, 1, "EB", "E", "VSS"),
-    "GN1": ("nmos", 2.0, 0.13, 2, "GY", "EB", "GN"),
-    "GN2": ("nmos", 1.0, 0.13, 1, "GN", "P", "VSS"),
-    "MNY": ("nmos", 2.0, 0.13, 2, "Y", "E", "VSS"),
-    "GB1": ("nmos", 1.0, 0.5, 1, "GC", "RS", "NB"),
-    "GB2": ("nmos", 1.0, 0.5, 1, "NB", "P", "VSS"),
-    "CG": ("nmos", 2.0, 2.0, 1, "VSS", "GC", "VSS"),
-    "D1P": ("pmos", 0.3, 0.13, 1, "RSD1", "RS", "VDD"),
-    "D2P": ("pmos", 0.6, 0.13, 1, "RSD", "RSD1", "VDD"),
-    "I1Q": ("pmos", 2.0, 0.13, 2, "RSM", "RSD", "VDD"),
-    "I1P": ("pmos", 2.0, 0.13, 2, "RSB", "RS", "RSM"),
+    "I1P": ("pmos", 1.0, 0.13, 1, "RSB", "RSD", "VDD"),
+    "I1N": ("nmos", 3.0, 0.13, 2, "RSB", "RS", "VSS"),
+    "I1M": ("nmos", 0.5, 0.13, 1, "RSB", "RSD", "VSS"),
     "I2P": ("pmos", 2.0, 0.13, 2, "RSBN", "RS", "VDD"),
-    "EP": ("pmos", 1.0, 0.13, 1, "E", "RSD", "VDD"),
-    "EBP": ("pmos", 1.0, 0.13, 1, "EB", "E", "VDD"),
+    "I2N": ("nmos", 1.0, 0.13, 1, "RSBN", "RS", "VSS"),
+    "M7": ("pmosHV", 20.0, 0.4, 5, "RWL", "RSB", "X"),
+    "MN": ("nmosHV", 8.0, 0.45, 4, "RWL", "RSBN", "VSS"),
+    "E1N": ("nmosHV", 2.0, 0.45, 1, "E", "RWL", "EM"),
+    "E1S": ("nmos", 8.0, 0.13, 4, "EM", "RS", "VSS"),
+    "E1P": ("pmos", 0.5, 0.13, 1, "E", "RS", "VDD"),
+    "E1U": ("nmos", 2.0, 0.13, 2, "VDD", "RSBN", "E"),
+    "EK": ("pmos", 0.15, 1.0, 1, "E", "EB", "VDD"),
+    "EBP": ("pmos", 3.0, 0.13, 2, "EB", "E", "VDD"),
+    "EBN": ("nmos", 0.5, 0.13, 1, "EB", "E", "VSS"),
+    "MGP": ("pmosHV", 0.5, 0.4, 1, "G5", "E", "X"),
+    "MGN": ("nmosHV", 2.0, 0.45, 1, "G5", "E", "VSS"),
+    "M5": ("pmosHV", 16.0, 0.4, 4, "X", "G5", "VDD"),
     "PP": ("pmos", 0.5, 0.13, 1, "P", "EB", "VDD"),
     "PK": ("pmos", 0.15, 1.0, 1, "P", "GY", "VDD"),
     "GP1": ("pmos", 1.0, 0.13, 1, "GY", "EB", "VDD"),
-    "GP2": ("pmos", 1.0, 0.13, 1, "GY", "P", "VDD"),
-    "MPY": ("pmos", 2.0, 0.13, 2, "Y", "GY", "VDD"),
-    "GD": ("pmos", 4.0, 0.13, 2, "GC", "GC", "VDD"),
-    "MN": ("nmosHV", 8.0, 0.45, 4, "RWL", "RSBN", "VSS"),
-    "MGN": ("nmosHV", 1.0, 0.45, 1, "G5", "E", "VSS"),
-    "MS": ("nmosHV", 2.0, 0.45, 1, "P", "D", "VSS"),
+    "GP2": ("pmos", 2.0, 0.13, 2, "GY", "P", "VDD"),
+    "GN1": ("nmos", 2.0, 0.13, 2, "GY", "EB", "GN"),
+    "GN2": ("nmos", 2.0, 0.13, 2, "GN", "P", "VSS"),
+    "MPY": ("pmos", 4.0, 0.13, 2, "Y", "GY", "VDD"),
+    "MNY": ("nmos", 3.0, 0.13, 2, "Y", "E", "VSS"),
+    "CB": ("pmosHV", 16.0, 16.0, 1, "Y", "X", "Y"),
+    "MC": ("pmosHV", 12.0, 0.4, 3, "D", "VDD", "X"),
+    "MS": ("nmosHV", 1.0, 0.45, 1, "P", "D", "VSS"),
     "MDR": ("nmosHV", 0.3, 0.45, 1, "D", "E", "VSS"),
-    "MDK": ("nmosHV", 0.3, 1.0, 1, "D", "P", "VSS"),
-    "CB": ("pmosHV", 10.0, 10.0, 1, "Y", "X", "Y"),
-    "M7": ("pmosHV", 20.0, 0.4, 5, "RWL", "RSB", "X"),
-    "MGP": ("pmosHV", 4.0, 0.4, 2, "G5", "E", "X"),
-    "M5": ("pmosHV", 16.0, 0.4, 4, "X", "G5", "VDD"),
-    "MC": ("pmosHV", 12.0, 0.4, 3, "D", "GC", "X"),
 }
 # groups from the bottom, each a hand-ordered list of devices and taps ("T:NET"); the rows of
 # a group are filled in this order up to the cell's width
 DRV_GROUPS = [
-    ("n", ["T:VSS", "D1N", "CD1", "D2N", "CD", "I1M", "I1N", "I2N", "EN", "EBN", "MNY",
-           "GN2", "GN1", "GB2", "GB1", "CG", "T:VSS"]),
-    ("p", ["T:VDD", "D1P", "D2P", "I1Q", "I1P", "I2P", "EP", "EBP", "PP", "GP2", "GP1",
-           "PK", "MPY", "GD", "T:VDD"]),
-    ("hn", ["T:VSS", "MN", "MGN", "MDR", "MS", "MDK"]),
+    ("n", ["T:VSS", "D1N", "CD1", "D2N", "CD", "I1M", "I1N", "I2N", "E1S", "E1U", "EBN",
+           "MNY", "GN2", "GN1", "T:VSS"]),
+    ("p", ["T:VDD", "D1P", "D2P", "I1P", "I2P", "E1P", "EK", "EBP", "PP", "GP2", "GP1",
+           "PK", "MPY", "T:VDD"]),
+    ("hn", ["T:VSS", "MN", "E1N", "MGN", "MS", "MDR"]),
     ("cb", ["CB", "T:Y"]),
     ("x", ["M7", "MGP", "M5", "MC", "T:X"]),
 ]
@@ -580,7 +577,7 @@ def _rows():
         row, x = [], MARGIN[grp]
         for it in items:
             wd = _width(it) + (0.30 if it.startswith("T:") else 0.0)
-            if row and x + wd > max(DRV_W, 12.0 if grp == "cb" else 0.0) - MARGIN[grp]:
+            if row and x + wd > max(DRV_W, 18.0 if grp == "cb" else 0.0) - MARGIN[grp]:
                 rows.append((grp, row))
                 row, x = [], MARGIN[grp]
             row.append(it)
