@@ -572,12 +572,17 @@ def _width(it):
 
 
 def _rows():
+    # the rows share the widest single device's width (CB's), at least the column's 8 um
+    wmax = DRV_W
+    for grp, items in DRV_GROUPS:
+        for it in items:
+            wmax = max(wmax, 2 * MARGIN[grp] + _width(it) + 1.0)
     rows = []
     for grp, items in DRV_GROUPS:
         row, x = [], MARGIN[grp]
         for it in items:
             wd = _width(it) + (0.30 if it.startswith("T:") else 0.0)
-            if row and x + wd > max(DRV_W, 18.0 if grp == "cb" else 0.0) - MARGIN[grp]:
+            if row and x + wd > wmax - MARGIN[grp]:
                 rows.append((grp, row))
                 row, x = [], MARGIN[grp]
             row.append(it)
@@ -586,95 +591,150 @@ def _rows():
     return rows
 
 
+def _probe(k, w, l, ng):
+    """Pad centres (x, from the active's left edge) and active size of a device, drawn once
+    into a scratch cell that is then deleted."""
+    t = ly.create_cell("probe")
+    f = Fingers(t, k, w, l, ng, 0.0, 0.0)
+    g = ([(p[0] + p[2]) / 2 for p in f.pads], f.act[2] - f.act[0], f.act[3] - f.act[1])
+    ly.delete_cell(t.cell_index())
+    return g
+
+
+def _seg_ext(x0, x1):
+    """The Metal3 extent of a track segment with vias at x0..x1 (see track())."""
+    a, b = x0 - 0.145, x1 + 0.145
+    if b - a < 0.72:
+        a, b = (a + b) / 2 - 0.36, (a + b) / 2 + 0.36
+    return a, b
+
+
+def _pack(segs):
+    """Left-edge packing of (net, x0, x1) segments into tracks: 0.21 um of Metal3 between
+    neighbours on one track.  Returns {net: track index}."""
+    tracks, out = [], {}
+    for net, x0, x1 in sorted(segs, key=lambda sg: _seg_ext(sg[1], sg[2])[0]):
+        a, b = _seg_ext(x0, x1)
+        for k, end in enumerate(tracks):
+            if a >= end + 0.21:
+                tracks[k] = b
+                out[net] = k
+                break
+        else:
+            tracks.append(b)
+            out[net] = len(tracks) - 1
+    return out, len(tracks)
+
+
 def draw_wldrv():
     c = ly.create_cell("rf_wldrv")
     DRV_ROWS[:] = _rows()
-    # nets each row sends up (gates, drains, taps) and down (sources)
-    ups, downs, hmax = [], [], []
-    for grp, items in DRV_ROWS:
-        u, d, h = [], [], 0.36
-        for it in items:
-            if it.startswith("T:"):
-                _add(u, it[2:])
-                continue
-            k, w, l, ng, dn, gn, sn = DRV[it]
-            _add(u, gn)
-            _add(u, dn)
-            _add(d, sn)
-            h = max(h, w / ng, 0.3)
-        ups.append(u)
-        downs.append(d)
-        hmax.append(h)
-    # channels: channel r lies above row r; its tracks from the bottom: nets only going up
-    # from row r, nets going both ways, nets only coming down from row r + 1 (0.5 um pitch)
     n = len(DRV_ROWS)
-    tops, chans = [], []
-    top = 0.4 + 0.35 + hmax[0]
-    for r in range(n):
-        tops.append(top)
-        below = ups[r]
-        above = downs[r + 1] if r + 1 < n else []
-        order = [v for v in below if v not in above] + [v for v in below if v in above] + \
-                [v for v in above if v not in below]
-        # the first channel below row 0 holds row 0's sources
-        chans.append({v: top + 1.10 + 0.5 * k for k, v in enumerate(order)})
-        if r + 1 < n:
-            ytop = top + 1.10 + 0.5 * max(len(order) - 1, 0)
-            ytop += GROUP_SEP.get((DRV_ROWS[r][0], DRV_ROWS[r + 1][0]), 0.0)
-            top = ytop + 0.35 + hmax[r + 1]
-    low = {v: 0.4 - 0.5 * k for k, v in enumerate(downs[0])}
-    # place the rows and drop every terminal to its net's track
-    tracks = {}       # (channel, net) -> [y, xmin, xmax]
-    acts = {}         # group -> list of active boxes
+    # 1. x: devices left to right in each row; their terminals (row, up/down, net, x, dy),
+    #    dy from the row's active top
+    place, terms, hmax = [], [], []
     for r, (grp, items) in enumerate(DRV_ROWS):
-        top = tops[r]
-        x = MARGIN[grp]
+        x, h, row = MARGIN[grp], 0.36, []
         for it in items:
             if it.startswith("T:"):
-                net = it[2:]
                 x += 0.15
-                Tap(c, net, x, top, grp)
-                acts.setdefault(grp, []).append((x, top - 0.36, x + 0.36, top))
-                _drop_to(c, tracks, chans, r, net, x + 0.18, top + 0.52, "v")
+                row.append((it, x))
+                terms.append((r, "up", it[2:], x + 0.18, 0.52))
                 x += 0.36 + GAP[grp] + 0.15
                 continue
             k, w, l, ng, dn, gn, sn = DRV[it]
-            f = Fingers(c, k, w, l, ng, x, top - max(w / ng, 0.3))
-            acts.setdefault(grp, []).append(f.act)
-            _drop_to(c, tracks, chans, r, gn, (f.G[0] + f.G[2]) / 2, top + 0.52, "v")
-            dp = f.pads[1]
-            _drop_to(c, tracks, chans, r, dn, (dp[0] + dp[2]) / 2, top + 0.74, "v")
-            sp = f.pads[0]
-            if r == 0:
-                ch, yt = -1, low[sn]
-            else:
-                ch, yt = r - 1, chans[r - 1][sn]
-            _drop(c, tracks, ch, sn, (sp[0] + sp[2]) / 2, f.act[1] - 0.35, yt, "h")
-            x = f.act[2] + GAP[grp]
-    # tracks, and the risers that join a net's tracks in different channels
-    spans = {}
-    for (ch, net), (yt, x0, x1) in tracks.items():
-        spans.setdefault(net, []).append((ch, yt, x0, x1))
+            pads, aw, ah = _probe(k, w, l, ng)
+            row.append((it, x))
+            terms.append((r, "up", gn, x + pads[0], 0.52))
+            terms.append((r, "up", dn, x + pads[1], 0.74))
+            terms.append((r, "down", sn, x + pads[0], -ah - 0.35))
+            h = max(h, ah)
+            x += aw + GAP[grp]
+        place.append(row)
+        hmax.append(h)
+    # 2. channels: channel r lies above row r (channel -1 below row 0); a row's gates, drains
+    #    and taps go up to channel r, its sources down to channel r - 1
+    def chan(t):
+        return t[0] if t[1] == "up" else t[0] - 1
+    nets = {}
+    for t in terms:
+        nets.setdefault(t[2], set()).add(chan(t))
+    # 3. Metal4 risers for nets in several channels, columns reused where the channels differ
     used = {x: [] for x in RISER_X}
-    for net in sorted(spans, key=lambda n: min(sg[1] for sg in spans[n])):
-        segs = spans[net]
-        if net in DRV_RISER or (len(segs) < 2 and net != "RWL"):
+    for net in sorted(nets, key=lambda v: min(nets[v])):
+        if net in DRV_RISER or (len(nets[net]) < 2 and net != "RWL"):
             continue
-        y0, y1 = min(sg[1] for sg in segs) - 0.4, max(sg[1] for sg in segs) + 0.4
+        c0, c1 = min(nets[net]), max(nets[net])
         if net == "RWL":
-            y1 = 1e9      # RWL rises on past the driver's top to row 0 of the column
+            c1 = 10 ** 6      # RWL rises on past the driver's top to row 0 of the column
         for xr in RISER_X:
-            if all(y1 < a or y0 > b for a, b in used[xr]):
-                used[xr].append((y0, y1))
+            if all(c1 < a or c0 > b for a, b in used[xr]):
+                used[xr].append((c0, c1))
                 DRV_RISER[net] = xr
                 break
         else:
             raise SystemExit("no riser column left for " + net)
+    # 4. segments of each channel, packed into tracks: nets only going up at the bottom, nets
+    #    going both ways, nets only coming down on top
+    seg = {}
+    for t in terms:
+        key = (chan(t), t[2])
+        x0, x1, u, d = seg.get(key, (t[3], t[3], False, False))
+        seg[key] = (min(x0, t[3]), max(x1, t[3]), u or t[1] == "up", d or t[1] == "down")
+    for (ch, net), (x0, x1, u, d) in list(seg.items()):
+        xr = DRV_RISER.get(net)
+        if xr is not None and (len(nets[net]) > 1 or net in ("VDD", "VSS", "RWL")):
+            seg[(ch, net)] = (min(x0, xr), max(x1, xr), u, d)
+    ytrk = {}
+    tops = []
+    y = 0.4
+    for ch in range(-1, n):
+        zones = [[], [], []]
+        for (cc, net), (x0, x1, u, d) in seg.items():
+            if cc == ch:
+                zones[0 if not d else (2 if not u else 1)].append((net, x0, x1))
+        if ch >= 0:
+            y = tops[ch] + 0.95
+        first = True
+        for z in zones:
+            if not z:
+                continue
+            idx, cnt = _pack(z)
+            if not first:
+                y += 0.50
+            for net, k in idx.items():
+                ytrk[(ch, net)] = y + 0.42 * k
+            y += 0.42 * (cnt - 1)
+            first = False
+        if ch + 1 < n:
+            if ch >= 0:
+                y += GROUP_SEP.get((DRV_ROWS[ch][0], DRV_ROWS[ch + 1][0]), 0.0)
+            tops.append(y + 0.35 + hmax[ch + 1])
+    # 5. devices, drops, tracks, risers
+    acts = {}
+    for r, row in enumerate(place):
+        grp, top = DRV_ROWS[r][0], tops[r]
+        for it, x in row:
+            if it.startswith("T:"):
+                Tap(c, it[2:], x, top, grp)
+                acts.setdefault(grp, []).append((x, top - 0.36, x + 0.36, top))
+            else:
+                k, w, l, ng = DRV[it][:4]
+                f = Fingers(c, k, w, l, ng, x, top - max(w / ng, 0.3))
+                acts.setdefault(grp, []).append(f.act)
+    tracks = {}
+    for t in terms:
+        r, d, net, x, dy = t
+        ch = chan(t)
+        _drop(c, tracks, ch, net, x, tops[r] + dy, ytrk[(ch, net)], "v" if d == "up" else "h")
+    spans = {}
+    for (ch, net), (yt, x0, x1) in tracks.items():
+        x0, x1 = seg[(ch, net)][:2]
+        spans.setdefault(net, []).append((ch, yt, x0, x1))
     for net, segs in spans.items():
         xr = DRV_RISER.get(net) if len(segs) > 1 or net in ("VDD", "VSS", "RWL") else None
         for ch, yt, x0, x1 in segs:
             if xr is not None:
-                x0, x1 = min(x0, xr), max(x1, xr)
                 via3(c, xr, yt)
             track(c, yt, x0, x1)
         if xr is not None:
@@ -689,11 +749,10 @@ def draw_wldrv():
     rect(c, "NWell", *bb(acts["x"], 0.62))
     rect(c, "TGO", *bb(acts["hn"] + acts["cb"] + acts["x"], 0.62))
     # ports
-    height = max(tops) + 0.84 + 1.10 + 0.5 * max(len(chans[-1]) - 1, 0) + 0.5
     for net in ("RS", "RWL", "VDD", "VSS"):
-        ch, yt, x0, x1 = spans[net][-1]
+        ch, yt, x0, x1 = max(spans[net], key=lambda sg: sg[1])
         label(c, "M3", net, (x0 + x1) / 2, yt)
-    return c, height, spans
+    return c, 0.0, spans
 
 
 def _track(tracks, ch, net, yt, x):
