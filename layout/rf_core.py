@@ -537,10 +537,16 @@ DRV_ROWS = []
 # risers do not overlap theirs along y
 DRV_RISER = {"VDD": X_VDD4, "VSS": X_VSS4}
 RISER_X = [0.80 + 0.45 * k for k in range(14)]
-MARGIN = {"n": 0.35, "p": 0.45, "hn": 0.70, "cb": 0.75, "x": 0.75}
-GAP = {"n": 0.35, "p": 0.35, "hn": 0.35, "cb": 0.5, "x": 0.35}
-# channel height added between groups for the wells' rules (N-wells of different nets 1.8 apart)
-GROUP_SEP = {("n", "p"): 0.0, ("p", "hn"): 0.6, ("hn", "cb"): 0.9, ("cb", "x"): 2.6}
+MARGIN = {"n": 0.35, "p": 0.45, "hn": 0.70, "cb": 0.75, "x": 0.75, "rw": 0.75}
+GAP = {"n": 0.35, "p": 0.35, "hn": 0.35, "cb": 0.5, "x": 0.35, "rw": 0.35}
+# N-well of each group and its enclosure of the P+ active (LV 0.31, HV 0.62); HV groups sit
+# in ThickGateOx
+NWELL = {"p": 0.31, "cb": 0.62, "x": 0.62, "rw": 0.62}
+HV = ("hn", "cb", "x", "rw")
+# channel height added between groups for the wells' rules: N-wells of different nets 1.8 um
+# apart, N-well 0.62 um from the HV n+ active
+GROUP_SEP = {("n", "p"): 0.0, ("p", "hn"): 0.6, ("hn", "cb"): 0.9, ("cb", "x"): 2.6,
+             ("x", "rw"): 2.6, ("rw", "x"): 2.6, ("cb", "rw"): 2.6, ("rw", "cb"): 2.6}
 
 
 class Tap:
@@ -744,10 +750,10 @@ def draw_wldrv():
     def bb(boxes, m):
         return (min(b[0] for b in boxes) - m, min(b[1] for b in boxes) - m,
                 max(b[2] for b in boxes) + m, max(b[3] for b in boxes) + m)
-    rect(c, "NWell", *bb(acts["p"], 0.31))
-    rect(c, "NWell", *bb(acts["cb"], 0.62))
-    rect(c, "NWell", *bb(acts["x"], 0.62))
-    rect(c, "TGO", *bb(acts["hn"] + acts["cb"] + acts["x"], 0.62))
+    for grp, m in NWELL.items():
+        if grp in acts:
+            rect(c, "NWell", *bb(acts[grp], m))
+    rect(c, "TGO", *bb(sum((acts[g] for g in HV if g in acts), []), 0.62))
     # ports
     for net in ("RS", "RWL", "VDD", "VSS"):
         ch, yt, x0, x1 = max(spans[net], key=lambda sg: sg[1])
