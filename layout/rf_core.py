@@ -522,7 +522,7 @@ DRV = {
 # a group are filled in this order up to the cell's width
 DRV_GROUPS = [
     ("n", ["T:VSS", "D1N", "CD1", "D2N", "CD", "I1M", "I1N", "I2N", "E1S", "E1U", "EBN",
-           "MNY", "GN2", "GN1", "T:VSS"]),
+           "MNY", "GN2", "GN1"]),
     ("p", ["T:VDD", "D1P", "D2P", "I1P", "I2P", "E1P", "EK", "EBP", "PP", "GP2", "GP1",
            "PK", "MPY", "T:VDD"]),
     ("hn", ["T:VSS", "MN", "E1N", "MGN", "MS", "MDR"]),
@@ -582,7 +582,7 @@ def _rows():
     wmax = DRV_W
     for grp, items in DRV_GROUPS:
         for it in items:
-            wmax = max(wmax, 2 * MARGIN[grp] + _width(it) + 1.0)
+            wmax = max(wmax, 2 * MARGIN[grp] + _width(it) + 1.2)
     rows = []
     for grp, items in DRV_GROUPS:
         row, x = [], MARGIN[grp]
