@@ -7,8 +7,9 @@
 # Floorplan of the column (x along the word lines, y along the bit-lines, um):
 #   bit cell 8.0 x 4.0: read-selects of both ports at x 0.28..1.95 in one ThickGateOx stripe
 #   that runs the whole column; data NMOS beside it; the 6T storage on the right.
-#   Metal2 runs along the column (LBLB, LBLA, WBL, WBLB), Metal3 along the row (WWL, VSS,
-#   RWLB, VDD, RWLA), Metal4 straps join the rows' VDD and VSS in rf_core.
+#   Metal2 runs along the column (LBLA, WBL, WBLB), Metal4 too (LBLB, apart from LBLA), Metal3
+#   along the row (WWL, VSS, RWLB, VDD, RWLA); Metal4 straps join the rows' VDD and VSS.
+#   rf_lblpre and rf_merge stand above row 7, the driver of row 0 below row 0.
 import os
 import klayout.db as db
 
@@ -470,14 +471,17 @@ def draw_merge():
 
 
 # =============================================================================================
-# rf_wldrv: the row-0 read word-line driver (cells/rf_wldrv.sp), below the column, 8.0 um wide.
+# rf_wldrv: the row-0 read word-line driver (cells/rf_wldrv.sp), below the column, its rows as
+# wide as its widest device (CB) needs.
 # Devices stand in rows, each row's actives aligned at the top: sources combed below the
 # active, drains above, the gate contact over the first source pad (class Fingers).  Every
-# terminal drops on Metal2 to a Metal3 track of its net in the channel next to it: drains and
-# gates up, sources down.  A net with tracks in several channels is joined by a Metal4 riser
-# (x hand-placed below); VDD and VSS rise on the column's straps.
+# terminal drops on Metal2 to a Metal3 track of its net in the channel next to it: drains,
+# gates and taps up, sources down; in each channel the tracks are packed left-edge, nets only
+# going up at the bottom, nets only coming down on top.  A net with tracks in several channels
+# is joined by a Metal4 riser; VDD and VSS rise on the column's straps, RWL rises on to row 0.
 # Groups from the bottom: LV NMOS, LV PMOS (N-well on VDD), HV NMOS, CB (N-well on Y), the
-# HV PMOS on X (M7, MGP, M5, MC: one N-well on X).  ThickGateOx covers the HV groups.
+# HV PMOS on X (one N-well on X), and a group for a device whose body is another net (N-well
+# of its own).  ThickGateOx covers the HV groups.
 # =============================================================================================
 # name: (PCell, W um, L um, fingers, drain, gate, source); the schematic's sizes (W, L) with
 # the fingers chosen for the 8 um width
