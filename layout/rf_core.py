@@ -671,6 +671,12 @@ def draw_wldrv():
         nets.setdefault(t[2], set()).add(chan(t))
     # 3. Metal4 risers for nets in several channels, columns reused where the channels differ
     used = {x: [] for x in RISER_X}
+    # RWL first, on the first column with the next one kept empty beside it: a neighbouring
+    # riser along the driver's height coupled 6 to 7 fF into RWL (E and G5, first cut)
+    if "RWL" in nets:
+        DRV_RISER["RWL"] = RISER_X[0]
+        used[RISER_X[0]].append((min(nets["RWL"]), 10 ** 6))
+        used[RISER_X[1]].append((min(nets["RWL"]), 10 ** 6))
     for net in sorted(nets, key=lambda v: min(nets[v])):
         if net in DRV_RISER or (len(nets[net]) < 2 and net != "RWL"):
             continue
