@@ -486,52 +486,62 @@ def draw_merge():
 # name: (PCell, W um, L um, fingers, drain, gate, source); the schematic's sizes (W, L) with
 # the fingers chosen for the 8 um width
 DRV = {
-    "D1P": ("pmos", 0.3, 0.13, 1, "RSD1", "RS", "VDD"),
-    "D1N": ("nmos", 0.15, 0.13, 1, "RSD1", "RS", "VSS"),
+    "D1P": ("pmos", 0.6, 0.13, 1, "RSD1", "RS", "VDD"),
+    "D1N": ("nmos", 0.4, 0.13, 1, "RSD1", "RS", "VSS"),
     "CD1": ("nmos", 0.6, 0.6, 1, "VSS", "RSD1", "VSS"),
-    "D2P": ("pmos", 0.6, 0.13, 1, "RSD", "RSD1", "VDD"),
-    "D2N": ("nmos", 0.3, 0.13, 1, "RSD", "RSD1", "VSS"),
-    "CD": ("nmos", 1.0, 1.0, 1, "VSS", "RSD", "VSS"),
-    "I1P": ("pmos", 1.0, 0.13, 1, "RSB", "RSD", "VDD"),
-    "I1N": ("nmos", 3.0, 0.13, 2, "RSB", "RS", "VSS"),
-    "I1M": ("nmos", 0.5, 0.13, 1, "RSB", "RSD", "VSS"),
-    "I2P": ("pmos", 2.0, 0.13, 2, "RSBN", "RS", "VDD"),
-    "I2N": ("nmos", 1.0, 0.13, 1, "RSBN", "RS", "VSS"),
-    "M7": ("pmosHV", 20.0, 0.4, 5, "RWL", "RSB", "X"),
-    "MN": ("nmosHV", 8.0, 0.45, 4, "RWL", "RSBN", "VSS"),
-    "E1N": ("nmosHV", 2.0, 0.45, 1, "E", "RWL", "EM"),
-    "E1S": ("nmos", 8.0, 0.13, 4, "EM", "RS", "VSS"),
-    "E1P": ("pmos", 0.5, 0.13, 1, "E", "RS", "VDD"),
-    "E1U": ("nmos", 2.0, 0.13, 2, "VDD", "RSBN", "E"),
-    "EK": ("pmos", 0.15, 1.0, 1, "E", "EB", "VDD"),
-    "EBP": ("pmos", 3.0, 0.13, 2, "EB", "E", "VDD"),
-    "EBN": ("nmos", 0.5, 0.13, 1, "EB", "E", "VSS"),
-    "MGP": ("pmosHV", 0.5, 0.4, 1, "G5", "E", "X"),
-    "MGN": ("nmosHV", 2.0, 0.45, 1, "G5", "E", "VSS"),
-    "M5": ("pmosHV", 16.0, 0.4, 4, "X", "G5", "VDD"),
+    "D2P": ("pmos", 1.2, 0.13, 1, "RSD", "RSD1", "VDD"),
+    "CD": ("nmos", 1.5, 1, 1, "VSS", "RSD", "VSS"),
+    "D2N": ("nmos", 0.6, 0.13, 1, "RSD", "RSD1", "VSS"),
+    "I1Q": ("pmos", 4, 0.13, 2, "RSM", "RS", "VDD"),
+    "CM": ("nmos", 1, 1, 1, "VSS", "RSM", "VSS"),
+    "I1P": ("pmos", 3, 0.13, 2, "RSB", "RSD", "RSM"),
+    "I1N": ("nmos", 2, 0.13, 1, "RSB", "RS", "VSS"),
+    "I1M": ("nmos", 0.3, 0.13, 1, "RSB", "RSD", "VSS"),
+    "I2P": ("pmos", 2, 0.13, 1, "RSBN", "RS", "VDD"),
+    "I2N": ("nmos", 1, 0.13, 1, "RSBN", "RS", "VSS"),
+    "EP": ("pmos", 1, 0.13, 1, "E", "RSD", "VDD"),
+    "EN": ("nmos", 1, 0.13, 1, "E", "RSD", "VSS"),
+    "M7": ("pmosHV", 20, 0.4, 5, "RWL", "RSB", "X"),
+    "MN": ("nmosHV", 8, 0.45, 4, "RWL", "RSBN", "VSS"),
+    "MGP": ("pmosHV", 4, 0.4, 2, "G5", "E", "X"),
+    "MGN": ("nmosHV", 6, 0.45, 2, "G5", "RSB", "VSS"),
+    "M5": ("pmosHV", 24, 0.4, 6, "X", "G5", "VDD"),
+    "FP1": ("pmos", 0.5, 0.13, 1, "EF", "RS", "VDD"),
+    "FP2": ("pmos", 0.5, 0.13, 1, "EF", "RSD", "VDD"),
+    "FN1": ("nmos", 1, 0.13, 1, "EF", "RSD", "FM"),
+    "FN2": ("nmos", 1, 0.13, 1, "FM", "RS", "VSS"),
+    "EBP": ("pmos", 3, 0.13, 2, "EB", "EF", "VDD"),
+    "EBN": ("nmos", 0.5, 0.13, 1, "EB", "EF", "VSS"),
     "PP": ("pmos", 0.5, 0.13, 1, "P", "EB", "VDD"),
-    "PK": ("pmos", 0.15, 1.0, 1, "P", "GY", "VDD"),
-    "GP1": ("pmos", 1.0, 0.13, 1, "GY", "EB", "VDD"),
-    "GP2": ("pmos", 2.0, 0.13, 2, "GY", "P", "VDD"),
-    "GN1": ("nmos", 2.0, 0.13, 2, "GY", "EB", "GN"),
-    "GN2": ("nmos", 2.0, 0.13, 2, "GN", "P", "VSS"),
-    "MPY": ("pmos", 4.0, 0.13, 2, "Y", "GY", "VDD"),
-    "MNY": ("nmos", 3.0, 0.13, 2, "Y", "E", "VSS"),
-    "CB": ("pmosHV", 16.0, 16.0, 1, "Y", "X", "Y"),
-    "MC": ("pmosHV", 12.0, 0.4, 3, "D", "VDD", "X"),
-    "MS": ("nmosHV", 1.0, 0.45, 1, "P", "D", "VSS"),
+    "PK": ("pmos", 0.15, 1, 1, "P", "GY", "VDD"),
+    "GP1": ("pmos", 1, 0.13, 1, "GY", "EB", "VDD"),
+    "GP2": ("pmos", 1, 0.13, 1, "GY", "P", "VDD"),
+    "GN1": ("nmos", 2, 0.13, 1, "GN", "EB", "VSS"),
+    "GN2": ("nmos", 0.5, 0.13, 1, "GY", "P", "GN"),
+    "CGY": ("nmos", 1, 1, 1, "VSS", "GY", "VSS"),
+    "CP": ("nmos", 0.6, 0.6, 1, "VSS", "P", "VSS"),
+    "MPY": ("pmos", 1, 0.13, 1, "Y", "GY", "VDD"),
+    "MNY": ("nmos", 2, 0.13, 1, "Y", "EF", "VSS"),
+    "CB": ("pmosHV", 12, 12, 1, "Y", "X", "Y"),
+    "GD": ("pmos", 0.3, 0.13, 1, "GC", "GC", "VDD"),
+    "GB1": ("nmos", 0.3, 4, 1, "GC", "VDD", "VSS"),
+    "CG": ("nmos", 4, 4, 2, "VSS", "GC", "VSS"),
+    "MC": ("pmosHV", 12, 0.4, 3, "D", "GC", "RWL"),
+    "MS": ("nmosHV", 1, 0.45, 1, "P", "D", "VSS"),
     "MDR": ("nmosHV", 0.3, 0.45, 1, "D", "E", "VSS"),
+    "MDK": ("nmosHV", 0.3, 2, 1, "D", "P", "VSS"),
 }
 # groups from the bottom, each a hand-ordered list of devices and taps ("T:NET"); the rows of
 # a group are filled in this order up to the cell's width
 DRV_GROUPS = [
-    ("n", ["T:VSS", "D1N", "CD1", "D2N", "CD", "I1M", "I1N", "I2N", "E1S", "E1U", "EBN",
-           "MNY", "GN2", "GN1"]),
-    ("p", ["T:VDD", "D1P", "D2P", "I1P", "I2P", "E1P", "EK", "EBP", "PP", "GP2", "GP1",
-           "PK", "MPY", "T:VDD"]),
-    ("hn", ["T:VSS", "MN", "E1N", "MGN", "MS", "MDR"]),
+    ("n", ["T:VSS", "D1N", "CD1", "D2N", "CD", "I1N", "I1M", "CM", "I2N", "EN", "FN2", "FN1",
+           "EBN", "MNY", "GN1", "GN2", "CGY", "CP", "GB1", "CG"]),
+    ("p", ["T:VDD", "D1P", "D2P", "I1Q", "I1P", "I2P", "EP", "FP1", "FP2", "EBP", "PP", "GP1",
+           "GP2", "PK", "MPY", "GD"]),
+    ("hn", ["T:VSS", "MN", "MGN", "MS", "MDR", "MDK"]),
     ("cb", ["CB", "T:Y"]),
-    ("x", ["M7", "MGP", "M5", "MC", "T:X"]),
+    ("x", ["M7", "MGP", "M5", "T:X"]),
+    ("rw", ["MC", "T:RWL"]),
 ]
 DRV_W = 8.0
 DRV_ROWS = []
@@ -663,26 +673,27 @@ def draw_wldrv():
         place.append(row)
         hmax.append(h)
     # 2. channels: channel r lies above row r (channel -1 below row 0); a row's gates, drains
-    #    and taps go up to channel r, its sources down to channel r - 1
-    def chan(t):
-        return t[0] if t[1] == "up" else t[0] - 1
+    #    and taps go up to the lower half of channel r, its sources down to the upper half of
+    #    channel r - 1: a slot (channel, half)
+    def slot(t):
+        return (t[0], 0) if t[1] == "up" else (t[0] - 1, 1)
     nets = {}
     for t in terms:
-        nets.setdefault(t[2], set()).add(chan(t))
-    # 3. Metal4 risers for nets in several channels, columns reused where the channels differ
+        nets.setdefault(t[2], set()).add(slot(t))
+    multi = {v for v in nets if len(nets[v]) > 1 or v in ("VDD", "VSS", "RWL")}
+    # 3. Metal4 risers join a net's tracks in several slots; columns are reused where the
+    #    channels differ
     used = {x: [] for x in RISER_X}
     # RWL first, on the first column with the next one kept empty beside it: a neighbouring
     # riser along the driver's height coupled 6 to 7 fF into RWL (E and G5, first cut)
     if "RWL" in nets:
         DRV_RISER["RWL"] = RISER_X[0]
-        used[RISER_X[0]].append((min(nets["RWL"]), 10 ** 6))
-        used[RISER_X[1]].append((min(nets["RWL"]), 10 ** 6))
-    for net in sorted(nets, key=lambda v: min(nets[v])):
-        if net in DRV_RISER or (len(nets[net]) < 2 and net != "RWL"):
+        used[RISER_X[0]].append((min(nets["RWL"])[0], 10 ** 6))
+        used[RISER_X[1]].append((min(nets["RWL"])[0], 10 ** 6))
+    for net in sorted(multi, key=lambda v: min(nets[v])):
+        if net in DRV_RISER:
             continue
-        c0, c1 = min(nets[net]), max(nets[net])
-        if net == "RWL":
-            c1 = 10 ** 6      # RWL rises on past the driver's top to row 0 of the column
+        c0, c1 = min(nets[net])[0], max(nets[net])[0]
         for xr in RISER_X:
             if all(c1 < a or c0 > b for a, b in used[xr]):
                 used[xr].append((c0, c1))
@@ -690,36 +701,32 @@ def draw_wldrv():
                 break
         else:
             raise SystemExit("no riser column left for " + net)
-    # 4. segments of each channel, packed into tracks: nets only going up at the bottom, nets
-    #    going both ways, nets only coming down on top
+    # 4. segments of each slot, packed into tracks, the lower half's below the upper's
     seg = {}
     for t in terms:
-        key = (chan(t), t[2])
-        x0, x1, u, d = seg.get(key, (t[3], t[3], False, False))
-        seg[key] = (min(x0, t[3]), max(x1, t[3]), u or t[1] == "up", d or t[1] == "down")
-    for (ch, net), (x0, x1, u, d) in list(seg.items()):
-        xr = DRV_RISER.get(net)
-        if xr is not None and (len(nets[net]) > 1 or net in ("VDD", "VSS", "RWL")):
-            seg[(ch, net)] = (min(x0, xr), max(x1, xr), u, d)
+        key = (slot(t), t[2])
+        x0, x1 = seg.get(key, (t[3], t[3]))
+        seg[key] = (min(x0, t[3]), max(x1, t[3]))
+    for (sl, net), (x0, x1) in list(seg.items()):
+        if net in multi:
+            xr = DRV_RISER[net]
+            seg[(sl, net)] = (min(x0, xr), max(x1, xr))
     ytrk = {}
     tops = []
     y = 0.4
     for ch in range(-1, n):
-        zones = [[], [], []]
-        for (cc, net), (x0, x1, u, d) in seg.items():
-            if cc == ch:
-                zones[0 if not d else (2 if not u else 1)].append((net, x0, x1))
         if ch >= 0:
             y = tops[ch] + 0.95
         first = True
-        for z in zones:
+        for half in (0, 1):
+            z = [(net, x0, x1) for (sl, net), (x0, x1) in seg.items() if sl == (ch, half)]
             if not z:
                 continue
             idx, cnt = _pack(z)
             if not first:
                 y += 0.50
             for net, k in idx.items():
-                ytrk[(ch, net)] = y + 0.42 * k
+                ytrk[((ch, half), net)] = y + 0.42 * k
             y += 0.42 * (cnt - 1)
             first = False
         if ch + 1 < n:
@@ -741,14 +748,14 @@ def draw_wldrv():
     tracks = {}
     for t in terms:
         r, d, net, x, dy = t
-        ch = chan(t)
-        _drop(c, tracks, ch, net, x, tops[r] + dy, ytrk[(ch, net)], "v" if d == "up" else "h")
+        sl = slot(t)
+        _drop(c, tracks, sl, net, x, tops[r] + dy, ytrk[(sl, net)], "v" if d == "up" else "h")
     spans = {}
-    for (ch, net), (yt, x0, x1) in tracks.items():
-        x0, x1 = seg[(ch, net)][:2]
-        spans.setdefault(net, []).append((ch, yt, x0, x1))
+    for (sl, net), (yt, x0, x1) in tracks.items():
+        x0, x1 = seg[(sl, net)]
+        spans.setdefault(net, []).append((sl, yt, x0, x1))
     for net, segs in spans.items():
-        xr = DRV_RISER.get(net) if len(segs) > 1 or net in ("VDD", "VSS", "RWL") else None
+        xr = DRV_RISER.get(net) if net in multi else None
         for ch, yt, x0, x1 in segs:
             if xr is not None:
                 via3(c, xr, yt)
