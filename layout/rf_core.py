@@ -225,7 +225,8 @@ def draw_bitcell():
 
     # --- port B: LBLB via a Metal1 jog to its track at the cell's left edge, on Metal4 so
     # that port A's LBLA (Metal2, 0.3 um beside it) does not couple to it: on two Metal2
-    # tracks LBLA had 5.1 fF of its 11 fF to LBLB (extraction of the first cut)
+    # tracks LBLA had 5.1 fF of its 11 fF to LBLB (`signoff extract signoff/rf_core.toml
+    # rf_core` on the first cut; 1.0 fF of 7.9 fF on Metal4)
     rect(c, "M1", X_LBLB - 0.105, 0.705, mrb.L[2], 0.995)
     via1(c, X_LBLB, 0.85)
     via2(c, X_LBLB, 0.85, m2=None)
@@ -684,8 +685,9 @@ def draw_wldrv():
     # 3. Metal4 risers join a net's tracks in several slots; columns are reused where the
     #    channels differ
     used = {x: [] for x in RISER_X}
-    # RWL first, on the first column with the next one kept empty beside it: a neighbouring
-    # riser along the driver's height coupled 6 to 7 fF into RWL (E and G5, first cut)
+    # RWL first, on the first column with the next one kept empty beside it: neighbouring
+    # risers along the driver's height coupled 6 to 7 fF each into RWL (E and G5; `signoff
+    # extract signoff/rf_core.toml rf_core` on the first cut of the driver)
     if "RWL" in nets:
         DRV_RISER["RWL"] = RISER_X[0]
         used[RISER_X[0]].append((min(nets["RWL"])[0], 10 ** 6))
@@ -790,8 +792,6 @@ def _drop(c, tracks, ch, net, x, y, yt, m1):
     """A terminal's drop to its net's track in channel ch; a drop of the same net that lands
     within 0.45 um of an earlier one shares its Via2 through a Metal2 bridge."""
     near = [xe for xe in _VIA2.get((ch, net), []) if abs(xe - x) < 0.45]
-    if os.environ.get("DRV_DEBUG"):
-        print("drop", ch, net, round(x, 3), round(y, 3), round(yt, 3))
     drop(c, x, y, yt, m1=m1, via_2=not near, up=(m1 == "v"))
     if near:
         # fill between the two runs over the new one's length: no notch between them
