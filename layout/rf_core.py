@@ -692,7 +692,7 @@ def draw_wldrv():
         DRV_RISER["RWL"] = RISER_X[0]
         used[RISER_X[0]].append((min(nets["RWL"])[0], 10 ** 6))
         used[RISER_X[1]].append((min(nets["RWL"])[0], 10 ** 6))
-    for net in sorted(multi, key=lambda v: min(nets[v])):
+    for net in sorted(multi, key=lambda v: (min(nets[v]), v)):
         if net in DRV_RISER:
             continue
         c0, c1 = min(nets[net])[0], max(nets[net])[0]
