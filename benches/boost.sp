@@ -118,7 +118,7 @@ XS2 RWL2 WWL LBL2 GBL2 PCHLB LBL VDD VSS seg8
 
 .save v(VDD) v(RS) v(RWL05) v(RWL1) v(RWL2) v(xd1.x) v(xd1.y) i(VD1)
 .save v(xs05.xm.n) v(xs1.xm.n) v(xs2.xm.n)
-.tran 2p 12n
+.tran 4p 12n
 
 .control
 run
@@ -173,7 +173,7 @@ print lead05_ns lead_ns lead2_ns t_rwl_low_ns
 alter @n.xd05.xms.nsg13_hv_nmos[mult]=1e-6
 alter @n.xd1.xms.nsg13_hv_nmos[mult]=1e-6
 alter @n.xd2.xms.nsg13_hv_nmos[mult]=1e-6
-tran 2p 7.0n
+tran 4p 7.0n
 meas tran pku2 max v(RWL2) from=0.5n to=7.0n
 meas tran pku05 max v(RWL05) from=0.5n to=7.0n
 let unclamped_2x_v = pku2 - v(VDD)[0]

@@ -3,81 +3,123 @@
 * Ports: RS   row select from the decoder's last sg13g2 gate (0..VDD, high = read this row)
 *        RWL  boosted read word line (gates of 16 sg13_hv read-selects plus 26 fF of wire at 1x)
 *        VDD, VSS
-* Inner nodes: RSD1, RSD (RS delayed by one and two inverters), RSB (gate of M7), RSBN (gate
-* of MN), E (not RSD: low while the boost runs), X (boost node), G5 (gate of the restore M5),
-* Y (bottom plate of CB), P (go flag, cleared by the clamp), GY (gate of Y's pull-up),
-* GC (clamp reference, one LV PMOS threshold below VDD), NB (foot of GC's bias), D (clamp sense).
+* Inner nodes: RSD1, RSD (RS delayed by one and two inverters), RSM (middle of the NOR that
+* drives RSB), RSB (gate of M7), RSBN (gate of MN), E (not RSD), EF (NAND of RS and RSD), EB
+* (not EF), X (boost node), G5 (gate of M5), Y (bottom plate of CB), P (go flag), GN (NAND
+* middle), GY (gate of Y's pull-up), GC (clamp reference), D (clamp sense).
 *
-* Read edge: RS rises; RSB falls and M7 passes X to RWL while M5 feeds X from VDD.  RSD rises
-* one LV delay later (RWL near 0.6 VDD at ss_hot): E falls, G5 follows X (M5 off with Vgs = 0),
-* GY falls and MPY lifts Y, which lifts X and RWL through CB while RWL is still rising.
-* Clamp: GC sits one LV PMOS threshold below VDD while RS is high; MC (HV PMOS, gate GC, source
-* X) conducts once X passes GC + |Vt,HV PMOS|, about VDD + 0.2 V plus MC's overdrive, since the
-* HV and LV PMOS thresholds track within 0.19 to 0.24 V over the five corners.  D rises, MS clears
-* P, GY rises and Y stops (P is a latch: XPK holds it only while GY is low).
-* Fall edge: RS falls; MN pulls RWL down at once; RSD falls one delay later: M7 turns off, E
-* rises, Y falls, G5 falls and M5 restores X; P and D re-arm.
+* Read edge: RS rises; RSB falls and M7 passes X to RWL while M5 (G5 low) feeds X from VDD, so
+* the word line's first charge comes from VDD, not from CB (review V4).  RSD rises two LV
+* delays later, while RWL is still rising: E falls and MGP lifts G5 to X (M5 off, Vgs = 0), then
+* EF falls, EB rises, GY falls and MPY lifts Y, which lifts X and RWL through CB during the rise
+* (review V1).
+* Clamp (review V5): GC sits one LV PMOS threshold below VDD (diode XGD with a static sub-uA
+* bias).  MC, an HV PMOS with its gate on GC and its source on RWL, conducts once RWL passes
+* GC + |Vt,HV PMOS|: the HV and LV PMOS thresholds differ by 0.19 to 0.24 V over the five
+* corners (constant-current thresholds, scratch DC run), so the trip sits a fixed step above
+* VDD plus MC's overdrive, and the loop delay adds the rest.  MC charges D, MS clears P, GY
+* rises and Y stops; P is a latch (XPK holds it only while GY is low), so Y stays put while X
+* and RWL share their charge.  Sensing RWL rather than X keeps M7's drop at 2x load out of the
+* trip.
+* Fall edge: RS falls; MN pulls RWL down and EF rises at once, so Y falls and X drops below
+* RWL (M7 then helps discharge RWL); RSD falls one delay later: RSB rises (M7 off), MGN pulls G5
+* low and M5 restores X and CB within the low phase (review V6); P and D re-arm.
 *
-* Boosted nodes (can rise above VDD): X, RWL, G5 (follows X), D (clamp path).  Every device with
-* a terminal (d, g, s or b) on one of them is sg13_hv.  All other nodes stay within 0..VDD.
+* Boosted nodes (rise above VDD + 50 mV): X, RWL, G5 (follows X), D (clamp path).  Every device
+* with a terminal (d, g, s or b) on one of them is sg13_hv.  The LV nodes that RS's and EB's
+* edges couple into (RSD1, RSD, RSM, GY, P) carry small LV MOS capacitors so that they stay
+* below VDD + 50 mV (hvcheck).  Wells: M7, M5 and MGP share
+* one N-well on X; MC sits in its own N-well on RWL; CB in its own N-well on Y.
 * Junction areas are given on every device (kit geometry, z1 = 0.34 um, z2 = 0.38 um).
+* Figures below are from the boost bench (signoff sim signoff/arow.toml boost --corner C).
 .subckt rf_wldrv RS RWL VDD VSS
-* --- RS delay: RSD1 = not RS, RSD = RS delayed (the boost's start and M7's turn-off)
+* --- RS delay: RSD1 = not RS, RSD = RS delayed by two LV stages; RSD starts the boost and,
+* at RS fall, turns M7 off and M5 on.  XD1N and XD2P set the rising delay (the injection's
+* start); XD1P and XD2N, wider, shorten the falling one (the low phase's re-arm)
 XD1P RSD1 RS VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XD1N RSD1 RS VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+* XCD1, XCD: MOS capacitors that hold RSD1 and RSD below VDD + 50 mV against the Miller kick
+* of RS's edge and of RSM's rise through XI1P (hvcheck); XCD also sets the injection delay
 XCD1 VSS RSD1 VSS VSS sg13_lv_nmos w=0.6u l=0.6u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XD2P RSD RSD1 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XCD VSS RSD VSS VSS sg13_lv_nmos w=1.5u l=1u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XD2N RSD RSD1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-* --- M7's gate RSB = NOR(RS, RSD): falls with RS, rises only once RSD has fallen too
+XCD VSS RSD VSS VSS sg13_lv_nmos w=1.5u l=1u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+* --- M7's gate RSB = NOR(RS, RSD): falls with RS (M7 on at once); rises only once RSD has
+* fallen, when MN and Y's fall have taken RWL below its peak, so the kick of M7's gate charge
+* into RWL makes no new peak.  RS gates the top PMOS, so RS's rising edge couples into RSM
+* (held by XCM), not into RSB; 4 and 3 um bring RSB up within about 0.2 ns at ss_hot
 XI1Q RSM RS VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 as=0.88p ad=0.68p ps=6.44u pd=4.68u
 XCM VSS RSM VSS VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XI1P RSB RSD RSM VDD sg13_lv_pmos w=3u l=0.13u ng=2 as=0.66p ad=0.51p ps=5.44u pd=3.68u
 XI1N RSB RS VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XI1M RSB RSD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* RSBN drives only MN's gate
+* RSBN drives only MN's gate: fast rise so the pull-down starts at once at RS fall
 XI2P RSBN RS VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XI2N RSBN RS VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* --- E = not RSD
+* --- E = not RSD: low while the boost runs; drives MGP and MDR
 XEP E RSD VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XEN E RSD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * --- word-line pass and pull-down
+* M7: HV PMOS, about 7 uA/um at ss; 20 um brings RWL to 0.9 VDD in about 0.8 ns at ss_cold
+* with the boost helping; 10 fingers keep its diffusions on X small
 XM7 RWL RSB X X sg13_hv_pmos w=20u l=0.4u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u
+* MN: HV NMOS, 8 um brings the boosted RWL below 0.3 V 0.6 to 0.7 ns after RS falls at the
+* ss corners
 XMN RWL RSBN VSS VSS sg13_hv_nmos w=8u l=0.45u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.5u
-* --- restore M5, gated through an inverter powered from X
+* --- M5 restore, gated through an inverter powered from X.  MGP (gate E) lifts G5 to X when
+* the boost starts: 4 um moves M5's 24 um gate before Y has lifted X much (with 1 um, M5
+* stayed on and returned the boost to VDD).  MGN (gate RSB) pulls G5 low only once M7 is off,
+* so M5 never feeds a word line that MN is pulling down
 XMGP G5 E X X sg13_hv_pmos w=4u l=0.4u ng=2 as=1.06p ad=0.76p ps=7.06u pd=4.76u
 XMGN G5 RSB VSS VSS sg13_hv_nmos w=6u l=0.45u ng=2 as=1.58p ad=1.14p ps=9.58u pd=6.38u
+* M5 24 um: restores X and CB's charge in the 2.5 ns low phase (16 um left about 40 mV at the
+* ss corners); it also feeds RWL until the boost starts
 XM5 X G5 VDD X sg13_hv_pmos w=24u l=0.4u ng=6 as=6.08p ad=4.56p ps=36.5u pd=26.3u
-* --- EF = NAND(RS, RSD): falls with E, rises as soon as RS falls (Y falls at once)
+* --- EF = NAND(RS, RSD): falls with RSD (boost), rises as soon as RS falls (Y falls at once)
 XFP1 EF RS VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XFP2 EF RSD VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XFN1 EF RSD FM VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XFN2 FM RS VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* --- EB = not EF: starts Y one gate after E has begun turning M5 off
+* --- EB = not EF.  XEBP 3 um holds EB at VDD against the kick of GY's rise through the NAND
 XEBP EB EF VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XEBN EB EF VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* --- go flag P: set while RSD is low, held by XPK while GY is low, cleared by MS
+* --- go flag P: set while EB is low (low phase), held by XPK while GY is low, cleared by MS.
+* XPK 0.15/1 um: a few uA, so MS wins within tens of ps
 XPP P EB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XPK P GY VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* --- GY = NAND(EB, P)
+* --- GY = NAND(EB, P).  P gates the NMOS next to GY and EB the one at VSS, so EB's rising
+* edge couples into GN rather than GY; XGP1 0.5 um for the same reason (hvcheck)
 XGP1 GY EB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XGP2 GY P VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XGN1 GN EB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XGN2 GY P GN VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* --- Y driver
+* XCGY, XCP: MOS capacitors that hold GY and P below VDD + 50 mV when EB rises (hvcheck)
 XCGY VSS GY VSS VSS sg13_lv_nmos w=0.6u l=0.6u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XCP VSS P VSS VSS sg13_lv_nmos w=0.6u l=0.6u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* --- Y driver.  MPY 1.5 um paces Y's rise into CB: fast enough that RWL reaches VDD + 0.9 dV
+* before the LBL trips at tt (1 um: it came after), slow enough that the clamp's loop stops Y
+* near its level (2 um: spreads of 85 to 91 mV at the ss and sf corners)
 XMPY Y GY VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+* MNY 2 um pulls Y low early in the low phase
 XMNY Y EF VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* --- CB: accumulation-mode HV PMOS, gate on X, well and diffusions on Y
+* --- CB: accumulation-mode HV PMOS, gate on X, well and diffusions on Y, 144 um2, sized by
+* the unclamped boost at 2x load (10 x 10 um left less than 0.1 V of unclamped margin at
+* ss_hot)
 XCB Y X Y Y sg13_hv_pmos w=12u l=12u ng=1 as=4.08p ad=4.08p ps=24.7u pd=24.7u
-* --- clamp reference GC: LV PMOS diode from VDD, biased while RS and P are high
+* --- clamp reference GC = VDD - |Vt,LV PMOS| - a small overdrive: diode XGD over a static
+* bias XGB1 (0.3/4 um, a few uA); XCG (LV MOS capacitor, about 0.1 pF) keeps GC steady
+* while RWL's edges couple through MC's gate
 XGD GC GC VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XGB1 GC VDD VSS VSS sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XCG VSS GC VSS VSS sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* --- clamp: MC senses X against GC into D; MS clears P; MDR resets D while E is high
+* --- clamp: MC (HV PMOS, gate GC, source and well on RWL) charges D once RWL passes the
+* trip; 12 um gives the current to lift D past MS's threshold within about 0.1 to 0.2 ns
 XMC D GC RWL RWL sg13_hv_pmos w=12u l=0.4u ng=4 as=3.18p ad=2.28p ps=20.1u pd=13.5u
+* MS clears P once D passes the HV NMOS threshold; 1 um keeps D's load small
 XMS P D VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* MDR resets D while E is high (low phase); MDK (gate P, 0.3/2 um, about 1 uA) drains MC's
+* subthreshold current before the trip, so a slow 2x edge does not trip early by integrating
+* it; it is off once P has fallen
 XMDR D E VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMDK D P VSS VSS sg13_hv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 .ends rf_wldrv
