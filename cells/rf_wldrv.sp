@@ -31,7 +31,8 @@
 * below VDD + 50 mV (hvcheck).  Wells: M7, M5 and MGP share
 * one N-well on X; MC sits in its own N-well on RWL; CB in its own N-well on Y.
 * Junction areas are given on every device (kit geometry, z1 = 0.34 um, z2 = 0.38 um).
-* Figures below are from the boost bench (signoff sim signoff/arow.toml boost --corner C).
+* Figures below are from the boost bench: "sim" is signoff sim signoff/arow.toml boost --corner C
+* on this version, "scratch" a plain ngspice run of that bench on the variant named.
 .subckt rf_wldrv RS RWL VDD VSS
 * --- RS delay: RSD1 = not RS, RSD = RS delayed by two LV stages; RSD starts the boost and,
 * at RS fall, turns M7 off and M5 on.  XD1N and XD2P set the rising delay (the injection's
@@ -47,7 +48,8 @@ XCD VSS RSD VSS VSS sg13_lv_nmos w=1.5u l=1u ng=1 as=0.51p ad=0.51p ps=3.68u pd=
 * --- M7's gate RSB = NOR(RS, RSD): falls with RS (M7 on at once); rises only once RSD has
 * fallen, when MN and Y's fall have taken RWL below its peak, so the kick of M7's gate charge
 * into RWL makes no new peak.  RS gates the top PMOS, so RS's rising edge couples into RSM
-* (held by XCM), not into RSB; 4 and 3 um bring RSB up within about 0.2 ns at ss_hot
+* (held by XCM), not into RSB; 4 and 3 um (2 and 2 um left M7 on, and M5's restore waiting,
+* about 0.4 ns after RSD fell at ss_hot, scratch)
 XI1Q RSM RS VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 as=0.88p ad=0.68p ps=6.44u pd=4.68u
 XCM VSS RSM VSS VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XI1P RSB RSD RSM VDD sg13_lv_pmos w=3u l=0.13u ng=2 as=0.66p ad=0.51p ps=5.44u pd=3.68u
@@ -60,11 +62,11 @@ XI2N RSBN RS VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u p
 XEP E RSD VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XEN E RSD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * --- word-line pass and pull-down
-* M7: HV PMOS, about 7 uA/um at ss; 20 um brings RWL to 0.9 VDD in about 0.8 ns at ss_cold
-* with the boost helping; 10 fingers keep its diffusions on X small
+* M7: HV PMOS, about 7 uA/um at ss; 20 um brings RWL to 0.9 VDD 0.82 ns after RS at ss_cold
+* (sim; budget 0.8); 10 fingers keep its diffusions on X small
 XM7 RWL RSB X X sg13_hv_pmos w=20u l=0.4u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u
-* MN: HV NMOS, 8 um brings the boosted RWL below 0.3 V 0.6 to 0.7 ns after RS falls at the
-* ss corners
+* MN: HV NMOS, 8 um brings the boosted RWL below 0.3 V 0.59 ns (ss_cold) and 0.72 ns (ss_hot)
+* after RS falls (sim)
 XMN RWL RSBN VSS VSS sg13_hv_nmos w=8u l=0.45u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.5u
 * --- M5 restore, gated through an inverter powered from X.  MGP (gate E) lifts G5 to X when
 * the boost starts: 4 um moves M5's 24 um gate before Y has lifted X much (with 1 um, M5
@@ -72,8 +74,8 @@ XMN RWL RSBN VSS VSS sg13_hv_nmos w=8u l=0.45u ng=4 as=2.12p ad=1.52p ps=14.1u p
 * so M5 never feeds a word line that MN is pulling down
 XMGP G5 E X X sg13_hv_pmos w=4u l=0.4u ng=2 as=1.06p ad=0.76p ps=7.06u pd=4.76u
 XMGN G5 RSB VSS VSS sg13_hv_nmos w=6u l=0.45u ng=2 as=1.58p ad=1.14p ps=9.58u pd=6.38u
-* M5 24 um: restores X and CB's charge in the 2.5 ns low phase (16 um left about 40 mV at the
-* ss corners); it also feeds RWL until the boost starts
+* M5 24 um: restores X to within 9 mV of VDD in the 2.5 ns low phase at tt and 28 mV at the ss
+* corners (sim; 16 um left 39 to 41 mV there, scratch); it also feeds RWL until the boost starts
 XM5 X G5 VDD X sg13_hv_pmos w=24u l=0.4u ng=6 as=6.08p ad=4.56p ps=36.5u pd=26.3u
 * --- EF = NAND(RS, RSD): falls with RSD (boost), rises as soon as RS falls (Y falls at once)
 XFP1 EF RS VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -97,27 +99,27 @@ XGN2 GY P GN VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=
 XCGY VSS GY VSS VSS sg13_lv_nmos w=0.6u l=0.6u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XCP VSS P VSS VSS sg13_lv_nmos w=0.6u l=0.6u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 * --- Y driver.  MPY 1.5 um paces Y's rise into CB: fast enough that RWL reaches VDD + 0.9 dV
-* before the LBL trips at tt (1 um: it came after), slow enough that the clamp's loop stops Y
-* near its level (2 um: spreads of 85 to 91 mV at the ss and sf corners)
+* before the LBL trips at tt (1 um: 13 ps after at 2x load, scratch), slow enough that the
+* clamp's loop stops Y near its level (2 um: spreads of 85 to 91 mV at ss and sf, scratch)
 XMPY Y GY VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 * MNY 2 um pulls Y low early in the low phase
 XMNY Y EF VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * --- CB: accumulation-mode HV PMOS, gate on X, well and diffusions on Y, 144 um2, sized by
-* the unclamped boost at 2x load (10 x 10 um left less than 0.1 V of unclamped margin at
-* ss_hot)
+* the unclamped boost at 2x load: 0.10 to 0.25 V above the clamp level at every corner (sim);
+* 10 x 10 um left less than 0.1 V at ss_hot (scratch)
 XCB Y X Y Y sg13_hv_pmos w=12u l=12u ng=1 as=4.08p ad=4.08p ps=24.7u pd=24.7u
 * --- clamp reference GC = VDD - |Vt,LV PMOS| - a small overdrive: diode XGD over a static
-* bias XGB1 (0.3/4 um, a few uA); XCG (LV MOS capacitor, about 0.1 pF) keeps GC steady
-* while RWL's edges couple through MC's gate
+* bias XGB1 (0.3/4 um: 6.5 to 10 uA over the corners, static, scratch DC run); XCG (LV MOS
+* capacitor, about 0.1 pF) keeps GC steady while RWL's edges couple through MC's gate
 XGD GC GC VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XGB1 GC VDD VSS VSS sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XCG VSS GC VSS VSS sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * --- clamp: MC (HV PMOS, gate GC, source and well on RWL) charges D once RWL passes the
-* trip; 12 um gives the current to lift D past MS's threshold within about 0.1 to 0.2 ns
+* trip; 12 um: the loop's delay, not the trip, sets most of the spread over load
 XMC D GC RWL RWL sg13_hv_pmos w=12u l=0.4u ng=4 as=3.18p ad=2.28p ps=20.1u pd=13.5u
 * MS clears P once D passes the HV NMOS threshold; 1 um keeps D's load small
 XMS P D VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* MDR resets D while E is high (low phase); MDK (gate P, 0.3/2 um, about 1 uA) drains MC's
+* MDR resets D while E is high (low phase); MDK (gate P, 0.3/2 um, weak) drains MC's
 * subthreshold current before the trip, so a slow 2x edge does not trip early by integrating
 * it; it is off once P has fallen
 XMDR D E VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
