@@ -9,7 +9,7 @@
 * wire; rf_merge with its other bit-line idle high, 2 fF of GBL.  RS comes from an sg13g2_buf_4
 * fed by a 100 ps pulse, as from the decoder's last gate.  Two read cycles: 4.0 ns high, 2.5 ns
 * low, 4.0 ns high (back-to-back, re-arm).  PCHLB releases the bit-lines before each RS rise
-* and precharges them once the word lines are down.
+* and precharges them again from 0.75 ns after RS falls (5.3 ns) to 6.9 ns.
 *
 * Each driver has its own supply (VD05, VD1, VD2) so that its energy is measured alone.
 * Peaks are taken over the whole first cycle (rise, hold and fall), so a kick at RS fall counts.
