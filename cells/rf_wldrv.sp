@@ -74,8 +74,8 @@ XMN RWL RSBN VSS VSS sg13_hv_nmos w=8u l=0.45u ng=4 as=2.12p ad=1.52p ps=14.1u p
 * so M5 never feeds a word line that MN is pulling down
 XMGP G5 E X X sg13_hv_pmos w=4u l=0.4u ng=2 as=1.06p ad=0.76p ps=7.06u pd=4.76u
 XMGN G5 RSB VSS VSS sg13_hv_nmos w=6u l=0.45u ng=2 as=1.58p ad=1.14p ps=9.58u pd=6.38u
-* M5 24 um: restores X to within 9 mV of VDD in the 2.5 ns low phase at tt and 28 mV at the ss
-* corners (sim; 16 um left 39 to 41 mV there, scratch); it also feeds RWL until the boost starts
+* M5 24 um: restores X to within 8 mV of VDD in the 2.5 ns low phase at tt and 27 to 28 mV at
+* the ss corners (sim; 16 um left 39 to 41 mV there, scratch); it also feeds RWL until the boost starts
 XM5 X G5 VDD X sg13_hv_pmos w=24u l=0.4u ng=6 as=6.08p ad=4.56p ps=36.5u pd=26.3u
 * --- EF = NAND(RS, RSD): falls with RSD (boost), rises as soon as RS falls (Y falls at once)
 XFP1 EF RS VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -105,14 +105,16 @@ XMPY Y GY VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd
 * MNY 2 um pulls Y low early in the low phase
 XMNY Y EF VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * --- CB: accumulation-mode HV PMOS, gate on X, well and diffusions on Y, 144 um2, sized by
-* the unclamped boost at 2x load: 0.10 to 0.25 V above the clamp level at every corner (sim);
+* the unclamped boost at 2x load: 0.10 V (ss_cold) to 0.37 V (ff_hot) above the clamp level (sim);
 * 10 x 10 um left less than 0.1 V at ss_hot (scratch)
 XCB Y X Y Y sg13_hv_pmos w=12u l=12u ng=1 as=4.08p ad=4.08p ps=24.7u pd=24.7u
 * --- clamp reference GC = VDD - |Vt,LV PMOS| - a small overdrive: diode XGD over a static
-* bias XGB1 (0.3/4 um: 6.5 to 10 uA over the corners, static, scratch DC run); XCG (LV MOS
+* bias XGB1 (0.15/8 um: 1.6 to 2.3 uA over tt, ss_cold and ff_hot, static, scratch DC run;
+* 0.3/4 um drew 6.5 to 10 uA and, with a 0.3/0.13 um diode, set GC higher, so the clamp sat
+* 0.1 V higher at ff_hot and the boost came after the LBL there, scratch); XCG (LV MOS
 * capacitor, about 0.1 pF) keeps GC steady while RWL's edges couple through MC's gate
-XGD GC GC VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XGB1 GC VDD VSS VSS sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XGD GC GC VDD VDD sg13_lv_pmos w=0.15u l=0.65u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XGB1 GC VDD VSS VSS sg13_lv_nmos w=0.15u l=8u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XCG VSS GC VSS VSS sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * --- clamp: MC (HV PMOS, gate GC, source and well on RWL) charges D once RWL passes the
 * trip; 12 um: the loop's delay, not the trip, sets most of the spread over load
