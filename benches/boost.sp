@@ -9,7 +9,7 @@
 * wire; rf_merge with its other bit-line idle high, 2 fF of GBL.  RS comes from an sg13g2_buf_4
 * fed by a 100 ps pulse, as from the decoder's last gate.  Two read cycles: 4.0 ns high, 2.5 ns
 * low, 4.0 ns high (back-to-back, re-arm).  PCHLB releases the bit-lines before each RS rise
-* and precharges them once the word lines are down.
+* and precharges them again from 0.75 ns after RS falls (5.3 ns) to 6.9 ns.
 *
 * Each driver has its own supply (VD05, VD1, VD2) so that its energy is measured alone.
 * Peaks are taken over the whole first cycle (rise, hold and fall), so a kick at RS fall counts.
@@ -118,7 +118,7 @@ XS2 RWL2 WWL LBL2 GBL2 PCHLB LBL VDD VSS seg8
 
 .save v(VDD) v(RS) v(RWL05) v(RWL1) v(RWL2) v(xd1.x) v(xd1.y) i(VD1)
 .save v(xs05.xm.n) v(xs1.xm.n) v(xs2.xm.n)
-.tran 2p 12n
+.tran 4p 12n
 
 .control
 run
@@ -149,7 +149,7 @@ meas tran tn2 when v(xs2.xm.n)=$&vh rise=1
 let lead05_ns = (tn05 - tpk05)*1e9
 let lead_ns = (tn1 - tpk)*1e9
 let lead2_ns = (tn2 - tpk2)*1e9
-* idle supply current of the 1x driver (RS low, before the first read): leakage and any bias
+* idle supply current of the 1x driver (RS low, before the first read): leakage and the bias
 meas tran iidle avg i(VD1) from=0.1n to=0.4n
 let i_idle_ua = -iidle*1e6
 * energy of the 1x driver over the first cycle (0 .. 7.0 ns), from its own supply
@@ -176,7 +176,7 @@ print lead05_ns lead_ns lead2_ns t_rwl_low_ns i_idle_ua
 alter @n.xd05.xms.nsg13_hv_nmos[mult]=1e-6
 alter @n.xd1.xms.nsg13_hv_nmos[mult]=1e-6
 alter @n.xd2.xms.nsg13_hv_nmos[mult]=1e-6
-tran 2p 7.0n
+tran 4p 7.0n
 meas tran pku2 max v(RWL2) from=0.5n to=7.0n
 meas tran pku05 max v(RWL05) from=0.5n to=7.0n
 let unclamped_2x_v = pku2 - v(VDD)[0]
