@@ -50,7 +50,7 @@ plots: demo
 # The project's sign-off, after the unit tests of the measurement scripts: every configuration
 # in signoff/ (the macro's rows at every corner they name, and the drawn segment's DRC, LVS and extracted rows), each with its own verdict.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-test: unit
+test: unit layout
 	@rc=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || rc=1; done; exit $$rc
 
 # Unit tests of the benches' own scripts (schedules, post scripts, hvcheck): synthetic
