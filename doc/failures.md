@@ -94,3 +94,81 @@ bench and corner that showed them. Newest last.
     (scratch sweep).
 18. **LE buffering ate the replica margin.** nand3_1 then inv_4 took 0.32 ns from DONE at
     ss_hot. Fix: CLK & REx formed early, DONE into a nand2_2: 0.19 ns.
+
+## Redesigned word-line driver (rf_wldrv, second design)
+
+Figures from the boost bench (`signoff sim signoff/arow.toml boost --corner C` or a scratch
+copy of it) unless named otherwise.
+
+19. **The first design's boost came after the bit-line had swung.** Injection started only once
+    an HV detector on RWL fired and Y was then paced over 0.4 to 0.6 ns: RWL reached VDD + 0.9 dV
+    0.14 to 0.31 ns after the 0-read's LBL crossed the NAND trip (readpath against boost, every
+    corner). An HV detector with a lower threshold was tried and still fired late (lead -0.12 to
+    -0.15 ns at ff_hot). Fix: the injection starts from an LV delay of RS (two inverters), with
+    M5 feeding RWL from VDD until then; lead +0.03 to +0.24 ns at every corner and load.
+20. **M5 stayed on during the injection.** A 1 um gate-drive PMOS could not lift M5's gate to X
+    before Y rose, so the boost leaked back to VDD (tt: 2x boost 0.37 V, 0.6 pJ). Fix: 4 um, and
+    Y starts one gate after E.
+21. **Clamp loop slower than Y.** With a 2 um pull-up Y finished rising before P fell (spread
+    185 mV at tt). Fix: Y paced at 1.5 um, a threshold-tracking reference, a weak drain on D
+    (MDK, gated by P) so that slow edges do not trip it early.
+22. **Sensing X made the 2x trip early.** M7's drop between X and RWL left the 2x boost 0.13 V
+    below the 0.5x at tt. Fix: the clamp device MC senses RWL.
+23. **Clamp reference biased only during the read.** GC settled slowly and moved with RWL's
+    edges; gating its bias by RS cost about 0.35 pJ a boost. Fix: a static weak bias and a
+    0.1 pF MOS capacitor on GC.
+24. **The static reference drew 9 uA in every driver.** A 0.3/4 um sink under a 0.3/0.13 um
+    diode drew 6.5 to 10 uA a driver (boost bench i_idle_ua, tt: 9.1 uA), 2 pJ a cycle over the
+    macro's 33 drivers (energy bench, tt: word-line drivers 2.82 pJ). Fix, partial: a 0.15/8 um
+    sink under a 0.15/0.65 um diode, 1.6 to 2.3 uA; still 0.6 pJ a cycle (open, in the pending
+    list; a reference shared by all drivers is the fix in view).
+25. **Slow restore.** M5's gate was pulled low through 1 um (1.5 ns at ss_hot) and M5 fed a word
+    line still joined to X through M7 (RWL stalled at 0.6 to 0.7 V); X ended 67 to 80 mV short
+    at ss_hot. Fix: a 6 um pull-down gated by RSB, M5 24 um, the NOR's PMOS 4 and 3 um.
+26. **RSB as a plain inverter of RS.** M7's gate kick at RS fall set the peak (spread 145 to 157
+    mV at the ss corners). Fix: M7's gate stays a NOR of RS and RSD.
+27. **LV nodes overshot VDD (hvcheck: 17 LV devices in the driver, 561 in the macro).** RSM
+    1.39 V, EB 1.30, GY 1.30, P 1.26, RSB 1.27, RSD1 1.26 V at tt. Fix: NOR and NAND stacks
+    reordered, MOS capacitors on RSD1, RSD, RSM, GY and P, a 0.5 um EB-gated pull-up on GY and a
+    3 um EB pull-up.
+28. **CB 10 x 10 um** left an unclamped margin of -0.01 to 0.09 V at ss_hot. Fix: 12 x 12 um.
+
+## Replica
+
+29. **Two full-size replicas cost 1.93 pJ a cycle** (energy bench, CI run of commit d6f85be).
+    Fix: one replica for both ports, its word line a half-scale row: rf_wldrv_rep, generated
+    from rf_wldrv with every device at half width, into half a row of gates with the ready
+    sensor's counted (0.47 pJ with the second driver, energy bench at tt). An `m=0.5` on the
+    driver's instance would have been simpler, but ngspice stops on it ("0 formal but 1 actual
+    params") when the netlist defines a subcircuit twice, as the sign-off's netlist of rf_core
+    and its leaves does.
+
+## Drawn segment (layout/rf_core.py)
+
+30. **First bit cell DRC.** 0.3 um taps broke the Activ minimum area, lone Via1 pads the Metal1
+    minimum area, and there were poly and Metal1 notches. Fix: 0.36 um taps, 0.21 x 0.45 um via
+    pads, poly joiners as wide as the wider gate, Metal1 bars the full pad height.
+31. **rf_lblpre DRC.** The well tap sat inside the HV keeper's ThickGateOx, which needs 0.62 um
+    of well enclosure; the ThickGateOx was 0.17 um from the precharge PMOS; a 0.12 um gap
+    between two p+ implants. Fix: tap moved out, keeper moved 0.1 um, the gap bridged.
+32. **LBLA coupled to LBLB.** On neighbouring Metal2 tracks 5.1 fF of LBLA's 11.1 fF was to
+    LBLB, so a port B read could pull a precharged port A line. Fix: LBLB on Metal4: 1.0 of 7.9 fF.
+33. **RWL coupled to driver nets.** Neighbouring Metal4 risers put 6.1 fF (E) and 7.0 fF (G5) of
+    RWLA0's 20.7 fF on inner driver nets. Fix: RWL on a Metal4 column of its own with an empty one
+    beside it: 13.3 fF in all.
+34. **Magic's extraction hung** (over 6 minutes, twice) on a driver row that held only a well
+    tap. Not analysed; it has not recurred since taps always share a row.
+35. **Shorts between riser columns** placed by hand where net spans overlapped; a net going both
+    up and down in one channel shorted FM to VSS. Fix: columns assigned first-fit by channel
+    range; such a net takes two tracks joined by a riser.
+36. **The drawing differed between runs** (set ordering). Fix: sorted with a net-name tie-break;
+    two builds compare equal.
+
+## Benches
+
+37. **Bounce calibration events 0.5 ns apart** chose 54 to 57 cells, and the read-cycle bounce
+    fell to 139 to 146 mV, under the 150 mV row: the rails ring (decay about 0.6 ns) into the next
+    event, and switching every bank's N half left less decoupling than the read cycles have.
+    Fix: events about 2 ns or more apart, each with the banks in the states the read cycles give.
+38. **`{1-cal}` in a B-source** was evaluated wrongly by ngspice and held the bench clock near
+    1 V. Fix: `(1 - {cal})`.
