@@ -27,9 +27,9 @@ Xcore zero rwla0
 XpB pchlb lblb vdd vss rf_lblpre
 * GBL with its precharge held on (PCHGB low); its keeper and latch do not load LBLA
 Xo zero one gbl q vdd vss rf_rdout
-Xcl lbla vss cparasitic c=6.4f
-Xclb lblb vss cparasitic c=6.4f
-Xcr rwla0 vss cparasitic c=26f
+* LBLA, LBLB and one cell width of RWLA0 are drawn in rf_core (its extraction is simulated):
+* here only the row's other 15 cells of wire (120 um)
+Xcr rwla0 vss cparasitic c=24f
 Xcg gbl vss cparasitic c=2f
 Xcq q vss cparasitic c=13f
 

@@ -20,8 +20,8 @@ Xcore zero rwla0_c
 + zero one one lbla_c lblb_c one gbl_c vdd vss rf_core
 Vlbc lblb_c 0 {vdd}
 Vgbc gbl_c 0 {vdd}
-Xcl_c lbla_c vss cparasitic c=6.4f
-Xcr_c rwla0_c vss cparasitic c=26f
+* rf_core's LBLA and one cell width of RWLA0 are drawn (its extraction is simulated)
+Xcr_c rwla0_c vss cparasitic c=24f
 
 * twin segment (all sg13_lv, unboosted driver idle)
 Vlt lbla_t 0 {vdd}

@@ -42,9 +42,9 @@ Xrd12 0 VDD 0 RWLD 0 VDD VDD VDD 0 rf_bitcell
 Xrd13 0 VDD 0 RWLD 0 VDD VDD VDD 0 rf_bitcell
 Xrd14 0 VDD 0 RWLD 0 VDD VDD VDD 0 rf_bitcell
 Xod PCHGB LE GBLD QD VDD 0 rf_rdout
-Xc_RWLD RWLD 0 cparasitic c=26f
-Xc_LBLD LBLD 0 cparasitic c=6.4f
-Xc_LBLBD LBLBD 0 cparasitic c=6.4f
+* rf_core's LBLA, LBLB and one cell width of its row are drawn (its extraction is simulated);
+* the twin keeps the estimates, 6.4 fF a bit-line against 7.9 fF drawn
+Xc_RWLD RWLD 0 cparasitic c=24f
 Xc_LBL1D LBL1D 0 cparasitic c=6.4f
 Xc_GBLD GBLD 0 cparasitic c=2f
 Xc_QD QD 0 cparasitic c=13f

@@ -58,8 +58,8 @@ def column():
         t.append("XoA PCHGB LEA GBLA QA VDD VSS rf_rdout")
         t.append("XoB PCHGB LEB GBLB QB VDD VSS rf_rdout")
         t.append("Xw D LG WBL WBLB VDD VSS rf_wrdrv")
-        t.append("* wire loads")
-        for n in ["LBLA0", "LBLA1", "LBLB0", "LBLB1"]:
+        t.append("* wire loads" + ("; LBLA0 and LBLB0 are drawn in rf_core" if core else ""))
+        for n in (["LBLA1", "LBLB1"] if core else ["LBLA0", "LBLA1", "LBLB0", "LBLB1"]):
             t.append(f"Xc_{n} {n} VSS cparasitic c=6.4f")
         for n in ["GBLA", "GBLB"]:
             t.append(f"Xc_{n} {n} VSS cparasitic c=2f")
@@ -194,7 +194,8 @@ def macro():
             o.append(f"Xcol{c} {rows} {tail} rf_col")
     o.append("* wire loads: word lines")
     for r in range(16):
-        o.append(f"Xc_RWLA{r} RWLA{r} VSS cparasitic c=26f")
+        # RWLA0: one cell width (8 um) of it is drawn in rf_core; the other 120 um here
+        o.append(f"Xc_RWLA{r} RWLA{r} VSS cparasitic c={24 if r == 0 else 26}f")
         o.append(f"Xc_RWLB{r} RWLB{r} VSS cparasitic c=26f")
         o.append(f"Xc_WWL{r} WWL{r} VSS cparasitic c=26f")
     o.append("* wire loads: control nets")

@@ -48,6 +48,11 @@ Xs RWLR RDY VDD VSS rf_rdysense
 * (7.9 fF at tt, 0 to VDD), a full segment (6.4 fF), the GBL (2 fF) plus the margin
 Xc_RWLR RWLR VSS cparasitic c=5.2f
 Xc_LBLR LBLR VSS cparasitic c=6.4f
+* LMARG: the replica's margin (V3), on its LBL, so that it scales with the read stack's
+* current over corners: DONE 0.10 to 0.21 ns after the column's GBL at tt, ss_cold and ss_hot in
+* the bounce bench (sim, 2 samples each, at 10 fF on the schematic segment); the drawn LBLA
+* carries 1.5 fF more than the 6.4 fF estimate
+Xc_LMARG LBLR VSS cparasitic c=8f
 Xc_GBLR GBLR VSS cparasitic c=2f
 Xc_MARG GBLR VSS cparasitic c=3f
 Xc_QR QR VSS cparasitic c=8f
