@@ -546,6 +546,7 @@ DRV_GROUPS = [
 ]
 DRV_W = 8.0
 DRV_ROWS = []
+DRV_WMAX = [DRV_W]
 # Metal4 riser columns: VDD and VSS rise on the column's straps; the other nets whose tracks
 # lie in several channels take the first free column (0.45 um pitch, right of the column's
 # LBLB on Metal4) whose
@@ -558,10 +559,10 @@ GAP = {"n": 0.35, "p": 0.35, "hn": 0.35, "cb": 0.5, "x": 0.35, "rw": 0.35}
 # in ThickGateOx
 NWELL = {"p": 0.31, "cb": 0.62, "x": 0.62, "rw": 0.62}
 HV = ("hn", "cb", "x", "rw")
-# channel height added between groups for the wells' rules: N-wells of different nets 1.8 um
-# apart, N-well 0.62 um from the HV n+ active
-GROUP_SEP = {("n", "p"): 0.0, ("p", "hn"): 0.6, ("hn", "cb"): 0.9, ("cb", "x"): 2.6,
-             ("x", "rw"): 2.6, ("rw", "x"): 2.6, ("cb", "rw"): 2.6, ("rw", "cb"): 2.6}
+# channel height added between groups beyond their tracks: the LV PMOS row's gate bars clear
+# of the ThickGateOx over the HV NMOS row; the wells' rules are applied where the rows are
+# stacked (draw_wldrv)
+GROUP_SEP = {("n", "p"): 0.0, ("p", "hn"): 0.6}
 
 
 class Tap:
@@ -593,22 +594,28 @@ def _width(it):
 
 
 def _rows():
-    # the rows share the widest single device's width (CB's), at least the column's 8 um
+    # the rows share the widest single device's width (CB's), at least the column's 8 um; each
+    # device goes into the first row of its group with room for it (first fit), so the small
+    # devices fill the rows that a long one (GB1, CG) left short
     wmax = DRV_W
     for grp, items in DRV_GROUPS:
         for it in items:
             wmax = max(wmax, 2 * MARGIN[grp] + _width(it) + 1.2)
+    DRV_WMAX[0] = wmax
     rows = []
     for grp, items in DRV_GROUPS:
-        row, x = [], MARGIN[grp]
+        mine = []
         for it in items:
             wd = _width(it) + (0.30 if it.startswith("T:") else 0.0)
-            if row and x + wd > wmax - MARGIN[grp]:
-                rows.append((grp, row))
-                row, x = [], MARGIN[grp]
-            row.append(it)
-            x += wd + GAP[grp]
-        rows.append((grp, row))
+            for r in mine:
+                if r[1] + wd <= wmax - MARGIN[grp]:
+                    break
+            else:
+                r = [[], MARGIN[grp]]
+                mine.append(r)
+            r[0].append(it)
+            r[1] += wd + GAP[grp]
+        rows += [(grp, r[0]) for r in mine]
     return rows
 
 
@@ -692,17 +699,25 @@ def draw_wldrv():
         DRV_RISER["RWL"] = RISER_X[0]
         used[RISER_X[0]].append((min(nets["RWL"])[0], 10 ** 6))
         used[RISER_X[1]].append((min(nets["RWL"])[0], 10 ** 6))
+    cols = [0.80 + 0.45 * k for k in range(int((DRV_WMAX[0] - 1.2) / 0.45) + 1)]
+    cols = [xr for xr in cols if all(abs(xr - xs) > 0.44 for xs in (X_VDD4, X_VSS4))]
+    for xr in cols:
+        used.setdefault(xr, [])
+    xs = {}
+    for t in terms:
+        xs.setdefault(t[2], []).append(t[3])
     for net in sorted(multi, key=lambda v: (min(nets[v]), v)):
         if net in DRV_RISER:
             continue
         c0, c1 = min(nets[net])[0], max(nets[net])[0]
-        for xr in RISER_X:
-            if all(c1 < a or c0 > b for a, b in used[xr]):
-                used[xr].append((c0, c1))
-                DRV_RISER[net] = xr
-                break
-        else:
+        # the column that adds the least Metal3 beyond the net's terminals
+        free = [xr for xr in cols if all(c1 < a or c0 > b for a, b in used[xr])]
+        if not free:
             raise SystemExit("no riser column left for " + net)
+        lo, hi = min(xs[net]), max(xs[net])
+        xr = min(free, key=lambda v: (max(0.0, lo - v) + max(0.0, v - hi), abs(v - (lo + hi) / 2)))
+        used[xr].append((c0, c1))
+        DRV_RISER[net] = xr
     # 4. segments of each slot, packed into tracks, the lower half's below the upper's
     seg = {}
     for t in terms:
@@ -734,7 +749,19 @@ def draw_wldrv():
         if ch + 1 < n:
             if ch >= 0:
                 y += GROUP_SEP.get((DRV_ROWS[ch][0], DRV_ROWS[ch + 1][0]), 0.0)
-            tops.append(y + 0.35 + hmax[ch + 1])
+            t = y + 0.35 + hmax[ch + 1]
+            if ch >= 0:
+                # the wells' rules between the two rows' actives: N-wells of different nets
+                # 1.8 um apart (NW.b1), an N-well 0.31 um from LV and 0.62 um from HV n+ active
+                g0, g1 = DRV_ROWS[ch][0], DRV_ROWS[ch + 1][0]
+                if g0 != g1:
+                    m0 = NWELL.get(g0, 0.62 if g0 in HV else 0.31)
+                    m1 = NWELL.get(g1, 0.62 if g1 in HV else 0.31)
+                    if g0 in NWELL and g1 in NWELL:
+                        t = max(t, tops[ch] + m0 + 1.8 + m1 + hmax[ch + 1])
+                    elif g0 in NWELL or g1 in NWELL:
+                        t = max(t, tops[ch] + m0 + m1 + hmax[ch + 1])
+            tops.append(t)
     # 5. devices, drops, tracks, risers
     acts = {}
     for r, row in enumerate(place):
