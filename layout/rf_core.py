@@ -9,7 +9,10 @@
 #   that runs the whole column; data NMOS beside it; the 6T storage on the right.
 #   Metal2 runs along the column (LBLA, WBL, WBLB), Metal4 too (LBLB, apart from LBLA), Metal3
 #   along the row (WWL, VSS, RWLB, VDD, RWLA); Metal4 straps join the rows' VDD and VSS.
-#   rf_lblpre and rf_merge stand above row 7, the driver of row 0 below row 0.
+#   rf_lblpre and rf_merge stand above row 7; the driver of row 0 stands beside the column,
+#   mirrored in y (its HV rows at row 0, its LV rows at the column's top), and reaches down
+#   below row 0 by what its height exceeds the column's; Metal5 straps join its RWL, VDD and
+#   VSS risers to the column.
 import os
 import klayout.db as db
 
@@ -18,7 +21,7 @@ OUT = os.environ.get("RF_CORE_GDS", "build/layout/rf_core.gds")
 LAY = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
     "TGO": (44, 0), "M1": (8, 0), "V1": (19, 0), "M2": (10, 0), "V2": (29, 0), "M3": (30, 0),
-    "V3": (49, 0), "M4": (50, 0),
+    "V3": (49, 0), "M4": (50, 0), "V4": (66, 0), "M5": (67, 0),
     "M1P": (8, 2), "M2P": (10, 2), "M3P": (30, 2), "M4P": (50, 2),
     "M1T": (8, 25), "M2T": (10, 25), "M3T": (30, 25), "M4T": (50, 25),
 }
@@ -195,6 +198,8 @@ def label(cell, layer, name, x, y, pin=None):
 # rf_bitcell: 8.0 x 4.0 um
 # =============================================================================================
 BW, BH = 8.0, 4.0
+# the driver's x in rf_core, beside the column
+XD_OFF = 8.3
 # Metal2 tracks along the column (x centres, 0.20 wide) and Metal3 lines along the row (y)
 X_LBLB, X_LBLA, X_WBL, X_WBLB = 0.20, 0.70, 3.70, 7.40
 # Metal4 supply straps of rf_core along the column (and through the driver)
@@ -472,7 +477,7 @@ def draw_merge():
 
 
 # =============================================================================================
-# rf_wldrv: the row-0 read word-line driver (cells/rf_wldrv.sp), below the column, its rows as
+# rf_wldrv: the row-0 read word-line driver (cells/rf_wldrv.sp), beside the column, its rows as
 # wide as its widest device (CB) needs.
 # Devices stand in rows, each row's actives aligned at the top: sources combed below the
 # active, drains above, the gate contact over the first source pad (class Fingers).  Every
@@ -526,7 +531,7 @@ DRV = {
     "CB": ("pmosHV", 12, 12, 1, "Y", "X", "Y"),
     "GD": ("pmos", 0.15, 0.65, 1, "GC", "GC", "VDD"),
     "GB1": ("nmos", 0.15, 8, 1, "GC", "VDD", "VSS"),
-    "CG": ("nmos", 4, 4, 2, "VSS", "GC", "VSS"),
+    "CG": ("nmos", 4, 4, 1, "VSS", "GC", "VSS"),
     "MC": ("pmosHV", 12, 0.4, 3, "D", "GC", "RWL"),
     "MS": ("nmosHV", 1, 0.45, 1, "P", "D", "VSS"),
     "MDR": ("nmosHV", 0.3, 0.45, 1, "D", "E", "VSS"),
@@ -697,8 +702,10 @@ def draw_wldrv():
     # extract signoff/rf_core.toml rf_core` on the first cut of the driver)
     if "RWL" in nets:
         DRV_RISER["RWL"] = RISER_X[0]
-        used[RISER_X[0]].append((min(nets["RWL"])[0], 10 ** 6))
-        used[RISER_X[1]].append((min(nets["RWL"])[0], 10 ** 6))
+        # both columns kept for RWL over the driver's whole height: rf_core runs RWL on down
+        # this column to the level of row 0's word line
+        used[RISER_X[0]].append((-2, 10 ** 6))
+        used[RISER_X[1]].append((-2, 10 ** 6))
     cols = [0.80 + 0.45 * k for k in range(int((DRV_WMAX[0] - 1.2) / 0.45) + 1)]
     cols = [xr for xr in cols if all(abs(xr - xs) > 0.44 for xs in (X_VDD4, X_VSS4))]
     for xr in cols:
@@ -838,24 +845,46 @@ def _drop_to(c, tracks, chans, r, net, x, y, m1):
 
 # =============================================================================================
 # rf_core: the column (rows 0..7 upwards), rf_lblpre and rf_merge above it, the row-0 driver
-# to the left of row 0.  Metal4 straps along the column join the rows' VDD and VSS lines.
+# to the right of the column.  Metal4 straps along the column join the rows' VDD and VSS lines.
 # =============================================================================================
+
+
+def via4(cell, x, y):
+    rect(cell, "V4", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+def m5(cell, y, x0, x1):
+    """A Metal5 strap along x, 0.20 wide, 0.145 past the vias at its ends."""
+    rect(cell, "M5", min(x0, x1) - 0.145, y - 0.10, max(x0, x1) + 0.145, y + 0.10)
 
 
 def draw_core(bit, pre, mrg, drv):
     top = ly.create_cell("rf_core")
-    # the driver below the column, its bounding box 1.5 um under row 0
+    # the driver beside the column, mirrored in y so that its RWL end (MC's row and the HV
+    # rows) comes down to row 0 and its LV rows stand at the column's top; its top flush with
+    # the column's, XD_OFF to the right of the column's origin
     dcell, dh, dspans = drv
-    yd = -1.5 - dcell.bbox().top / 1000
-    top.insert(db.CellInstArray(dcell.cell_index(), db.Trans(0, um(yd))))
-    y_bot = yd + dcell.bbox().bottom / 1000
-    # RWL: from the driver's highest RWL track on Metal4 to row 0's RWLA line
-    ch, yt, x0, x1 = max(dspans["RWL"], key=lambda sg: sg[1])
-    xr = DRV_RISER["RWL"]
-    rect(top, "M4", xr - 0.10, yd + yt - 0.145, xr + 0.10, Y_RWLA + 0.145)
-    via3(top, xr, Y_RWLA)
+    db_ = dcell.dbbox()
+    yo = 8 * BH + PH + MH + db_.bottom
+    top.insert(db.CellInstArray(dcell.cell_index(), db.Trans(db.Trans.M0, um(XD_OFF), um(yo))))
+    y_bot = min(0.0, yo - db_.top)
+
+    def core(x, y):
+        return XD_OFF + x, yo - y
+    # RWL: the driver's riser column (kept free over its whole height) runs on Metal4 to the
+    # level of row 0's RWLA line; a Metal5 strap over the column's Metal4 straps takes it to
+    # a Via3 on that line at x 5.5
+    ys = [sg[1] for sg in dspans["RWL"]]
+    xr, _ = core(DRV_RISER["RWL"], 0.0)
+    yhi = yo - min(ys) + 0.145
+    rect(top, "M4", xr - 0.10, min(yhi - 0.29, Y_RWLA - 0.145), xr + 0.10, max(yhi, Y_RWLA + 0.145))
+    via4(top, xr, Y_RWLA)
+    m5(top, Y_RWLA, 6.0, xr)
+    via4(top, 6.0, Y_RWLA)
+    rect(top, "M4", 5.355, Y_RWLA - 0.10, 6.145, Y_RWLA + 0.10)
+    via3(top, 5.5, Y_RWLA)
     ch, yt, x0, x1 = dspans["RS"][-1]
-    label(top, "M3", "RS0", (x0 + x1) / 2, yd + yt)
+    label(top, "M3", "RS0", *core((x0 + x1) / 2, yt))
     for k in range(8):
         top.insert(db.CellInstArray(bit.cell_index(), db.Trans(0, um(k * BH))))
     y_pre, y_mrg = 8 * BH, 8 * BH + PH
@@ -865,10 +894,18 @@ def draw_core(bit, pre, mrg, drv):
     vdd = [k * BH + Y_VDD for k in range(8)] + [y_pre + 3.30, y_mrg + 3.20]
     vss = [k * BH + Y_VSS for k in range(8)] + [y_pre + 0.45, y_mrg + 0.75]
     for x, ys, name in ((X_VDD4, vdd, "VDD"), (X_VSS4, vss, "VSS")):
-        rect(top, "M4", x - 0.10, y_bot, x + 0.10, y_top)
+        rect(top, "M4", x - 0.10, 0.0, x + 0.10, y_top)
         for y in ys:
             via3(top, x, y)
-        label(top, "M4", name, x, y_top - 1.0, pin=(x - 0.10, y_bot, x + 0.10, y_top))
+        label(top, "M4", name, x, y_top - 1.0, pin=(x - 0.10, 0.0, x + 0.10, y_top))
+        # the driver's riser of the same net joined to the strap by a Metal5 strap, half way
+        # between the riser's two highest vias inside the column's height
+        xd, _ = core(DRV_RISER[name], 0.0)
+        yr = sorted(yo - sg[1] for sg in dspans[name] if 1.0 < yo - sg[1] < y_top - 1.0)
+        yj = (yr[-1] + yr[-2]) / 2 if name == "VDD" else (yr[-2] + yr[-3]) / 2
+        via4(top, x, yj)
+        via4(top, xd, yj)
+        m5(top, yj, x, xd)
     # port labels of the segment, on the leaves' metal
     for k in range(8):
         for name, y in (("WWL", Y_WWL), ("RWLB", Y_RWLB), ("RWLA", Y_RWLA)):
