@@ -546,9 +546,12 @@ DRV_GROUPS = [
            "GP2", "PK", "MPY", "GD"]),
     ("hn", ["T:VSS", "MN", "MGN", "MS", "MDR", "MDK"]),
     ("cb", ["CB", "T:Y"]),
-    ("x", ["M7", "MGP", "M5", "T:X"]),
-    ("rw", ["MC", "T:RWL"]),
+    ("x", ["MC", "T:RWL", "M7", "MGP", "M5", "T:X"]),
 ]
+# MC and its tap keep their own N-well on RWL in the row of the HV PMOS on X; that row starts
+# XD_OFF further left, under the column in rf_core (it stands below row 0 there)
+WELL_OF = {"MC": "rw", "T:RWL": "rw"}
+ROW_X0 = {"x": -XD_OFF}
 DRV_W = 8.0
 DRV_ROWS = []
 DRV_WMAX = [DRV_W]
@@ -613,15 +616,26 @@ def _rows():
         for it in items:
             wd = _width(it) + (0.30 if it.startswith("T:") else 0.0)
             for r in mine:
-                if r[1] + wd <= wmax - MARGIN[grp]:
+                if r[1] + _well_gap(grp, r[0][-1], it) + wd <= wmax - MARGIN[grp]:
                     break
             else:
-                r = [[], MARGIN[grp]]
+                r = [[], MARGIN[grp] + ROW_X0.get(grp, 0.0)]
                 mine.append(r)
+            if r[0]:
+                r[1] += _well_gap(grp, r[0][-1], it)
             r[0].append(it)
             r[1] += wd + GAP[grp]
         rows += [(grp, r[0]) for r in mine]
     return rows
+
+
+def _well_gap(grp, a, b):
+    """The space added between neighbours a and b of a row whose N-wells are on different nets:
+    their actives 1.8 um (NW.b1) plus both enclosures apart."""
+    wa, wb = WELL_OF.get(a, grp), WELL_OF.get(b, grp)
+    if wa == wb or wa not in NWELL or wb not in NWELL:
+        return 0.0
+    return NWELL[wa] + 1.8 + NWELL[wb] - GAP[grp]
 
 
 def _probe(k, w, l, ng):
@@ -667,8 +681,10 @@ def draw_wldrv():
     #    dy from the row's active top
     place, terms, hmax = [], [], []
     for r, (grp, items) in enumerate(DRV_ROWS):
-        x, h, row = MARGIN[grp], 0.36, []
-        for it in items:
+        x, h, row = MARGIN[grp] + ROW_X0.get(grp, 0.0), 0.36, []
+        for i, it in enumerate(items):
+            if i:
+                x += _well_gap(grp, items[i - 1], it)
             if it.startswith("T:"):
                 x += 0.15
                 row.append((it, x))
@@ -770,17 +786,19 @@ def draw_wldrv():
                         t = max(t, tops[ch] + m0 + m1 + hmax[ch + 1])
             tops.append(t)
     # 5. devices, drops, tracks, risers
-    acts = {}
+    acts, tgo = {}, {}
     for r, row in enumerate(place):
         grp, top = DRV_ROWS[r][0], tops[r]
         for it, x in row:
             if it.startswith("T:"):
                 Tap(c, it[2:], x, top, grp)
-                acts.setdefault(grp, []).append((x, top - 0.36, x + 0.36, top))
+                a = (x, top - 0.36, x + 0.36, top)
             else:
                 k, w, l, ng = DRV[it][:4]
-                f = Fingers(c, k, w, l, ng, x, top - max(w / ng, 0.3))
-                acts.setdefault(grp, []).append(f.act)
+                a = Fingers(c, k, w, l, ng, x, top - max(w / ng, 0.3)).act
+            acts.setdefault(WELL_OF.get(it, grp), []).append(a)
+            if grp in HV:
+                tgo.setdefault(grp == "x", []).append(a)
     tracks = {}
     for t in terms:
         r, d, net, x, dy = t
@@ -806,7 +824,10 @@ def draw_wldrv():
     for grp, m in NWELL.items():
         if grp in acts:
             rect(c, "NWell", *bb(acts[grp], m))
-    rect(c, "TGO", *bb(sum((acts[g] for g in HV if g in acts), []), 0.62))
+    # ThickGateOx: one box over the HV NMOS and CB rows, one over the row that reaches under
+    # the column (1.8 um or more apart, their wells' space)
+    for boxes in tgo.values():
+        rect(c, "TGO", *bb(boxes, 0.62))
     # ports
     for net in ("RS", "RWL", "VDD", "VSS"):
         ch, yt, x0, x1 = max(spans[net], key=lambda sg: sg[1])
@@ -868,6 +889,13 @@ def draw_core(bit, pre, mrg, drv):
     yo = 8 * BH + PH + MH + db_.bottom
     top.insert(db.CellInstArray(dcell.cell_index(), db.Trans(db.Trans.M0, um(XD_OFF), um(yo))))
     y_bot = min(0.0, yo - db_.top)
+    # the part of the driver left of its origin (the X row) must stand clear below row 0
+    left = db.Region(dcell.begin_shapes_rec(LI["M3"]))
+    for k in ("Activ", "GatPoly", "NWell", "TGO", "M1", "M2", "M4"):
+        left += db.Region(dcell.begin_shapes_rec(LI[k]))
+    left &= db.Region(db.Box(um(-XD_OFF - 1), 0, 0, um(db_.top + 1)))
+    if not left.is_empty() and yo - left.bbox().bottom / 1000 > -0.6:
+        raise SystemExit("the driver's part under the column reaches row 0")
 
     def core(x, y):
         return XD_OFF + x, yo - y
