@@ -199,7 +199,7 @@ def label(cell, layer, name, x, y, pin=None):
 # =============================================================================================
 BW, BH = 8.0, 4.0
 # the driver's x in rf_core, beside the column
-XD_OFF = 8.3
+XD_OFF = 7.9
 # Metal2 tracks along the column (x centres, 0.20 wide) and Metal3 lines along the row (y)
 X_LBLB, X_LBLA, X_WBL, X_WBLB = 0.20, 0.70, 3.70, 7.40
 # Metal4 supply straps of rf_core along the column (and through the driver)
