@@ -9,7 +9,10 @@
 #   that runs the whole column; data NMOS beside it; the 6T storage on the right.
 #   Metal2 runs along the column (LBLA, WBL, WBLB), Metal4 too (LBLB, apart from LBLA), Metal3
 #   along the row (WWL, VSS, RWLB, VDD, RWLA); Metal4 straps join the rows' VDD and VSS.
-#   rf_lblpre and rf_merge stand above row 7, the driver of row 0 below row 0.
+#   rf_lblpre and rf_merge stand above row 7; the driver of row 0 stands beside the column,
+#   mirrored in y (its HV rows at row 0, its LV rows at the column's top), and reaches down
+#   below row 0 by what its height exceeds the column's; Metal5 straps join its RWL, VDD and
+#   VSS risers to the column.
 import os
 import klayout.db as db
 
@@ -18,7 +21,7 @@ OUT = os.environ.get("RF_CORE_GDS", "build/layout/rf_core.gds")
 LAY = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
     "TGO": (44, 0), "M1": (8, 0), "V1": (19, 0), "M2": (10, 0), "V2": (29, 0), "M3": (30, 0),
-    "V3": (49, 0), "M4": (50, 0),
+    "V3": (49, 0), "M4": (50, 0), "V4": (66, 0), "M5": (67, 0),
     "M1P": (8, 2), "M2P": (10, 2), "M3P": (30, 2), "M4P": (50, 2),
     "M1T": (8, 25), "M2T": (10, 25), "M3T": (30, 25), "M4T": (50, 25),
 }
@@ -195,6 +198,8 @@ def label(cell, layer, name, x, y, pin=None):
 # rf_bitcell: 8.0 x 4.0 um
 # =============================================================================================
 BW, BH = 8.0, 4.0
+# the driver's x in rf_core, beside the column
+XD_OFF = 7.9
 # Metal2 tracks along the column (x centres, 0.20 wide) and Metal3 lines along the row (y)
 X_LBLB, X_LBLA, X_WBL, X_WBLB = 0.20, 0.70, 3.70, 7.40
 # Metal4 supply straps of rf_core along the column (and through the driver)
@@ -472,7 +477,7 @@ def draw_merge():
 
 
 # =============================================================================================
-# rf_wldrv: the row-0 read word-line driver (cells/rf_wldrv.sp), below the column, its rows as
+# rf_wldrv: the row-0 read word-line driver (cells/rf_wldrv.sp), beside the column, its rows as
 # wide as its widest device (CB) needs.
 # Devices stand in rows, each row's actives aligned at the top: sources combed below the
 # active, drains above, the gate contact over the first source pad (class Fingers).  Every
@@ -515,18 +520,18 @@ DRV = {
     "EBN": ("nmos", 0.5, 0.13, 1, "EB", "EF", "VSS"),
     "PP": ("pmos", 0.5, 0.13, 1, "P", "EB", "VDD"),
     "PK": ("pmos", 0.15, 1, 1, "P", "GY", "VDD"),
-    "GP1": ("pmos", 1, 0.13, 1, "GY", "EB", "VDD"),
+    "GP1": ("pmos", 0.5, 0.13, 1, "GY", "EB", "VDD"),
     "GP2": ("pmos", 1, 0.13, 1, "GY", "P", "VDD"),
     "GN1": ("nmos", 2, 0.13, 1, "GN", "EB", "VSS"),
     "GN2": ("nmos", 0.5, 0.13, 1, "GY", "P", "GN"),
-    "CGY": ("nmos", 1, 1, 1, "VSS", "GY", "VSS"),
+    "CGY": ("nmos", 0.6, 0.6, 1, "VSS", "GY", "VSS"),
     "CP": ("nmos", 0.6, 0.6, 1, "VSS", "P", "VSS"),
-    "MPY": ("pmos", 1, 0.13, 1, "Y", "GY", "VDD"),
+    "MPY": ("pmos", 1.5, 0.13, 1, "Y", "GY", "VDD"),
     "MNY": ("nmos", 2, 0.13, 1, "Y", "EF", "VSS"),
     "CB": ("pmosHV", 12, 12, 1, "Y", "X", "Y"),
-    "GD": ("pmos", 0.3, 0.13, 1, "GC", "GC", "VDD"),
-    "GB1": ("nmos", 0.3, 4, 1, "GC", "VDD", "VSS"),
-    "CG": ("nmos", 4, 4, 2, "VSS", "GC", "VSS"),
+    "GD": ("pmos", 0.15, 0.65, 1, "GC", "GC", "VDD"),
+    "GB1": ("nmos", 0.15, 8, 1, "GC", "VDD", "VSS"),
+    "CG": ("nmos", 4, 4, 1, "VSS", "GC", "VSS"),
     "MC": ("pmosHV", 12, 0.4, 3, "D", "GC", "RWL"),
     "MS": ("nmosHV", 1, 0.45, 1, "P", "D", "VSS"),
     "MDR": ("nmosHV", 0.3, 0.45, 1, "D", "E", "VSS"),
@@ -541,11 +546,15 @@ DRV_GROUPS = [
            "GP2", "PK", "MPY", "GD"]),
     ("hn", ["T:VSS", "MN", "MGN", "MS", "MDR", "MDK"]),
     ("cb", ["CB", "T:Y"]),
-    ("x", ["M7", "MGP", "M5", "T:X"]),
-    ("rw", ["MC", "T:RWL"]),
+    ("x", ["MC", "T:RWL", "M7", "MGP", "M5", "T:X"]),
 ]
+# MC and its tap keep their own N-well on RWL in the row of the HV PMOS on X; that row starts
+# XD_OFF further left, under the column in rf_core (it stands below row 0 there)
+WELL_OF = {"MC": "rw", "T:RWL": "rw"}
+ROW_X0 = {"x": -XD_OFF}
 DRV_W = 8.0
 DRV_ROWS = []
+DRV_WMAX = [DRV_W]
 # Metal4 riser columns: VDD and VSS rise on the column's straps; the other nets whose tracks
 # lie in several channels take the first free column (0.45 um pitch, right of the column's
 # LBLB on Metal4) whose
@@ -558,10 +567,10 @@ GAP = {"n": 0.35, "p": 0.35, "hn": 0.35, "cb": 0.5, "x": 0.35, "rw": 0.35}
 # in ThickGateOx
 NWELL = {"p": 0.31, "cb": 0.62, "x": 0.62, "rw": 0.62}
 HV = ("hn", "cb", "x", "rw")
-# channel height added between groups for the wells' rules: N-wells of different nets 1.8 um
-# apart, N-well 0.62 um from the HV n+ active
-GROUP_SEP = {("n", "p"): 0.0, ("p", "hn"): 0.6, ("hn", "cb"): 0.9, ("cb", "x"): 2.6,
-             ("x", "rw"): 2.6, ("rw", "x"): 2.6, ("cb", "rw"): 2.6, ("rw", "cb"): 2.6}
+# channel height added between groups beyond their tracks: the LV PMOS row's gate bars clear
+# of the ThickGateOx over the HV NMOS row; the wells' rules are applied where the rows are
+# stacked (draw_wldrv)
+GROUP_SEP = {("n", "p"): 0.0, ("p", "hn"): 0.6}
 
 
 class Tap:
@@ -593,23 +602,40 @@ def _width(it):
 
 
 def _rows():
-    # the rows share the widest single device's width (CB's), at least the column's 8 um
+    # the rows share the widest single device's width (CB's), at least the column's 8 um; each
+    # device goes into the first row of its group with room for it (first fit), so the small
+    # devices fill the rows that a long one (GB1, CG) left short
     wmax = DRV_W
     for grp, items in DRV_GROUPS:
         for it in items:
             wmax = max(wmax, 2 * MARGIN[grp] + _width(it) + 1.2)
+    DRV_WMAX[0] = wmax
     rows = []
     for grp, items in DRV_GROUPS:
-        row, x = [], MARGIN[grp]
+        mine = []
         for it in items:
             wd = _width(it) + (0.30 if it.startswith("T:") else 0.0)
-            if row and x + wd > wmax - MARGIN[grp]:
-                rows.append((grp, row))
-                row, x = [], MARGIN[grp]
-            row.append(it)
-            x += wd + GAP[grp]
-        rows.append((grp, row))
+            for r in mine:
+                if r[1] + _well_gap(grp, r[0][-1], it) + wd <= wmax - MARGIN[grp]:
+                    break
+            else:
+                r = [[], MARGIN[grp] + ROW_X0.get(grp, 0.0)]
+                mine.append(r)
+            if r[0]:
+                r[1] += _well_gap(grp, r[0][-1], it)
+            r[0].append(it)
+            r[1] += wd + GAP[grp]
+        rows += [(grp, r[0]) for r in mine]
     return rows
+
+
+def _well_gap(grp, a, b):
+    """The space added between neighbours a and b of a row whose N-wells are on different nets:
+    their actives 1.8 um (NW.b1) plus both enclosures apart."""
+    wa, wb = WELL_OF.get(a, grp), WELL_OF.get(b, grp)
+    if wa == wb or wa not in NWELL or wb not in NWELL:
+        return 0.0
+    return NWELL[wa] + 1.8 + NWELL[wb] - GAP[grp]
 
 
 def _probe(k, w, l, ng):
@@ -655,8 +681,10 @@ def draw_wldrv():
     #    dy from the row's active top
     place, terms, hmax = [], [], []
     for r, (grp, items) in enumerate(DRV_ROWS):
-        x, h, row = MARGIN[grp], 0.36, []
-        for it in items:
+        x, h, row = MARGIN[grp] + ROW_X0.get(grp, 0.0), 0.36, []
+        for i, it in enumerate(items):
+            if i:
+                x += _well_gap(grp, items[i - 1], it)
             if it.startswith("T:"):
                 x += 0.15
                 row.append((it, x))
@@ -690,19 +718,29 @@ def draw_wldrv():
     # extract signoff/rf_core.toml rf_core` on the first cut of the driver)
     if "RWL" in nets:
         DRV_RISER["RWL"] = RISER_X[0]
-        used[RISER_X[0]].append((min(nets["RWL"])[0], 10 ** 6))
-        used[RISER_X[1]].append((min(nets["RWL"])[0], 10 ** 6))
+        # both columns kept for RWL over the driver's whole height: rf_core runs RWL on down
+        # this column to the level of row 0's word line
+        used[RISER_X[0]].append((-2, 10 ** 6))
+        used[RISER_X[1]].append((-2, 10 ** 6))
+    cols = [0.80 + 0.45 * k for k in range(int((DRV_WMAX[0] - 1.2) / 0.45) + 1)]
+    cols = [xr for xr in cols if all(abs(xr - xs) > 0.44 for xs in (X_VDD4, X_VSS4))]
+    for xr in cols:
+        used.setdefault(xr, [])
+    xs = {}
+    for t in terms:
+        xs.setdefault(t[2], []).append(t[3])
     for net in sorted(multi, key=lambda v: (min(nets[v]), v)):
         if net in DRV_RISER:
             continue
         c0, c1 = min(nets[net])[0], max(nets[net])[0]
-        for xr in RISER_X:
-            if all(c1 < a or c0 > b for a, b in used[xr]):
-                used[xr].append((c0, c1))
-                DRV_RISER[net] = xr
-                break
-        else:
+        # the column that adds the least Metal3 beyond the net's terminals
+        free = [xr for xr in cols if all(c1 < a or c0 > b for a, b in used[xr])]
+        if not free:
             raise SystemExit("no riser column left for " + net)
+        lo, hi = min(xs[net]), max(xs[net])
+        xr = min(free, key=lambda v: (max(0.0, lo - v) + max(0.0, v - hi), abs(v - (lo + hi) / 2)))
+        used[xr].append((c0, c1))
+        DRV_RISER[net] = xr
     # 4. segments of each slot, packed into tracks, the lower half's below the upper's
     seg = {}
     for t in terms:
@@ -734,19 +772,33 @@ def draw_wldrv():
         if ch + 1 < n:
             if ch >= 0:
                 y += GROUP_SEP.get((DRV_ROWS[ch][0], DRV_ROWS[ch + 1][0]), 0.0)
-            tops.append(y + 0.35 + hmax[ch + 1])
+            t = y + 0.35 + hmax[ch + 1]
+            if ch >= 0:
+                # the wells' rules between the two rows' actives: N-wells of different nets
+                # 1.8 um apart (NW.b1), an N-well 0.31 um from LV and 0.62 um from HV n+ active
+                g0, g1 = DRV_ROWS[ch][0], DRV_ROWS[ch + 1][0]
+                if g0 != g1:
+                    m0 = NWELL.get(g0, 0.62 if g0 in HV else 0.31)
+                    m1 = NWELL.get(g1, 0.62 if g1 in HV else 0.31)
+                    if g0 in NWELL and g1 in NWELL:
+                        t = max(t, tops[ch] + m0 + 1.8 + m1 + hmax[ch + 1])
+                    elif g0 in NWELL or g1 in NWELL:
+                        t = max(t, tops[ch] + m0 + m1 + hmax[ch + 1])
+            tops.append(t)
     # 5. devices, drops, tracks, risers
-    acts = {}
+    acts, tgo = {}, {}
     for r, row in enumerate(place):
         grp, top = DRV_ROWS[r][0], tops[r]
         for it, x in row:
             if it.startswith("T:"):
                 Tap(c, it[2:], x, top, grp)
-                acts.setdefault(grp, []).append((x, top - 0.36, x + 0.36, top))
+                a = (x, top - 0.36, x + 0.36, top)
             else:
                 k, w, l, ng = DRV[it][:4]
-                f = Fingers(c, k, w, l, ng, x, top - max(w / ng, 0.3))
-                acts.setdefault(grp, []).append(f.act)
+                a = Fingers(c, k, w, l, ng, x, top - max(w / ng, 0.3)).act
+            acts.setdefault(WELL_OF.get(it, grp), []).append(a)
+            if grp in HV:
+                tgo.setdefault(grp == "x", []).append(a)
     tracks = {}
     for t in terms:
         r, d, net, x, dy = t
@@ -772,7 +824,10 @@ def draw_wldrv():
     for grp, m in NWELL.items():
         if grp in acts:
             rect(c, "NWell", *bb(acts[grp], m))
-    rect(c, "TGO", *bb(sum((acts[g] for g in HV if g in acts), []), 0.62))
+    # ThickGateOx: one box over the HV NMOS and CB rows, one over the row that reaches under
+    # the column (1.8 um or more apart, their wells' space)
+    for boxes in tgo.values():
+        rect(c, "TGO", *bb(boxes, 0.62))
     # ports
     for net in ("RS", "RWL", "VDD", "VSS"):
         ch, yt, x0, x1 = max(spans[net], key=lambda sg: sg[1])
@@ -811,24 +866,53 @@ def _drop_to(c, tracks, chans, r, net, x, y, m1):
 
 # =============================================================================================
 # rf_core: the column (rows 0..7 upwards), rf_lblpre and rf_merge above it, the row-0 driver
-# to the left of row 0.  Metal4 straps along the column join the rows' VDD and VSS lines.
+# to the right of the column.  Metal4 straps along the column join the rows' VDD and VSS lines.
 # =============================================================================================
+
+
+def via4(cell, x, y):
+    rect(cell, "V4", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+def m5(cell, y, x0, x1):
+    """A Metal5 strap along x, 0.20 wide, 0.145 past the vias at its ends."""
+    rect(cell, "M5", min(x0, x1) - 0.145, y - 0.10, max(x0, x1) + 0.145, y + 0.10)
 
 
 def draw_core(bit, pre, mrg, drv):
     top = ly.create_cell("rf_core")
-    # the driver below the column, its bounding box 1.5 um under row 0
+    # the driver beside the column, mirrored in y so that its RWL end (MC's row and the HV
+    # rows) comes down to row 0 and its LV rows stand at the column's top; its top flush with
+    # the column's, XD_OFF to the right of the column's origin
     dcell, dh, dspans = drv
-    yd = -1.5 - dcell.bbox().top / 1000
-    top.insert(db.CellInstArray(dcell.cell_index(), db.Trans(0, um(yd))))
-    y_bot = yd + dcell.bbox().bottom / 1000
-    # RWL: from the driver's highest RWL track on Metal4 to row 0's RWLA line
-    ch, yt, x0, x1 = max(dspans["RWL"], key=lambda sg: sg[1])
-    xr = DRV_RISER["RWL"]
-    rect(top, "M4", xr - 0.10, yd + yt - 0.145, xr + 0.10, Y_RWLA + 0.145)
-    via3(top, xr, Y_RWLA)
+    db_ = dcell.dbbox()
+    yo = 8 * BH + PH + MH + db_.bottom
+    top.insert(db.CellInstArray(dcell.cell_index(), db.Trans(db.Trans.M0, um(XD_OFF), um(yo))))
+    y_bot = min(0.0, yo - db_.top)
+    # the part of the driver left of its origin (the X row) must stand clear below row 0
+    left = db.Region(dcell.begin_shapes_rec(LI["M3"]))
+    for k in ("Activ", "GatPoly", "NWell", "TGO", "M1", "M2", "M4"):
+        left += db.Region(dcell.begin_shapes_rec(LI[k]))
+    left &= db.Region(db.Box(um(-XD_OFF - 1), 0, 0, um(db_.top + 1)))
+    if not left.is_empty() and yo - left.bbox().bottom / 1000 > -0.6:
+        raise SystemExit("the driver's part under the column reaches row 0")
+
+    def core(x, y):
+        return XD_OFF + x, yo - y
+    # RWL: the driver's riser column (kept free over its whole height) runs on Metal4 to the
+    # level of row 0's RWLA line; a Metal5 strap over the column's Metal4 straps takes it to
+    # a Via3 on that line at x 5.5
+    ys = [sg[1] for sg in dspans["RWL"]]
+    xr, _ = core(DRV_RISER["RWL"], 0.0)
+    yhi = yo - min(ys) + 0.145
+    rect(top, "M4", xr - 0.10, min(yhi - 0.29, Y_RWLA - 0.145), xr + 0.10, max(yhi, Y_RWLA + 0.145))
+    via4(top, xr, Y_RWLA)
+    m5(top, Y_RWLA, 6.0, xr)
+    via4(top, 6.0, Y_RWLA)
+    rect(top, "M4", 5.355, Y_RWLA - 0.10, 6.145, Y_RWLA + 0.10)
+    via3(top, 5.5, Y_RWLA)
     ch, yt, x0, x1 = dspans["RS"][-1]
-    label(top, "M3", "RS0", (x0 + x1) / 2, yd + yt)
+    label(top, "M3", "RS0", *core((x0 + x1) / 2, yt))
     for k in range(8):
         top.insert(db.CellInstArray(bit.cell_index(), db.Trans(0, um(k * BH))))
     y_pre, y_mrg = 8 * BH, 8 * BH + PH
@@ -838,10 +922,18 @@ def draw_core(bit, pre, mrg, drv):
     vdd = [k * BH + Y_VDD for k in range(8)] + [y_pre + 3.30, y_mrg + 3.20]
     vss = [k * BH + Y_VSS for k in range(8)] + [y_pre + 0.45, y_mrg + 0.75]
     for x, ys, name in ((X_VDD4, vdd, "VDD"), (X_VSS4, vss, "VSS")):
-        rect(top, "M4", x - 0.10, y_bot, x + 0.10, y_top)
+        rect(top, "M4", x - 0.10, 0.0, x + 0.10, y_top)
         for y in ys:
             via3(top, x, y)
-        label(top, "M4", name, x, y_top - 1.0, pin=(x - 0.10, y_bot, x + 0.10, y_top))
+        label(top, "M4", name, x, y_top - 1.0, pin=(x - 0.10, 0.0, x + 0.10, y_top))
+        # the driver's riser of the same net joined to the strap by a Metal5 strap, half way
+        # between the riser's two highest vias inside the column's height
+        xd, _ = core(DRV_RISER[name], 0.0)
+        yr = sorted(yo - sg[1] for sg in dspans[name] if 1.0 < yo - sg[1] < y_top - 1.0)
+        yj = (yr[-1] + yr[-2]) / 2 if name == "VDD" else (yr[-2] + yr[-3]) / 2
+        via4(top, x, yj)
+        via4(top, xd, yj)
+        m5(top, yj, x, xd)
     # port labels of the segment, on the leaves' metal
     for k in range(8):
         for name, y in (("WWL", Y_WWL), ("RWLB", Y_RWLB), ("RWLA", Y_RWLA)):
