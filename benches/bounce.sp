@@ -199,14 +199,14 @@ Xtrip0 TRIPIN VDDI VDDI VDDI 0 rf_merge
 Xtrip1 VDDI TRIPIN VDDI VDDI 0 rf_merge
 
 * ---- data: .ic on the cells of this column (rf_core holds rows 0-7)
-.ic v(xcol.xcore.xc0.q)={vdd} v(xcol.xcore.xc0.qb)=0
-.ic v(xcol.xcore.xc1.q)=0 v(xcol.xcore.xc1.qb)={vdd}
-.ic v(xcol.xcore.xc2.q)=0 v(xcol.xcore.xc2.qb)={vdd}
-.ic v(xcol.xcore.xc3.q)=0 v(xcol.xcore.xc3.qb)={vdd}
-.ic v(xcol.xcore.xc4.q)=0 v(xcol.xcore.xc4.qb)={vdd}
-.ic v(xcol.xcore.xc5.q)=0 v(xcol.xcore.xc5.qb)={vdd}
-.ic v(xcol.xcore.xc6.q)=0 v(xcol.xcore.xc6.qb)={vdd}
-.ic v(xcol.xcore.xc7.q)=0 v(xcol.xcore.xc7.qb)={vdd}
+.ic v(xcol.xcore.xc0_q)={vdd} v(xcol.xcore.xc0_qb)=0
+.ic v(xcol.xcore.xc1_q)=0 v(xcol.xcore.xc1_qb)={vdd}
+.ic v(xcol.xcore.xc2_q)=0 v(xcol.xcore.xc2_qb)={vdd}
+.ic v(xcol.xcore.xc3_q)=0 v(xcol.xcore.xc3_qb)={vdd}
+.ic v(xcol.xcore.xc4_q)=0 v(xcol.xcore.xc4_qb)={vdd}
+.ic v(xcol.xcore.xc5_q)=0 v(xcol.xcore.xc5_qb)={vdd}
+.ic v(xcol.xcore.xc6_q)=0 v(xcol.xcore.xc6_qb)={vdd}
+.ic v(xcol.xcore.xc7_q)=0 v(xcol.xcore.xc7_qb)={vdd}
 .ic v(xcol.xs1.xc0.q)={vdd} v(xcol.xs1.xc0.qb)=0
 .ic v(xcol.xs1.xc1.q)=0 v(xcol.xs1.xc1.qb)={vdd}
 .ic v(xcol.xs1.xc2.q)=0 v(xcol.xs1.xc2.qb)={vdd}

@@ -22,16 +22,23 @@ CELL_Q = "q"
 CELL_QB = "qb"
 
 
+# rf_core is simulated through its extraction (signoff/arow.toml gives it a layout): a flat
+# netlist in which the node n of its instance xc0 is xc0_n.  Its cells' and its merge's nodes
+# are named that way here, so a run on the schematic (`signoff sim --schematic`) stops at them.
+CORE_SEP = "_"
+
+
 def cell_paths(top="xdut.x0"):
-    """Hierarchical instance paths of the 256 cells, with their word (row) and bit (column)."""
+    """Node-name prefixes of the 256 cells, with their word (row) and bit (column): the prefix
+    and q (or qb) name the cell's storage node."""
     out = []
     for c in range(16):
         for r in range(16):
             seg, i = divmod(r, 8)
             if c == 15 and seg == 0:
-                path = f"{top}.xcol15.xcore.xc{i}"
+                path = f"{top}.xcol15.xcore.xc{i}{CORE_SEP}"
             else:
-                path = f"{top}.xcol{c}.xs{seg}.xc{i}"
+                path = f"{top}.xcol{c}.xs{seg}.xc{i}."
             out.append((r, c, path))
     return out
 
@@ -42,7 +49,7 @@ def ic_lines(words, top="xdut.x0"):
              "* otherwise leave the cross-coupled pairs metastable (kit notes, ngspice)"]
     for r, c, p in cell_paths(top):
         b = (words.get(r, 0) >> c) & 1
-        lines.append(f".ic v({p}.{CELL_Q})={{{b}*vdd}} v({p}.{CELL_QB})={{{1 - b}*vdd}}")
+        lines.append(f".ic v({p}{CELL_Q})={{{b}*vdd}} v({p}{CELL_QB})={{{1 - b}*vdd}}")
     return lines
 
 
@@ -113,7 +120,7 @@ def readpath():
     top = "xdut.x0"
     inner = [f"{top}.cke", f"{top}.rsa0", f"{top}.rwla0", f"{top}.xcol15.lbla0",
              f"{top}.xcol15.gbla", f"{top}.lea", f"{top}.pchlb", f"{top}.pchgb", f"{top}.lg",
-             f"{top}.xcol15.xcore.xmrg.n"]
+             f"{top}.xcol15.xcore.xmrg{CORE_SEP}n"]
     vecs = ["v(CLK)"] + [f"v(QA{i})" for i in range(16)] + [f"v({n})" for n in inner]
     return waveform_deck("read access", [
         "Read access on the whole macro (review R6): word 0 on port A, whose top segment in",

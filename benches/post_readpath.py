@@ -26,7 +26,7 @@ import arowbench as ab  # noqa: E402
 
 NS = 1e-9
 TOP = "xdut.x0"
-NAND = f"{TOP}.xcol15.xcore.xmrg.n"     # rf_core's merge NAND output (rf_merge node N)
+NAND = f"{TOP}.xcol15.xcore.xmrg_n"     # rf_core's merge NAND output (node N of rf_merge, extracted)
 
 
 def cycle_window(k):
