@@ -61,7 +61,7 @@ unit:
 # The crossings of the specification's ranges, outside CI: each block's shortest bench at
 # every corner of crossings/arow_crossings.toml, recorded in doc/crossings.md.
 XBENCHES := write droop leak boost readpath
-crossings:
+crossings: layout
 	mkdir -p build/crossings
 	for b in $(XBENCHES); do signoff sim crossings/arow_crossings.toml $$b > build/crossings/$$b.log 2>&1; done
 	$(PY) crossings/report.py build/crossings crossings/arow_crossings.toml doc/crossings.md

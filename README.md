@@ -9,28 +9,29 @@ back the speed that a thick-oxide select costs. Two 8-cell local bit-lines per c
 meet in a static NAND on a short global bit-line; a latch opened by a replica of the read path
 holds each port's word.
 
-This is the first cut: every block
-at transistor level, every bench, judged by the sign-off in CI. What is not met yet is listed in
-`signoff/pending`, which CI prints.
+The whole circuit is at transistor level on the kit's models, with the segment rf_core drawn
+in KLayout from the kit's PCells, DRC clean, LVS matched and simulated through its extraction.
+What is not met yet is listed in `signoff/pending`, which CI prints.
 
 ## Use
 
     make demo      # sets up (a Python venv for the plots), simulates the macro at the typical corner
                    # writing and reading words, and draws one read: doc/plots/read.png
-    make test      # the sign-off: `signoff run signoff/arow.toml`, every row at every corner
+    make test      # the unit tests, the layout (build/layout/rf_core.gds), then the sign-off:
+                   # `signoff run` on signoff/arow.toml and signoff/rf_core.toml
 
 `make sim BENCH=boost CORNER=ss_cold` runs one bench at one corner while designing.
 
 Tools the project needs: **signoff** (the project's sign-off; its last line is the verdict, and
-only `SIGNOFF PASS` is signed off), ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, python3 and
-make. `.ci/run` installs what it uses, checks that the generated netlists and decks equal their
+only `SIGNOFF PASS` is signed off), ngspice, KLayout, Magic and netgen, the IHP SG13G2 kit under
+`$PDK_ROOT` (the folder holding ihp-sg13g2), python3 and make. `.ci/run` installs what it uses, checks that the generated netlists and decks equal their
 generators' output, runs `make test`, prints `signoff/pending` and its own wall time.
 
 ## Block diagram
 
 ```
  inputs --[input latches, open while LG high]--+
- CLK --[rf_ctrl]-- CKE, LG, PCHLB, PCHGB, LEA, LEB <--- replica per port (DONE, RDY: RWL low)
+ CLK --[rf_ctrl]-- CKE, LG, PCHLB, PCHGB, LEA, LEB <--- one replica (DONE, RDY: RWL low)
  RAA,REA --[rf_dec4 A]-- RSA[15:0] --[rf_wldrv x16]-- RWLA[15:0] (boosted)
  RAB,REB --[rf_dec4 B]-- RSB[15:0] --[rf_wldrv x16]-- RWLB[15:0] (boosted)
  WA,WE   --[rf_dec4 W]-- WWL[15:0]             WD --[rf_wrdrv x16: latch, drivers]-- WBL/WBLB
@@ -43,7 +44,7 @@ generators' output, runs `make test`, prints `signoff/pending` and its own wall 
 | block | file | what it is |
 |---|---|---|
 | rf_bitcell | cells/rf_bitcell.sp | 10T cell: LV storage and write pair, per port an LV data NMOS under an sg13_hv read-select 0.30/0.45 um |
-| rf_wldrv | cells/rf_wldrv.sp | bootstrapped read word-line driver: HV pass M7, accumulation-mode HV capacitor CB (16 x 16 um), early-tap restore M5, self-limiting clamp (sense MC, go flag P) |
+| rf_wldrv | cells/rf_wldrv.sp | bootstrapped read word-line driver: HV pass M7, accumulation-mode HV capacitor CB (12 x 12 um), restore M5 feeding RWL until the injection starts from an LV delay of RS, self-limiting clamp (MC senses RWL against a reference one LV PMOS threshold below VDD, go flag P) |
 | rf_rdysense | cells/rf_rdysense.sp | RWL-low sensor of the replica (sg13_hv first stage) |
 | rf_lblpre | cells/rf_lblpre.sp | LBL precharge and a thick-oxide keeper |
 | rf_merge | cells/rf_merge.sp | static NAND2 of the two LBLs and the GBL pull-down |
@@ -51,9 +52,9 @@ generators' output, runs `make test`, prints `signoff/pending` and its own wall 
 | rf_wrdrv | cells/rf_wrdrv.sp | write-data latch and bit-line drivers |
 | rf_dec4 | cells/rf_dec4.sp | sg13g2_stdcell 4-to-16 decoder with input latches |
 | rf_ctrl | cells/rf_ctrl.sp | sg13g2_stdcell clock and timing control |
-| rf_core | cells/rf_core.sp | the unit to be drawn: 8 cells, port A's precharge and merge, the row-0 driver |
+| rf_core | cells/rf_core.sp, layout/rf_core.py | the drawn unit: 8 cells, port A's precharge and merge, the row-0 driver |
 | rf_*_lv | cells/rf_bitcell_lv.sp, rf_wldrv_lv.sp, rf_core_lv.sp | the all-sg13_lv, unboosted twin |
-| levels above | macro/gen_macro.py writes macro/rf_col.sp and macro/arow.sp; macro/rf_replica.sp | one column, the macro (column 15's top segment is rf_core), the read replica |
+| levels above | macro/gen_macro.py writes macro/rf_col.sp, macro/arow.sp and macro/rf_wldrv_rep.sp; macro/rf_replica.sp | one column, the macro (column 15's top segment is rf_core), the read replica for both ports with its half-scale driver |
 
 ## Departures from the architecture
 
@@ -68,8 +69,13 @@ generators' output, runs `make test`, prints `signoff/pending` and its own wall 
   open, and the delay covers the fall of every decoder output and write word line.
 - rf_rdysense is a leaf of its own (the replica's RWL-low sensor with an sg13_hv first stage),
   listed with the other leaves.
-- rf_wldrv re-arms (E high, Y low, M5 on) as soon as RS falls, not once RWL is low, and M7's
-  gate rises only after a delayed copy of RS (doc/failures.md, items 11 to 13).
+- rf_wldrv's clamp senses RWL, not X, against a reference GC one LV PMOS threshold below VDD
+  (a diode on a weak static sink, with a MOS capacitor), so its level tracks the HV PMOS
+  threshold over corners; the reference draws 1.6 to 2.3 uA in every driver (open, in
+  signoff/pending). Y falls as soon as RS falls; M7's gate, a NOR of RS and its delayed copy,
+  rises one delay later (doc/failures.md, items 19 to 28).
+- The replica's driver is rf_wldrv_rep, written by macro/gen_macro.py from rf_wldrv with every
+  device at half width, into half a row's load (doc/failures.md, item 29).
 - macro/arow.sp is arow_g with its five supply groups tied together; the energy bench keeps them
   apart.
 
