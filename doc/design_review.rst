@@ -6,7 +6,8 @@ plan (S1 to S4) and by the review of the first cut (V1 to V7), each with its fai
 severity, the fix or the reason for none, the test or run that covers it, and its status.
 Severity: *high* breaks a row of the specification or the function; *medium* eats a budget
 that a row rests on; *low* weakens a test or a figure. Status: *met* (the named test ran and
-passed at the corners named), *open* (tested, not yet met; it stands in ``signoff/pending``).
+passed at the corners named), *open* (tested, not yet met; it stands in ``signoff/pending``
+under the key named).
 "CI" is the sign-off run of ``.ci/run`` on a clean clone of the commit named in the README;
 "sim" is ``signoff sim signoff/arow.toml BENCH --corner C`` on the design as committed.
 
@@ -25,124 +26,124 @@ passed at the corners named), *open* (tested, not yet met; it stands in ``signof
      - high
      - accumulation-mode sg13_hv CB sized in charge for 2x load at ss_cold
      - rows boost_peak, clamp_limited; boost bench unclamped_margin_v
-     - not yet re-run on this design; see signoff/pending
+     - open: the unclamped margin at 2x is 0.0996 V at ss_cold (budget_unclamped_margin)
    * - R2
      - the restore device returns the injected charge; no active clamp
      - high
      - restore gated from an early tap, off before Y moves; self-limiting clamp
      - fault no_clamp fails clamp_limited
-     - not yet re-run on this design; see signoff/pending
+     - met: fault no_clamp fails clamp_limited (CI); the restore is off before Y moves
    * - R3
      - the low phase cannot re-arm driver and precharge at ss_cold
      - high
      - PCHLB released by the replica word line below 0.3 V (rf_rdysense); driver re-arms at RS fall
      - readpath and checker back-to-back reads at 4.0 ns high, 2.5 ns low; boost x_deficit_mv
-     - not yet re-run on this design; see signoff/pending
+     - open: X ends the low phase 27 to 28 mV short at the ss corners (budget_x_restore); the precharge starts in time (row pchlb_lead)
    * - R4
      - a disabled read port's latch is overwritten
      - high
      - per-port LEA, LEB from the latched enables
      - checker disabled-port cycles
-     - not yet re-run on this design; see signoff/pending
+     - met: checker errors 0 (CI)
    * - R5
      - the write word line outlives the pin hold
      - high
      - input latches transparent only while LG is high
      - checker: inputs changed 100 ps after CLK falls
-     - not yet re-run on this design; see signoff/pending
+     - met: checker errors 0 (CI)
    * - R6
      - readpath lighter and fresher than the macro
      - medium
      - readpath simulates the whole macro with back-to-back reads
      - readpath
-     - not yet re-run on this design; see signoff/pending
+     - met: readpath reads back to back on the whole macro (CI)
    * - R7
      - the bounce is not the same disturbance at every corner
      - medium
      - aggressor calibrated inside the run at each corner
      - rows bounce_peak, bounce_edge; bounce_max_mv
-     - not yet re-run on this design; see signoff/pending
+     - open: the larger rail bounces 212 to 242 mV (budget_bounce_window); the rows are met (CI)
    * - R8
      - the energy budget does not add up
      - high
      - replica-timed latches, short GBL, small C0 and CB, supply groups measured apart
      - row read_energy and its shares
-     - not yet re-run on this design; see signoff/pending
+     - open: read energy over 4.0 pJ after three attempts (arow:spec:read_energy)
    * - R9
      - the word-line stage and the segment are under-budgeted
      - medium
      - RS to RWL budget 0.8 ns; wells counted in C0 and C_X; segment budget 600 um2
      - readpath stage times; boost t_rs_rwl_ns; rf_core.area_um2
-     - not yet re-run on this design; see signoff/pending
+     - open: RS to RWL 0.82 ns at ss_cold (budget_rs_to_rwl); segment 1339 um2 against 600 (rf_core:goals:rf_core.area_um2)
    * - R10
      - the benches do not fit CI on a 2-core machine
      - high
      - a budget of 150 core-minutes; shorter macro decks; faster bounce samples
      - ``.ci/run`` prints its wall time; README bench minutes
-     - not yet re-run on this design; see signoff/pending
+     - open: see budget_ci_minutes and the README
    * - S1
      - write data and the read enables had no input latch
      - high
      - rf_wrdrv latches WD; rf_dec4 exports its latched enable ENL to rf_ctrl
      - checker: inputs disturbed at the stated hold
-     - not yet re-run on this design; see signoff/pending
+     - met: checker errors 0 (CI)
    * - S2
      - hvcheck never examined the replica's boosted word line
      - medium
      - sg13_hv first stage in rf_rdysense; hvcheck traces the flattened macro
      - row hv_on_boost; fault lv_on_boost
-     - not yet re-run on this design; see signoff/pending
+     - met: hv_on_boost 0, the replica's scaled driver traced too; fault lv_on_boost caught (CI)
    * - S3
      - the input latches closed on the late precharge signal
      - high
      - LG one gate from CLK, reopened a delay after CKE falls
      - checker: inputs disturbed 0.10 ns after CLK rises
-     - not yet re-run on this design; see signoff/pending
+     - met: checker errors 0 (CI)
    * - S4
      - the bounce bench did not say when the bounce strikes
      - medium
      - aggressor events through the whole read cycle, both directions
      - bounce bench
-     - not yet re-run on this design; see signoff/pending
+     - met: six aggressor events a read cycle, both directions (bounce bench)
    * - V1
      - the boost arrives after the bit-line has swung
      - high
      - injection overlaps the RWL rise
      - project row boost_lead (readpath); boost lead05_ns, lead_ns, lead2_ns; twin ratio
-     - not yet re-run on this design; see signoff/pending
+     - met: row boost_lead at every corner (CI)
    * - V2
      - read energy 6.77 pJ against 4.0
      - high
      - one replica for both ports; smaller boost; lighter control
      - row read_energy and its shares
-     - not yet re-run on this design; see signoff/pending
+     - open: arow:spec:read_energy
    * - V3
      - the replica waits too long at the slow corners
      - medium
      - DONE follows the slowest column's GBL by 0.1 to 0.3 ns, set with mismatch
      - project row replica_margin (bounce, mismatch samples)
-     - not yet re-run on this design; see signoff/pending
+     - open: arow:spec:replica_margin, arow:spec:replica_margin_max
    * - V4
      - restore off at RS makes CB carry the word line's whole charge
      - medium
      - restore feeds RWL from VDD until the injection starts
      - boost unclamped_margin_v and spread at every corner
-     - not yet re-run on this design; see signoff/pending
+     - open at ss_cold only: see R1
    * - V5
      - a 0.3 pJ boost is impossible at the first cut's clamp level
      - high
      - clamp near VDD + 0.45 to 0.6 V, CB about once the load, small C_X
      - boost e_1x_pj and unclamped_margin_v
-     - not yet re-run on this design; see signoff/pending
+     - open: one boost 0.66 pJ (budget_boost_energy), dV 0.42 to 0.45 V (budget_clamp_level), a static reference in every driver (budget_static_reference)
    * - V6
      - the replica always reads back-to-back, its X not restored
      - medium
      - X restored within 20 mV in the 2.5 ns low phase
      - boost x_deficit_mv, dv2_v; readpath fresh and back-to-back reads
-     - not yet re-run on this design; see signoff/pending
+     - open at the ss corners: see R3; the back-to-back read's GBL is within 9 ps of the fresh one (readpath, sim)
    * - V7
      - the ready sensor doubles a scaled replica's row load
      - medium
      - the sensor counted in the replica's row load; PCHLB at least 0.31 ns before the next CLK rise
      - project row pchlb_lead (readpath, ss_hot and ss_cold)
-     - not yet re-run on this design; see signoff/pending
+     - met: the ready sensor counted in the replica's half-scale row load; row pchlb_lead (CI)
