@@ -16,7 +16,7 @@ What is not met yet is listed in `signoff/pending`, which CI prints.
 ## Use
 
     make demo      # sets up (a Python venv for the plots), simulates the macro at the typical corner
-                   # writing and reading words, and draws one read: doc/plots/read.png
+                   # writing and reading words, and draws one read: build/demo/read.png
     make test      # the unit tests, the layout (build/layout/rf_core.gds), then the sign-off:
                    # `signoff run` on signoff/arow.toml and signoff/rf_core.toml
 
@@ -81,43 +81,50 @@ generators' output, runs `make test`, prints `signoff/pending` and its own wall 
 
 ## Results
 
-Figures of the sign-off run of `.ci/run` on a clean clone of this design (the CI run of commit d6f85be:
-SIGNOFF OPEN, 56 minutes of wall time on 8 cores, 340 core-minutes), judged against the
-specification's limits (signoff/arow.limits.toml). All on the schematic: the segment is not drawn
-yet. Corners: tt, ss_hot, ss_cold, sf_hot, ff_hot.
+Figures of `signoff sim signoff/arow.toml BENCH --corner tt,ss_hot,ss_cold,sf_hot,ff_hot` on this
+design, with rf_core simulated through its extraction (`make layout` first), judged against the
+specification's limits (signoff/arow.limits.toml); the CI run of `.ci/run` judges the same rows
+at the same corners and prints them. "Extracted" marks a figure of a bench that holds rf_core.
 
-| row | limit | result (CI) | status |
+| row | limit | result (sim) | source | status |
+|---|---|---|---|---|
+| read_access | <= 4.0 ns | 1.28 (ff_hot), 1.77 (tt), 2.30 (sf_hot), 2.88 (ss_cold), 2.97 (ss_hot) | extracted | met |
+| boost_peak | 0.25 to 1.0 V | 0.42 (ss_hot) to 0.45 (ss_cold) | schematic | met |
+| clamp_limited | <= 100 mV | 8 (ff_hot) to 71 (ss_cold); 93 in a mismatch sample at ss_cold | schematic | met |
+| leakage_ratio | >= 20 | 39.6 (ff_hot) | extracted | met |
+| droop | <= 100 mV | 0.019 (ff_hot) | extracted | met |
+| no_false_read | <= 0 | 0 in 10 samples (2 a corner) | extracted | met |
+| bounce_peak | >= 150 mV | 189 to 206 | extracted | met |
+| bounce_edge | <= 100 ps | 29 to 53 | extracted | met |
+| read_energy | <= 4.0 pJ | 5.79 at tt (5.49 on the schematic) | extracted | **not met** (pending, three attempts) |
+| model_delay | <= 15 % | the model is not built | | pending |
+| checkerboard | <= 0 | 0 errors at tt | extracted | met at tt (sim); every corner in CI |
+| hv_on_boost | <= 0 | 0 (on the schematic netlists, with the replica's driver) | schematic | met |
+| twin_delay_ratio (stretch) | <= 1.15 | 2.69 to 2.74 (tt, ss_hot, ff_hot) | extracted | not met, gates nothing |
+| false_read_rate (stretch) | <= 1e-6 | the model is not built | | not measured |
+| self-test rows (5) | | the engine is not built | | pending |
+
+Rows of the project (signoff/arow.toml), from the architecture's budgets:
+
+| row | limit | result (sim) | status |
 |---|---|---|---|
-| read_access | <= 4.0 ns | 1.11 (ff_hot), 1.61 (tt), 2.21 (sf_hot), 2.95 (ss_hot), 3.06 (ss_cold) | met |
-| boost_peak | 0.25 to 1.0 V | 0.70 (sf_hot) to 0.85 (tt) | met |
-| clamp_limited | <= 100 mV | 41 (ff_hot) to 77 (ss_cold) | met |
-| leakage_ratio | >= 20 | 39.1 (ff_hot) | met |
-| droop | <= 100 mV | 0.019 (ff_hot) | met |
-| no_false_read | <= 0 | 0 in all 50 samples (10 a corner) | met |
-| bounce_peak | >= 150 mV | 198 to 214 over the 50 samples | met |
-| bounce_edge | <= 100 ps | 26 to 56 over the 50 samples | met |
-| read_energy | <= 4.0 pJ | 6.77 at tt (control 1.36, decoders 0.37, word-line drivers 0.80, replicas 1.93, array 2.31) | **not met** (pending) |
-| model_delay | <= 15 % | the model is not built | pending |
-| checkerboard | <= 0 | 0 errors of 1072 port-bit reads at every corner | met |
-| hv_on_boost | <= 0 | 0 (136 boosted nets in 34 drivers, tt) | met |
-| twin_delay_ratio (stretch) | <= 1.15 | 2.22 (tt) to 2.37 (ss_hot) | not met, gates nothing |
-| false_read_rate (stretch) | <= 1e-6 | the model is not built | not measured |
+| boost_lead | >= 0 ns | -0.18 (tt) to -0.12 (sf_hot) on the extracted segment; +0.09 to +0.30 on the schematic | **not met** (pending) |
+| pchlb_lead | >= 0.31 ns, ss corners | 0.78 (ss_hot), 0.83 (ss_cold) | met |
+| nand_margin | >= 200 mV | 447 to 605 in 10 samples | met |
+| replica_margin, replica_margin_max | 0.1 to 0.3 ns | 0.098 to 0.33 in 10 samples | **not met** (pending) |
+| write_flip_mc, write_holds_mc | <= 1.0 ns, 0 errors | 0.109 to 0.116 ns, 0 (sf_hot, 10 samples) | met |
+| boost_peak_mc, clamp_limited_mc | as the specification's | 0.41 to 0.46 V, 5 to 93 mV (ss_cold, ff_hot, 5 samples each) | met |
 
-Planted faults (tests/faults), both caught in that run: no_clamp (the clamp's sense device
-removed) fails clamp_limited (spread 105, 101 and 103 mV at tt, ss_hot and ss_cold, 98 and 99
-at sf_hot and ff_hot; a narrow catch, since the clamp does not yet limit at 2x load); lv_on_boost (the clamp actuator made sg13_lv) makes hvcheck count 34
-LV devices on boosted nets.
+The drawn segment (signoff/rf_core.toml, `signoff run`): every leaf and rf_core DRC clean in
+KLayout and LVS matched in netgen; the droop on its extraction 0.019 mV at ff_hot; the planted
+layout fault (the merge's LBL0 gate contact left out) fails LVS. rf_core.area_um2 is 1339.3
+(22.96 x 58.33 um) against 600 in the plan (pending): the bit cell is 8 x 4 um, and the driver
+beside the column is as tall as it and 15 um wide, for CB and four N-wells. Extracted wiring:
+LBLA 7.9 fF, RWLA0 13.3 fF within the segment, GBL 0.5 fF, the driver's X 28.7 fF.
 
-Other figures the benches print (CI): the boost's unclamped margin at 2x load is -0.07 V at
-ss_cold (review R1 asks +0.1 V); X ends the 2.5 ns low phase 38 to 96 mV below VDD (R3 asks 20
-mV); one boost costs 0.73 pJ at tt; the back-to-back read of one word reaches its GBL 0.27 ns later
-than the first read at ss_cold. These budgets are listed in signoff/pending.
+![rf_core as drawn](doc/plots/rf_core_layout.png)
 
-![one read at tt](doc/plots/read.png)
-
-*One read of word 0 on port A at tt (0 after 1): the CLK pin, the boosted word line, column
-15's local and global bit-lines and QA15 (readpath bench, signoff sim at tt of this design;
-drawn by doc/plot_read.py, `make demo`).*
+*rf_core as drawn by layout/rf_core.py (plot by layout/plot_layout.py).*
 
 ## Benches
 
@@ -136,17 +143,20 @@ drawn by doc/plot_read.py, `make demo`).*
 The generated decks come from `benches/gen_benches.py` and the schedules in
 `benches/arowbench.py`; the post scripts `benches/post_*.py` judge their waveforms.
 
-Minutes a run, on one core (signoff sim runs of this design; CI ran them 8 at a time): readpath
-5 to 7 (48.5 ns of the whole macro), checker 28 to 32 (230.5 ns of the whole macro; about 30 in
-CI), energy 3, boost 0.4, twin 0.6, bounce about 3 a sample (50 samples in CI), leak and droop
-0.1, hvcheck 0.1, the two faults 1 together. CI took 56 minutes of wall time and 340
-core-minutes on 8 cores; review R10's budget (150 core-minutes, 45 s a bounce sample) is not met
-(signoff/pending), and a 2-core machine would need about three hours.
+Minutes a run, on one core (signoff sim runs of this design): readpath 3.1 to 3.3 (48.5 ns of
+the whole macro), checker 13 to 15 (230.5 ns of the whole macro), energy 1.7, boost 0.6 to 0.8,
+bounce 1.6 to 1.8 a sample (50 samples in CI), twin 1, leak and droop 0.1, hvcheck 0.1. The
+macro decks use KLU, a 200 ps step ceiling and looser tolerances for rail-held nodes (the
+checker reltol 2e-3), which moved t_access by 0.1 % at tt and ss_cold against the first cut's
+settings. CI's time is printed at the end of `.ci/run` (see signoff/pending, budget_ci_minutes).
 
 ## Files
 
 - `cells/` leaf blocks, one subcircuit a file; `macro/` the levels above; `benches/` the decks
   and scripts; `signoff/arow.toml` the sign-off configuration, `signoff/arow.limits.toml` the
   equal copy of the locked limits, `signoff/pending` the open items; `tests/faults/` the planted
-  faults (patches); `doc/failures.md` the design failures met, `doc/review.md` the review
-  table, `doc/plots/` the plots.
+  faults (patches); `tests/unit/` the unit tests of the benches' scripts (`make unit`);
+  `layout/` the drawing of rf_core and its plot; `signoff/rf_core.toml` the drawn segment's
+  sign-off; `crossings/` the crossings of the specification's ranges (`make crossings`, outside
+  CI; doc/crossings.md); `doc/failures.md` the design failures met, `doc/design_review.rst` the
+  review table, `doc/plots/` the plots.
