@@ -38,8 +38,10 @@ sim:
 
 # The demo: the readpath bench writes words 0 and 1 and reads them back on both ports at
 # the typical corner; build/demo/read.png shows one read (CLK, RWL, LBL, GBL, Q).
-demo: $(VPY)
-	signoff sim $(CONFIG) readpath --corner tt
+# A missed row makes signoff sim exit non-zero; the demo goes on to draw the read, and the
+# plot fails if the run left no waveform.
+demo: $(VPY) layout
+	-signoff sim $(CONFIG) readpath --corner tt
 	mkdir -p build/demo
 	$(VPY) doc/plot_read.py build/signoff/arow.sim.readpath/spec/readpath/tt/readpath.dat build/demo/read.png
 
