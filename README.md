@@ -122,6 +122,12 @@ layout fault (the merge's LBL0 gate contact left out) fails LVS. rf_core.area_um
 beside the column is as tall as it and 15 um wide, for CB and four N-wells. Extracted wiring:
 LBLA 7.9 fF, RWLA0 13.3 fF within the segment, GBL 0.5 fF, the driver's X 28.7 fF.
 
+![one read at tt](doc/plots/read.png)
+
+*One read of word 0 on port A at tt, rf_core extracted (readpath bench, `make plots`; drawn by
+doc/plot_read.py): the boosted word line peaks at 1.82 V only after the local bit-line has
+fallen, the drawn segment's late boost listed under arow:spec:boost_lead.*
+
 ![rf_core as drawn](doc/plots/rf_core_layout.png)
 
 *rf_core as drawn by layout/rf_core.py (plot by layout/plot_layout.py).*
