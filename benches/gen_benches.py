@@ -78,11 +78,11 @@ GROUPS = [("ctrl", "VddC"), ("dec", "VddD"), ("wl", "VddW"), ("rep", "VddR"), ("
 #   the same with reltol=2e-3                                       99 s, 23 ps
 #   the same with reltol=1e-3 and method=trap                       87 s, 33 ps
 #   reltol=2e-3 and method=trap                                     71 s, 98 ps
-# ACCURATE serves the benches whose figures are times and energies (readpath, energy);
-# FAST the checker, whose figure is the count of wrong bits sampled 50 ps before the next
-# CLK rise; its outputs move by at most 23 ps against the first line's.
+# ACCURATE serves every macro bench.  reltol 2e-3 once served the checker, whose figure
+# is the count of wrong bits sampled 50 ps before the next CLK rise, but on the extracted rf_core
+# it stopped at ff_hot ("timestep too small" at the CLK pin 1 ns after a CLK fall, CI run);
+# the checker now runs at ACCURATE.
 ACCURATE = ("reltol=1e-3 klu vntol=1e-4 abstol=1e-10", "200p")
-FAST = ("reltol=2e-3 klu vntol=1e-4 abstol=1e-10", "200p")
 
 
 def tran(cyc, saves, opts=ACCURATE):
@@ -94,7 +94,7 @@ def tran(cyc, saves, opts=ACCURATE):
     tolerance of 0.1 mV and a current tolerance of 0.1 nA (the leaf benches' picoampere
     figures keep the defaults) spare Newton iterations on nodes that sit at a rail.  The
     macro's edges are hundreds of millivolts in a few tens of picoseconds: a relative
-    tolerance of 1e-3 (or 2e-3 for the checker, see FAST) suffices here, against the
+    tolerance of 1e-3 suffices here, against the
     project-wide 1e-4 that the leaf benches need."""
     options, ceiling = opts
     return [f".options {options}", f".save {' '.join(saves)}",
@@ -141,7 +141,7 @@ def checker():
         "reads overlapped with writes at the minimum period, port-disabled cycles (review R4),",
         "inputs disturbed at the stated hold after CLK rises and changed 100 ps after CLK falls",
         "(review R5; second review, cases 1 and 3).  benches/post_checker.py counts errors."],
-        cyc, vecs, "checker.dat", FAST)
+        cyc, vecs, "checker.dat", ACCURATE)
 
 
 def energy():
