@@ -172,3 +172,12 @@ copy of it) unless named otherwise.
     Fix: events about 2 ns or more apart, each with the banks in the states the read cycles give.
 38. **`{1-cal}` in a B-source** was evaluated wrongly by ngspice and held the bench clock near
     1 V. Fix: `(1 - {cal})`.
+39. **The checker stopped at ff_hot on the extracted segment.** At reltol 2e-3 (chosen to cut
+    its time) ngspice gave up 1 ns after a CLK fall ("timestep too small", node CLK) in the CI
+    run of the drawn design; the other four corners passed. Fix: the checker runs at the
+    reltol 1e-3 of the other macro benches.
+40. **The drawn word line came late.** With rf_core extracted, RWLA0 carries 13.3 fF of its own
+    (the riser from the driver beside the column, 2.8 fF of it to the clamp reference GC) on top
+    of the row's 24 fF: RS to RWL at ss_cold grew from 0.81 to 1.00 ns, the clamp sits higher
+    (RWL 1.82 V at tt) and the boost lead fell from +0.09..+0.30 to -0.12..-0.18 ns (readpath,
+    sim). Open: the driver is to be sized for the drawn load, its riser shielded from GC and D.
