@@ -81,37 +81,37 @@ generators' output, runs `make test`, prints `signoff/pending` and its own wall 
 
 ## Results
 
-Figures of `signoff sim signoff/arow.toml BENCH --corner tt,ss_hot,ss_cold,sf_hot,ff_hot` on this
-design, with rf_core simulated through its extraction (`make layout` first), judged against the
-specification's limits (signoff/arow.limits.toml); the CI run of `.ci/run` judges the same rows
-at the same corners and prints them. "Extracted" marks a figure of a bench that holds rf_core.
+Figures of the CI run of `.ci/run` on a clean clone of commit 53f9fca (SIGNOFF OPEN for both
+configurations, 34 minutes of wall time on 8 cores), with rf_core simulated through its
+extraction, judged against the specification's limits (signoff/arow.limits.toml), unless a cell
+names `signoff sim`. "Extracted" marks a figure of a bench that holds rf_core.
 
-| row | limit | result (sim) | source | status |
+| row | limit | result (CI) | source | status |
 |---|---|---|---|---|
 | read_access | <= 4.0 ns | 1.28 (ff_hot), 1.77 (tt), 2.30 (sf_hot), 2.88 (ss_cold), 2.97 (ss_hot) | extracted | met |
 | boost_peak | 0.25 to 1.0 V | 0.42 (ss_hot) to 0.45 (ss_cold) | schematic | met |
 | clamp_limited | <= 100 mV | 8 (ff_hot) to 71 (ss_cold); 93 in a mismatch sample at ss_cold | schematic | met |
 | leakage_ratio | >= 20 | 39.6 (ff_hot) | extracted | met |
 | droop | <= 100 mV | 0.019 (ff_hot) | extracted | met |
-| no_false_read | <= 0 | 0 in 10 samples (2 a corner) | extracted | met |
-| bounce_peak | >= 150 mV | 189 to 206 | extracted | met |
-| bounce_edge | <= 100 ps | 29 to 53 | extracted | met |
+| no_false_read | <= 0 | 0 in 50 samples (10 a corner) | extracted | met |
+| bounce_peak | >= 150 mV | 189 to 209 | extracted | met |
+| bounce_edge | <= 100 ps | 23 to 53 | extracted | met |
 | read_energy | <= 4.0 pJ | 5.79 at tt (5.49 on the schematic) | extracted | **not met** (pending, three attempts) |
 | model_delay | <= 15 % | the model is not built | | pending |
-| checkerboard | <= 0 | 0 errors at tt | extracted | met at tt (sim); every corner in CI |
+| checkerboard | <= 0 | 0 errors of 1072 port-bit reads at every corner | extracted | met |
 | hv_on_boost | <= 0 | 0 (on the schematic netlists, with the replica's driver) | schematic | met |
-| twin_delay_ratio (stretch) | <= 1.15 | 2.69 to 2.74 (tt, ss_hot, ff_hot) | extracted | not met, gates nothing |
+| twin_delay_ratio (stretch) | <= 1.15 | 2.65 to 2.74 | extracted | not met, gates nothing |
 | false_read_rate (stretch) | <= 1e-6 | the model is not built | | not measured |
 | self-test rows (5) | | the engine is not built | | pending |
 
 Rows of the project (signoff/arow.toml), from the architecture's budgets:
 
-| row | limit | result (sim) | status |
+| row | limit | result (CI) | status |
 |---|---|---|---|
 | boost_lead | >= 0 ns | -0.18 (tt) to -0.12 (sf_hot) on the extracted segment; +0.09 to +0.30 on the schematic | **not met** (pending) |
 | pchlb_lead | >= 0.31 ns, ss corners | 0.78 (ss_hot), 0.83 (ss_cold) | met |
-| nand_margin | >= 200 mV | 447 to 605 in 10 samples | met |
-| replica_margin, replica_margin_max | 0.1 to 0.3 ns | 0.098 to 0.33 in 10 samples | **not met** (pending) |
+| nand_margin | >= 200 mV | 441 to 610 in 50 samples | met |
+| replica_margin, replica_margin_max | 0.1 to 0.3 ns | 0.098 to 0.43 in 50 samples (8 outside) | **not met** (pending) |
 | write_flip_mc, write_holds_mc | <= 1.0 ns, 0 errors | 0.109 to 0.116 ns, 0 (sf_hot, 10 samples) | met |
 | boost_peak_mc, clamp_limited_mc | as the specification's | 0.41 to 0.46 V, 5 to 93 mV (ss_cold, ff_hot, 5 samples each) | met |
 
@@ -154,7 +154,9 @@ the whole macro), checker 13 to 15 (230.5 ns of the whole macro), energy 1.7, bo
 bounce 1.6 to 1.8 a sample (50 samples in CI), twin 1, leak and droop 0.1, hvcheck 0.1. The
 macro decks use KLU, a 200 ps step ceiling and looser tolerances for rail-held nodes (the
 checker reltol 2e-3), which moved t_access by 0.1 % at tt and ss_cold against the first cut's
-settings. CI's time is printed at the end of `.ci/run` (see signoff/pending, budget_ci_minutes).
+settings. The CI run of commit 53f9fca took 34 minutes of wall time on 8 cores and about 216
+core-minutes of simulation (bounce 96, checker 85, readpath 17, boost 12), over review R10's 150
+(signoff/pending, budget_ci_minutes).
 
 ## Files
 
