@@ -5,7 +5,7 @@ import os
 import unittest
 from contextlib import redirect_stdout
 
-import helpers as h
+import support as h
 import arowbench as ab
 
 NS = h.NS

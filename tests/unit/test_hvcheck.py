@@ -6,7 +6,7 @@ import unittest
 import warnings
 from unittest import mock
 
-import helpers as h
+import support as h
 import hvcheck as hv
 
 VDD = 1.2

@@ -2,7 +2,7 @@
 import os
 import unittest
 
-import helpers as h
+import support as h
 import post_bounce as pb
 
 NS = h.NS

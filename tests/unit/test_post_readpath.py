@@ -2,7 +2,7 @@
 import os
 import unittest
 
-import helpers as h
+import support as h
 import arowbench as ab
 import post_readpath as pr
 

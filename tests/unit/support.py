@@ -1,4 +1,4 @@
-"""Shared helpers of the unit tests: paths, synthetic waveforms and wrdata files."""
+"""Shared support of the unit tests: paths, synthetic waveforms and wrdata files."""
 import contextlib
 import io
 import os
