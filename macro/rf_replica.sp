@@ -49,9 +49,9 @@ Xs RWLR RDY VDD VSS rf_rdysense
 Xc_RWLR RWLR VSS cparasitic c=5.2f
 Xc_LBLR LBLR VSS cparasitic c=6.4f
 * LMARG: the replica's margin (V3), on its LBL, so that it scales with the read stack's
-* current over corners: DONE 0.10 to 0.21 ns after the column's GBL at tt, ss_cold and ss_hot in
-* the bounce bench (sim, 2 samples each, at 10 fF on the schematic segment); the drawn LBLA
-* carries 1.5 fF more than the 6.4 fF estimate
+* current over corners; the drawn LBLA carries 1.5 fF more than the 6.4 fF estimate.  DONE
+* follows the column's GBL by 0.098 to 0.43 ns over 50 samples (bounce bench, CI run of commit
+* 53f9fca), outside the 0.1 to 0.3 ns asked (open, in the pending list)
 Xc_LMARG LBLR VSS cparasitic c=8f
 Xc_GBLR GBLR VSS cparasitic c=2f
 Xc_MARG GBLR VSS cparasitic c=3f
