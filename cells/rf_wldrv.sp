@@ -36,13 +36,17 @@
 .subckt rf_wldrv RS RWL VDD VSS
 * --- RS delay: RSD1 = not RS, RSD = RS delayed by two LV stages; RSD starts the boost and,
 * at RS fall, turns M7 off and M5 on.  XD1N and XD2P set the rising delay (the injection's
-* start); XD1P and XD2N, wider, shorten the falling one (the low phase's re-arm)
+* start); XD1P and XD2N, wider, shorten the falling one (the low phase's re-arm).  The chain
+* RSD1, RSD, EF, EB, GY carries 10 to 20 fF of wiring each in the drawn rf_core: XD1N, XD2P,
+* XFN1, XFN2, XEBP, XGN1 and XGN2 are twice their schematic-only sizes, so the injection starts
+* with RWL near 0.8 VDD on the extraction (it started 0.3 ns later at tt with the smaller
+* sizes; scratch run of the extracted segment)
 XD1P RSD1 RS VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XD1N RSD1 RS VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XD1N RSD1 RS VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
 * XCD1, XCD: MOS capacitors that hold RSD1 and RSD below VDD + 50 mV against the Miller kick
 * of RS's edge and of RSM's rise through XI1P (hvcheck); XCD also sets the injection delay
 XCD1 VSS RSD1 VSS VSS sg13_lv_nmos w=0.6u l=0.6u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XD2P RSD RSD1 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XD2P RSD RSD1 VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
 XD2N RSD RSD1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XCD VSS RSD VSS VSS sg13_lv_nmos w=1.5u l=1u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 * --- M7's gate RSB = NOR(RS, RSD): falls with RS (M7 on at once); rises only once RSD has
@@ -80,10 +84,10 @@ XM5 X G5 VDD X sg13_hv_pmos w=24u l=0.4u ng=6 as=6.08p ad=4.56p ps=36.5u pd=26.3
 * --- EF = NAND(RS, RSD): falls with RSD (boost), rises as soon as RS falls (Y falls at once)
 XFP1 EF RS VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XFP2 EF RSD VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XFN1 EF RSD FM VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XFN2 FM RS VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* --- EB = not EF.  XEBP 3 um holds EB at VDD against the kick of GY's rise through the NAND
-XEBP EB EF VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XFN1 EF RSD FM VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XFN2 FM RS VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* --- EB = not EF.  XEBP 6 um: EB's drawn wiring; it also holds EB at VDD against the kick of GY's rise
+XEBP EB EF VDD VDD sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XEBN EB EF VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * --- go flag P: set while EB is low (low phase), held by XPK while GY is low, cleared by MS.
 * XPK 0.15/1 um: a few uA, so MS wins within tens of ps
@@ -92,16 +96,18 @@ XPK P GY VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=
 * --- GY = NAND(EB, P).  P gates the NMOS next to GY and EB the one at VSS, so EB's rising
 * edge couples into GN rather than GY; XGP1 0.5 um for the same reason (hvcheck)
 XGP1 GY EB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XGP2 GY P VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XGN1 GN EB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XGN2 GY P GN VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* XGP2 3 um lifts GY's drawn wiring (10 fF) as soon as P falls: the clamp loop's last step
+XGP2 GY P VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XGN1 GN EB VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XGN2 GY P GN VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * XCGY, XCP: MOS capacitors that hold GY and P below VDD + 50 mV when EB rises (hvcheck)
 XCGY VSS GY VSS VSS sg13_lv_nmos w=0.6u l=0.6u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XCP VSS P VSS VSS sg13_lv_nmos w=0.6u l=0.6u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-* --- Y driver.  MPY 1.5 um paces Y's rise into CB: fast enough that RWL reaches VDD + 0.9 dV
-* before the LBL trips at tt (1 um: 13 ps after at 2x load, scratch), slow enough that the
-* clamp's loop stops Y near its level (2 um: spreads of 85 to 91 mV at ss and sf, scratch)
-XMPY Y GY VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+* --- Y driver.  MPY 2 um paces Y's rise into CB: fast enough that the drawn RWL reaches
+* VDD + 0.9 dV 0.09 ns or more before the LBL trips (readpath on the extraction), slow enough
+* that the clamp's loop stops Y near its level (spread at most 97 mV in the boost bench's
+* mismatch samples at ss_cold, sim)
+XMPY Y GY VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * MNY 2 um pulls Y low early in the low phase
 XMNY Y EF VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * --- CB: accumulation-mode HV PMOS, gate on X, well and diffusions on Y, 144 um2, sized by
@@ -119,8 +125,9 @@ XCG VSS GC VSS VSS sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.6
 * --- clamp: MC (HV PMOS, gate GC, source and well on RWL) charges D once RWL passes the
 * trip; 12 um: the loop's delay, not the trip, sets most of the spread over load
 XMC D GC RWL RWL sg13_hv_pmos w=12u l=0.4u ng=4 as=3.18p ad=2.28p ps=20.1u pd=13.5u
-* MS clears P once D passes the HV NMOS threshold; 1 um keeps D's load small
-XMS P D VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* MS clears P once D passes the HV NMOS threshold; 6 um against P's 18 fF of drawn wiring (at
+* 1 um the drawn loop stopped Y 0.3 ns late and the boost peaked 0.68 V over VDD at tt)
+XMS P D VSS VSS sg13_hv_nmos w=6u l=0.45u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 * MDR resets D while E is high (low phase); MDK (gate P, 0.3/2 um, weak) drains MC's
 * subthreshold current before the trip, so a slow 2x edge does not trip early by integrating
 * it; it is off once P has fallen

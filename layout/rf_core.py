@@ -493,9 +493,9 @@ def draw_merge():
 # the fingers chosen for the 8 um width
 DRV = {
     "D1P": ("pmos", 0.6, 0.13, 1, "RSD1", "RS", "VDD"),
-    "D1N": ("nmos", 0.4, 0.13, 1, "RSD1", "RS", "VSS"),
+    "D1N": ("nmos", 0.8, 0.13, 1, "RSD1", "RS", "VSS"),
     "CD1": ("nmos", 0.6, 0.6, 1, "VSS", "RSD1", "VSS"),
-    "D2P": ("pmos", 1.2, 0.13, 1, "RSD", "RSD1", "VDD"),
+    "D2P": ("pmos", 2.4, 0.13, 1, "RSD", "RSD1", "VDD"),
     "CD": ("nmos", 1.5, 1, 1, "VSS", "RSD", "VSS"),
     "D2N": ("nmos", 0.6, 0.13, 1, "RSD", "RSD1", "VSS"),
     "I1Q": ("pmos", 4, 0.13, 2, "RSM", "RS", "VDD"),
@@ -514,26 +514,26 @@ DRV = {
     "M5": ("pmosHV", 24, 0.4, 6, "X", "G5", "VDD"),
     "FP1": ("pmos", 0.5, 0.13, 1, "EF", "RS", "VDD"),
     "FP2": ("pmos", 0.5, 0.13, 1, "EF", "RSD", "VDD"),
-    "FN1": ("nmos", 1, 0.13, 1, "EF", "RSD", "FM"),
-    "FN2": ("nmos", 1, 0.13, 1, "FM", "RS", "VSS"),
-    "EBP": ("pmos", 3, 0.13, 2, "EB", "EF", "VDD"),
+    "FN1": ("nmos", 2, 0.13, 1, "EF", "RSD", "FM"),
+    "FN2": ("nmos", 2, 0.13, 1, "FM", "RS", "VSS"),
+    "EBP": ("pmos", 6, 0.13, 1, "EB", "EF", "VDD"),
     "EBN": ("nmos", 0.5, 0.13, 1, "EB", "EF", "VSS"),
     "PP": ("pmos", 0.5, 0.13, 1, "P", "EB", "VDD"),
     "PK": ("pmos", 0.15, 1, 1, "P", "GY", "VDD"),
     "GP1": ("pmos", 0.5, 0.13, 1, "GY", "EB", "VDD"),
-    "GP2": ("pmos", 1, 0.13, 1, "GY", "P", "VDD"),
-    "GN1": ("nmos", 2, 0.13, 1, "GN", "EB", "VSS"),
-    "GN2": ("nmos", 0.5, 0.13, 1, "GY", "P", "GN"),
+    "GP2": ("pmos", 3, 0.13, 1, "GY", "P", "VDD"),
+    "GN1": ("nmos", 4, 0.13, 1, "GN", "EB", "VSS"),
+    "GN2": ("nmos", 1, 0.13, 1, "GY", "P", "GN"),
     "CGY": ("nmos", 0.6, 0.6, 1, "VSS", "GY", "VSS"),
     "CP": ("nmos", 0.6, 0.6, 1, "VSS", "P", "VSS"),
-    "MPY": ("pmos", 1.5, 0.13, 1, "Y", "GY", "VDD"),
+    "MPY": ("pmos", 2, 0.13, 1, "Y", "GY", "VDD"),
     "MNY": ("nmos", 2, 0.13, 1, "Y", "EF", "VSS"),
     "CB": ("pmosHV", 12, 12, 1, "Y", "X", "Y"),
     "GD": ("pmos", 0.15, 0.65, 1, "GC", "GC", "VDD"),
     "GB1": ("nmos", 0.15, 8, 1, "GC", "VDD", "VSS"),
     "CG": ("nmos", 4, 4, 1, "VSS", "GC", "VSS"),
     "MC": ("pmosHV", 12, 0.4, 3, "D", "GC", "RWL"),
-    "MS": ("nmosHV", 1, 0.45, 1, "P", "D", "VSS"),
+    "MS": ("nmosHV", 6, 0.45, 1, "P", "D", "VSS"),
     "MDR": ("nmosHV", 0.3, 0.45, 1, "D", "E", "VSS"),
     "MDK": ("nmosHV", 0.3, 2, 1, "D", "P", "VSS"),
 }
@@ -545,11 +545,14 @@ DRV_GROUPS = [
     ("p", ["T:VDD", "D1P", "D2P", "I1Q", "I1P", "I2P", "EP", "FP1", "FP2", "EBP", "PP", "GP1",
            "GP2", "PK", "MPY", "GD"]),
     ("hn", ["T:VSS", "MN", "MGN", "MS", "MDR", "MDK"]),
+    ("rw", ["MC", "T:RWL"]),
     ("cb", ["CB", "T:Y"]),
-    ("x", ["MC", "T:RWL", "M7", "MGP", "M5", "T:X"]),
+    ("x", ["M7", "MGP", "M5", "T:X"]),
 ]
-# MC and its tap keep their own N-well on RWL in the row of the HV PMOS on X; that row starts
-# XD_OFF further left, under the column in rf_core (it stands below row 0 there)
+# MC and its tap have their own N-well on RWL, in a row just above the HV NMOS row so that the
+# clamp's sense node D stays short (over the CB row it carried 10.4 fF, 6.4 fF here: extraction
+# of signoff/rf_core.toml).  The row of the HV PMOS on X starts XD_OFF further left, under the
+# column in rf_core (it stands below row 0 there)
 WELL_OF = {"MC": "rw", "T:RWL": "rw"}
 ROW_X0 = {"x": -XD_OFF}
 DRV_W = 8.0
