@@ -180,4 +180,15 @@ copy of it) unless named otherwise.
     (the riser from the driver beside the column, 2.8 fF of it to the clamp reference GC) on top
     of the row's 24 fF: RS to RWL at ss_cold grew from 0.81 to 1.00 ns, the clamp sits higher
     (RWL 1.82 V at tt) and the boost lead fell from +0.09..+0.30 to -0.12..-0.18 ns (readpath,
-    sim). Open: the driver is to be sized for the drawn load, its riser shielded from GC and D.
+    sim). Cause and fix: item 41.
+41. **The driver's logic was sized without its wiring.** A scratch run of the extracted
+    segment alone showed the cause of item 40: the injection chain (RSD1, RSD, EF, EB, GY, each
+    with 10 to 20 fF of drawn wiring on 0.4 to 1 um devices) started Y 0.3 ns later than on the
+    schematic, and the clamp loop (D 10.4 fF, P 17.6 fF, cleared by a 1 um MS) stopped Y 0.3 ns
+    late, so the boost peaked 0.68 V over VDD at tt, after the bit-line. Fix: the chain's
+    devices doubled, MS 6 um, GY's pull-up 3 um, MPY 2 um, and MC in a row of its own beside the
+    HV NMOS (D 6.4 fF): the lead on the extracted segment is +0.09 to +0.27 ns at the five
+    corners (readpath, sim). Costs: one boost 0.78 pJ at tt (was 0.66), the unclamped margin
+    at 2x load 0.062 V at ss_cold (was 0.0996; the injection now starts earlier, so CB owes
+    more of the charge), X's deficit after the low phase 38 to 39 mV at ss (was 27 to 28),
+    and the drawn segment 1716 um2 (was 1339).
