@@ -66,7 +66,7 @@ def wrdata(path, nvec):
     """Columns of a wrdata file with `nvec` vectors: (x, [y1, y2, ...])."""
     try:
         a = np.loadtxt(path, ndmin=2)
-    except ValueError as e:
+    except (OSError, ValueError) as e:
         raise SimError("cannot read %s: %s" % (path, e))
     if a.shape[1] != 2 * nvec or a.shape[0] < 2 or not np.all(np.isfinite(a)):
         raise SimError("%s: expected %d columns of finite numbers, found shape %s"
