@@ -115,6 +115,9 @@ def main():
     for k in ("t_rwl", "t_lbl", "t_n"):
         figure(k + "_model_ns", m[k] * 1e9)
         figure(k + "_sim_ns", sim[k] * 1e9)
+    # the NAND and pull-down stage: LBL at the NAND trip to GBL at the latch trip
+    figure("t_nand_gbl_model_ns", (m["t_gbl"] - m["t_lbl"]) * 1e9)
+    figure("t_nand_gbl_sim_ns", (sim["t_gbl"] - sim["t_lbl"]) * 1e9)
     figure("nand_trip_v", tr["nand"])
     figure("latch_trip_v", tr["latch"])
     figure("rwl_peak_v", float(np.max(v_w)))
