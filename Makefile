@@ -9,7 +9,8 @@ CONFIG  := signoff/arow.toml
 CORNER  ?= tt
 BENCH   ?= boost
 
-.PHONY: all setup macro benches check-generated demo plots sim test crossings clean unit layout
+.PHONY: all setup macro benches check-generated demo plots sim test crossings clean unit layout \
+	model model-mc
 
 all: demo
 
@@ -73,6 +74,26 @@ KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 layout:
 	mkdir -p build/layout
 	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/rf_core.py
+
+# The read-path model (model/) at one corner: characterises the extracted rf_core, integrates
+# the model's node equations against the simulated read, estimates the false-read rate.
+# It imports numpy and scipy (Debian: python3-numpy python3-scipy).
+model: layout
+	signoff sim $(CONFIG) model --corner $(CORNER) -j 1
+
+# The long Monte Carlo of the noise margin at the five corners, on the inputs that the bench
+# model characterises there; doc/model.md records its table with the seed.
+MC_CORNERS := tt ss_hot ss_cold sf_hot ff_hot
+MC_SAMPLES ?= 1e8
+MC_SEED    ?= 1
+model-mc: layout
+	mkdir -p build/model-mc
+	for c in $(MC_CORNERS); do \
+	  signoff sim $(CONFIG) model --corner $$c -j 1 > build/model-mc/$$c.log 2>&1 || exit 1; \
+	  cp build/signoff/arow.sim.model/spec/model/$$c/model_mc.json build/model-mc/$$c.json || exit 1; \
+	done
+	$(PY) model/mc.py $(foreach c,$(MC_CORNERS),build/model-mc/$(c).json) \
+	  --samples $(MC_SAMPLES) --seed $(MC_SEED) | tee build/model-mc/table.md
 
 clean:
 	rm -rf build

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Command bench `model` of signoff/arow.toml: the read-path model against the extracted segment."""
+import json
 import os
 import re
 import sys
@@ -105,6 +106,8 @@ def main():
     # droop and the noise margin's Monte Carlo
     dr = eq.droop(p, WINDOW)
     mi = mc_inputs(p, devs, body, kit_mismatch())
+    with open(os.path.join(work, "model_mc.json"), "w") as f:
+        json.dump(dict(mi, corner=os.environ.get("SIGNOFF_CORNER", "")), f, indent=1)
     fr = eq.false_read(MC_SAMPLES, seed, mi)
     log10_up = fr["log10_p"] + np.log10(1 + 2 * fr["rel_se"])
     rate = 10 ** max(log10_up, -300.0)

@@ -231,25 +231,31 @@ def false_read(n, seed, m, chunk=1_000_000):
     (with a drawn trip) are counted too."""
     rng = np.random.default_rng(seed)
     s_trip = np.hypot(m["s_n"] * m["sig_nand_n"], m["s_p"] * m["sig_nand_p"])
-    done, count, logs, mins = 0, 0, [], []
-    lbl_min = []
+    done, count, m_min, top_min = 0, 0, np.inf, np.inf
+    # running sums of exp(log P_i - lmax) and of its square
+    lmax, s1, s2 = -np.inf, 0.0, 0.0
     while done < n:
         k = min(chunk, n - done)
         dv = margin_samples(k, rng, m)
         top = m["vdd"] - dv - m["bounce"] * (1 - m["k_vss"])
         trip = m["trip0"] + s_trip * rng.standard_normal(k)
         count += int(np.sum(top - trip < 0))
-        mins.append(float(np.min(top - trip)))
+        m_min = min(m_min, float(np.min(top - trip)))
+        top_min = min(top_min, float(np.min(top)))
         # log P(trip > top | droop) for each sample
-        logs.append(log_ndtr(-(top - m["trip0"]) / s_trip))
-        lbl_min.append(float(np.min(top)))
+        lg = log_ndtr(-(top - m["trip0"]) / s_trip)
+        new = max(lmax, float(lg.max()))
+        scale = np.exp(lmax - new) if np.isfinite(lmax) else 0.0
+        w = np.exp(lg - new)
+        s1 = s1 * scale + float(w.sum())
+        s2 = s2 * scale * scale + float((w * w).sum())
+        lmax = new
         done += k
-    lg = np.concatenate(logs)
-    lmax = lg.max()
-    w = np.exp(lg - lmax)
-    log_p = lmax + np.log(w.mean())
+    mean = s1 / n
+    log_p = lmax + np.log(mean)
+    var = max(s2 / n - mean * mean, 0.0)
     # standard error of the mean of the conditional probabilities, relative
-    rel_se = w.std(ddof=1) / np.sqrt(n) / w.mean() if n > 1 else np.inf
+    rel_se = np.sqrt(var / (n - 1)) / mean if n > 1 else np.inf
     return {"log10_p": log_p / np.log(10), "rel_se": rel_se, "count": count, "n": n,
-            "margin_min": min(mins), "sigma_trip": s_trip, "top_min": min(lbl_min),
+            "margin_min": m_min, "sigma_trip": s_trip, "top_min": top_min,
             "margin_nominal": m["vdd"] - m["bounce"] * (1 - m["k_vss"]) - m["trip0"]}

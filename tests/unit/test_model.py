@@ -145,6 +145,15 @@ class FalseRead(unittest.TestCase):
         r = eq.false_read(1000, 1, m)
         self.assertLess(r["top_min"], VDD - 0.15 - 0.7 * 0.1 * (1 - np.exp(-2)))
 
+    def test_chunks_agree(self):
+        s = np.hypot(0.5 * 0.02, 0.4 * 0.01)
+        m = self.inputs(trip0=VDD - 0.15 - 3 * s)
+        m.update(i_cell0=1e-8, i_one=1e-8)
+        a = eq.false_read(100_000, 5, m, chunk=100_000)
+        b = eq.false_read(100_000, 5, m, chunk=7_000)
+        self.assertAlmostEqual(a["log10_p"], b["log10_p"], delta=0.05)
+        self.assertLess(a["rel_se"], 0.05)
+
     def test_seed_repeats(self):
         m = self.inputs()
         m.update(i_cell0=1e-9, i_one=1e-9)
