@@ -7,7 +7,7 @@ import sys
 
 try:
     import numpy as np
-    import scipy  # noqa: F401
+    from scipy.stats import norm
 except ImportError as e:
     print("model: ERROR: %s; the model needs numpy and scipy (Debian: python3-numpy "
           "python3-scipy)" % e, file=sys.stderr)
@@ -136,6 +136,8 @@ def main():
     figure("margin_mv", fr["margin_nominal"] * 1e3)
     figure("margin_min_mv", fr["margin_min"] * 1e3)
     figure("sigma_trip_mv", fr["sigma_trip"] * 1e3)
+    # how many times sigma_trip would have to grow for the rate to reach 1e-6
+    figure("sigma_scale_at_1e6", fr["margin_nominal"] / fr["sigma_trip"] / -norm.ppf(1e-6))
     figure("mc_samples", fr["n"])
     figure("mc_seed", seed)
     figure("mc_false_reads", fr["count"])

@@ -181,3 +181,21 @@ copy of it) unless named otherwise.
     of the row's 24 fF: RS to RWL at ss_cold grew from 0.81 to 1.00 ns, the clamp sits higher
     (RWL 1.82 V at tt) and the boost lead fell from +0.09..+0.30 to -0.12..-0.18 ns (readpath,
     sim). Open: the driver is to be sized for the drawn load, its riser shielded from GC and D.
+
+## Read-path model
+
+41. **The characterisation took 5 minutes a corner.** All nine probe copies of rf_core sat in
+    one deck, so every point of each DC sweep solved all of them: 308 s at tt for the DC and AC
+    characterisation. Fix: one deck per fixture, each with only the copy it sweeps, and 33 x 33
+    grids: 20 s.
+42. **The model read in half the simulated time** (0.60 ns against 1.11 ns at tt): the NAND's
+    and GBL's current tables were transposed when they were read (ngspice's second DC source is
+    the outer loop), so N rose before LBL fell. Fix: the tables kept as swept, [outer, inner];
+    1.1 % at tt after it.
+43. **A row on the whole read's delay could not catch a weakened read-select.** Port A's
+    read-select at L = 0.90 um moved RS to GBL at ss_hot from 1.92 to 2.36 ns (the model and
+    the simulated read within 0.2 %), still inside the 2.65 ns that the 4.0 ns access limit
+    leaves after the other stages' budgets; at 0.15/0.90 um it reached 2.59 ns. The slow LBL
+    edge stretches the static NAND's stage instead, from 0.33 to 0.40 ns against its 0.35 ns
+    budget, so the project's row is on that stage (model_nand_stage) and the planted fault
+    long_read_select fails it at ss_hot and ss_cold.
