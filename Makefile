@@ -10,7 +10,7 @@ CORNER  ?= tt
 BENCH   ?= boost
 
 .PHONY: all setup macro benches check-generated demo plots sim test crossings clean unit layout \
-	model model-mc
+	model model-mc model-plot
 
 all: demo
 
@@ -80,6 +80,10 @@ layout:
 # It imports numpy and scipy (Debian: python3-numpy python3-scipy).
 model: layout
 	signoff sim $(CONFIG) model --corner $(CORNER) -j 1
+
+# The committed plot of the model's read against the simulated one at tt
+model-plot: $(VPY) model
+	$(VPY) model/plot_model.py build/signoff/arow.sim.model/spec/model/$(CORNER) doc/plots/model_read.png
 
 # The long Monte Carlo of the noise margin at the five corners, on the inputs that the bench
 # model characterises there; doc/model.md records its table with the seed.

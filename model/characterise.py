@@ -1,9 +1,5 @@
-"""Block simulations that give the read-path model its parameters at one corner, and the
-simulated read of the extracted segment that the model is judged against.
-
-Every deck includes the sign-off's header (models, corner, temperature, {vdd}) and netlist
-(rf_core extracted, rf_rdout and rf_bitcell as listed), runs in batch on one thread in the
-run folder, and writes its vectors with wrdata."""
+"""Block simulations of the extracted rf_core that give the read-path model its parameters, and
+the simulated read that the model is judged against."""
 import os
 import re
 import subprocess
@@ -88,14 +84,13 @@ def pins(ports, conn):
     return " ".join(out)
 
 
-def cells_ic(inst, ones, vdd, flat=True):
-    """.ic lines storing 1 in the cells listed in `ones` and 0 in the others."""
-    sep = "_" if flat else "."
+def cells_ic(inst, ones, vdd):
+    """.ic lines storing 1 in the cells listed in `ones` and 0 in the others (the flat
+    extraction names cell k's storage nodes xck_q and xck_qb)."""
     out = []
     for k in range(8):
         q = vdd if k in ones else 0.0
-        out.append(".ic v(%s.xc%d%sq)=%g v(%s.xc%d%sqb)=%g" % (inst, k, sep, q, inst, k, sep,
-                                                                 vdd - q))
+        out.append(".ic v(%s.xc%d_q)=%g v(%s.xc%d_qb)=%g" % (inst, k, q, inst, k, vdd - q))
     return "\n".join(out)
 
 

@@ -1,0 +1,195 @@
+# AROW read-path model
+
+The model (`model/`, Python with numpy and scipy) predicts the read delay of the drawn segment
+rf_core, its local bit-line's leakage droop and the probability of a false read under rail
+bounce. Its parameters come from block simulations of rf_core's extraction that the bench
+`model` makes at the corner it runs; nothing is carried from one run to another.
+
+| file | what it is |
+|---|---|
+| model/equations.py | the equations: the node chain of the read, the droop, the noise margin's Monte Carlo |
+| model/characterise.py | the decks: DC, AC and transient characterisation of the extracted rf_core, and the simulated read it is judged against |
+| model/netlist.py | rf_core's netlist as the sign-off gives it: its devices by role, its wiring capacitors, a probe copy with inner nets as ports |
+| model/bench.py | the command bench `model` of signoff/arow.toml |
+| model/mc.py | the long Monte Carlo (`make model-mc`) |
+| tests/unit/test_model.py | unit tests (`make unit`) |
+
+`make model` runs the bench at tt (`signoff sim signoff/arow.toml model --corner tt -j 1`);
+`make model-mc` runs it at the five corners and then the long Monte Carlo.
+
+## Equations
+
+Read delay: a chain of node equations, t = 0 at RS = VDD/2.
+
+| stage | equation | ends at |
+|---|---|---|
+| word line | V_RWL(t): rf_core's driver into the row's load, simulated | RWL at VDD/2 |
+| LBL | C_L(V_L) dV_L/dt = -I_L(V_RWL(t), V_L) | V_L at the NAND trip |
+| N | C_N(V_N) dV_N/dt = I_N(V_L, V_N) | V_N at VDD/2 |
+| GBL | C_G(V_G) dV_G/dt = I_G(V_N, V_G) | V_G at the latch trip |
+
+I_L is the current that LBL loses: the selected stack less the keeper, with the leakage of the
+other seven cells and the gates on LBL; I_N the merge NAND's current into N; I_G the
+pull-down's current out of GBL less rf_rdout's keeper. The chain is integrated with LSODA
+(scipy), 5 ps at most a step; the boost acts through V_RWL(t), whose whole time course enters
+I_L. The read's delay is RS at VDD/2 to GBL at the latch trip; the row model_nand_stage takes
+the NAND and pull-down stage, LBL at the NAND trip to GBL at the latch trip.
+
+Leakage droop over a window T with the word line low and all eight cells storing 0 (the droop
+row's case): C_L(V) dV/dt = -I_L(0, V), integrated from VDD. Near VDD the keeper is a
+conductance g_k, so with a leakage I_leak
+
+    dV(T) = I_leak / g_k * (1 - exp(-T g_k / C_L))
+
+which the Monte Carlo uses for each sample.
+
+Noise margin of a read of 1 (the selected cell stores 1, the other seven 0) and of a wholly
+unselected segment (all eight store 0), under a VSS bounce b:
+
+    M = VDD - dV(T) - b (1 - k_VSS) - V_trip
+    V_trip = V_trip0 - s_n dVt_n + s_p dVt_p
+    I_leak = I_one exp(-dVt_data,0 / nU_T) + sum_i I_cell exp(-dVt_sel,i / nU_T)
+
+dVt of each device is Gaussian with sigma A_VT / sqrt(W L): A_VT from the kit's ngspice
+mismatch parameters (sg13g2_moslv_mismatch.lib and sg13g2_moshv_mismatch.lib: delvto 3.9 mV um
+for the LV NMOS, 2.2 for the LV PMOS, 7.0 for the HV NMOS, read at run time), W and L from the
+extracted netlist. The larger of the two cases' leakage sets dV. A false read is M < 0.
+
+## Parameters and where they come from
+
+Every deck includes `$SIGNOFF_HEADER` (models, corner, temperature, VDD) and `$SIGNOFF_NETLIST`
+(rf_core as extracted, rf_rdout and rf_bitcell from their schematics) and runs in batch on one
+thread in the run folder.
+
+| parameter | block simulation (deck in the run folder) |
+|---|---|
+| I_L(V_RWL, V_L) | model_stack: DC sweep of RWLA0 (0 to VDD + 1 V, 33 points) and LBLA (0 to VDD, 33 points) on rf_core with all cells written to 0 |
+| keeper I_k(V_L), g_k | the same sweep, the keeper's current through a 0 V source in its LBLA terminal |
+| I_one | model_one: the same sweep with all cells storing 1, at the boost's peak |
+| nU_T | model_stack: RWLA0 from 0 to 0.3 V with LBLA at VDD, the slope between 0.2 and 0.3 V |
+| I_N(V_L, V_N), I_G(V_N, V_G), latch trip | model_nand: N and GBL forced, rf_rdout on GBL (LE high); the latch trip is GBL where rf_rdout's sense inverter is at VDD/2 |
+| V_trip0, s_n, s_p | model_trip: N free, LBLA swept in VDD/240 steps; two copies with 10 mV in series with the gate of the NAND's LBLA-gated NMOS or PMOS |
+| C_L(V), C_N(V), C_G(V) | model_cap: AC at 100 MHz over bias (33 points): LBLA with N free, N forced, GBL with rf_rdout and 2 fF of wire |
+| V_RWL(t) | model_rwl: transient of rf_core's driver from RS into the row's load, cell 0 storing 0 with LBLA held at VDD |
+| k_VSS | the extracted wiring capacitance between LBLA and VSS over C_L at VDD |
+
+The probe copy of rf_core (`rf_core_probe`, written by model/netlist.py from the extraction)
+brings out N, the keeper's LBLA terminal and the NAND's two LBLA gates as ports; the devices
+are found by their nets (the keeper: the sg13_hv PMOS gated by the keeper inverter's output
+with a terminal on LBLA; the NAND's: the LV devices gated by LBLA with a terminal on its output).
+
+The simulated read that the model is judged against (model_read) is rf_core's extraction with
+the loads that the macro's column 15 gives it, the same in model and simulation: RWLA0 carries
+the other 15 columns' rf_bitcell (storing 1) and 24 fF of row wire; GBL carries rf_rdout (its
+precharge released at 0.2 ns, LE high) and 2 fF; Q 13 fF; LBL1, the other segment, is held at
+VDD; port B idle. RS rises at 0.5 ns with a 100 ps edge; cell 0 stores 0, cells 1 to 7 store 1.
+delay_error_pct = |model - simulation| / simulation x 100 of RS at VDD/2 to GBL at the latch
+trip.
+
+## The bounce and the false-read rate
+
+The bounce is the specification's: 150 mV on both rails with 100 ps edges. The case that
+subtracts from the margin is VSS rising under a precharged LBL that the keeper holds from VDD;
+its edge is short against the keeper's time constant C_L / g_k (printed as keeper_tau_ns, 0.96
+ns at tt), so the model takes the whole step, at the end of the window, less the part k_VSS
+that LBL's own capacitance to VSS carries with it. A falling VDD lowers the NAND's trip and is
+left out. The window is the droop row's 20 ns, the longest high phase. The keeper's own
+mismatch is left out (it only adds to the margin while it holds); the LV data device takes the
+HV select's subthreshold slope.
+
+The rate is far below any count that a run can reach, so it is estimated by conditioning: the
+trip is linear in its devices' offsets and so Gaussian with sigma_trip = hypot(s_n sigma_n,
+s_p sigma_p); for each sample of the leakage (log-normal through the select and data
+offsets) the probability that the trip lies above the LBL is taken exactly (the Gaussian tail,
+scipy's log_ndtr), and the rate is the mean over the samples, with its standard error. The
+printed false_read_rate is that mean times (1 + 2 relative standard errors); below 1e-300 it is
+printed as 1e-300 (false_read_log10 gives the exponent). The samples' own margins, with a drawn
+trip, are counted as well (mc_false_reads). In CI the bench runs 200,000 samples with seed 1;
+the long runs below count no false read in 10^8 samples, which alone bounds the rate below
+3e-8 (95 %, three over the count) without the Gaussian tail.
+
+## Figures
+
+Runs of the committed design, rf_core extracted: `signoff sim signoff/arow.toml model --corner C
+-j 1` for each corner C (the five runs of `make model-mc`; 200,000 samples with seed 1 in
+each). Times are from RS at VDD/2.
+
+| figure | tt | ss_hot | ss_cold | sf_hot | ff_hot |
+|---|---|---|---|---|---|
+| delay, model (ns): RS to GBL at the latch trip | 1.125 | 1.923 | 1.906 | 1.495 | 0.793 |
+| delay, simulated read (ns) | 1.112 | 1.914 | 1.878 | 1.472 | 0.790 |
+| delay_error_pct (row model_delay, at most 15) | 1.13 | 0.46 | 1.49 | 1.53 | 0.37 |
+| RWL at VDD/2, model / simulated (ns) | 0.306 / 0.306 | 0.486 / 0.486 | 0.579 / 0.579 | 0.366 / 0.366 | 0.216 / 0.216 |
+| LBL at the NAND trip, model / simulated (ns) | 0.937 / 0.929 | 1.591 / 1.587 | 1.576 / 1.553 | 1.249 / 1.241 | 0.667 / 0.677 |
+| N at VDD/2, model / simulated (ns) | 1.068 / 1.063 | 1.837 / 1.829 | 1.817 / 1.792 | 1.427 / 1.407 | 0.763 / 0.766 |
+| NAND and pull-down stage, model / simulated (ns; row model_nand_stage, at most 0.35) | 0.188 / 0.183 | 0.332 / 0.327 | 0.330 / 0.325 | 0.246 / 0.232 | 0.127 / 0.114 |
+| boosted word line's peak (V) | 1.879 | 1.716 | 1.706 | 1.740 | 2.079 |
+| read stack at the peak, LBL at VDD (uA) | 51.2 | 28.3 | 36.1 | 32.1 | 62.7 |
+| keeper, largest (uA) | 2.24 | 1.14 | 1.03 | 1.59 | 3.24 |
+| C_L at VDD, C_N at 0, C_G at VDD (fF) | 10.8, 2.58, 5.98 | 10.9, 2.62, 6.17 | 10.9, 2.59, 6.17 | 10.9, 2.60, 6.21 | 10.8, 2.58, 5.81 |
+| NAND trip, latch trip (V) | 0.586, 0.622 | 0.539, 0.561 | 0.539, 0.554 | 0.576, 0.602 | 0.651, 0.690 |
+| droop over 20 ns, model (mV) | 0.0002 | 0.0011 | 0.00003 | 0.0020 | 0.021 |
+| droop without the keeper, I_leak T / C_L (mV) | 0.004 | 0.013 | 0.0004 | 0.031 | 0.47 |
+| keeper's time constant C_L / g_k (ns) | 0.96 | 1.68 | 1.39 | 1.31 | 0.87 |
+| noise margin at the 150 mV bounce, nominal (mV) | 503 | 430 | 430 | 393 | 558 |
+| sigma of the NAND trip (mV) | 15.6 | 15.6 | 15.7 | 15.3 | 14.3 |
+| sigma_trip growth that would bring the rate to 1e-6 | 6.8 | 5.8 | 5.8 | 5.4 | 8.2 |
+| false_read_log10 (row false_read_rate, below 1e-6) | -227.9 | -165.8 | -165.2 | -145.4 | -331.2 (printed as 1e-300) |
+
+The droop bench on the same design gives 0.019 mV at ff_hot and a NAND trip of 0.651 V
+(`signoff sim signoff/arow.toml droop --corner ff_hot -j 1`), against the model's 0.021 mV
+and 0.651 V.
+
+The bench took 35 to 41 s of wall time a corner on one core (`signoff sim
+signoff/arow.toml model --corner C -j 1`: tt 38 s, ss_hot 35 s, ss_cold 37 s, sf_hot 41 s,
+ff_hot 41 s, on a machine shared with other work); its seven ngspice decks take most of it
+(10^7 Monte Carlo samples take 5 s, so the bench's 200,000 about 0.1 s). At the five corners
+it adds about 3.3 core-minutes to CI, and as much again for the planted fault.
+
+![model against simulation at tt](plots/model_read.png)
+
+*The read at tt: LBLA, N and GBL of the simulated read of the extracted rf_core (solid) and
+of the model's node equations (dashed, ending where GBL reaches the latch trip), with the
+simulated word line (`make model-plot`, drawn by model/plot_model.py). The simulated LBL starts
+about 37 mV above VDD, lifted by the precharge's release; the model starts at VDD.*
+
+## Long Monte Carlo
+
+`make model-mc` (MC_SAMPLES = 1e8, MC_SEED = 1): the bench at the five corners, then
+`model/mc.py` on each corner's inputs. 5 min 47 s of wall time in all.
+
+| corner | samples | seed | false reads counted | count bound (95 %) | conditional estimate | its relative SE | nominal margin (mV) | lowest margin (mV) | sigma of the trip (mV) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1e+08 | 1 | 0 | 3e-08 | 1e-227.9 | 8.4e-08 | 502.7 | 414.9 | 15.58 |
+| ss_hot | 1e+08 | 1 | 0 | 3e-08 | 1e-165.8 | 3.6e-07 | 429.8 | 341.6 | 15.64 |
+| ss_cold | 1e+08 | 1 | 0 | 3e-08 | 1e-165.2 | 2.6e-10 | 430.0 | 341.6 | 15.68 |
+| sf_hot | 1e+08 | 1 | 0 | 3e-08 | 1e-145.4 | 8.8e-07 | 392.6 | 306.5 | 15.27 |
+| ff_hot | 1e+08 | 1 | 0 | 3e-08 | 1e-331.2 | 1.7e-05 | 558.0 | 477.0 | 14.32 |
+
+The statistical error is negligible: the leakage moves the LBL by microvolts, so every
+sample's conditional probability is nearly the same. What bounds the estimate is the model:
+the Gaussian trip (the kit's Pelgrom coefficients on two devices), the bounce taken as a step
+at its largest, and the keeper holding. The sigma of the trip would have to grow 5.4 times
+(sf_hot) for the rate to reach 1e-6; the count alone, with no tail, bounds it below 3e-8.
+
+## Row model_nand_stage and the planted fault
+
+Row model_nand_stage (signoff/arow.toml, a row of the project): the model's NAND and
+pull-down stage, from the 0-read's LBL at the NAND trip to GBL at the latch trip, at most
+0.35 ns, the architecture's budget for that stage (Budgets, read access). The design meets it
+at every corner (0.127 to 0.332 ns above). The planted fault long_read_select
+(tests/faults/long_read_select.patch) draws port A's read-select at L = 0.90 um in the
+schematic and in layout/rf_core.py together, so the extraction carries it; the slower LBL
+edge stretches the static NAND's stage. On a copy of the project with the patch applied and
+`make layout` run, `signoff sim signoff/arow.toml model --corner C -j 1` gave:
+
+| corner | NAND and pull-down stage, model (ns) | row model_nand_stage | RS to GBL, model / simulated (ns) | delay_error_pct |
+|---|---|---|---|---|
+| tt | 0.216 | met | 1.425 / 1.421 | 0.27 |
+| ss_hot | 0.400 | **missed** | 2.363 / 2.367 | 0.18 |
+| ss_cold | 0.398 | **missed** | 2.251 / 2.227 | 1.07 |
+| sf_hot | 0.300 | met | | 1.04 |
+| ff_hot | 0.145 | met | | 1.03 |
+
+The model follows the weakened stack (its error stays within 1.1 %), and the row fails at
+ss_hot and ss_cold through the model's figure.
