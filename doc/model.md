@@ -73,7 +73,9 @@ thread in the run folder.
 | V_RWL(t) | model_rwl: transient of rf_core's driver from RS into the row's load, cell 0 storing 0 with LBLA held at VDD |
 | k_VSS | the extracted wiring capacitance between LBLA and VSS over C_L at VDD |
 
-The probe copy of rf_core (`rf_core_probe`, written by model/netlist.py from the extraction)
+The bench reads rf_core as the flat extraction that the sign-off gives it (the layout key of
+rf_core in signoff/arow.toml); with `--schematic`, where rf_core is hierarchical, it stops with
+an error rather than characterise another circuit. The probe copy of rf_core (`rf_core_probe`, written by model/netlist.py from the extraction)
 brings out N, the keeper's LBLA terminal and the NAND's two LBLA gates as ports; the devices
 are found by their nets (the keeper: the sg13_hv PMOS gated by the keeper inverter's output
 with a terminal on LBLA; the NAND's: the LV devices gated by LBLA with a terminal on its output).
