@@ -96,8 +96,8 @@ its edge is short against the keeper's time constant C_L / g_k (printed as keepe
 ns at tt), so the model takes the whole step, at the end of the window, less the part k_VSS
 that LBL's own capacitance to VSS carries with it. A falling VDD lowers the NAND's trip and is
 left out. The window is the droop row's 20 ns, the longest high phase. The keeper's own
-mismatch is left out (it only adds to the margin while it holds); the LV data device takes the
-HV select's subthreshold slope.
+mismatch is left out: it moves only the droop, which is microvolts here (the table below); the
+LV data device takes the HV select's subthreshold slope.
 
 The rate is far below any count that a run can reach, so it is estimated by conditioning: the
 trip is linear in its devices' offsets and so Gaussian with sigma_trip = hypot(s_n sigma_n,
