@@ -192,3 +192,21 @@ copy of it) unless named otherwise.
     at 2x load 0.062 V at ss_cold (was 0.0996; the injection now starts earlier, so CB owes
     more of the charge), X's deficit after the low phase 38 to 39 mV at ss (was 27 to 28),
     and the drawn segment 1716 um2 (was 1339).
+
+## Read-path model
+
+42. **The characterisation took 5 minutes a corner.** All nine probe copies of rf_core sat in
+    one deck, so every point of each DC sweep solved all of them: 308 s at tt for the DC and AC
+    characterisation. Fix: one deck per fixture, each with only the copy it sweeps, and 33 x 33
+    grids: 20 s.
+43. **The model read in half the simulated time** (0.60 ns against 1.11 ns at tt): the NAND's
+    and GBL's current tables were transposed when they were read (ngspice's second DC source is
+    the outer loop), so N rose before LBL fell. Fix: the tables kept as swept, [outer, inner];
+    1.1 % at tt after it.
+44. **A row on the whole read's delay could not catch a weakened read-select.** Port A's
+    read-select at L = 0.90 um moved RS to GBL at ss_hot from 1.92 to 2.36 ns (the model and
+    the simulated read within 0.2 %), still inside the 2.65 ns that the 4.0 ns access limit
+    leaves after the other stages' budgets; at 0.15/0.90 um it reached 2.59 ns. The slow LBL
+    edge stretches the static NAND's stage instead, from 0.33 to 0.40 ns against its 0.35 ns
+    budget, so the project's row is on that stage (model_nand_stage) and the planted fault
+    long_read_select fails it at ss_hot and ss_cold.
