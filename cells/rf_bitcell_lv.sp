@@ -1,6 +1,4 @@
-* rf_bitcell_lv: the all-sg13_lv, unboosted twin of rf_bitcell, for the leakage and delay
-* comparisons.  Identical devices and junctions, except that each read-select is an
-* sg13_lv NMOS of the same width at minimum length (0.30/0.13 um).
+* rf_bitcell_lv: AROW all-sg13_lv, unboosted twin of rf_bitcell (leakage and delay comparisons).
 .subckt rf_bitcell_lv WWL WBL WBLB RWLA RWLB LBLA LBLB VDD VSS
 * storage and write pair as in rf_bitcell
 XMPU1 Q  QB VDD VDD sg13_lv_pmos w=0.15u l=0.20u ng=1 as=5.1e-14 ad=3.0e-14 ps=0.98u pd=0.70u
