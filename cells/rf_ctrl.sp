@@ -13,9 +13,10 @@ XCKE CKE CLK VDD VSS sg13g2_buf_8
 
 * --- LG = not (CLK | CKE | CKED): input latches' gate, 37 GATE pins (3 decoders x 5, 16
 * write-data latches; about 2.3 fF each) and wire, about 110 fF.  Its fall closes every
-* input latch and sets the pins' hold time, so it is one gate from CLK.  Not from PCHLB: at the ss corners PCHLB falls only about 0.5 ns
-* before the next CLK rise, too late for the latches to pass the next address (readpath read
-* the previous cycle's word at ss_hot and ss_cold).
+* input latch and sets the pins' hold time, so it is one gate from CLK.  Not from PCHLB: at
+* the ss corners PCHLB falls only about 0.5 ns before the next CLK rise, too late for the
+* latches to pass the next address (readpath read the previous cycle's word at ss_hot and
+* ss_cold).
 * Four nor2_2 in parallel act as one nor2_8 (the library's largest nor2 is nor2_2): 5.9 um of
 * NMOS at fan-out about 3.  Six drew 0.26 pJ a cycle at tt (energy bench, per-gate supplies)
 * for a hold 20 ps shorter at ss_hot than four (about 80 ps, under the 0.10 ns stated).
