@@ -1,38 +1,14 @@
-* rf_dec4: 4-to-16 word-line decoder of AROW, sg13g2_stdcell netlist.
-* Used three times: read port A (Y -> rf_wldrv RS), read port B, write port (Y -> WWL).
-*
-* Pins: A0..A3 address, EN enable, CKE clock enable from rf_ctrl, LG latch gate from rf_ctrl
-*       (input latches transparent while LG high), Y0..Y15 decoded outputs, ENL latched EN.
-* Function: Yi = (latched A == i) & latched EN & CKE.
-*
-* Structure. Everything but the last two gates is static and settles while CKE is low, so
-* CKE to Y is two gates (nand2 + inverter), the least a rising CKE can take to a rising Y.
-*   5 input latches (A0..A3, EN) on LG     la0..la3, len; complements la0b..la3b
-*   low predecoder   e_j  = (A1A0 == j) & len        and3 (the enable folded in)
-*                    eb_j = not e_j                   inv
-*   high predecoder  qb_k = not (A3A2 == k)           nand2
-*   full decode      s_i  = not (eb_j | qb_k),  i = 4k + j      nor2
-*   clock gate       g_i  = not (s_i & CKE)           nand2, CKE on the NMOS next to the output
-*   output driver    Yi   = not g_i                   inv_4, for the write word line
-*                                                      (26 fF wire + 32 pass gates, about 45 fF)
-* Why CKE reaches 16 gates, not 4 through a CKE-gated predecoder: a predecoder puts 4 gates
-* between CKE and Y (nand2, nor2, buf_4 = 2 inversions) and measured 0.34 ns (8 fF) to 0.39 ns
-* (45 fF) from CKE at ss_hot against the 0.20 ns budget; this form measures 0.20 / 0.26 ns.
-* Its energy at tt (one read cycle, decoder plus its share of the CKE driver) was the same
-* within 0.01 pJ a decoder: the 16 nand2_1 inputs on CKE (30 um of gate against 15 um for
-* 4 nand2_2) cost what the two fewer switching stages save.
-* Glitch freedom: LG is low (latches closed) whenever CKE is high, so every s_i is frozen
-* while CKE is high; while CKE is low every g_i is high and every Y low, whatever the latches
-* pass. With len low every e_j, so every s_i, is low and every Y stays low.
+* rf_dec4: AROW 4-to-16 word-line decoder, sg13g2_stdcell netlist (read ports A, B and write).
+* Yi = (latched A == i) & latched EN & CKE.  All but the last two gates are static and settle
+* while CKE is low, so CKE to Y is a nand2 and an inverter.
 .subckt rf_dec4 A0 A1 A2 A3 EN CKE LG Y0 Y1 Y2 Y3 Y4 Y5 Y6 Y7 Y8 Y9 Y10 Y11 Y12 Y13 Y14 Y15
 + ENL VDD VSS
-* input latches: the kit's plain high-transparent D latch; its Q stage (inv_1 strength)
-* drives 3 gate inputs here (inverter + two predecoder inputs), so _1 is enough
+* --- input latches, transparent while LG is high; Q (inv_1 strength) drives 3 gate inputs
 XLA0 la0 A0 LG VDD VSS sg13g2_dlhq_1
 XLA1 la1 A1 LG VDD VSS sg13g2_dlhq_1
 XLA2 la2 A2 LG VDD VSS sg13g2_dlhq_1
 XLA3 la3 A3 LG VDD VSS sg13g2_dlhq_1
-* enable latch: drives 4 and3 inputs and the ENL buffer (about 10 fF)
+* enable latch: drives 4 and3 inputs and the ENL buffer (about 10 fF); len low holds every Y low
 XLEN len EN LG VDD VSS sg13g2_dlhq_1
 * complements of the latched address: each drives two static predecoder inputs, minimum size
 XIA0 la0b la0 VDD VSS sg13g2_inv_1
@@ -42,27 +18,33 @@ XIA3 la3b la3 VDD VSS sg13g2_inv_1
 * ENL out to rf_ctrl (one and2 input and a cross-macro wire): buf_2 keeps the wire off the
 * latch node
 XBEN ENL len VDD VSS sg13g2_buf_2
-* low predecoder with the enable folded in: static, off the CKE path, minimum size
+* --- low predecoder e_j = (A1A0 == j) & len, the enable folded in: static, minimum size
 XE0 e0 la0b la1b len VDD VSS sg13g2_and3_1
 XE1 e1 la0 la1b len VDD VSS sg13g2_and3_1
 XE2 e2 la0b la1 len VDD VSS sg13g2_and3_1
 XE3 e3 la0 la1 len VDD VSS sg13g2_and3_1
-* its complements for the nor2 full decode: each drives 4 nor2 inputs, static, minimum size
+* eb_j = not e_j: each drives 4 nor2 inputs, minimum size
 XEB0 eb0 e0 VDD VSS sg13g2_inv_1
 XEB1 eb1 e1 VDD VSS sg13g2_inv_1
 XEB2 eb2 e2 VDD VSS sg13g2_inv_1
 XEB3 eb3 e3 VDD VSS sg13g2_inv_1
-* high predecoder, active low, static: each qb_k drives 4 nor2 inputs, minimum size
+* --- high predecoder qb_k = not (A3A2 == k): each drives 4 nor2 inputs, minimum size
 XQ0 qb0 la2b la3b VDD VSS sg13g2_nand2_1
 XQ1 qb1 la2 la3b VDD VSS sg13g2_nand2_1
 XQ2 qb2 la2b la3 VDD VSS sg13g2_nand2_1
 XQ3 qb3 la2 la3 VDD VSS sg13g2_nand2_1
-* Per output, three cells:
-* XS: full decode s_i, static, drives one nand2 input: nor2_1
-* XG: clock gate, nand2_1: CKE on pin A (NMOS next to the output) as it arrives last; _1 keeps
-*     the CKE load at 16 x 1.9 um of gate a decoder; it drives the 7.4 um inv_4 (fan-out 4)
-* XY: inv_4 drives 45 fF at fan-out about 4 (0.26 ns from CKE at ss_hot; 0.20 ns into the
-*     few fF of a read driver's RS)
+* --- per output i = 4k + j
+* XS: s_i = not (eb_j | qb_k), static, drives one nand2 input: nor2_1
+* XG: g_i = not (s_i & CKE), nand2_1, CKE on pin A (NMOS next to the output) as it arrives
+*     last; _1 keeps CKE's load at 16 x 1.9 um of gate a decoder; drives the 7.4 um inv_4.
+*     CKE reaches 16 gates, not 4 through a CKE-gated predecoder: that form put 4 gates between
+*     CKE and Y (nand2, nor2, buf_4) and measured 0.34 ns (8 fF) to 0.39 ns (45 fF) at ss_hot
+*     against the 0.20 ns budget; its 15 um of gate on CKE (4 nand2_2) against 30 um here
+*     left the energy at tt the same within 0.01 pJ a decoder.
+*     Glitch-free: LG is low whenever CKE is high, so s_i is frozen then; while CKE is low
+*     every Y is low whatever the latches pass.
+* XY: Yi = not g_i, inv_4 for the write word line (26 fF wire + 32 pass gates, about 45 fF) at
+*     fan-out about 4: 0.26 ns from CKE at ss_hot; 0.20 ns into the few fF of a read driver's RS
 XS0 s0 qb0 eb0 VDD VSS sg13g2_nor2_1
 XG0 g0 CKE s0 VDD VSS sg13g2_nand2_1
 XY0 Y0 g0 VDD VSS sg13g2_inv_4
