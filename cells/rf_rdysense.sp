@@ -1,18 +1,14 @@
-* rf_rdysense -- RWL-low sensor of AROW (re-arm of the precharge release, review R3)
-* Ports: RWL (a boosted read word line, here the replica's), RDY (high while RWL is below about
-*        0.3 V), VDD, VSS.
-* First stage sg13_hv (its gates are on the boosted RWL): an NMOS-dominated inverter, so that N1
-* rises only once the HV NMOS has all but turned off (RWL near or below its threshold less a
-* subthreshold margin); the weak HV PMOS then pulls N1 up.  Then two LV inverters (N1 stays in
-* 0..VDD): RDY = N1, buffered for the rf_ctrl input.
+* rf_rdysense: AROW RWL-low sensor of the replica, RDY high while RWL is below about 0.3 V.
+* First stage sg13_hv (gates on the boosted RWL), NMOS-dominated, so N1 rises only once the HV
+* NMOS has all but turned off; two LV inverters buffer it (design review table, R3).
 .subckt rf_rdysense RWL RDY VDD VSS
-* HV NMOS 1.5 um against the HV PMOS 3 um (the ratio of the first cut's 0.5/1 um, whose trip
-* was RWL = 0.15 V at ss_cold, 0.29 at ss_hot, 0.40 at tt and sf_hot, 0.57 V at ff_hot, RWL
-* ramped down at 0.1 V/ns), three times wider so that N1 rises within about 0.15 ns once RWL is
-* down at ss_hot (0.5 ns at 1 um); a 2 um NMOS with a 0.3/2 um PMOS tripped only at RWL = 0
+* HV NMOS 1.5 um, HV PMOS 3 um: the ratio of an earlier 0.5/1 um pair (trip at RWL = 0.15 V
+* at ss_cold, 0.29 ss_hot, 0.40 tt and sf_hot, 0.57 V ff_hot, RWL ramped down at 0.1 V/ns),
+* three times wider so N1 rises within about 0.15 ns once RWL is down at ss_hot (0.5 ns at
+* 1 um); a 2 um NMOS with a 0.3/2 um PMOS tripped only at RWL = 0
 XS1N N1 RWL VSS VSS sg13_hv_nmos w=1.5u l=0.45u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-* HV PMOS 3 um: pull-up, conducts once RWL < VDD - |Vt,HV PMOS|; it sets the trip at ss_cold,
-* where the HV NMOS is off below about 0.8 V
+* HV PMOS pull-up, on once RWL < VDD - |Vt,HV PMOS|: sets the trip at ss_cold, where the HV
+* NMOS is off below about 0.8 V
 XS1P N1 RWL VDD VDD sg13_hv_pmos w=3u l=0.4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 * LV inverter, input N1 (a few fF): minimum sizes
 XS2P N2 N1 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
