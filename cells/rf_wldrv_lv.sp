@@ -1,6 +1,4 @@
-* rf_wldrv_lv -- all-sg13_lv, unboosted twin of rf_wldrv (AROW leakage and delay twin)
-* Ports: RS (row select, 0..VDD), RWL (read word line, 0..VDD), VDD, VSS; same pins as rf_wldrv.
-* Two plain LV inverters: RWL = RS, driven to VDD with no boost.
+* rf_wldrv_lv: AROW all-sg13_lv, unboosted twin of rf_wldrv: two LV inverters, RWL = RS.
 .subckt rf_wldrv_lv RS RWL VDD VSS
 * first inverter: loads RS with about 4 fF, drives the 6 um output stage in about 30 ps
 XI1P RSB RS VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
