@@ -1,18 +1,6 @@
-# rf_core.py: draws AROW's drawn segment rf_core (cells/rf_core.sp) on IHP SG13G2 and writes
-# build/layout/rf_core.gds, one GDS cell per leaf (rf_bitcell, rf_lblpre, rf_merge, rf_wldrv)
-# placed in the top cell rf_core.  Devices are the kit's PCells (SG13_dev), one at a time; all
-# wiring is drawn here by coordinates.  Run: `make layout` (klayout -zz -r layout/rf_core.py with
-# KLAYOUT_PATH at the kit's klayout folder).
-#
-# Floorplan of the column (x along the word lines, y along the bit-lines, um):
-#   bit cell 8.0 x 4.0: read-selects of both ports at x 0.28..1.95 in one ThickGateOx stripe
-#   that runs the whole column; data NMOS beside it; the 6T storage on the right.
-#   Metal2 runs along the column (LBLA, WBL, WBLB), Metal4 too (LBLB, apart from LBLA), Metal3
-#   along the row (WWL, VSS, RWLB, VDD, RWLA); Metal4 straps join the rows' VDD and VSS.
-#   rf_lblpre and rf_merge stand above row 7; the driver of row 0 stands beside the column,
-#   mirrored in y (its HV rows at row 0, its LV rows at the column's top), and reaches down
-#   below row 0 by what its height exceeds the column's; Metal5 straps join its RWL, VDD and
-#   VSS risers to the column.
+# rf_core.py: AROW's drawn segment rf_core, one GDS cell per leaf, from the kit's PCells.
+# Coordinates in um, x along the word lines: Metal2 and Metal4 run along the column, Metal3
+# along the row; the row-0 driver stands beside the column, mirrored in y.
 import os
 import klayout.db as db
 
@@ -477,17 +465,9 @@ def draw_merge():
 
 
 # =============================================================================================
-# rf_wldrv: the row-0 read word-line driver (cells/rf_wldrv.sp), beside the column, its rows as
-# wide as its widest device (CB) needs.
-# Devices stand in rows, each row's actives aligned at the top: sources combed below the
-# active, drains above, the gate contact over the first source pad (class Fingers).  Every
-# terminal drops on Metal2 to a Metal3 track of its net in the channel next to it: drains,
-# gates and taps up, sources down; in each channel the tracks are packed left-edge, nets only
-# going up at the bottom, nets only coming down on top.  A net with tracks in several channels
-# is joined by a Metal4 riser; VDD and VSS rise on the column's straps, RWL rises on to row 0.
-# Groups from the bottom: LV NMOS, LV PMOS (N-well on VDD), HV NMOS, CB (N-well on Y), the
-# HV PMOS on X (one N-well on X), and a group for a device whose body is another net (N-well
-# of its own).  ThickGateOx covers the HV groups.
+# rf_wldrv: the row-0 read word-line driver, in rows of device groups.  Each terminal drops on
+# Metal2 to a Metal3 track of its net in the next channel (drains, gates, taps up; sources
+# down); Metal4 risers join a net's tracks across channels.
 # =============================================================================================
 # name: (PCell, W um, L um, fingers, drain, gate, source); the schematic's sizes (W, L) with
 # the fingers chosen for the 8 um width
@@ -537,8 +517,8 @@ DRV = {
     "MDR": ("nmosHV", 0.3, 0.45, 1, "D", "E", "VSS"),
     "MDK": ("nmosHV", 0.3, 2, 1, "D", "P", "VSS"),
 }
-# groups from the bottom, each a hand-ordered list of devices and taps ("T:NET"); the rows of
-# a group are filled in this order up to the cell's width
+# groups from the bottom (LV NMOS; LV PMOS; HV NMOS; MC, N-well on RWL; CB, N-well on Y; HV
+# PMOS, N-well on X), each a hand-ordered list of devices and taps ("T:NET") filling its rows
 DRV_GROUPS = [
     ("n", ["T:VSS", "D1N", "CD1", "D2N", "CD", "I1N", "I1M", "CM", "I2N", "EN", "FN2", "FN1",
            "EBN", "MNY", "GN1", "GN2", "CGY", "CP", "GB1", "CG"]),
@@ -549,19 +529,16 @@ DRV_GROUPS = [
     ("cb", ["CB", "T:Y"]),
     ("x", ["M7", "MGP", "M5", "T:X"]),
 ]
-# MC and its tap have their own N-well on RWL, in a row just above the HV NMOS row so that the
-# clamp's sense node D stays short (over the CB row it carried 10.4 fF, 6.4 fF here: extraction
-# of signoff/rf_core.toml).  The row of the HV PMOS on X starts XD_OFF further left, under the
-# column in rf_core (it stands below row 0 there)
+# MC's own N-well on RWL sits just above the HV NMOS row to keep the clamp's D short (10.4 fF
+# over the CB row, 6.4 fF here: extraction of signoff/rf_core.toml).  The X row starts XD_OFF
+# further left, below row 0 of the column
 WELL_OF = {"MC": "rw", "T:RWL": "rw"}
 ROW_X0 = {"x": -XD_OFF}
 DRV_W = 8.0
 DRV_ROWS = []
 DRV_WMAX = [DRV_W]
-# Metal4 riser columns: VDD and VSS rise on the column's straps; the other nets whose tracks
-# lie in several channels take the first free column (0.45 um pitch, right of the column's
-# LBLB on Metal4) whose
-# risers do not overlap theirs along y
+# Metal4 riser columns: VDD and VSS on the column's straps; other nets take the first free
+# column (0.45 um pitch, right of LBLB) whose risers do not overlap theirs along y
 DRV_RISER = {"VDD": X_VDD4, "VSS": X_VSS4}
 RISER_X = [0.80 + 0.45 * k for k in range(14)]
 MARGIN = {"n": 0.35, "p": 0.45, "hn": 0.70, "cb": 0.75, "x": 0.75, "rw": 0.75}
