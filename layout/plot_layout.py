@@ -1,6 +1,4 @@
-# plot_layout.py: generates doc/plots/rf_core_layout.png, the drawn segment rf_core (all
-# levels, the kit's layer colours) from build/layout/rf_core.gds.
-# Run: KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plot_layout.py
+# plot_layout.py: plot of the drawn segment rf_core, all levels in the kit's layer colours.
 import os
 import klayout.lay as lay
 
