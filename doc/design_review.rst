@@ -1,15 +1,20 @@
 AROW design review table
 ========================
 
-The faults found in the plan by the design review (R1 to R10), by the second review of the
-plan (S1 to S4) and by the review of the first cut (V1 to V7), each with its failing case, its
-severity, the fix or the reason for none, the test or run that covers it, and its status.
-Severity: *high* breaks a row of the specification or the function; *medium* eats a budget
-that a row rests on; *low* weakens a test or a figure. Status: *met* (the named test ran and
-passed at the corners named), *open* (tested, not yet met; it stands in ``signoff/pending``
-under the key named).
-"CI" is the sign-off run of ``.ci/run`` on a clean clone of the commit named in the README;
-"sim" is ``signoff sim signoff/arow.toml BENCH --corner C`` on the design as committed.
+Faults found in the plan by the design review (R1 to R10) and its second pass (S1 to S4), and
+in the first cut (V1 to V7).
+
+===========  ==============================================================================
+term         meaning
+===========  ==============================================================================
+*high*       breaks a row of the specification or the function
+*medium*     eats a budget that a row rests on
+*low*        weakens a test or a figure
+*met*        the named test ran and passed at the corners named
+*open*       tested, not yet met; listed in ``signoff/pending`` under the key named
+CI           sign-off run of ``.ci/run`` on a clean clone of the commit named in AROW, Results
+sim          ``signoff sim signoff/arow.toml BENCH --corner C`` on the design as committed
+===========  ==============================================================================
 
 .. list-table::
    :header-rows: 1
@@ -19,14 +24,14 @@ under the key named).
      - failing case
      - severity
      - fix
-     - covered by
+     - tested by
      - status
    * - R1
      - the boost capacitor cannot reach the clamp: the peak follows the load
      - high
      - accumulation-mode sg13_hv CB sized in charge for 2x load at ss_cold
      - rows boost_peak, clamp_limited; boost bench unclamped_margin_v
-     - open: the unclamped margin at 2x is 0.0996 V at ss_cold (budget_unclamped_margin)
+     - open: the unclamped margin at 2x is 0.062 V at ss_cold (boost bench, sim; budget_unclamped_margin)
    * - R2
      - the restore device returns the injected charge; no active clamp
      - high
@@ -38,7 +43,7 @@ under the key named).
      - high
      - PCHLB released by the replica word line below 0.3 V (rf_rdysense); driver re-arms at RS fall
      - readpath and checker back-to-back reads at 4.0 ns high, 2.5 ns low; boost x_deficit_mv
-     - open: X ends the low phase 27 to 28 mV short at the ss corners (budget_x_restore); the precharge starts in time (row pchlb_lead)
+     - open: X ends the low phase 38 to 39 mV short at ss_hot and ss_cold (boost bench, sim; budget_x_restore); the precharge starts in time (row pchlb_lead)
    * - R4
      - a disabled read port's latch is overwritten
      - high
@@ -62,7 +67,7 @@ under the key named).
      - medium
      - aggressor calibrated inside the run at each corner
      - rows bounce_peak, bounce_edge; bounce_max_mv
-     - open: the larger rail bounces 212 to 242 mV (budget_bounce_window); the rows are met (CI)
+     - open: the larger rail bounces 221 to 242 mV (bounce bench, sim; budget_bounce_window); the rows are met (CI)
    * - R8
      - the energy budget does not add up
      - high
@@ -74,13 +79,13 @@ under the key named).
      - medium
      - RS to RWL budget 0.8 ns; wells counted in C0 and C_X; segment budget 600 um2
      - readpath stage times; boost t_rs_rwl_ns; rf_core.area_um2
-     - open: RS to RWL 0.82 ns at ss_cold (budget_rs_to_rwl); segment 1339 um2 against 600 (rf_core:goals:rf_core.area_um2)
+     - open: RS to RWL 0.93 ns at ss_cold on the extracted segment (readpath, sim; budget_rs_to_rwl); segment 1716 um2 against 600 (``signoff run signoff/rf_core.toml``; rf_core:goals:rf_core.area_um2)
    * - R10
      - the benches do not fit CI on a 2-core machine
      - high
      - a budget of 150 core-minutes; shorter macro decks; faster bounce samples
      - ``.ci/run`` prints its wall time; README bench minutes
-     - open: see budget_ci_minutes and the README
+     - open: see budget_ci_minutes and AROW, Benches
    * - S1
      - write data and the read enables had no input latch
      - high
@@ -110,7 +115,7 @@ under the key named).
      - high
      - injection overlaps the RWL rise
      - project row boost_lead (readpath); boost lead05_ns, lead_ns, lead2_ns; twin ratio
-     - met: row boost_lead at every corner (CI)
+     - met: boost lead +0.09 to +0.27 ns at the five corners on the extracted segment (readpath, sim)
    * - V2
      - read energy 6.77 pJ against 4.0
      - high
@@ -134,13 +139,13 @@ under the key named).
      - high
      - clamp near VDD + 0.45 to 0.6 V, CB about once the load, small C_X
      - boost e_1x_pj and unclamped_margin_v
-     - open: one boost 0.66 pJ (budget_boost_energy), dV 0.42 to 0.45 V (budget_clamp_level), a static reference in every driver (budget_static_reference)
+     - open: one boost 0.78 pJ at tt (boost bench, sim; budget_boost_energy), dV 0.41 to 0.45 V (boost bench, sim; budget_clamp_level), a static reference in every driver (budget_static_reference)
    * - V6
      - the replica always reads back-to-back, its X not restored
      - medium
      - X restored within 20 mV in the 2.5 ns low phase
      - boost x_deficit_mv, dv2_v; readpath fresh and back-to-back reads
-     - open at the ss corners: see R3; the back-to-back read's GBL is within 9 ps of the fresh one (readpath, sim)
+     - open at the ss corners: see R3; the back-to-back read's GBL is at most 21 ps after the fresh one (readpath on the extracted segment, ss_cold, sim)
    * - V7
      - the ready sensor doubles a scaled replica's row load
      - medium
