@@ -84,7 +84,7 @@ sim          ``signoff sim signoff/arow.toml BENCH --corner C`` on the design as
      - the benches do not fit CI on a 2-core machine
      - high
      - a budget of 150 core-minutes; shorter macro decks; faster bounce samples
-     - ``.ci/run`` prints its wall time; README bench minutes
+     - ``.ci/run`` prints its wall time; bench minutes in AROW, Benches
      - open: see budget_ci_minutes and AROW, Benches
    * - S1
      - write data and the read enables had no input latch
