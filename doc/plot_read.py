@@ -1,7 +1,5 @@
 #!/usr/bin/env python3
-"""Draws one read of word 0 on port A (a 0 after a 1) from the readpath bench's waveforms:
-CLK at the pin, the boosted RWLA0, column 15's LBLA0 and GBLA, and QA15.
-Usage: plot_read.py readpath.dat out.png"""
+"""Plot of one read of word 0 on port A (a 0 after a 1) from the readpath bench's waveforms."""
 import os
 import sys
 
