@@ -1,9 +1,8 @@
 #!/usr/bin/env python3
-"""Writes doc/crossings.md from the logs of `make crossings`.
+"""Table of the crossings' figures from the logs of `signoff sim crossings/arow_crossings.toml`.
 
-Each log holds the lines that `signoff sim crossings/arow_crossings.toml BENCH` prints:
-one "BENCH CORNER: name=value, ..." line a corner and one "row NAME, ..." line a row.
-A bench or corner with no figures is reported as not run, never left out.
+A log has one "BENCH CORNER: name=value, ..." line a corner and one "row NAME, ..." line a row;
+a bench or corner with no figures is reported as not run, never left out.
 """
 import os
 import re
