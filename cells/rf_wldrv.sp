@@ -37,7 +37,8 @@ XEP E RSD VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2
 XEN E RSD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * --- word-line pass and pull-down
 * M7: HV PMOS, well on X (shared with M5, MGP), about 7 uA/um at ss; 20 um brings RWL to
-* 0.9 VDD 0.82 ns after RS at ss_cold (sim; budget 0.8); 10 fingers keep X's diffusion small
+* 0.9 VDD 0.72 ns after RS at ss_cold (sim; budget 0.8; 0.93 ns on the extracted segment,
+* readpath, sim); 10 fingers keep X's diffusion small
 XM7 RWL RSB X X sg13_hv_pmos w=20u l=0.4u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u
 * MN: 8 um brings the boosted RWL below 0.3 V 0.59 ns (ss_cold) and 0.72 ns (ss_hot) after
 * RS falls (sim)
@@ -48,8 +49,9 @@ XMN RWL RSBN VSS VSS sg13_hv_nmos w=8u l=0.45u ng=4 as=2.12p ad=1.52p ps=14.1u p
 * the boost to VDD).  MGN pulls G5 low only once M7 is off, so M5 never feeds a falling RWL
 XMGP G5 E X X sg13_hv_pmos w=4u l=0.4u ng=2 as=1.06p ad=0.76p ps=7.06u pd=4.76u
 XMGN G5 RSB VSS VSS sg13_hv_nmos w=6u l=0.45u ng=2 as=1.58p ad=1.14p ps=9.58u pd=6.38u
-* M5 24 um: X within 8 mV of VDD after the 2.5 ns low phase at tt, 27 to 28 mV at the ss
-* corners (sim; 16 um left 39 to 41 mV there, scratch; design review table, V6)
+* M5 24 um: X within 11 mV of VDD after the 2.5 ns low phase at tt, 38 to 39 mV at the ss
+* corners (sim; design review table, V6); with the earlier injection chain 24 um gave 27 to
+* 28 mV there (sim) and 16 um 39 to 41 mV (scratch)
 XM5 X G5 VDD X sg13_hv_pmos w=24u l=0.4u ng=6 as=6.08p ad=4.56p ps=36.5u pd=26.3u
 * --- EF = NAND(RS, RSD): falls with RSD (boost), rises as soon as RS falls (Y falls at once)
 XFP1 EF RS VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -81,7 +83,7 @@ XMPY Y GY VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4
 * MNY 2 um pulls Y low early in the low phase
 XMNY Y EF VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * --- CB: accumulation-mode HV PMOS, gate on X, well and diffusions on Y, 144 um2: unclamped
-* boost at 2x load 0.10 V (ss_cold) to 0.37 V (ff_hot) above the clamp level (sim); 10 x 10 um
+* boost at 2x load 0.062 V (ss_cold) to 0.29 V (ff_hot) above the clamp level (sim); 10 x 10 um
 * left less than 0.1 V at ss_hot (scratch)
 XCB Y X Y Y sg13_hv_pmos w=12u l=12u ng=1 as=4.08p ad=4.08p ps=24.7u pd=24.7u
 * --- clamp reference GC = VDD - |Vt,LV PMOS| - a small overdrive (design review table, V5):
