@@ -1,7 +1,7 @@
 * rf_lblpre: AROW local bit-line precharge and keeper, one 8-cell segment.
 * Every gate on LBL is minimum size or thick-oxide: at ff_hot an LV NMOS gate that is on
-* tunnels about 60 pA per 0.3 um into its channel, and the LV gates on LBL (an LV 0.15/2.0 um
-* keeper drew 47 pA) outweighed the leakage of the eight sg13_hv read-selects (8 x 29 pA).
+* tunnels about 60 pA per 0.3 um into its channel, and larger LV gates on LBL (an earlier LV
+* 0.15/2.0 um keeper drew 47 pA) outweighed the eight sg13_hv read-selects' leakage (8 x 29 pA).
 .subckt rf_lblpre PCHLB LBL VDD VSS
 * precharge 0.50 um: LBL (about 12 fF with wire) to 95 % in 0.31 ns at ss_cold, inside the
 * 2.5 ns low phase; small, as PCHLB drives 64 of them
