@@ -66,6 +66,8 @@ unit:
 XBENCHES := write droop leak boost readpath
 crossings: layout
 	mkdir -p build/crossings
+	git diff --quiet HEAD -- cells macro benches layout signoff crossings || { echo "crossings: commit the design first"; exit 1; }
+	git rev-parse --short HEAD > build/crossings/commit
 	for b in $(XBENCHES); do signoff sim crossings/arow_crossings.toml $$b > build/crossings/$$b.log 2>&1; done
 	$(PY) crossings/report.py build/crossings crossings/arow_crossings.toml doc/crossings.md
 

@@ -82,6 +82,11 @@ def main(logdir, config, out):
          "capacitors opposite the transistors. A blank cell is a figure the bench did not print",
          "at that corner (a failed measure or a run that did not finish); \"no row\" a corner",
          "at which no row of the bench is judged, so it does not run there.", ""]
+    stamp = os.path.join(logdir, "commit")
+    if not os.path.exists(stamp):
+        print(f"report: {stamp} is missing: the commit the runs were made on is unknown", file=sys.stderr)
+        return 1
+    o += [f"Runs on commit {open(stamp).read().strip()}.", ""]
     missing = 0
     for b in BENCHES:
         path = os.path.join(logdir, f"{b}.log")

@@ -8,6 +8,8 @@ capacitors opposite the transistors. A blank cell is a figure the bench did not 
 at that corner (a failed measure or a run that did not finish); "no row" a corner
 at which no row of the bench is judged, so it does not run there.
 
+Runs on commit f370090.
+
 ## write
 
 | corner | t_flip_ns | held_errors |
@@ -63,43 +65,43 @@ at which no row of the bench is judged, so it does not run there.
 | fs_hot_1v32 | 39.761 | 109.63 | 4359.1 |
 | fs_cold_1v32 | no row | no row | no row |
 
-- row leakage_ratio, met on the schematic: 20.339 (at least 20) at ss_hot_bcs; 6 values from 20.339 to 42.991
+- row leakage_ratio, met on the schematic: 20.33899 (at least 20) at ss_hot_bcs; 6 values from 20.339 to 42.991
 
 ## boost
 
 | corner | dv_v | spread_mv | unclamped_margin_v | e_1x_pj | x_deficit_mv | lead2_ns |
 |---|---|---|---|---|---|---|
-| ss_cold_bcs | 0.45701 | 58.608 | 0.13149 | 0.48517 | 26.404 | 0.10864 |
-| ss_hot_bcs | 0.427 | 41.859 | 0.19719 | 0.47667 | 26.851 | 0.1797 |
-| ff_hot_1v08 | 0.39578 | 22.162 | 0.2177 | 0.54607 | 10.046 | 0.065147 |
-| ff_cold_1v32 | 0.44747 | 22.592 | 0.34917 | 0.84913 | 3.088 | -0.003019 |
-| ff_hot_wcs | 0.42719 | 16.19 | 0.34386 | 0.86476 | 5.768 | 0.057022 |
-| sf_cold_1v08 | 0.45753 | 61.588 | 0.13039 | 0.52583 | 10.946 | 0.1027 |
-| sf_hot_1v32 | 0.4757 | 27.46 | 0.31865 | 0.82062 | 7.107 | 0.080072 |
-| sf_cold_1v32 | 0.50036 | 48.434 | 0.28482 | 0.82781 | 4.056 | 0.041154 |
-| fs_hot_1v08 | 0.37424 | 25.247 | 0.22767 | 0.50833 | 18.798 | 0.10533 |
-| fs_cold_1v08 | 0.40509 | 47.27 | 0.15718 | 0.51627 | 16.764 | 0.030254 |
-| fs_hot_1v32 | 0.4003 | 11.072 | 0.38317 | 0.79459 | 8.995 | 0.052826 |
-| fs_cold_1v32 | 0.44059 | 29.305 | 0.3259 | 0.80741 | 5.525 | -0.001398 |
+| ss_cold_bcs | 0.44865 | 69.427 | 0.094285 | 0.56713 | 36.96 | 0.16547 |
+| ss_hot_bcs | 0.41717 | 58.338 | 0.15567 | 0.5641 | 37.89 | 0.23903 |
+| ff_hot_1v08 | 0.39857 | 52.074 | 0.15612 | 0.64935 | 13.469 | 0.10879 |
+| ff_cold_1v32 | 0.46806 | 47.263 | 0.27324 | 1.0007 | 3.985 | 0.025358 |
+| ff_hot_wcs | 0.44399 | 49.995 | 0.26255 | 1.0288 | 7.572 | 0.089667 |
+| sf_cold_1v08 | 0.44371 | 72.822 | 0.091137 | 0.61822 | 15.188 | 0.14807 |
+| sf_hot_1v32 | 0.4753 | 53.016 | 0.25855 | 0.97576 | 9.513 | 0.11717 |
+| sf_cold_1v32 | 0.4978 | 60.88 | 0.23274 | 0.97408 | 5.373 | 0.072752 |
+| fs_hot_1v08 | 0.38271 | 57.287 | 0.15887 | 0.60303 | 25.637 | 0.15608 |
+| fs_cold_1v08 | 0.41107 | 69.159 | 0.099488 | 0.60294 | 22.392 | 0.080765 |
+| fs_hot_1v32 | 0.42752 | 44.538 | 0.2959 | 0.94543 | 11.89 | 0.090221 |
+| fs_cold_1v32 | 0.46026 | 57.178 | 0.24855 | 0.94814 | 7.146 | 0.034663 |
 
-- row boost_peak, met on the schematic: 0.374239 V (at least 0.25, at most 1) at fs_hot_1v08; 12 values from 0.37424 to 0.50036
-- row clamp_limited, met on the schematic: 61.588 mV (at most 100) at sf_cold_1v08; 12 values from 11.072 to 61.588
+- row boost_peak, met on the schematic: 0.382714 V (at least 0.25, at most 1) at fs_hot_1v08; 12 values from 0.38271 to 0.4978
+- row clamp_limited, met on the schematic: 72.822 mV (at most 100) at sf_cold_1v08; 12 values from 44.538 to 72.822
 
 ## readpath
 
 | corner | t_access_ns | boost_lead_ns | pchlb_lead_ns |
 |---|---|---|---|
-| ss_cold_bcs | 2.7344 | -0.19562 | 0.84418 |
-| ss_hot_bcs | 2.8163 | -0.15058 | 0.79972 |
-| ff_hot_1v08 | 1.7833 | -0.16131 | 1.4494 |
-| ff_cold_1v32 | 1.1236 | -0.18241 | 1.8566 |
-| ff_hot_wcs | 1.3632 | -0.14238 | 1.7581 |
-| sf_cold_1v08 | 2.1607 | -0.16102 | 1.1958 |
-| sf_hot_1v32 | 1.5628 | -0.1271 | 1.5897 |
-| sf_cold_1v32 | 1.3845 | -0.16461 | 1.6959 |
-| fs_hot_1v08 | 2.3407 | -0.20686 | 1.1833 |
-| fs_cold_1v08 | 2.2426 | -0.24885 | 1.246 |
-| fs_hot_1v32 | 1.6115 | -0.1845 | 1.6177 |
-| fs_cold_1v32 | 1.4128 | -0.22367 | 1.7204 |
+| ss_cold_bcs | 2.6477 | 0.16435 | 0.79634 |
+| ss_hot_bcs | 2.7602 | 0.27308 | 0.74397 |
+| ff_hot_1v08 | 1.7418 | 0.13587 | 1.4257 |
+| ff_cold_1v32 | 1.0903 | 0.03457 | 1.8513 |
+| ff_hot_wcs | 1.3369 | 0.083781 | 1.7441 |
+| sf_cold_1v08 | 2.0813 | 0.13207 | 1.169 |
+| sf_hot_1v32 | 1.531 | 0.12312 | 1.5741 |
+| sf_cold_1v32 | 1.349 | 0.067005 | 1.6894 |
+| fs_hot_1v08 | 2.2838 | 0.17694 | 1.1651 |
+| fs_cold_1v08 | 2.1444 | 0.083284 | 1.2196 |
+| fs_hot_1v32 | 1.5659 | 0.09973 | 1.6028 |
+| fs_cold_1v32 | 1.3642 | 0.040477 | 1.7126 |
 
-- row read_access, met on the schematic: 2.81628 ns (at most 4) at ss_hot_bcs; 12 values from 1.1236 to 2.8163
+- row read_access, met on the schematic: 2.76023 ns (at most 4) at ss_hot_bcs; 12 values from 1.0903 to 2.7602
