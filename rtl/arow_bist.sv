@@ -1,0 +1,174 @@
+// March C- self-test engine for the AROW register file (16 words x 16 bits, read ports A and
+// B, one write port), clocked by the macro's own CLK.
+//
+// Elements (M0..M5): up w0; up r0 w1; up r1 w0; down r0 w1; down r1 w0; down r0.
+// Data backgrounds: all-0 and all-1 words only. Every read element reads the word on both
+// ports at once and compares both. One operation a cycle, so no cycle reads and writes the
+// same word. The first mismatch ends the test with fail set and the read's address, ports and
+// element held.
+//
+// Timing against the macro: the state advances at CLK rise; the macro's inputs are registered
+// at CLK fall, so they change in the low phase (hold of half a period at the macro's latches)
+// and the macro latches them at the next rise. QA/QB of a read latched at rise k are valid
+// 4.0 ns later and are compared at rise k+1.
+`timescale 1ns / 1ps
+
+module arow_bist (
+    input  logic        CLK,
+    input  logic        rst_n,      // asynchronous assert; release it synchronously to CLK
+    input  logic        start,      // starts a test from idle or after the last one ended
+    output logic [3:0]  WA,
+    output logic [15:0] WD,
+    output logic        WE,
+    output logic [3:0]  RAA,
+    output logic        REA,
+    output logic [3:0]  RAB,
+    output logic        REB,
+    input  logic [15:0] QA,
+    input  logic [15:0] QB,
+    output logic        busy,
+    output logic        done,
+    output logic        fail,
+    output logic [3:0]  fail_addr,
+    output logic [1:0]  fail_port,  // bit 0 port A, bit 1 port B
+    output logic [2:0]  fail_elem
+);
+
+  localparam logic [2:0] LAST_ELEM = 3'd5;
+
+  // operation in issue: element, address, and the write half of a read-write element
+  logic       run;
+  logic [2:0] elem;
+  logic [3:0] addr;
+  logic       wph;
+  // the two reads in flight: issued last cycle (s1), compared this cycle (s2)
+  logic       s1_rd, s2_rd;
+  logic       s1_exp, s2_exp;
+  logic [3:0] s1_addr, s2_addr;
+  logic [2:0] s1_elem, s2_elem;
+
+  // element properties
+  logic has_rd, has_wr, down, rd_val, wr_val;
+  always_comb begin
+    has_rd = (elem != 3'd0);
+    has_wr = (elem != LAST_ELEM);
+    down   = (elem >= 3'd3);
+    rd_val = (elem == 3'd2) || (elem == 3'd4);
+    wr_val = (elem == 3'd1) || (elem == 3'd3);
+  end
+
+  logic op_rd, op_wr, last_op, last_addr;
+  always_comb begin
+    op_rd     = run && has_rd && !wph;
+    op_wr     = run && has_wr && (wph || !has_rd);
+    last_addr = down ? (addr == 4'd0) : (addr == 4'd15);
+    last_op   = (elem == LAST_ELEM) && last_addr;
+  end
+
+  // comparison of the read in its second cycle
+  logic mis_a, mis_b;
+  always_comb begin
+    mis_a = s2_rd && (QA != {16{s2_exp}});
+    mis_b = s2_rd && (QB != {16{s2_exp}});
+  end
+
+  // sequencer and result
+  always_ff @(posedge CLK or negedge rst_n) begin
+    if (!rst_n) begin
+      run       <= 1'b0;
+      elem      <= 3'd0;
+      addr      <= 4'd0;
+      wph       <= 1'b0;
+      s1_rd     <= 1'b0;
+      s1_exp    <= 1'b0;
+      s1_addr   <= 4'd0;
+      s1_elem   <= 3'd0;
+      s2_rd     <= 1'b0;
+      s2_exp    <= 1'b0;
+      s2_addr   <= 4'd0;
+      s2_elem   <= 3'd0;
+      busy      <= 1'b0;
+      done      <= 1'b0;
+      fail      <= 1'b0;
+      fail_addr <= 4'd0;
+      fail_port <= 2'd0;
+      fail_elem <= 3'd0;
+    end else if (start && !busy) begin
+      run       <= 1'b1;
+      elem      <= 3'd0;
+      addr      <= 4'd0;
+      wph       <= 1'b0;
+      s1_rd     <= 1'b0;
+      s2_rd     <= 1'b0;
+      busy      <= 1'b1;
+      done      <= 1'b0;
+      fail      <= 1'b0;
+      fail_addr <= 4'd0;
+      fail_port <= 2'd0;
+      fail_elem <= 3'd0;
+    end else if (busy) begin
+      // reads in flight
+      s1_rd   <= op_rd;
+      s1_exp  <= rd_val;
+      s1_addr <= addr;
+      s1_elem <= elem;
+      s2_rd   <= s1_rd;
+      s2_exp  <= s1_exp;
+      s2_addr <= s1_addr;
+      s2_elem <= s1_elem;
+      if (mis_a || mis_b) begin
+        // first mismatch: stop issuing, report
+        run       <= 1'b0;
+        s1_rd     <= 1'b0;
+        s2_rd     <= 1'b0;
+        busy      <= 1'b0;
+        done      <= 1'b1;
+        fail      <= 1'b1;
+        fail_addr <= s2_addr;
+        fail_port <= {mis_b, mis_a};
+        fail_elem <= s2_elem;
+      end else if (run) begin
+        // next operation
+        if (has_rd && has_wr && !wph) begin
+          wph <= 1'b1;
+        end else begin
+          wph <= 1'b0;
+          if (last_op) begin
+            run <= 1'b0;
+          end else if (last_addr) begin
+            elem <= elem + 3'd1;
+            addr <= (elem + 3'd1 >= 3'd3) ? 4'd15 : 4'd0;
+          end else begin
+            addr <= down ? addr - 4'd1 : addr + 4'd1;
+          end
+        end
+      end else if (!s1_rd && !s2_rd) begin
+        // the last read compared
+        busy <= 1'b0;
+        done <= 1'b1;
+      end
+    end
+  end
+
+  // the macro's inputs, registered at CLK fall
+  always_ff @(negedge CLK or negedge rst_n) begin
+    if (!rst_n) begin
+      WA  <= 4'd0;
+      WD  <= 16'd0;
+      WE  <= 1'b0;
+      RAA <= 4'd0;
+      REA <= 1'b0;
+      RAB <= 4'd0;
+      REB <= 1'b0;
+    end else begin
+      WA  <= addr;
+      WD  <= {16{wr_val}};
+      WE  <= op_wr;
+      RAA <= addr;
+      REA <= op_rd;
+      RAB <= addr;
+      REB <= op_rd;
+    end
+  end
+
+endmodule
