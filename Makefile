@@ -9,7 +9,8 @@ CONFIG  := signoff/arow.toml
 CORNER  ?= tt
 BENCH   ?= boost
 
-.PHONY: all setup macro benches check-generated demo plots sim test crossings clean unit layout
+.PHONY: all setup macro benches check-generated demo plots sim test crossings clean unit layout \
+        selftest flow cosim
 
 all: demo
 
@@ -73,6 +74,14 @@ KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 layout:
 	mkdir -p build/layout
 	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/rf_core.py
+
+# The March C- self-test engine: its Icarus bench around the macro's behavioural model
+# (build/selftest), and the kit's stock OpenROAD flow with its timing (build/flow)
+selftest:
+	bash rtl/tb/run_selftest.sh
+
+flow:
+	bash flow/run_flow.sh
 
 clean:
 	rm -rf build

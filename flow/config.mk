@@ -6,8 +6,8 @@ export PLATFORM        = ihp-sg13g2
 export VERILOG_FILES = $(BIST_ROOT)/rtl/arow_bist.sv
 export SDC_FILE      = $(BIST_ROOT)/flow/arow_bist.sdc
 
-export CORE_UTILIZATION = 40
-export PLACE_DENSITY    = 0.60
+export CORE_UTILIZATION = 30
+export PLACE_DENSITY    = 0.50
 
 # repair at the slow and the fast corner
 export CORNERS           = slow fast
@@ -23,5 +23,6 @@ export FASTROUTE_TCL = $(BIST_ROOT)/flow/fastroute.tcl
 
 # no decap cells among the fillers
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+
 
 export NUM_CORES = 2

@@ -5,7 +5,8 @@
 set -uo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 flow_home=${FLOW_HOME:-/opt/orfs/flow}
-work=${1:-$root/build/flow}
+work=${1:-${SIGNOFF_DIR:+$SIGNOFF_DIR/orfs}}
+work=${work:-$root/build/flow}
 platform=$flow_home/platforms/ihp-sg13g2
 
 fail() { echo "flow: $*" >&2; exit 1; }

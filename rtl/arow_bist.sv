@@ -47,12 +47,17 @@ module arow_bist (
   logic [3:0] s1_addr, s2_addr;
   logic [2:0] s1_elem, s2_elem;
 
+  // M3 to M5 sweep down
+  function automatic logic is_down(input logic [2:0] e);
+    is_down = (e >= 3'd3);
+  endfunction
+
   // element properties
   logic has_rd, has_wr, down, rd_val, wr_val;
   always_comb begin
     has_rd = (elem != 3'd0);
     has_wr = (elem != LAST_ELEM);
-    down   = (elem >= 3'd3);
+    down   = is_down(elem);
     rd_val = (elem == 3'd2) || (elem == 3'd4);
     wr_val = (elem == 3'd1) || (elem == 3'd3);
   end
@@ -137,7 +142,7 @@ module arow_bist (
             run <= 1'b0;
           end else if (last_addr) begin
             elem <= elem + 3'd1;
-            addr <= (elem + 3'd1 >= 3'd3) ? 4'd15 : 4'd0;
+            addr <= is_down(elem + 3'd1) ? 4'd15 : 4'd0;
           end else begin
             addr <= down ? addr - 4'd1 : addr + 4'd1;
           end
