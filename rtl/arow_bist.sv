@@ -13,7 +13,9 @@
 // 4.0 ns later and are compared at rise k+1.
 `timescale 1ns / 1ps
 
-module arow_bist (
+module arow_bist #(
+    parameter logic [3:0] LAST = 4'd15   // last word tested (a shorter March for co-simulation)
+) (
     input  logic        CLK,
     input  logic        rst_n,      // asynchronous assert; release it synchronously to CLK
     input  logic        start,      // starts a test from idle or after the last one ended
@@ -66,7 +68,7 @@ module arow_bist (
   always_comb begin
     op_rd     = run && has_rd && !wph;
     op_wr     = run && has_wr && (wph || !has_rd);
-    last_addr = down ? (addr == 4'd0) : (addr == 4'd15);
+    last_addr = down ? (addr == 4'd0) : (addr == LAST);
     last_op   = (elem == LAST_ELEM) && last_addr;
   end
 
@@ -142,7 +144,7 @@ module arow_bist (
             run <= 1'b0;
           end else if (last_addr) begin
             elem <= elem + 3'd1;
-            addr <= is_down(elem + 3'd1) ? 4'd15 : 4'd0;
+            addr <= is_down(elem + 3'd1) ? LAST : 4'd0;
           end else begin
             addr <= down ? addr - 4'd1 : addr + 4'd1;
           end
