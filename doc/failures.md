@@ -181,3 +181,22 @@ copy of it) unless named otherwise.
     of the row's 24 fF: RS to RWL at ss_cold grew from 0.81 to 1.00 ns, the clamp sits higher
     (RWL 1.82 V at tt) and the boost lead fell from +0.09..+0.30 to -0.12..-0.18 ns (readpath,
     sim). Open: the driver is to be sized for the drawn load, its riser shielded from GC and D.
+
+## Self-test engine
+
+41. **Every bench case missed on a protocol error that was not there.** Icarus 13's
+    `$isunknown` on a concatenation returned 1 for known bits, so the macro model counted an
+    unknown enable at every CLK rise (26 a case). Fix: unknown bits found by XOR reduction,
+    `(^v) === 1'bx`, and bit by bit in the reset count.
+42. **Synthesis stopped on a function.** The flow's Yosys front end rejected `return` in the
+    engine's `is_down` ("syntax error, unexpected TOK_ID") that Icarus had taken. Fix: the
+    result assigned to the function's name.
+43. **Detailed routing took two thirds of the flow.** At 40 % core utilisation and a placement
+    density of 0.6, one routing violation took 19 iterations of the detailed router (2.1 of
+    3.1 minutes). Fix: 30 % and 0.5; the flow took 1.5 minutes.
+44. **The routed engine fails the density rules of the platform's DRC deck.** All 15 KLayout
+    violations are global density rules (Activ, GatPoly, Metal1 to Metal5, TopMetal1 and 2),
+    each flagged once over the whole layout; routing DRC and antennas are clean. The stock flow
+    places no Activ or GatPoly fill, and its metal fill (USE_FILL) placed no Metal1 fill and
+    left 13 violations in a trial run, at twice the flow's time. Open (signoff/pending,
+    arow:spec:selftest_routed).

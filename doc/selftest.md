@@ -1,0 +1,106 @@
+# March C- self-test engine
+
+`rtl/arow_bist.sv` tests AROW through its own pins: it drives the write port and both read
+ports, compares QA and QB on every read, and reports the first mismatch. It runs on the
+macro's CLK at the macro's minimum period (high 4.0 ns, low 2.5 ns).
+
+## Ports
+
+| port | dir | meaning |
+|---|---|---|
+| CLK | in | the macro's CLK |
+| rst_n | in | reset, low active: asserted asynchronously, to be released synchronously to CLK; every output is defined once it is low |
+| start | in | sampled at CLK rise while the engine is not busy: starts a test (held high, the test repeats) |
+| WA[3:0], WD[15:0], WE | out | to the macro's write port |
+| RAA[3:0], REA, RAB[3:0], REB | out | to the macro's read ports; both read the same word in a read cycle |
+| QA[15:0], QB[15:0] | in | from the macro's read ports |
+| busy | out | a test is running |
+| done | out | the last test ended (pass or first fail); cleared by the next start |
+| fail | out | the last test found a mismatch |
+| fail_addr[3:0] | out | the word of the first mismatching read |
+| fail_port[1:0] | out | the ports that mismatched in that read: bit 0 port A, bit 1 port B |
+| fail_elem[2:0] | out | the March element of that read (0 to 5, as below) |
+
+Parameter LAST (default 15): the last word tested; the co-simulation uses 3.
+
+## Timing against the macro
+
+The sequencer advances at CLK rise. The macro's inputs are registered at CLK fall, so they
+change in the low phase, 2.5 ns before the rise that latches them, and are held for the whole
+high phase (the macro's pins need a short hold after the rise). A read latched at rise k gives
+QA/QB within the 4.0 ns access, held until the next read of that port; the engine compares them
+at rise k+1, 2.5 ns after the latest access. One operation a cycle, so no cycle reads and writes
+the same word; the cycles without a read leave the ports disabled, and the bench's model holds
+their Q as the specification says.
+
+## March elements
+
+Data backgrounds: the all-0 and the all-1 word only.
+
+| element | order | operations | read expects | writes |
+|---|---|---|---|---|
+| M0 | up (0 to 15) | w0 | | 0x0000 |
+| M1 | up | r0, w1 | 0x0000 | 0xFFFF |
+| M2 | up | r1, w0 | 0xFFFF | 0x0000 |
+| M3 | down (15 to 0) | r0, w1 | 0x0000 | 0xFFFF |
+| M4 | down | r1, w0 | 0xFFFF | 0x0000 |
+| M5 | down | r0 | 0x0000 | |
+
+160 operations (80 writes, 80 reads on each port); a whole test takes 163 cycles from start to
+done, 1.06 us at 6.5 ns.
+
+## Bench
+
+`rtl/tb/arow_bist_tb.sv` runs the engine around `rtl/tb/arow_model.sv`, a behavioural model of
+the macro: inputs latched at CLK rise, Q unknown from 1.0 ns after the rise until the 4.0 ns
+access, a disabled port holding its word. The model counts protocol errors (an input unknown or
+changing within 0.5 ns of a rise, a read and a write of one word in one cycle, a read of a word
+never written), and the bench counts a compare of an unknown Q. Each case plants one fault in
+the model; a case is a miss if the report (done, fail, address, ports, element) differs from
+the one expected, if a protocol error occurred, or, without a fault, if the operations are not
+80 writes and 80 reads a port.
+
+| case | fault planted | expected report |
+|---|---|---|
+| clean, clean_powerup_ones | none (power-up unknown / all ones) | pass |
+| sa0_w5_b3, sa0_w0_b0 | cell stuck at 0 | fail in M2 at that word, both ports |
+| sa1_w10_b15, sa1_w15_b7 | cell stuck at 1 | fail in M1 at that word, both ports |
+| tf_up_w7_b0 | rising transition fails | M2, word 7, both ports |
+| tf_down_w12_b8 | falling transition fails | M3, word 12, both ports |
+| tf_down_w12_b8_ones | as above, power-up all ones | M1, word 12, both ports |
+| cfid_up1_a3_v9 | word 3 rising sets word 9 | M1, word 9 |
+| cfid_up1_a9_v3 | word 9 rising sets word 3 | M3, word 3 (only a down element reaches it) |
+| cfid_down0_a2_v6 | word 2 falling clears word 6 | M2, word 6 |
+| cfid_down0_a14_v8 | word 14 falling clears word 8 | M4, word 8 |
+| cfin_down_a13_v1 | word 13 falling inverts word 1 | M3, word 1 |
+| qa_b6_stuck1 | port A's Q bit 6 stuck at 1 | M1, word 0, port A alone |
+| qb_b11_stuck0 | port B's Q bit 11 stuck at 0 | M2, word 0, port B alone |
+| qb_latch_stuck | port B's output latch never opens | M2, word 0, port B alone |
+| raa_b2_stuck0 | port A's address bit 2 stuck at 0 | M1, word 4, port A alone |
+| wa_b1_stuck1_ones | write address bit 1 stuck at 1, power-up all ones | M1, word 0, both ports |
+
+The reset test starts from power-up (every register unknown), asserts rst_n, and counts the
+engine's 55 output bits that are unknown right after it, after two rises under reset and after
+two rises past its release.
+
+The planted fault `march_m3_up` (tests/faults/march_m3_up.patch) makes M3 sweep up; the
+bench's case cfid_up1_a9_v3 then goes unreported, and the row selftest_bench fails.
+
+## Flow
+
+`flow/run_flow.sh` runs the kit's stock OpenROAD flow (ORFS, platform ihp-sg13g2,
+`flow/config.mk`) in `build/flow` (under signoff, in its run folder): repair at the slow
+(1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, hold margin 0.1 ns, clock-tree leaves of 8,
+tracks on the cells' grid, NUM_CORES 2, then the platform's KLayout DRC. It prints the routing
+DRC count, the nets that the antenna check finds, the KLayout DRC count and their sum as
+`violations`, then the worst setup and hold slack of the routed design at each corner
+(`flow/sta.tcl`: one Liberty loaded, clocks propagated, the flow's extracted parasitics, 5 %
+derate early and late). `flow/arow_bist.sdc` gives the reasons for its port delays.
+
+## Figures
+
+FIGURES
+
+## Co-simulation
+
+COSIM
