@@ -32,8 +32,21 @@ module arow_bist_cosim (
   logic        start = 1'b0;
   int          rises = 0;
 
+  // d_cosim replays a CLK edge when ngspice rejects the time step that held it (Icarus cannot
+  // go back): the engine takes a rise only 3 ns after the last one it took, a fall 1 ns after
+  logic    clk = 1'b0;
+  realtime t_last = -100.0;
+  always @(CLK) begin
+    if (CLK === 1'b1 && !clk && $realtime - t_last > 3.0) begin
+      clk = 1'b1;
+      t_last = $realtime;
+    end else if (CLK === 1'b0 && clk && $realtime - t_last > 1.0) begin
+      clk = 1'b0;
+    end
+  end
+
   arow_bist #(.LAST(4'd3)) engine (
-      .CLK, .rst_n, .start, .WA(wa), .WD(wd), .WE, .RAA(raa), .REA, .RAB(rab), .REB,
+      .CLK(clk), .rst_n, .start, .WA(wa), .WD(wd), .WE, .RAA(raa), .REA, .RAB(rab), .REB,
       .QA({QA15, QA14, QA13, QA12, QA11, QA10, QA9, QA8, QA7, QA6, QA5, QA4, QA3, QA2, QA1, QA0}),
       .QB({QB15, QB14, QB13, QB12, QB11, QB10, QB9, QB8, QB7, QB6, QB5, QB4, QB3, QB2, QB1, QB0}),
       .busy, .done, .fail, .fail_addr(f_addr), .fail_port(f_port), .fail_elem(f_elem));
@@ -49,7 +62,7 @@ module arow_bist_cosim (
   initial #0.1 rst_n = 1'b0;
 
   // reset released after the second rise, start high for the third
-  always @(posedge CLK) begin
+  always @(posedge clk) begin
     rises <= rises + 1;
     if (rises == 1) rst_n <= 1'b1;
     start <= (rises == 2);

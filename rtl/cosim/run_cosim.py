@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
-WORK = ROOT / "build" / "cosim"
+WORK = Path(os.environ.get("COSIM_WORK", ROOT / "build" / "cosim"))
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 VDD = 1.2
 PERIOD, HIGH, EDGE = 6.5, 4.0, 0.1
@@ -78,11 +78,13 @@ def main():
         f"Vclk CLKS 0 pulse(0 {{vdd}} 2.45n {EDGE}n {EDGE}n {HIGH - EDGE}n {PERIOD}n)",
         "Rclk CLKS CLK 100",
         "* the engine: CLK and Q through threshold bridges at half the supply, its outputs",
-        "* through 100 ps drivers (XSPICE bridges default to 1 ns delays: set here)",
+        "* through 100 ps drivers 100 ps after its clock edge (XSPICE defaults to 1 ns delays)",
         f".model adc_h adc_bridge(in_low={0.5 * VDD - 0.01:.3f} in_high={0.5 * VDD + 0.01:.3f}"
         " rise_delay=1e-12 fall_delay=1e-12)",
         f".model dac_v dac_bridge(out_low=0 out_high={VDD} out_undef={0.5 * VDD} t_rise=100p t_fall=100p)",
-        f".model engine d_cosim simulation=\"ivlng\" sim_args=[\"{vvp}\"]",
+        # ngspice lowers the case of the model line: the compiled engine by its lower-case
+        # name, relative to the run folder
+        f".model engine d_cosim delay=100p simulation=\"ivlng\" sim_args=[\"{vvp.name}\"]",
         "Aadc [" + " ".join(INS) + "] [" + " ".join("d_" + n for n in INS) + "] adc_h",
         "Aeng [" + " ".join("d_" + n for n in INS) + "] [" + " ".join("d_" + n for n in OUTS) + "] engine",
         "Adac [" + " ".join("d_" + n for n in OUTS) + "] [" + " ".join(OUTS) + "] dac_v",

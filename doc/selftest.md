@@ -99,7 +99,26 @@ derate early and late). `flow/arow_bist.sdc` gives the reasons for its port dela
 
 ## Figures
 
-FIGURES
+| figure | result | limit | run |
+|---|---|---|---|
+| bench mismatches (failures) | 0 of 19 cases | 0 | `signoff sim signoff/arow.toml selftest` (also `make selftest`) |
+| outputs unknown after reset | 0 of 55 bits, at each of three points | 0 | same run |
+| routing DRC | 0 | | `signoff sim signoff/arow.toml flow` (also `make flow`) |
+| antenna nets | 0 | | same run |
+| KLayout DRC (the platform's deck) | 15, all global density rules | | same run |
+| violations (their sum) | 15 | 0 | same run: **not met**, signoff/pending |
+| worst slack, slow (setup, hold) | 0.319 ns (0.556, 0.319) | >= 0 | same run |
+| worst slack, fast (setup, hold) | 0.124 ns (1.363, 0.124) | >= 0 | same run |
+| cells, area | 351 cells (46 registers, 102 repair buffers), 5037 um2 in a 156 x 156 um layout | | same run (ORFS final report) |
+| flow wall time | 2.0 min on 2 cores (2.4 core-minutes) | | same run |
+
+The slow corner's worst setup path is a macro input (a CLK-fall register through repair
+buffers to WD against the 0.5 ns setup judged at the macro); the fast corner's worst hold is an
+input path. The routing density rules are open: the stock flow places no Activ, GatPoly or
+TopMetal fill (doc/failures.md, item 44).
+
+CI minutes added: the flow about 2 minutes of wall time on 2 cores, the bench and its planted
+fault a few seconds each.
 
 ## Co-simulation
 
