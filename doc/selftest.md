@@ -109,13 +109,14 @@ derate early and late). `flow/arow_bist.sdc` gives the reasons for its port dela
 | violations (their sum) | 15 | 0 | same run: **not met**, signoff/pending |
 | worst slack, slow (setup, hold) | 0.319 ns (0.556, 0.319) | >= 0 | same run |
 | worst slack, fast (setup, hold) | 0.124 ns (1.363, 0.124) | >= 0 | same run |
-| cells, area | 351 cells (46 registers, 102 repair buffers), 5037 um2 in a 156 x 156 um layout | | same run (ORFS final report) |
+| cells, area | 351 cells (46 registers, 102 buffers from timing repair), 5037 um2 in a 156 x 156 um layout | | same run (ORFS final report) |
 | flow wall time | 2.0 min on 2 cores (2.4 core-minutes) | | same run |
 
-The slow corner's worst setup path is a macro input (a CLK-fall register through repair
-buffers to WD against the 0.5 ns setup judged at the macro); the fast corner's worst hold is an
-input path. The routing density rules are open: the stock flow places no Activ, GatPoly or
-TopMetal fill (doc/failures.md, item 44).
+At the slow corner the worst setup path runs from QB (4.0 ns after the rise) through the
+compare into the sequencer's address register, and the worst hold path from start to busy; at
+the fast corner the worst hold path is between two of the engine's own registers. The density
+rules are open: the stock flow places no Activ, GatPoly or TopMetal fill (doc/failures.md,
+item 44).
 
 CI minutes added: the flow about 2 minutes of wall time on 2 cores, the bench and its planted
 fault a few seconds each.
