@@ -118,6 +118,11 @@ the fast corner the worst hold path is between two of the engine's own registers
 rules are open: the stock flow places no Activ, GatPoly or TopMetal fill (doc/failures.md,
 item 44).
 
+![the routed engine](plots/arow_bist_layout.png)
+
+*The routed engine, 156 x 156 um with its power rings (`make flow`, then drawn by
+flow/plot_layout.py).*
+
 CI minutes added: the flow about 2 minutes of wall time on 2 cores, the bench and its planted
 fault a few seconds each.
 
