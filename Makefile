@@ -83,5 +83,10 @@ selftest:
 flow:
 	bash flow/run_flow.sh
 
+# The engine in Icarus through ngspice's d_cosim on the transistor macro at tt, a March C- over
+# words 0 to 3 (build/cosim; about 25 minutes on one core, outside CI)
+cosim:
+	$(PY) rtl/cosim/run_cosim.py
+
 clean:
 	rm -rf build
