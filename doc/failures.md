@@ -200,3 +200,12 @@ copy of it) unless named otherwise.
     places no Activ or GatPoly fill, and its metal fill (USE_FILL) placed no Metal1 fill and
     left 13 violations in a trial run, at twice the flow's time. Open (signoff/pending,
     arow:spec:selftest_routed).
+45. **The co-simulated engine took some CLK rises twice.** In the first run of `make cosim` the
+    engine skipped M1's first write and reported a false fail (M2, word 0, both ports); a trace
+    of its registers showed two rises at one time stamp (at 35, 48 and 55 ns in two short runs):
+    when ngspice rejects a time step that held a CLK edge, d_cosim passes the edge again to
+    Icarus, which cannot go back. Fix: the co-simulation wrapper takes a rise only 3 ns after
+    the last one it took, and a fall 1 ns after; the engine itself is unchanged.
+46. **d_cosim could not find the compiled engine** in a run folder named with capitals:
+    ngspice lowers the case of the model line, sim_args included. Fix: the compiled engine
+    named by its lower-case file name, relative to the run folder.

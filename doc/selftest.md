@@ -128,4 +128,16 @@ fault a few seconds each.
 
 ## Co-simulation
 
-COSIM
+`make cosim` (rtl/cosim/run_cosim.py) runs the engine in Icarus inside ngspice (d_cosim, through
+rtl/cosim/arow_bist_cosim.sv, with LAST = 3) against the transistor macro macro/arow.sp at tt
+(1.2 V, 27 C), rf_core as its schematic, every cell started from the checker bench's state: the
+bench clock of the macro benches (100 ps edges through 100 ohm, high 4.0 ns, low 2.5 ns), Q
+loaded with 5 fF, CLK and Q read at half the supply, the engine's outputs driven with 100 ps
+edges 100 ps after its clock edge. The wrapper releases reset after two rises and raises start
+for one cycle; the whole March C- over words 0 to 3 (40 operations) then runs.
+
+Result of `make cosim` (35.9 minutes on one core): the engine ends at 302 ns with done = 1 and
+fail = 0; both ports read the 1-words of M2 and M4 and the 0-words of M1, M3 and M5 (QA0 rises
+1.7 ns after the CLK rise of M2's first read). The wrapper takes each CLK edge once: d_cosim
+passes an edge again when ngspice rejects the time step that held it (doc/failures.md,
+item 45).
