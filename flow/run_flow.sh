@@ -1,7 +1,5 @@
 #!/usr/bin/env bash
-# The kit's stock OpenROAD flow (ORFS, ihp-sg13g2) on the March C- engine, then its figures:
-# violations (routing DRC, antenna and KLayout DRC counts), slack_slow_ns and slack_fast_ns
-# (worst of setup and hold in an OpenSTA run of the routed design, one corner's Liberty).
+# The kit's stock OpenROAD flow (ORFS, ihp-sg13g2) on the March C- engine, and its figures.
 set -uo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 flow_home=${FLOW_HOME:-/opt/orfs/flow}

@@ -1,16 +1,7 @@
-// March C- self-test engine for the AROW register file (16 words x 16 bits, read ports A and
-// B, one write port), clocked by the macro's own CLK.
-//
-// Elements (M0..M5): up w0; up r0 w1; up r1 w0; down r0 w1; down r1 w0; down r0.
-// Data backgrounds: all-0 and all-1 words only. Every read element reads the word on both
-// ports at once and compares both. One operation a cycle, so no cycle reads and writes the
-// same word. The first mismatch ends the test with fail set and the read's address, ports and
-// element held.
-//
-// Timing against the macro: the state advances at CLK rise; the macro's inputs are registered
-// at CLK fall, so they change in the low phase (hold of half a period at the macro's latches)
-// and the macro latches them at the next rise. QA/QB of a read latched at rise k are valid
-// 4.0 ns later and are compared at rise k+1.
+// March C- self-test engine of the AROW register file, on the macro's own CLK.
+// Data backgrounds: the all-0 and all-1 words only.
+// The macro's inputs change at CLK fall, half a period from the rises that latch them, and a
+// read's QA/QB are compared one period after the rise that latched it, 2.5 ns after the access.
 `timescale 1ns / 1ps
 
 module arow_bist #(

@@ -1,9 +1,5 @@
-// Self-checking bench of the March C- engine around the behavioural model of the macro, at the
-// macro's minimum period (CLK high 4.0 ns, low 2.5 ns). Each case plants one fault in the
-// model, runs the engine and compares its report (done, fail, address, ports, element) with
-// the one expected; the clean case also counts the macro's operations. A reset test counts
-// the engine's output bits still unknown after reset. Prints failures = N and
-// unknown_outputs = N.
+// Self-checking bench of the March C- engine around the macro's behavioural model, at the
+// macro's minimum period (CLK high 4.0 ns, low 2.5 ns).
 `timescale 1ns / 1ps
 
 module arow_bist_tb;

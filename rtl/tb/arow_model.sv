@@ -1,9 +1,4 @@
-// Behavioural model of the AROW macro for the self-test bench: inputs latched at CLK rise, a
-// read port's Q unknown from T_QMIN after the rise until T_ACC, then the word; a disabled port
-// holds its word. The bench plants one memory or port fault at a time through set_fault.
-// Protocol errors counted in `violations`: an input unknown or changing within the setup and
-// hold window of a rise, a read and a write of one word in one cycle, a read of a word never
-// written.
+// Behavioural model of the AROW macro for the self-test bench, with one plantable fault.
 `timescale 1ns / 1ps
 
 module arow_model #(
@@ -30,6 +25,8 @@ module arow_model #(
                  F_WA_STUCK = 10;
 
   logic [15:0] mem [0:15];
+  // protocol errors: setup, hold, unknown enables, a read and a write of one word, a read of
+  // a word never written
   int          violations;
   int          n_wr, n_rda, n_rdb;
 
