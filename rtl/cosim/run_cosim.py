@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Co-simulation of the March C- engine (Icarus through ngspice's d_cosim) with the transistor
-macro macro/arow.sp at tt (1.2 V, 27 C), rf_core as its schematic, over words 0 to 3.
-Writes and runs build/cosim/cosim.sp; prints the engine's report as figures."""
+macro macro/arow.sp at tt (1.2 V, 27 C), rf_core as its schematic, over words 0 to 3."""
 import os
 import re
 import subprocess
