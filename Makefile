@@ -10,7 +10,8 @@ CORNER  ?= tt
 BENCH   ?= boost
 
 .PHONY: all setup macro benches check-generated demo plots sim test crossings clean unit layout \
-	model model-mc model-plot
+	model model-mc model-plot \
+	selftest flow cosim
 
 all: demo
 
@@ -100,6 +101,19 @@ model-mc: layout
 	done
 	$(PY) model/mc.py $(foreach c,$(MC_CORNERS),build/model-mc/$(c).json) \
 	  --samples $(MC_SAMPLES) --seed $(MC_SEED) | tee build/model-mc/table.md
+
+# The March C- self-test engine: its Icarus bench around the macro's behavioural model
+# (build/selftest), and the kit's stock OpenROAD flow with its timing (build/flow)
+selftest:
+	bash rtl/tb/run_selftest.sh
+
+flow:
+	bash flow/run_flow.sh
+
+# The engine in Icarus through ngspice's d_cosim on the transistor macro at tt, a March C- over
+# words 0 to 3 (build/cosim; about 25 minutes on one core, outside CI)
+cosim:
+	$(PY) rtl/cosim/run_cosim.py
 
 clean:
 	rm -rf build

@@ -210,3 +210,32 @@ copy of it) unless named otherwise.
     edge stretches the static NAND's stage instead, from 0.33 to 0.40 ns against its 0.35 ns
     budget, so the project's row is on that stage (model_nand_stage) and the planted fault
     long_read_select fails it at ss_hot and ss_cold.
+
+
+## Self-test engine
+
+45. **Every bench case missed on a protocol error that was not there.** Icarus 13's
+    `$isunknown` on a concatenation returned 1 for known bits, so the macro model counted an
+    unknown enable at every CLK rise (26 a case). Fix: unknown bits found by XOR reduction,
+    `(^v) === 1'bx`, and bit by bit in the reset count.
+46. **Synthesis stopped on a function.** The flow's Yosys front end rejected `return` in the
+    engine's `is_down` ("syntax error, unexpected TOK_ID") that Icarus had taken. Fix: the
+    result assigned to the function's name.
+47. **Detailed routing took two thirds of the flow.** At 40 % core utilisation and a placement
+    density of 0.6, one routing violation took 19 iterations of the detailed router (2.1 of
+    3.1 minutes). Fix: 30 % and 0.5; the flow took 1.5 minutes.
+48. **The routed engine fails the density rules of the platform's DRC deck.** All 15 KLayout
+    violations are global density rules (Activ, GatPoly, Metal1 to Metal5, TopMetal1 and 2),
+    each flagged once over the whole layout; routing DRC and antennas are clean. The stock flow
+    places no Activ or GatPoly fill, and its metal fill (USE_FILL) placed no Metal1 fill and
+    left 13 violations in a trial run, at twice the flow's time. Open (signoff/pending,
+    arow:spec:selftest_routed).
+49. **The co-simulated engine took some CLK rises twice.** In the first run of `make cosim` the
+    engine skipped M1's first write and reported a false fail (M2, word 0, both ports); a trace
+    of its registers showed two rises at one time stamp (at 35, 48 and 55 ns in two short runs):
+    when ngspice rejects a time step that held a CLK edge, d_cosim passes the edge again to
+    Icarus, which cannot go back. Fix: the co-simulation wrapper takes a rise only 3 ns after
+    the last one it took, and a fall 1 ns after; the engine itself is unchanged.
+50. **d_cosim could not find the compiled engine** in a run folder named with capitals:
+    ngspice lowers the case of the model line, sim_args included. Fix: the compiled engine
+    named by its lower-case file name, relative to the run folder.
