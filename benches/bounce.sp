@@ -11,7 +11,7 @@ AROW rail-bounce bench
 * switching bank's half of them: the bounce depends on it), then the size at which the weaker
 * rail's bounce reaches 160 mV on the power law through the two nearest sizes (the bounce grows
 * faster than the size),
-* set by alterparam and reset, so the bounce is the same disturbance at every corner; the deck
+* set by alter, so the bounce is the same disturbance at every corner; the deck
 * learns its corner only through {vdd} and the models.  In the read cycles the column's own
 * switching and the ringing of the events before add to it.
 * The aggressor switches six times in every read cycle, at CLK rise + 0.45, 1.05, 1.65, 2.25,
@@ -42,69 +42,48 @@ Rvss VSSN 0 20
 * ---- the aggressor: sg13g2 inverters with their wire loads, two halves in opposition.
 * Its size is agg = b0 + 2 b1 + 4 b2 + 8 b3 + 16 b4 + 32 b5 + 64 b6 copies of an inv_8 with 60 fF of
 * wire and fan-out in each half; bit g switches a bank of 2^g copies (a bank whose bit is 0
-* sits still), so the calibration can set any size from 1 to 127 with alterparam.
-* cal = 1 in the calibration transient: the banks follow CAL0..CAL6 and the clock is held low;
-* cal = 0 in the read cycles: the banks chosen by b0..b6 follow AGGU.
-.param cal=1 b0=0 b1=0 b2=0 b3=0 b4=0 b5=0 b6=0
-.subckt agg1 A Y VDD VSS
-X1 Y A VDD VSS sg13g2_inv_8
-Xc Y VSS cparasitic c=60f
-.ends agg1
-.subckt agg2 A Y VDD VSS
-Xa A Y VDD VSS agg1
-Xb A Y VDD VSS agg1
-.ends agg2
-.subckt agg4 A Y VDD VSS
-Xa A Y VDD VSS agg2
-Xb A Y VDD VSS agg2
-.ends agg4
-.subckt agg8 A Y VDD VSS
-Xa A Y VDD VSS agg4
-Xb A Y VDD VSS agg4
-.ends agg8
-.subckt agg16 A Y VDD VSS
-Xa A Y VDD VSS agg8
-Xb A Y VDD VSS agg8
-.ends agg16
-.subckt agg32 A Y VDD VSS
-Xa A Y VDD VSS agg16
-Xb A Y VDD VSS agg16
-.ends agg32
-.subckt agg64 A Y VDD VSS
-Xa A Y VDD VSS agg32
-Xb A Y VDD VSS agg32
-.ends agg64
+* sits still), so the calibration can set any size from 1 to 127 with alter.
+* CAL = 1 V in the calibration transient: the banks follow CP4..CN6 and the clock is held low;
+* CAL = 0 in the read cycles: the banks whose select SB0..SB6 is 1 V follow AGGU.  They are
+* sources, not parameters, so alter sets them without a reset, which would read and expand
+* the whole deck a second time.
+VCAL CAL 0 1
+VSB0 SB0 0 0
+VSB1 SB1 0 0
+VSB2 SB2 0 0
+VSB3 SB3 0 0
+VSB4 SB4 0 0
+VSB5 SB5 0 0
+VSB6 SB6 0 0
+* A bank's copies share their input and output, so one inv_8 with its 60 fF stands for them:
+* two current-controlled sources draw k = 2^g - 1 times its rail currents (device, load and
+* gate currents) from the rails as well.  At tt without mismatch the calibration's bounces
+* equal those of 2^g simulated copies to 0.02 mV; the copies' own mismatch, which the
+* calibration absorbs, is one draw a bank (plain ngspice on copies of this deck).
+.subckt aggb A Y VDD VSS k=0
+X1 Y A VDDC VSSC sg13g2_inv_8
+Xc Y VSSC cparasitic c=60f
+Vd VDD VDDC 0
+Vs VSSC VSS 0
+Fd VDD 0 Vd {k}
+Fs 0 VSS Vs {k}
+.ends aggb
 * banks: P halves follow AGGU (the unit timing waveform), N halves its complement; in the
 * calibration, the P and N halves of banks 4, 5 and 6 follow CP4..CP6 and CN4..CN6
-BP0 AP0 0 V = {vdd*b0} * v(AGGU)
-BN0 AN0 0 V = {vdd*b0} * (1 - v(AGGU))
-BP1 AP1 0 V = {vdd*b1} * v(AGGU)
-BN1 AN1 0 V = {vdd*b1} * (1 - v(AGGU))
-BP2 AP2 0 V = {vdd*b2} * v(AGGU)
-BN2 AN2 0 V = {vdd*b2} * (1 - v(AGGU))
-BP3 AP3 0 V = {vdd*b3} * v(AGGU)
-BN3 AN3 0 V = {vdd*b3} * (1 - v(AGGU))
-BP4 AP4 0 V = {vdd*b4} * v(AGGU) + {vdd*cal} * v(CP4)
-BN4 AN4 0 V = {vdd*b4} * (1 - v(AGGU)) + {vdd*cal} * v(CN4)
-BP5 AP5 0 V = {vdd*b5} * v(AGGU) + {vdd*cal} * v(CP5)
-BN5 AN5 0 V = {vdd*b5} * (1 - v(AGGU)) + {vdd*cal} * v(CN5)
-BP6 AP6 0 V = {vdd*b6} * v(AGGU) + {vdd*cal} * v(CP6)
-BN6 AN6 0 V = {vdd*b6} * (1 - v(AGGU)) + {vdd*cal} * v(CN6)
-XP0 AP0 YP0 VDDN VSSN agg1
-XN0 AN0 YN0 VDDN VSSN agg1
-XP1 AP1 YP1 VDDN VSSN agg2
-XN1 AN1 YN1 VDDN VSSN agg2
-XP2 AP2 YP2 VDDN VSSN agg4
-XN2 AN2 YN2 VDDN VSSN agg4
-XP3 AP3 YP3 VDDN VSSN agg8
-XN3 AN3 YN3 VDDN VSSN agg8
-XP4 AP4 YP4 VDDN VSSN agg16
-XN4 AN4 YN4 VDDN VSSN agg16
-XP5 AP5 YP5 VDDN VSSN agg32
-XN5 AN5 YN5 VDDN VSSN agg32
-XP6 AP6 YP6 VDDN VSSN agg64
-XN6 AN6 YN6 VDDN VSSN agg64
-
+BP0 AP0 0 V = {vdd} * v(SB0) * v(AGGU)
+BN0 AN0 0 V = {vdd} * v(SB0) * (1 - v(AGGU))
+BP1 AP1 0 V = {vdd} * v(SB1) * v(AGGU)
+BN1 AN1 0 V = {vdd} * v(SB1) * (1 - v(AGGU))
+BP2 AP2 0 V = {vdd} * v(SB2) * v(AGGU)
+BN2 AN2 0 V = {vdd} * v(SB2) * (1 - v(AGGU))
+BP3 AP3 0 V = {vdd} * v(SB3) * v(AGGU)
+BN3 AN3 0 V = {vdd} * v(SB3) * (1 - v(AGGU))
+BP4 AP4 0 V = {vdd} * v(SB4) * v(AGGU) + {vdd} * v(CAL) * v(CP4)
+BN4 AN4 0 V = {vdd} * v(SB4) * (1 - v(AGGU)) + {vdd} * v(CAL) * v(CN4)
+BP5 AP5 0 V = {vdd} * v(SB5) * v(AGGU) + {vdd} * v(CAL) * v(CP5)
+BN5 AN5 0 V = {vdd} * v(SB5) * (1 - v(AGGU)) + {vdd} * v(CAL) * v(CN5)
+BP6 AP6 0 V = {vdd} * v(SB6) * v(AGGU) + {vdd} * v(CAL) * v(CP6)
+BN6 AN6 0 V = {vdd} * v(SB6) * (1 - v(AGGU)) + {vdd} * v(CAL) * v(CN6)
 * ---- the column and its periphery on the shared rails
 Xctrl CLK DONE RDY REAL REBL CKE LG PCHLB PCHGB LEA LEB REN VDDN VSSN rf_ctrl
 Xrep CKE REN PCHLB PCHGB DONE RDY VDDN VSSN rf_replica
@@ -160,26 +139,26 @@ Xc_LEB LEB VSSN cparasitic c=26f
 Xl_QA QA 0 cparasitic c=5f
 
 * ---- stimulus (ideal sources referred to the outside ground)
-* bench clock: 100 ps edges through 100 ohm; first rise at 4.5 ns, period 6.5 ns (4.0 high)
-Vclk CLKP 0 pwl(0 0 4.5n 0 4.625n {vdd} 8.5n {vdd} 8.625n 0 11n 0 11.125n {vdd} 15n {vdd}
-+ 15.125n 0 17.5n 0 17.625n {vdd} 21.5n {vdd} 21.625n 0 24n 0 24.125n {vdd} 28n {vdd} 28.125n 0)
-BCLK CLKS 0 V = (1 - {cal}) * v(CLKP)
+* bench clock: 100 ps edges through 100 ohm; first rise at 2.5 ns, period 6.5 ns (4.0 high)
+Vclk CLKP 0 pwl(0 0 2.5n 0 2.625n {vdd} 6.5n {vdd} 6.625n 0 9n 0 9.125n {vdd} 13n {vdd}
++ 13.125n 0 15.5n 0 15.625n {vdd} 19.5n {vdd} 19.625n 0 22n 0 22.125n {vdd} 26n {vdd} 26.125n 0)
+BCLK CLKS 0 V = (1 - v(CAL)) * v(CLKP)
 Rclk CLKS CLK 100
 * read addresses: word 0, 8, 1, 1 (changed 100 ps after CLK falls); REA high, REB low
-Vra0 RAA0 0 pwl(0 0 15.1n 0 15.225n {vdd})
+Vra0 RAA0 0 pwl(0 0 13.1n 0 13.225n {vdd})
 Vra1 RAA1 0 0
 Vra2 RAA2 0 0
-Vra3 RAA3 0 pwl(0 0 8.6n 0 8.725n {vdd} 15.1n {vdd} 15.225n 0)
+Vra3 RAA3 0 pwl(0 0 6.6n 0 6.725n {vdd} 13.1n {vdd} 13.225n 0)
 Vrea REA 0 {vdd}
 Vreb REB 0 0
 Vwd WD 0 0
-* the aggressor's unit timing waveform (0..1 V): an event at 2.5 ns (column idle, CLK low),
-* then six events in each read cycle.  Edges of 30 ps.
-Vagg AGGU 0 pwl(0 0 2.5n 0 2.53n 1
-+ 4.95n 1 4.98n 0 5.55n 0 5.58n 1 6.15n 1 6.18n 0 6.75n 0 6.78n 1 7.35n 1 7.38n 0 7.95n 0 7.98n 1
-+ 11.45n 1 11.48n 0 12.05n 0 12.08n 1 12.65n 1 12.68n 0 13.25n 0 13.28n 1 13.85n 1 13.88n 0 14.45n 0 14.48n 1
-+ 17.95n 1 17.98n 0 18.55n 0 18.58n 1 19.15n 1 19.18n 0 19.75n 0 19.78n 1 20.35n 1 20.38n 0 20.95n 0 20.98n 1
-+ 24.45n 1 24.48n 0 25.05n 0 25.08n 1 25.65n 1 25.68n 0 26.25n 0 26.28n 1 26.85n 1 26.88n 0 27.45n 0 27.48n 1)
+* the aggressor's unit timing waveform (0..1 V): high from the start, so that the banks settle
+* with the rest of the circuit in the first 2.5 ns, then six events in each read cycle.  Edges
+* of 30 ps.
+Vagg AGGU 0 pwl(0 1 2.95n 1 2.98n 0 3.55n 0 3.58n 1 4.15n 1 4.18n 0 4.75n 0 4.78n 1 5.35n 1 5.38n 0 5.95n 0 5.98n 1
++ 9.45n 1 9.48n 0 10.05n 0 10.08n 1 10.65n 1 10.68n 0 11.25n 0 11.28n 1 11.85n 1 11.88n 0 12.45n 0 12.48n 1
++ 15.95n 1 15.98n 0 16.55n 0 16.58n 1 17.15n 1 17.18n 0 17.75n 0 17.78n 1 18.35n 1 18.38n 0 18.95n 0 18.98n 1
++ 22.45n 1 22.48n 0 23.05n 0 23.08n 1 23.65n 1 23.68n 0 24.25n 0 24.28n 1 24.85n 1 24.88n 0 25.45n 0 25.48n 1)
 * calibration waveforms (0..1 V, edges of 30 ps) of the P and N halves of banks 4 (16 cells),
 * 5 (32) and 6 (64); banks 0 to 3 stay idle.  48 cells (banks 4 and 5) switch at 2.5 ns; at
 * 3.75 ns bank 5 goes idle and bank 6 is set to switch; 80 cells (banks 4 and 6) switch at
@@ -194,9 +173,26 @@ VCN6 CN6 0 pwl(0 0 3.75n 0 3.78n 1 5.75n 1 5.78n 0 9.00n 0 9.03n 1)
 * ---- the merge NAND's trip: two rf_merge on the ideal supply, one input of each ramped from
 * VDD to 0 over the read cycles (about 40 mV/ns, slow against the NAND's own edge), the other
 * held at VDD; the ramp's value where a NAND's output rises through VDD/2 is that input's trip
-Vtrip TRIPIN 0 pwl(0 {vdd} 4.5n {vdd} 28.5n 0)
+Vtrip TRIPIN 0 pwl(0 {vdd} 2.5n {vdd} 26.5n 0)
 Xtrip0 TRIPIN VDDI VDDI VDDI 0 rf_merge
 Xtrip1 VDDI TRIPIN VDDI VDDI 0 rf_merge
+
+* the aggressor's banks, after every other device, so that the column's mismatch draws do
+* not depend on how the aggressor is built
+XP0 AP0 YP0 VDDN VSSN aggb k=0
+XN0 AN0 YN0 VDDN VSSN aggb k=0
+XP1 AP1 YP1 VDDN VSSN aggb k=1
+XN1 AN1 YN1 VDDN VSSN aggb k=1
+XP2 AP2 YP2 VDDN VSSN aggb k=3
+XN2 AN2 YN2 VDDN VSSN aggb k=3
+XP3 AP3 YP3 VDDN VSSN aggb k=7
+XN3 AN3 YN3 VDDN VSSN aggb k=7
+XP4 AP4 YP4 VDDN VSSN aggb k=15
+XN4 AN4 YN4 VDDN VSSN aggb k=15
+XP5 AP5 YP5 VDDN VSSN aggb k=31
+XN5 AN5 YN5 VDDN VSSN aggb k=31
+XP6 AP6 YP6 VDDN VSSN aggb k=63
+XN6 AN6 YN6 VDDN VSSN aggb k=63
 
 * ---- data: .ic on the cells of this column (rf_core holds rows 0-7)
 .ic v(xcol.xcore.xc0_q)={vdd} v(xcol.xcore.xc0_qb)=0
@@ -294,24 +290,16 @@ let r = floor(r / 2)
 let g5 = r - 2 * floor(r / 2)
 let r = floor(r / 2)
 let g6 = r - 2 * floor(r / 2)
-set s0 = "$&g0"
-set s1 = "$&g1"
-set s2 = "$&g2"
-set s3 = "$&g3"
-set s4 = "$&g4"
-set s5 = "$&g5"
-set s6 = "$&g6"
-alterparam cal = 0
-alterparam b0 = $s0
-alterparam b1 = $s1
-alterparam b2 = $s2
-alterparam b3 = $s3
-alterparam b4 = $s4
-alterparam b5 = $s5
-alterparam b6 = $s6
-reset
+alter @VCAL[dc] = 0
+alter @VSB0[dc] = $&g0
+alter @VSB1[dc] = $&g1
+alter @VSB2[dc] = $&g2
+alter @VSB3[dc] = $&g3
+alter @VSB4[dc] = $&g4
+alter @VSB5[dc] = $&g5
+alter @VSB6[dc] = $&g6
 echo "agg_cells = $aggs"
-tran 20p 29n uic
+tran 20p 25.8n uic
 wrdata bounce.dat v(CLK) v(VDDN) v(VSSN) v(QA) v(LEA) v(PCHLB) v(RWLA0) v(AGGU) v(DONE) v(xcol.gbla) v(xcol.lbla0) v(xcol.lbla1) v(TRIPIN) v(xtrip0.n) v(xtrip1.n)
 .endc
 .end

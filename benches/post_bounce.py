@@ -3,7 +3,7 @@
 margin and the merge NAND's margin under the bounce.
 
 Reads bounce.dat (written by benches/bounce.sp) in $SIGNOFF_DIR.  The read cycles start at
-CLK rises 4.5 + 6.5 k ns (k = 0..3) and read word 0 (a one), word 8 (a one), word 1 (a zero)
+CLK rises 2.5 + 6.5 k ns (k = 0..3) and read word 0 (a one), word 8 (a one), word 1 (a zero)
 and word 1 again (a zero, back to back); QA starts high (.ic on its latch).  The aggressor
 switches at CLK rise + 0.45, 1.05, 1.65, 2.25, 2.85 and 3.45 ns.
 - false_reads: per read of a one (cycles 0 and 1), 1 if QA falls below VDD/2 anywhere in the
@@ -30,7 +30,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import arowbench as ab  # noqa: E402
 
 NS = 1e-9
-RISES = [4.5 + 6.5 * k for k in range(4)]
+RISES = [2.5 + 6.5 * k for k in range(4)]
 PERIOD = 6.5
 EVENTS = [r + d for r in RISES for d in (0.45, 1.05, 1.65, 2.25, 2.85, 3.45)]
 WINDOW = 0.3

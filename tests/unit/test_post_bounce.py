@@ -40,7 +40,7 @@ def synthetic(vdd_dips=None, vss_rises=None, done=(1.40, 1.60), gbl=(1.20, 1.25)
     done, gbl: DONE rises / GBL falls through VDD/2 that long (ns) after the rise of cycles 2
     and 3.  lbl_dips: (cycle, LBL index, ns after the rise, dip V) triangles on the LBLs,
     where the rails are quiet.  trips: the ramp's value where each trip NAND rises."""
-    t = h.grid(0, 29 * NS, 0.005 * NS)
+    t = h.grid(0, 25.8 * NS, 0.005 * NS)
     vdd_dips = vdd_dips or {}
     vss_rises = vss_rises or {}
     dn = [0.0] * len(t)
@@ -63,10 +63,10 @@ def synthetic(vdd_dips=None, vss_rises=None, done=(1.40, 1.60), gbl=(1.20, 1.25)
     for k, j, dt, dip in lbl_dips:
         lbl[j] = add(lbl[j], [-v for v in tri(t, at(k, dt), 0.1 * NS, 0.1 * NS, dip)])
     col["v(xcol.lbla0)"], col["v(xcol.lbla1)"] = lbl
-    ramp = h.ramp(t, 4.5 * NS, 28.5 * NS, VDD, 0.0)
+    ramp = h.ramp(t, 2.5 * NS, 26.5 * NS, VDD, 0.0)
     col["v(tripin)"] = ramp
     for j, tr in enumerate(trips):
-        t_cross = (4.5 + 24.0 * (VDD - tr) / VDD) * NS
+        t_cross = (2.5 + 24.0 * (VDD - tr) / VDD) * NS
         col[f"v(xtrip{j}.n)"] = h.steps(t, 0.0, [(t_cross - EDGE / 2, VDD)], EDGE)
     for name in drop:
         del col[name]
@@ -80,23 +80,23 @@ class Reads(unittest.TestCase):
         self.assertEqual(pb.lost_zeros(col["time"], col["v(qa)"], VDD), 0)
 
     def test_glitch_in_a_one_read(self):
-        t = h.grid(0, 29 * NS, 0.005 * NS)
+        t = h.grid(0, 25.8 * NS, 0.005 * NS)
         for k in (0, 1):
             qa = h.steps(t, VDD, [(at(k, 2.0), 0.4), (at(k, 2.3), VDD), (at(2, 1.6), 0.0)], EDGE)
             self.assertEqual(pb.false_reads(t, qa, VDD), 1, f"cycle {k}")
 
     def test_one_read_ending_low(self):
-        t = h.grid(0, 29 * NS, 0.005 * NS)
+        t = h.grid(0, 25.8 * NS, 0.005 * NS)
         qa = h.steps(t, VDD, [(at(1, 6.0), 0.0)], EDGE)   # falls just before cycle 2
         self.assertEqual(pb.false_reads(t, qa, VDD), 1)
 
     def test_zero_not_read(self):
-        t = h.grid(0, 29 * NS, 0.005 * NS)
+        t = h.grid(0, 25.8 * NS, 0.005 * NS)
         qa = [VDD] * len(t)
         self.assertEqual(pb.lost_zeros(t, qa, VDD), 2)
 
     def test_back_to_back_zero_lost(self):
-        t = h.grid(0, 29 * NS, 0.005 * NS)
+        t = h.grid(0, 25.8 * NS, 0.005 * NS)
         qa = h.steps(t, VDD, [(at(2, 1.6), 0.0), (at(3, 1.6), VDD), (at(3, 2.0), 0.0)], EDGE)
         self.assertEqual(pb.lost_zeros(t, qa, VDD), 1)
         self.assertEqual(pb.false_reads(t, qa, VDD), 0)
