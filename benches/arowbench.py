@@ -103,6 +103,18 @@ def energy_schedule():
     return [Cycle(ra=0, rb=1) for _ in range(3)]
 
 
+def class_uniform(cycles, classes, init=None):
+    """True when every word written by `cycles` and every preset word in `init` holds the
+    same bit on all columns of each class (classes: {representative: [columns]}): the
+    condition under which one column may stand for its class (macro arow_eq)."""
+    words = [c.write[1] for c in cycles if c.write] + list((init or {}).values())
+    for w in words:
+        for cols in classes.values():
+            if len({(w >> c) & 1 for c in cols}) > 1:
+                return False
+    return True
+
+
 # ------------------------------------------------------------------ stimulus
 def pin_values(c):
     """Pin values (0/1) that cycle c presents."""

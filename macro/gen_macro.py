@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Writes macro/rf_col.sp, macro/arow.sp and macro/rf_wldrv_rep.sp, the levels above AROW's leaf blocks.
+"""Writes macro/rf_col.sp, macro/arow.sp, macro/arow_eq.sp and macro/rf_wldrv_rep.sp, the levels
+above AROW's leaf blocks.
 
-Both files are generated: edit this script, then run `python3 macro/gen_macro.py`
+They are generated: edit this script, then run `python3 macro/gen_macro.py`
 (`make macro`).  The structure follows the architecture's block diagram; wire loads are
 cparasitic elements here, never inside a leaf (0.2 fF/um on an 8 um x 4 um cell pitch).
 """
@@ -76,6 +77,33 @@ def column():
     o += body(True)
     o.append(".ends rf_col15")
     return "\n".join(o) + "\n"
+
+
+# Pins of a column that are its own (data in, outputs); every other pin is shared by all columns.
+OWN_PINS = ("D", "QA", "QB")
+
+
+COL_PINS = (f"{seq('WWL',0,16)} {seq('RWLA',0,16)} {seq('RWLB',0,16)} "
+            "D LG PCHLB PCHGB LEA LEB QA QB VDD VSS")
+
+
+def equivalent_column(pins=COL_PINS):
+    """rf_colk: one rf_col standing for k identical columns (same data, same loads, no
+    mismatch): a 0 V source senses its current on every shared pin, and a current-controlled
+    source draws k - 1 times that current from the net as well, so each shared net carries
+    the current of k columns.  The currents of the k - 1 columns' own pins (D, QA, QB) return
+    through ground, as they do through the benches' ideal sources and output loads."""
+    shared = [p for p in pins.split() if p not in OWN_PINS]
+    inner = " ".join(p if p in OWN_PINS else f"{p}_i" for p in pins.split())
+    t = ["* rf_colk: rf_col standing for k identical columns; each shared net carries k times its",
+         "* current (equivalent columns)",
+         f".subckt rf_colk {pins} k=2",
+         f"Xc {inner} rf_col"]
+    for p in shared:
+        t.append(f"Vs_{p} {p} {p}_i 0")
+        t.append(f"Fk_{p} {p} 0 Vs_{p} {{k-1}}")
+    t.append(".ends rf_colk")
+    return t
 
 
 # ---------------------------------------------------------------- the replica's driver
@@ -172,26 +200,36 @@ def macro():
     o.append(f"X0 {pins} VDD VDD VDD VDD VDD VSS arow_g")
     o.append(".ends arow\n")
     o.append(f".subckt arow_g {pins} VDDC VDDD VDDW VDDR VDDA VSS")
+    o += macro_body("VDDC", "VDDD", "VDDW", "VDDR", "VDDA")
+    o.append(".ends arow_g")
+    return "\n".join(o) + "\n"
+
+
+def macro_body(vc, vd, vw, vr, va, columns=True):
+    """The macro's blocks and wire loads on the supply groups vc (control), vd (decoders), vw
+    (word-line drivers), vr (replica) and va (columns); the columns left out if not columns."""
+    o = []
     o.append("* control: clock, enables, precharge and latch timing (replica-timed)")
-    o.append("Xctrl CLK DONE RDY REAL REBL CKE LG PCHLB PCHGB LEA LEB REN VDDC VSS rf_ctrl")
-    o.append("Xrep CKE REN PCHLB PCHGB DONE RDY VDDR VSS rf_replica")
+    o.append(f"Xctrl CLK DONE RDY REAL REBL CKE LG PCHLB PCHGB LEA LEB REN {vc} VSS rf_ctrl")
+    o.append(f"Xrep CKE REN PCHLB PCHGB DONE RDY {vr} VSS rf_replica")
     o.append("* decoders: read A, read B, write (input latches inside, transparent while LG high)")
-    o.append(f"XdecA {seq('RAA',0,4)} REA CKE LG {seq('RSA',0,16)} REAL VDDD VSS rf_dec4")
-    o.append(f"XdecB {seq('RAB',0,4)} REB CKE LG {seq('RSB',0,16)} REBL VDDD VSS rf_dec4")
-    o.append(f"XdecW {seq('WA',0,4)} WE CKE LG {seq('WWL',0,16)} WEL VDDD VSS rf_dec4")
+    o.append(f"XdecA {seq('RAA',0,4)} REA CKE LG {seq('RSA',0,16)} REAL {vd} VSS rf_dec4")
+    o.append(f"XdecB {seq('RAB',0,4)} REB CKE LG {seq('RSB',0,16)} REBL {vd} VSS rf_dec4")
+    o.append(f"XdecW {seq('WA',0,4)} WE CKE LG {seq('WWL',0,16)} WEL {vd} VSS rf_dec4")
     o.append("* boosted read word-line drivers; RWLA0's is inside rf_core (column 15)")
     for r in range(16):
         if r:
-            o.append(f"XwA{r} RSA{r} RWLA{r} VDDW VSS rf_wldrv")
-        o.append(f"XwB{r} RSB{r} RWLB{r} VDDW VSS rf_wldrv")
-    o.append("* columns")
-    rows = f"{seq('WWL',0,16)} {seq('RWLA',0,16)} {seq('RWLB',0,16)}"
-    for c in range(16):
-        tail = f"WD{c} LG PCHLB PCHGB LEA LEB QA{c} QB{c} VDDA VSS"
-        if c == 15:
-            o.append(f"Xcol{c} {rows} {tail} RSA0 rf_col15")
-        else:
-            o.append(f"Xcol{c} {rows} {tail} rf_col")
+            o.append(f"XwA{r} RSA{r} RWLA{r} {vw} VSS rf_wldrv")
+        o.append(f"XwB{r} RSB{r} RWLB{r} {vw} VSS rf_wldrv")
+    if columns:
+        o.append("* columns")
+        rows = f"{seq('WWL',0,16)} {seq('RWLA',0,16)} {seq('RWLB',0,16)}"
+        for c in range(16):
+            tail = f"WD{c} LG PCHLB PCHGB LEA LEB QA{c} QB{c} {va} VSS"
+            if c == 15:
+                o.append(f"Xcol{c} {rows} {tail} RSA0 rf_col15")
+            else:
+                o.append(f"Xcol{c} {rows} {tail} rf_col")
     o.append("* wire loads: word lines")
     for r in range(16):
         # RWLA0: one cell width (8 um) of it is drawn in rf_core; the other 120 um here
@@ -201,14 +239,58 @@ def macro():
     o.append("* wire loads: control nets")
     for n, c in WIRE.items():
         o.append(f"Xc_{n} {n} VSS cparasitic c={c}f")
-    o.append(".ends arow_g")
+    return o
+
+
+# Equivalent columns: column 0 stands for the even columns 0-14, column 1 for the odd columns
+# 1-13; column 15 holds rf_core.  Exact for a bench without mismatch whose data agree on every
+# column of a class (benches/arowbench.py checks its schedules).
+EQ_CLASSES = {0: list(range(0, 15, 2)), 1: list(range(1, 15, 2))}
+
+
+def macro_eq():
+    """macro/arow_eq.sp: arow_eq, the macro with equivalent columns (EQ_CLASSES); the outputs
+    of the columns that are not simulated copy their class's column through ideal
+    voltage-controlled sources."""
+    pins = (f"CLK {seq('WA',0,4)} {seq('WD',0,16)} WE {seq('RAA',0,4)} REA "
+            f"{seq('RAB',0,4)} REB {seq('QA',0,16)} {seq('QB',0,16)}")
+    o = [HEAD, """* AROW with equivalent columns: arow_eq has the pins and the blocks of arow, for benches
+* without mismatch whose data are the same on every even column 0-14 and on every odd column
+* 1-13 (benches/arowbench.py checks their schedules).  Column 0 stands for the even columns
+* and column 1 for the odd ones (rf_colk: their current on every shared net multiplied by
+* the class's size); column 15 holds rf_core.  The outputs of columns 2-14 copy those of
+* column 0 or 1; their write-data inputs are unused.
+.include $ROOT/macro/rf_col.sp
+.include $ROOT/macro/rf_replica.sp
+"""]
+    o += equivalent_column()
+    o.append("")
+    o.append(f".subckt arow_eq {pins} VDD VSS")
+    o.append(f"X0 {pins} VDD VSS arow_eqc")
+    o.append(".ends arow_eq\n")
+    o.append(f".subckt arow_eqc {pins} VDD VSS")
+    o += macro_body("VDD", "VDD", "VDD", "VDD", "VDD", columns=False)
+    o.append("* columns: 0 and 1 stand for their classes")
+    rows = f"{seq('WWL',0,16)} {seq('RWLA',0,16)} {seq('RWLB',0,16)}"
+    for rep, cls in EQ_CLASSES.items():
+        o.append(f"Xcol{rep} {rows} WD{rep} LG PCHLB PCHGB LEA LEB QA{rep} QB{rep} VDD VSS "
+                 f"rf_colk k={len(cls)}")
+    o.append(f"Xcol15 {rows} WD15 LG PCHLB PCHGB LEA LEB QA15 QB15 VDD VSS RSA0 rf_col15")
+    o.append("* outputs of the columns that are not simulated")
+    for rep, cls in EQ_CLASSES.items():
+        for c in cls:
+            if c != rep:
+                o.append(f"Eqa{c} QA{c} 0 QA{rep} 0 1")
+                o.append(f"Eqb{c} QB{c} 0 QB{rep} 0 1")
+    o.append(".ends arow_eqc")
     return "\n".join(o) + "\n"
 
 
 if __name__ == "__main__":
     import sys
     bad = 0
-    for name, text in (("rf_col.sp", column()), ("arow.sp", macro()), ("rf_wldrv_rep.sp", wldrv_rep())):
+    for name, text in (("rf_col.sp", column()), ("arow.sp", macro()), ("arow_eq.sp", macro_eq()),
+                       ("rf_wldrv_rep.sp", wldrv_rep())):
         path = os.path.join(HERE, name)
         if "--check" in sys.argv:
             old = open(path).read() if os.path.exists(path) else ""
