@@ -181,3 +181,17 @@ copy of it) unless named otherwise.
     of the row's 24 fF: RS to RWL at ss_cold grew from 0.81 to 1.00 ns, the clamp sits higher
     (RWL 1.82 V at tt) and the boost lead fell from +0.09..+0.30 to -0.12..-0.18 ns (readpath,
     sim). Open: the driver is to be sized for the drawn load, its riser shielded from GC and D.
+41. **The equivalent columns stopped at the first step with KLU.** With rf_colk's
+    current-controlled sources on the read word lines, ngspice with KLU gave "timestep too
+    small" at 2 fs (node CKE's buffer in rf_ctrl) on the readpath deck at tt; the same deck ran
+    with the default solver, and with KLU when only the supply and the write word lines, or
+    only the control nets, were multiplied (plain ngspice on copies of the deck, 20 ps runs).
+    Fix: the decks of arow_eq use the default solver.
+42. **Preset words in place of the readpath's write cycles moved its figures.** Words 0 and 1
+    preset by .ic, the two write cycles left out, moved boost_lead by +27 ps, pchlb_lead by
+    +9 ps and t_gbl by +10 ps at tt (readpath, sim), while the equivalent columns alone moved
+    no figure by more than 0.1 ps: the measured reads came 13 ns sooner after the start, and
+    the cause was not isolated. Fix: the write cycles stay.
+43. **A coarser step in the bounce bench misread the rail edge.** A 40 ps step ceiling took
+    edge_ps from 44 to 28 ps and the calibration's 48-cell bounce by 1.4 mV at tt for 7 % less
+    time (plain ngspice on a copy of the deck, sample 1). Fix: the ceiling stays at 20 ps.
