@@ -166,11 +166,11 @@ def checker():
     cyc = ab.checker_schedule()
     vecs = ["v(CLK)"] + [f"v({q})" for q in ab.OUTPUT_PINS]
     return waveform_deck("checkerboard", [
-        "Whole macro: a checkerboard and its inverse written, then read on both ports, with",
+        "The macro: a checkerboard and its inverse written, then read on both ports, with",
         "reads overlapped with writes at the minimum period, port-disabled cycles (review R4),",
         "inputs disturbed at the stated hold after CLK rises and changed 100 ps after CLK falls",
         "(review R5; second review, cases 1 and 3).  benches/post_checker.py counts errors."],
-        cyc, vecs, "checker.dat", eq=False)
+        cyc, vecs, "checker.dat")
 
 
 def energy():
