@@ -94,10 +94,10 @@ GROUPS = [("ctrl", "VddC"), ("dec", "VddD"), ("wl", "VddW"), ("rep", "VddR"), ("
 #   the same with reltol=2e-3                                       99 s, 23 ps
 #   the same with reltol=1e-3 and method=trap                       87 s, 33 ps
 #   reltol=2e-3 and method=trap                                     71 s, 98 ps
-# ACCURATE serves every macro bench.  reltol 2e-3 once served the checker, whose figure
-# is the count of wrong bits sampled 50 ps before the next CLK rise, but on the extracted rf_core
-# it stopped at ff_hot ("timestep too small" at the CLK pin 1 ns after a CLK fall, CI run);
-# the checker now runs at ACCURATE.
+# ACCURATE (or ACCURATE_EQ, the same tolerances) serves every macro bench.  reltol 2e-3 once
+# served the checker, whose figure is the count of wrong bits sampled 50 ps before the next CLK
+# rise, but on the extracted rf_core it stopped at ff_hot ("timestep too small" at the CLK pin
+# 1 ns after a CLK fall, CI run); the checker now runs at reltol 1e-3.
 ACCURATE = ("reltol=1e-3 klu vntol=1e-4 abstol=1e-10", "200p")
 # The same without KLU, for the decks of the macro with equivalent columns: with KLU, the
 # current-controlled sources on the read word lines stopped the run at its first step
@@ -111,7 +111,8 @@ def tran(cyc, saves, opts=ACCURATE):
     gmin stepping -- from the .ic cell states, one low phase (T0) to settle before the first
     CLK rise; a step ceiling of 200 ps, finer at every edge by the time-step control (the
     quiet stretches between edges need no more); only the nodes a figure needs are saved.
-    KLU factors the macro's matrix four to seven times faster than the default solver; a node
+    KLU factors the whole macro's matrix four to seven times faster than the default solver
+    (arow_eq runs without it, see ACCURATE_EQ); a node
     tolerance of 0.1 mV and a current tolerance of 0.1 nA (the leaf benches' picoampere
     figures keep the defaults) spare Newton iterations on nodes that sit at a rail.  The
     macro's edges are hundreds of millivolts in a few tens of picoseconds: a relative
