@@ -13,17 +13,27 @@ fail() { echo "flow: $*" >&2; exit 1; }
 command -v openroad >/dev/null || fail "openroad missing"
 command -v yosys >/dev/null || fail "yosys missing"
 rm -rf "$work" && mkdir -p "$work" || fail "cannot make $work"
+work=$(cd "$work" && pwd)  # WORK_HOME is read from inside it
 cd "$work" || fail "cannot enter $work"
 start=$(date +%s)
 
 # the flow, run in the working copy (WORK_HOME), never in FLOW_HOME
 orfs=(make -f "$flow_home/Makefile" FLOW_HOME="$flow_home" DESIGN_CONFIG="$root/flow/config.mk"
       BIST_ROOT="$root" WORK_HOME="$work")
+res=$work/results/ihp-sg13g2/arow_bist/base
 "${orfs[@]}" finish > flow.log 2>&1 || { tail -30 flow.log >&2; fail "ORFS stopped (see $work/flow.log)"; }
-"${orfs[@]}" drc >> flow.log 2>&1 || { tail -30 flow.log >&2; fail "ORFS drc stopped"; }
+# density fill (flow/fill.py) into the final GDS, which the DRC then reads; the unfilled one kept
+command -v klayout >/dev/null || fail "klayout missing"
+mv "$res/6_final.gds" "$res/6_final_unfilled.gds" || fail "no 6_final.gds"
+klayout -zz -r "$root/flow/fill.py" -rd in_gds="$res/6_final_unfilled.gds" \
+  -rd out_gds="$res/6_final.gds" > fill.log 2>&1 || { tail -5 fill.log >&2; fail "fill stopped (see $work/fill.log)"; }
+sum=$(md5sum < "$res/6_final.gds")
+# the drc target streams the GDS again (its merge step depends on a phony target): -o keeps
+# the filled one, and the sum shows that the DRC read it
+"${orfs[@]}" -o "$res/6_final.gds" drc >> flow.log 2>&1 || { tail -30 flow.log >&2; fail "ORFS drc stopped"; }
+[ "$(md5sum < "$res/6_final.gds")" = "$sum" ] || fail "the DRC did not read the filled GDS"
 echo "flow_minutes = $(awk -v s=$(( $(date +%s) - start )) 'BEGIN { printf "%.1f", s / 60 }')"
 
-res=$work/results/ihp-sg13g2/arow_bist/base
 logs=$work/logs/ihp-sg13g2/arow_bist/base
 reps=$work/reports/ihp-sg13g2/arow_bist/base
 
