@@ -1,5 +1,5 @@
-# Generates doc/plots/arow_bist_layout.png, the routed self-test engine (all levels, the kit's
-# layer colours) from the flow's final GDS.
+# Generates doc/plots/arow_bist_layout.png, the routed self-test engine (all levels but the
+# filler, the kit's layer colours) from the flow's final GDS.
 # Run: make flow, then klayout -zz -r flow/plot_layout.py
 import os
 import klayout.lay as lay
@@ -15,8 +15,15 @@ view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 view.load_layout(GDS, True)
 view.load_layer_props(LYP)
+# the filler (datatype 22) hidden: it covers the cells and wires, and more than doubles the file
+it = view.begin_layers()
+while not it.at_end():
+    props = it.current().dup()
+    props.visible = props.source_datatype != 22
+    view.set_layer_properties(it, props)
+    it.next()
 view.max_hier()
 view.zoom_fit()
 os.makedirs(os.path.dirname(PNG), exist_ok=True)
-view.save_image(PNG, 700, 700)
+view.save_image(PNG, 440, 440)
 print("wrote", PNG)
