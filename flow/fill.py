@@ -5,6 +5,8 @@
 import klayout.db as db
 
 FILL = 22
+NAMES = {1: "Activ", 5: "GatPoly", 8: "Metal1", 10: "Metal2", 30: "Metal3", 50: "Metal4",
+         67: "Metal5", 126: "TopMetal1", 134: "TopMetal2"}
 ly = db.Layout()
 ly.read(in_gds)  # noqa: F821 (set by -rd)
 top = ly.top_cell()
@@ -88,7 +90,7 @@ fill(left, [(1, (0.0, 0.0, 1.2, 1.2))], (1.62, 1.62), 0.42)
 
 # Metal(n):filler keeps 0.42 from Metal(n) and from other filler, 1.0 from TRANS: 2.4 um
 # squares, then 1.2 um ones between the wires, on the sparsest grid that puts the layer 5
-# points above its 35 % minimum (less floating metal beside the engine's nets).
+# points above its 35 % minimum, or the densest (less floating metal beside the engine's nets).
 for l in (8, 10, 30, 50, 67):
     ok[l] = (inside(0.42) - grow(shapes((l, 0), (l, 2)), 0.42) - grow(trans, 1.0)
              - shapes((l, 23), (l, 24), (160, 0)))
@@ -99,6 +101,7 @@ for l in (8, 10, 30, 50, 67):
         fill(left, [(l, (0.0, 0.0, 1.2, 1.2))], (1.62, 1.62), 0.42)
         if density(l) >= 0.40:
             break
+    print(f"fill {NAMES[l]:9s} 2.4 um squares at a pitch of {pitch} um")
 
 # TopMetal(n):filler: 5 to 10 um wide, 3.0 from TopMetal(n) and from other filler, 4.9 from
 # TRANS.
@@ -111,18 +114,20 @@ for l in (126, 134):
 
 # Each polygon of a region has its own grid, so two polygons that nearly touch can bring their
 # fill closer than its space: one shape of each such pair goes.  Then every filler inside the
-# room its rules leave, and the densities as the deck counts them (drawn and filler merged over
-# the whole layout).
+# room its rules leave, on no contact or via, and the densities as the deck counts them (drawn
+# and filler merged over the whole layout).
+cuts = {1: (6,), 5: (6,), 8: (6, 19), 10: (19, 29), 30: (29, 49), 50: (49, 66), 67: (66, 125),
+        126: (125, 133), 134: (133,)}  # Cont, Via1 to Via4, TopVia1 and 2 on either side
 errors = 0
 out = ly.create_cell("FILL")
 top.insert(db.CellInstArray(out.cell_index(), db.Trans()))
-for l, name in [(1, "Activ"), (5, "GatPoly"), (8, "Metal1"), (10, "Metal2"), (30, "Metal3"),
-                (50, "Metal4"), (67, "Metal5"), (126, "TopMetal1"), (134, "TopMetal2")]:
+for l, name in NAMES.items():
     f = filler[l]
     close = f.space_check(um(space[l])).first_edges()
     dropped = f.interacting(close).count()
     f = filler[l] = f - f.interacting(close)
-    e = (f - ok[l]).count() + f.space_check(um(space[l])).count()
+    e = ((f - ok[l]).count() + f.space_check(um(space[l])).count()
+         + (f & shapes(*[(c, 0) for c in cuts[l]])).count())
     errors += e
     out.shapes(ly.layer(l, FILL)).insert(f)
     print(f"fill {name:9s} drawn {100 * shapes((l, 0)).area() / die.area():5.1f} %  "
