@@ -239,3 +239,15 @@ copy of it) unless named otherwise.
 50. **d_cosim could not find the compiled engine** in a run folder named with capitals:
     ngspice lowers the case of the model line, sim_args included. Fix: the compiled engine
     named by its lower-case file name, relative to the run folder.
+51. **The kit's filler script wrote no fill on the routed engine.** Its macros fill only inside
+    the seal ring (the holes of EdgeSeal), and a block has none (the script also builds the
+    macros' paths from $PDK, which must name ihp-sg13g2). Run with a scratch seal ring around the
+    layout, they filled, but their chip-level patterns left Activ at 28 %, Metal1 to Metal3 at 18
+    to 22 % and Metal4 and 5 at 28 and 29 %, under the 35 % minimum; the core has no room for
+    Activ or GatPoly fill at all, as the standard cells' fillers carry dummy Activ and GatPoly.
+    Fix: flow/fill.py on the final GDS, before the DRC: Activ squares crossed by GatPoly bars
+    between the core and the layout's edge, metal squares on the sparsest grid that brings each
+    level to 40 %, TopMetal squares, all on datatype 22 at the kit's filler spaces; the 15
+    density violations went to 0, the fill taking about 5 s. The first flow run with it still
+    counted 15: ORFS's drc target streams the GDS again from the DEF (its merge step depends on a
+    phony target), so the flow now calls it with `-o 6_final.gds` and checks the file's sum.

@@ -91,11 +91,58 @@ bench's case cfid_up1_a9_v3 then goes unreported, and the row selftest_bench fai
 `flow/run_flow.sh` runs the kit's stock OpenROAD flow (ORFS, platform ihp-sg13g2,
 `flow/config.mk`) in `build/flow` (under signoff, in its run folder): repair at the slow
 (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, hold margin 0.1 ns, clock-tree leaves of 8,
-tracks on the cells' grid, NUM_CORES 2, then the platform's KLayout DRC. It prints the routing
-DRC count, the nets that the antenna check finds, the KLayout DRC count and their sum as
-`violations`, then the worst setup and hold slack of the routed design at each corner
-(`flow/sta.tcl`: one Liberty loaded, clocks propagated, the flow's extracted parasitics, 5 %
-derate early and late). `flow/arow_bist.sdc` gives the reasons for its port delays.
+tracks on the cells' grid, NUM_CORES 2. `flow/fill.py` then fills the final GDS, and the
+platform's KLayout DRC reads the filled one. The script prints the routing DRC count, the nets
+that the antenna check finds, the KLayout DRC count and their sum as `violations`, then the
+worst setup and hold slack of the routed design at each corner (`flow/sta.tcl`: one Liberty
+loaded, clocks propagated, the flow's extracted parasitics, 5 % derate early and late).
+`flow/arow_bist.sdc` gives the reasons for its port delays.
+
+### Density fill
+
+The platform's deck bounds each layer's density over the whole layout: Activ 35 to 55 %, GatPoly
+at least 15 %, Metal1 to Metal5 35 to 60 %, TopMetal1 and 2 25 to 70 %; its 800 um window rules
+(Activ 25 to 65 %, Metal1 to Metal5 25 to 75 %) clip the window to the layout, so on this block
+they judge the same figure. `flow/fill.py` (KLayout, in batch) draws the fill on the kit's
+filler datatype 22, kept from the drawn shapes and from the layout's edge by the spaces of the
+SG13G2 layout rules (Activ:filler 5.6, GatPoly:filler 5.9, Metal(n):filler 5.18,
+TopMetal1:filler 5.23, TopMetal2:filler 5.26):
+
+- Activ and GatPoly: the standard cells' fillers carry dummy Activ and GatPoly, so this fill
+  lies between the core and the layout's edge: 4.2 um Activ squares, each crossed by a 5.0 x
+  1.4 um GatPoly bar, then Activ squares alone where GatPoly may not go.
+- Metal1 to Metal5: 2.4 um squares, then 1.2 um ones between the wires, on the sparsest grid
+  (pitch 3.4 to 2.9 um) that brings the layer to 40 %: 3.4 um on Metal1, 4 and 5, 3.2 um on
+  Metal2 and 3.
+- TopMetal1 and 2: 10 um squares 3 um apart, then 5 um ones.
+
+Each pattern is aligned to each piece of the room it may fill; a shape that comes closer than
+its space to one of another piece is dropped (one, on Metal2). The script then checks that every
+filler lies in its room and keeps its space, and that the layout beside the filler is unchanged
+(KLayout's layout compare against the unfilled GDS, kept as 6_final_unfilled.gds); the filler is
+a cell of its own, on datatype 22 only, touching no drawn shape, contact or via of its level,
+so it is connected to nothing. Any failure stops the flow. The cells, nets and parasitics are
+those of the unfilled design: the slacks below are from OpenROAD's extraction, which does not
+see the filler (metal filler at least 0.42 um from every wire).
+
+| layer | drawn | filler | density | deck's window |
+|---|---|---|---|---|
+| Activ | 16.6 % | 22.1 % | 38.7 % | 35 to 55 % |
+| GatPoly | 11.8 % | 7.6 % | 19.4 % | at least 15 % |
+| Metal1 | 14.6 % | 30.9 % | 45.5 % | 35 to 60 % |
+| Metal2 | 4.6 % | 35.7 % | 40.3 % | 35 to 60 % |
+| Metal3 | 3.8 % | 39.0 % | 42.8 % | 35 to 60 % |
+| Metal4 | 0.6 % | 46.2 % | 46.7 % | 35 to 60 % |
+| Metal5 | 1.0 % | 46.3 % | 47.3 % | 35 to 60 % |
+| TopMetal1 | 15.8 % | 32.9 % | 48.7 % | 25 to 70 % |
+| TopMetal2 | 16.2 % | 32.9 % | 49.1 % | 25 to 70 % |
+
+*Densities over the 156 x 156 um layout, printed by flow/fill.py in
+`signoff sim signoff/arow.toml flow`.*
+
+Beyond the flow's deck, the filled GDS of that run passes the platform's full deck
+(sg13g2_maximal, with the filler rules: 0 violations) and the kit's DRC on its five filler
+tables (0 violations).
 
 ## Figures
 
@@ -105,23 +152,22 @@ derate early and late). `flow/arow_bist.sdc` gives the reasons for its port dela
 | outputs unknown after reset | 0 of 55 bits, at each of three points | 0 | same run |
 | routing DRC | 0 | | `signoff sim signoff/arow.toml flow` (also `make flow`) |
 | antenna nets | 0 | | same run |
-| KLayout DRC (the platform's deck) | 15, all global density rules | | same run |
-| violations (their sum) | 15 | 0 | same run: **not met**, signoff/pending |
+| KLayout DRC (the platform's deck, on the filled GDS) | 0 | | same run |
+| violations (their sum) | 0 | 0 | same run: met |
 | worst slack, slow (setup, hold) | 0.319 ns (0.556, 0.319) | >= 0 | same run |
 | worst slack, fast (setup, hold) | 0.124 ns (1.363, 0.124) | >= 0 | same run |
 | cells, area | 351 cells (46 registers, 102 buffers from timing repair), 5037 um2 in a 156 x 156 um layout | | same run (ORFS final report) |
-| flow wall time | 2.0 min on 2 cores (2.4 core-minutes) | | same run |
+| flow wall time | 2.1 min on 2 cores (2.9 core-minutes; 1.9 min in the run before), the fill 5.4 s of it | | same run; the fill timed alone on its unfilled GDS |
 
 At the slow corner the worst setup path runs from QB (4.0 ns after the rise) through the
 compare into the sequencer's address register, and the worst hold path from start to busy; at
-the fast corner the worst hold path is between two of the engine's own registers. The density
-rules are open: the stock flow places no Activ, GatPoly or TopMetal fill (Design failures,
-item 48).
+the fast corner the worst hold path is between two of the engine's own registers. Before the
+fill the KLayout DRC flagged the 15 global density rules (Design failures, items 48 and 51).
 
 ![the routed engine](plots/arow_bist_layout.png)
 
-*The routed engine, 156 x 156 um with its power rings (`make flow`, then drawn by
-flow/plot_layout.py).*
+*The routed engine, 156 x 156 um with its power rings, the filler not drawn (`make flow`, then
+drawn by flow/plot_layout.py).*
 
 CI minutes added: the flow about 2 minutes of wall time on 2 cores, the bench and its planted
 fault a few seconds each.
