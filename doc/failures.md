@@ -228,8 +228,7 @@ copy of it) unless named otherwise.
     violations are global density rules (Activ, GatPoly, Metal1 to Metal5, TopMetal1 and 2),
     each flagged once over the whole layout; routing DRC and antennas are clean. The stock flow
     places no Activ or GatPoly fill, and its metal fill (USE_FILL) placed no Metal1 fill and
-    left 13 violations in a trial run, at twice the flow's time. Open (signoff/pending,
-    arow:spec:selftest_routed).
+    left 13 violations in a trial run, at twice the flow's time. Fix: item 54.
 49. **The co-simulated engine took some CLK rises twice.** In the first run of `make cosim` the
     engine skipped M1's first write and reported a false fail (M2, word 0, both ports); a trace
     of its registers showed two rises at one time stamp (at 35, 48 and 55 ns in two short runs):
@@ -254,3 +253,15 @@ copy of it) unless named otherwise.
 53. **A coarser step in the bounce bench misread the rail edge.** A 40 ps step ceiling took
     edge_ps from 44 to 28 ps and the calibration's 48-cell bounce by 1.4 mV at tt for 7 % less
     time (plain ngspice on a copy of the deck, sample 1). Fix: the ceiling stays at 20 ps.
+54. **The kit's filler script wrote no fill on the routed engine.** Its macros fill only inside
+    the seal ring (the holes of EdgeSeal), and a block has none (the script also builds the
+    macros' paths from $PDK, which must name ihp-sg13g2). Run with a scratch seal ring around the
+    layout, they filled, but their chip-level patterns left Activ at 28 %, Metal1 to Metal3 at 18
+    to 22 % and Metal4 and 5 at 28 and 29 %, under the 35 % minimum; the core has no room for
+    Activ or GatPoly fill at all, as the standard cells' fillers carry dummy Activ and GatPoly.
+    Fix: flow/fill.py on the final GDS, before the DRC: Activ squares crossed by GatPoly bars
+    between the core and the layout's edge, metal squares on the sparsest grid that brings each
+    level to 40 %, TopMetal squares, all on datatype 22 at the kit's filler spaces; the 15
+    density violations went to 0, the fill taking about 5 s. The first flow run with it still
+    counted 15: ORFS's drc target streams the GDS again from the DEF (its merge step depends on a
+    phony target), so the flow now calls it with `-o 6_final.gds` and checks the file's sum.
