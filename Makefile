@@ -10,7 +10,7 @@ CORNER  ?= tt
 BENCH   ?= boost
 
 .PHONY: all setup macro benches check-generated demo plots sim test crossings clean unit layout \
-	model model-mc model-plot
+	model model-mc model-plot timing datasheet-plots
 
 all: demo
 
@@ -98,6 +98,44 @@ model-mc: layout
 	done
 	$(PY) model/mc.py $(foreach c,$(MC_CORNERS),build/model-mc/$(c).json) \
 	  --samples $(MC_SAMPLES) --seed $(MC_SEED) | tee build/model-mc/table.md
+
+# Setup and hold of the input classes at the pins, outside CI: bisection of the data edge
+# against CLK on the input path alone (benches/timing_pins.sp), at three corners.
+TIMING_CORNERS := tt ss_hot ff_hot
+timing:
+	mkdir -p build/timing
+	$(PY) doc/timing.py build/timing $(TIMING_CORNERS) --steps 8 | tee build/timing/table.md
+
+# The datasheet's curves: each bench runs once a corner into build/signoff/ds_BENCH_CORNER
+# (skipped when that run's values.csv is there), the plots go to build/plots, then to doc/plots.
+DS := build/signoff/ds
+DS_SIM = signoff sim $(CONFIG) $(1) --corner $(2) -j 1 --out $(DS)_$(1)_$(2) $(3)
+DS_BOUNCE_SAMPLES ?= 3
+$(DS)_readpath_%/spec/values.csv: | layout
+	-$(call DS_SIM,readpath,$*)
+$(DS)_boost_%/spec/values.csv:
+	-$(call DS_SIM,boost,$*,--samples 0)
+$(DS)_droop_%/spec/values.csv: | layout
+	-$(call DS_SIM,droop,$*)
+$(DS)_bounce_%/spec/values.csv: | layout
+	-$(call DS_SIM,bounce,$*,--samples $(DS_BOUNCE_SAMPLES))
+FIVE := tt ss_hot ss_cold sf_hot ff_hot
+datasheet-plots: $(VPY) layout $(foreach c,$(FIVE),$(DS)_readpath_$(c)/spec/values.csv $(DS)_bounce_$(c)/spec/values.csv) \
+		$(DS)_boost_tt/spec/values.csv $(DS)_droop_ff_hot/spec/values.csv
+	mkdir -p build/plots
+	$(VPY) doc/plot_read.py $(DS)_readpath_ss_cold/spec/readpath/ss_cold/readpath.dat build/plots/read_ss_cold.png ss_cold
+	$(VPY) doc/plot_datasheet.py access build/plots/read_access.png $(foreach c,$(FIVE),$(DS)_readpath_$(c)/spec/values.csv)
+	$(VPY) doc/plot_wave.py $(DS)_boost_tt/spec/boost/tt build/plots/boost_tt build/plots/boost.dat \
+	  'v(vdd)' 'v(rs)' 'v(rwl05)' 'v(rwl1)' 'v(rwl2)'
+	$(VPY) doc/plot_datasheet.py boost build/plots/boost.png build/plots/boost.dat
+	$(VPY) doc/plot_wave.py $(DS)_droop_ff_hot/spec/droop/ff_hot build/plots/droop_ff_hot build/plots/droop.dat \
+	  'v(vdd)' 'v(lbla)' 'v(pchlb)' 'v(rwla0)'
+	$(VPY) doc/plot_datasheet.py droop build/plots/droop.png build/plots/droop.dat
+	$(VPY) doc/plot_datasheet.py nand build/plots/nand_margin.png $(foreach c,$(FIVE),$(DS)_bounce_$(c)/spec/values.csv)
+	KLAYOUT_PATH=$(KIT_KLAYOUT) RF_CORE_PNG=build/plots/rf_core_layout_full.png klayout -zz -r layout/plot_layout.py
+	$(VPY) doc/plot_datasheet.py shrink build/plots/rf_core_layout.png build/plots/rf_core_layout_full.png
+	cp build/plots/read_ss_cold.png build/plots/read_access.png build/plots/boost.png \
+	  build/plots/droop.png build/plots/nand_margin.png build/plots/rf_core_layout.png doc/plots/
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Draws one read of word 0 on port A (a 0 after a 1) from the readpath bench's waveforms:
 CLK at the pin, the boosted RWLA0, column 15's LBLA0 and GBLA, and QA15.
-Usage: plot_read.py readpath.dat out.png"""
+Usage: plot_read.py readpath.dat out.png [corner]"""
 import os
 import sys
 
@@ -13,7 +13,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 
-def main(src, out):
+def main(src, out, corner="tt"):
     names, col = ab.read_wrdata(src)
     t = col[names[0]]
     k = ab.READPATH_MEASURED[0]
@@ -27,7 +27,7 @@ def main(src, out):
         ax.plot(ts, [col[node][i] for i in idx], label=label, lw=1.2)
     ax.set_xlabel("time (ns)")
     ax.set_ylabel("V")
-    ax.set_title("AROW read of word 0, port A, tt (readpath bench)")
+    ax.set_title("AROW read of word 0, port A, %s (readpath bench)" % corner)
     ax.grid(alpha=0.3)
     ax.legend(fontsize=7, loc="center right")
     fig.tight_layout()
@@ -35,4 +35,4 @@ def main(src, out):
 
 
 if __name__ == "__main__":
-    main(sys.argv[1], sys.argv[2])
+    main(*sys.argv[1:4])

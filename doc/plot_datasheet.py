@@ -1,0 +1,121 @@
+#!/usr/bin/env python3
+"""The datasheet's curves, from the run folders of `make datasheet-plots`.
+
+Usage: plot_datasheet.py KIND OUT.png INPUT [INPUT ...]
+  boost   wave.dat of the boost bench (RS, RWL at 0.5x, 1x, 2x load)
+  access  values.csv of the readpath bench, one a corner
+  droop   wave.dat of the droop bench
+  nand    values.csv of the bounce bench, one a corner
+  shrink  a PNG to re-save with a 64-colour palette
+"""
+import csv
+import os
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
+import arowbench as ab  # noqa: E402
+import matplotlib  # noqa: E402
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+CORNERS = ["tt", "ss_hot", "ss_cold", "sf_hot", "ff_hot"]
+
+
+def fig(w=6.0, h=3.3):
+    f, ax = plt.subplots(figsize=(w, h), dpi=90)
+    ax.grid(alpha=0.3)
+    return f, ax
+
+
+def save(f, out):
+    f.tight_layout()
+    f.savefig(out)
+    shrink(out, out)
+
+
+def shrink(src, out):
+    from PIL import Image
+    im = Image.open(src).convert("RGB").quantize(colors=64)
+    im.save(out, optimize=True)
+
+
+def rows(path, name):
+    with open(path) as f:
+        return [r for r in csv.DictReader(f) if r["row"] == name]
+
+
+def boost(out, dat):
+    names, col = ab.read_wrdata(dat)
+    t = [x * 1e9 for x in col[names[0]]]
+    f, ax = fig()
+    for node, label in (("v(rs)", "RS"), ("v(rwl05)", "RWL, 0.5x load"),
+                        ("v(rwl1)", "RWL, 1x"), ("v(rwl2)", "RWL, 2x")):
+        ax.plot(t, col[node], label=label, lw=1.1)
+    vdd = col["v(vdd)"][0]
+    ax.axhline(vdd, color="k", lw=0.6, ls=":")
+    ax.set_xlim(0, 7.0)
+    ax.set_xlabel("time (ns)")
+    ax.set_ylabel("V")
+    ax.set_title("Boosted word line at three loads, tt (boost bench)")
+    ax.legend(fontsize=7, loc="center right")
+    save(f, out)
+
+
+def access(out, csvs):
+    vals = {}
+    for p in csvs:
+        for r in rows(p, "read_access"):
+            vals[r["where"]] = float(r["value"])
+    cs = [c for c in CORNERS if c in vals]
+    f, ax = fig(5.2, 3.0)
+    ax.bar(cs, [vals[c] for c in cs], color="#4477aa")
+    for i, c in enumerate(cs):
+        ax.text(i, vals[c] + 0.05, "%.2f" % vals[c], ha="center", fontsize=8)
+    ax.axhline(4.0, color="r", lw=1, ls="--", label="limit 4.0 ns")
+    ax.set_ylim(0, 4.5)
+    ax.set_ylabel("CLK to Q (ns)")
+    ax.set_title("Read access, extracted rf_core (readpath bench)")
+    ax.legend(fontsize=7, loc="upper left")
+    save(f, out)
+
+
+def droop(out, dat):
+    names, col = ab.read_wrdata(dat)
+    t = [x * 1e9 for x in col[names[0]]]
+    vdd = col["v(vdd)"][0]
+    i0 = next(i for i, x in enumerate(t) if x >= 2.1)
+    v0 = col["v(lbla)"][i0]
+    f, ax = fig()
+    ax.plot([x for x in t[i0:]], [(v0 - v) * 1e3 for v in col["v(lbla)"][i0:]],
+            label="LBLA droop below its level at release", lw=1.2)
+    ax.set_xlabel("time (ns)")
+    ax.set_ylabel("mV")
+    ax.set_title("LBL droop, ff_hot, 8 cells storing 0, RWL low (droop bench)")
+    ax.legend(fontsize=7)
+    save(f, out)
+
+
+def nand(out, csvs):
+    vals = {}
+    for p in csvs:
+        for r in rows(p, "nand_margin"):
+            c = r["where"].split(" sample")[0]
+            vals.setdefault(c, []).append(float(r["value"]))
+    f, ax = fig(5.6, 3.2)
+    cs = [c for c in CORNERS if c in vals]
+    data = [vals[c] for c in cs]
+    ax.hist(data, bins=12, stacked=True, label=["%s (%d)" % (c, len(vals[c])) for c in cs])
+    ax.axvline(200, color="r", lw=1, ls="--", label="limit 200 mV")
+    ax.set_xlabel("NAND noise margin (mV)")
+    ax.set_ylabel("mismatch samples")
+    ax.set_title("NAND margin under rail bounce (bounce bench)")
+    ax.legend(fontsize=7)
+    save(f, out)
+
+
+if __name__ == "__main__":
+    kind, out, ins = sys.argv[1], sys.argv[2], sys.argv[3:]
+    {"boost": lambda: boost(out, ins[0]), "access": lambda: access(out, ins),
+     "droop": lambda: droop(out, ins[0]), "nand": lambda: nand(out, ins),
+     "shrink": lambda: shrink(ins[0], out)}[kind]()
