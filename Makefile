@@ -100,11 +100,12 @@ model-mc: layout
 	  --samples $(MC_SAMPLES) --seed $(MC_SEED) | tee build/model-mc/table.md
 
 # Setup and hold of the input classes at the pins, outside CI: bisection of the data edge
-# against CLK on the input path alone (benches/timing_pins.sp), at three corners.
+# against CLK on the input path alone (benches/timing_pins.sp), at three corners; the table
+# goes to build/timing/timing.md.
 TIMING_CORNERS := tt ss_hot ff_hot
 timing:
 	mkdir -p build/timing
-	$(PY) doc/timing.py build/timing $(TIMING_CORNERS) --steps 8 | tee build/timing/table.md
+	$(PY) doc/timing.py build/timing $(TIMING_CORNERS) --steps 8
 
 # The datasheet's curves: each bench runs once a corner into build/signoff/ds_BENCH_CORNER
 # (skipped when that run's values.csv is there), the plots go to build/plots, then to doc/plots.
