@@ -13,7 +13,7 @@ simulation in ngspice on the kit's models; none is measured silicon.
 | supply, temperature | 1.08 to 1.32 V, -20 to 110 C, one supply, nothing trimmed |
 | clock | CLK high evaluates (read, write), low precharges; inputs latched at CLK rise |
 | read access, worst corner | 2.92 ns (ss_hot), limit 4.0 ns |
-| read energy, both ports, tt | TBD_E pJ a cycle, limit 4.0 pJ: **not met** |
+| read energy, both ports, tt | 6.08 pJ a cycle, limit 4.0 pJ: **not met** |
 | drawn segment (8 cells, one port's precharge and merge, one driver) | 1716.1 um2 |
 | macro, estimated from the drawn segment | about 56,000 um2 |
 
@@ -61,14 +61,14 @@ switch together (word 0, enable off, data 0 against word 15, enable on, data 1).
 
 | parameter | class | tt | ss_hot | ff_hot | unit |
 |---|---|---|---|---|---|
-| setup to CLK rise | WA, WD, WE | 0.285 | 0.496 | TBD | ns, min |
-| setup to CLK rise | RAA, REA | 0.285 | 0.496 | TBD | ns, min |
-| setup to CLK rise | RAB, REB | 0.285 | 0.496 | TBD | ns, min |
-| hold after CLK rise | WA, WD, WE | 0.035 | 0.043 | TBD | ns, min |
-| hold after CLK rise | RAA, REA | 0.035 | 0.043 | TBD | ns, min |
-| hold after CLK rise | RAB, REB | 0.035 | 0.043 | TBD | ns, min |
+| setup to CLK rise | WA, WD, WE | 0.285 | 0.496 | 0.184 | ns, min |
+| setup to CLK rise | RAA, REA | 0.285 | 0.496 | 0.184 | ns, min |
+| setup to CLK rise | RAB, REB | 0.285 | 0.496 | 0.184 | ns, min |
+| hold after CLK rise | WA, WD, WE | 0.035 | 0.043 | 0.027 | ns, min |
+| hold after CLK rise | RAA, REA | 0.035 | 0.043 | 0.027 | ns, min |
+| hold after CLK rise | RAB, REB | 0.035 | 0.043 | 0.027 | ns, min |
 
-Run: `make timing` on commit TBD_C (build/timing/timing.md). The macro benches change their
+Run: `make timing` on commit 5404166 (build/timing/timing.md). The macro benches change their
 inputs at CLK rise + 0.10 ns and 0.1 ns after CLK falls (readpath, checker), inside these
 windows.
 
@@ -98,12 +98,12 @@ after a 1 and a 1 after a 0, word 0 of port A through rf_core, 5 fF on every Q (
 | no_false_read | <= 0 | TBD | | | | | extracted | sim bounce, 3 samples a corner | TBD |
 | bounce_peak (mV) | >= 150 | TBD | | | | | extracted | sim bounce | TBD |
 | bounce_edge (ps) | <= 100 | TBD | | | | | extracted | sim bounce | TBD |
-| read_energy (pJ) | <= 4.0 | TBD_E | | | | | extracted | sim energy | **not met** |
-| model_delay (%) | <= 15 | TBD | | | | | model | sim model | TBD |
+| read_energy (pJ) | <= 4.0 | 6.08 | | | | | extracted | sim energy | **not met** |
+| model_delay (%) | <= 15 | 1.21 | 0.61 | 1.74 | 1.91 | 0.43 | model | sim model | met |
 | checkerboard (errors) | <= 0 | 0 | 0 | 0 | 0 | 0 | extracted | CI, commit 53f9fca | met |
-| hv_on_boost (devices) | <= 0 | TBD | | | | | schematic | sim hvcheck | TBD |
+| hv_on_boost (devices) | <= 0 | 0 | | | | | schematic | sim hvcheck | met |
 | twin_delay_ratio (stretch) | <= 1.15 | TBD | | | | | extracted (the twin: schematic) | sim twin | not met, gates nothing |
-| false_read_rate (stretch) | <= 1e-6 | TBD | | | | | model | sim model | TBD |
+| false_read_rate (stretch) | <= 1e-6 | 1.1e-228 | 1.7e-166 | 5.6e-166 | 4.4e-146 | < 1e-300 | model | sim model | met |
 | selftest_bench, _reset, _routed, _slack_slow, _slack_fast | | | | | | | | | not built (signoff/pending) |
 
 ## Rows of the project (signoff/arow.toml) and of the drawn segment (signoff/rf_core.toml)
@@ -115,18 +115,30 @@ after a 1 and a 1 after a 0, word 0 of port A through rf_core, 5 fF on every Q (
 | nand_margin (mV) | >= 200 | TBD | | | | | extracted | sim bounce | TBD |
 | replica_margin (ns) | >= 0.1 | TBD | | | | | extracted | sim bounce | TBD |
 | replica_margin_max (ns) | <= 0.3 | TBD | | | | | extracted | sim bounce | TBD |
-| write_flip_mc (ns) | <= 1.0 | | | | TBD | | schematic | sim write, 10 samples | TBD |
-| write_holds_mc (errors) | <= 0 | | | | TBD | | schematic | sim write, 10 samples | TBD |
+| write_flip_mc (ns) | <= 1.0 | | | | 0.109 to 0.116 | | schematic | sim write, 10 samples | met |
+| write_holds_mc (errors) | <= 0 | | | | 0 | | schematic | sim write, 10 samples | met |
 | boost_peak_mc (V) | 0.25 to 1.0 | | | 0.41 to 0.46 | | 0.41 to 0.46 | schematic | CI, commit 53f9fca, 5 samples | met |
 | clamp_limited_mc (mV) | <= 100 | | | 5 to 93 | | 5 to 93 | schematic | CI, commit 53f9fca, 5 samples | met |
-| model_nand_stage (ns) | <= 0.35 | TBD | | | | | model | sim model | TBD |
+| model_nand_stage (ns) | <= 0.35 | 0.183 | 0.333 | 0.330 | 0.250 | 0.122 | model | sim model | met |
 | rf_core DRC, LVS | clean, matched | every leaf and rf_core | | | | | layout | `signoff run signoff/rf_core.toml --only drc,lvs,goals` | met |
 | rf_core droop (mV) | <= 100 | | | | | 0.019 | extracted | sim droop (the same bench) | met |
 | rf_core.area_um2 (goal) | <= 600 | 1716.1 | | | | | layout | as DRC, LVS | **not met** |
 
 ## Energy and static current
 
-TBD
+| figure | value | netlist | run |
+|---|---|---|---|
+| read energy, one cycle, both ports reading all-zero words, write idle, tt | 6.08 pJ (limit 4.0: **not met**) | extracted | sim energy tt |
+| its shares: control, decoders, word-line drivers, replica, columns | 1.25, 0.38, 1.36, 0.53, 2.55 pJ | extracted | as above |
+| one boost (1x load, one cycle) | 0.58 (ss_hot) to 1.01 (ff_hot) pJ; 0.78 at tt | schematic | sim boost |
+| bit-line leakage of one 8-cell segment, 8 cells storing 0, RWL low, ff_hot | 255 pA (the all-sg13_lv twin: 10.1 nA) | extracted | sim leak ff_hot |
+| the same over the macro's 64 segments, ff_hot | about 16 nA | | from the line above |
+| idle current of one word-line driver's clamp reference | 1.04 (ss_hot) to 2.43 (ff_hot) uA; 2.10 at tt | schematic | sim boost (i_idle_ua) |
+| the same over the macro's 33 drivers | 34 to 80 uA | | from the line above |
+
+The clamp references set the macro's idle current; a register file should draw only leakage
+while idle (signoff/pending, budget_static_reference). The whole macro's idle supply current
+has not been simulated as one figure.
 
 ## Bounce immunity
 
@@ -134,7 +146,49 @@ TBD
 
 ## Area
 
-TBD
+The drawn segment rf_core (layout/rf_core.py; DRC clean in KLayout, LVS matched in netgen:
+`signoff run signoff/rf_core.toml --only drc,lvs,goals` on commit a2106ea) is 23.10 x 74.29 um
+= 1716.1 um2: the column (8 cells, rf_lblpre, rf_merge) 8.0 um wide and 39.4 um tall, and
+row 0's word-line driver beside it, 15.1 um wide over the full height. Drawn leaves: rf_bitcell
+8.0 x 4.0 um (32.0 um2), rf_lblpre 28.8 um2, rf_merge 30.4 um2.
+
+The macro's area is estimated as the sum of its blocks' footprints: drawn blocks at their drawn
+size, undrawn custom leaves at the drawn leaves' area per device, standard cells at their LEF
+size over a 70 % placement density. Wiring between blocks is not counted; the macro is not
+drawn.
+
+| part | count | each (um2) | um2 | basis |
+|---|---|---|---|---|
+| boosted word-line drivers (32, and the replica's half-scale one counted whole) | 33 | 1121.8 | 37,020 | rf_core's driver strip, 15.10 x 74.29 um |
+| bit cells (256, and 15 in the replica) | 271 | 32.0 | 8,672 | rf_bitcell as drawn |
+| local precharge and keeper (64, and the replica's) | 65 | 28.8 | 1,872 | rf_lblpre as drawn |
+| merge NAND (32, and the replica's) | 33 | 30.4 | 1,003 | rf_merge as drawn |
+| rf_rdout (33 x 14 devices), rf_wrdrv's drivers (16 x 6), rf_rdysense (6) | 564 devices | 6.58 | 3,711 | rf_lblpre and rf_merge: 59.2 um2 for 9 devices |
+| sg13g2 cells: three rf_dec4, rf_ctrl, the replica's gates, 16 write-data latches | 248 cells | | 4,015 | 2,810 um2 of the kit's LEF sizes / 0.7 |
+| **AROW, estimate** | | | **about 56,300** | two thirds of it the word-line drivers |
+
+The user's alternative is the kit's own 2-port SRAM. The smallest RM_IHPSG13_2P macro that
+holds 16 x 16 is RM_IHPSG13_2P_64x22_c2 (64 words x 22 bits). Its two ports each read or write,
+so two read ports and one write port take two instances written together. Figures from its
+LEF (SIZE) and from its Liberty libraries RM_IHPSG13_2P_64x22_c2_slow_1p08V_125C,
+\_typ_1p20V_25C and \_fast_1p32V_m55C (port A; 0.128 ns clock transition, 5.1 fF load; internal
+energy of A_CLK's rise). The kit holds no datasheet of that size; its 64 x 32 sibling's
+datasheet (RM_IHPSG13_2P_64x32_c2, 52,621 um2) describes the family.
+
+| figure | slow, 1.08 V, 125 C | typ, 1.20 V, 25 C | fast, 1.32 V, -55 C |
+|---|---|---|---|
+| area, one instance (LEF: 526.03 x 74.87 um) | 39,384 um2 | | |
+| area, two instances for 2 read + 1 write ports | 78,768 um2 | | |
+| A_CLK to A_DOUT, rise / fall (ns) | 5.163 / 5.048 | 3.065 / 3.003 | 1.884 / 1.849 |
+| energy of one read, one port (pJ) | 12.13 | 14.52 | 17.65 |
+| energy of one write, one port (pJ) | 15.51 | 18.95 | 23.77 |
+| leakage, one instance (nW) | 163.8 | 27.4 | 77.6 |
+| minimum clock pulse width (ns) | 0.40 | 0.21 | 0.12 |
+
+Against it AROW reads in 2.92 ns at ss_hot (1.08 V, 110 C) and 1.73 ns at tt, both ports
+together for 6.08 pJ at tt against two reads' 29.0 pJ, in about 56,300 um2 against 78,768;
+its idle current (34 to 80 uA) is far above the SRAM's leakage. The corners are not the same
+(the kit's libraries are at 125 C and -55 C).
 
 ## Stability
 
@@ -146,7 +200,7 @@ and is judged by the boost rows. No stability or start-up figure applies.
 
 | item | figure | pending key |
 |---|---|---|
-| read energy | TBD_E pJ at tt against 4.0 | arow:spec:read_energy |
+| read energy | 6.08 pJ at tt against 4.0 | arow:spec:read_energy |
 | replica margin | TBD | arow:spec:replica_margin, replica_margin_max |
 | drawn segment area | 1716.1 um2 against the 600 planned | rf_core:goals:rf_core.area_um2 |
 | twin delay ratio (stretch) | TBD against 1.15 | stretch_twin_delay_ratio |
