@@ -54,7 +54,7 @@ def boost(out, dat):
         ax.plot(t, col[node], label=label, lw=1.1)
     vdd = col["v(vdd)"][0]
     ax.axhline(vdd, color="k", lw=0.6, ls=":")
-    ax.set_xlim(0, 7.0)
+    ax.set_xlim(0.4, 2.4)
     ax.set_xlabel("time (ns)")
     ax.set_ylabel("V")
     ax.set_title("Boosted word line at three loads, tt (boost bench)")
@@ -84,15 +84,17 @@ def droop(out, dat):
     names, col = ab.read_wrdata(dat)
     t = [x * 1e9 for x in col[names[0]]]
     vdd = col["v(vdd)"][0]
-    i0 = next(i for i, x in enumerate(t) if x >= 2.1)
-    v0 = col["v(lbla)"][i0]
-    f, ax = fig()
-    ax.plot([x for x in t[i0:]], [(v0 - v) * 1e3 for v in col["v(lbla)"][i0:]],
-            label="LBLA droop below its level at release", lw=1.2)
-    ax.set_xlabel("time (ns)")
-    ax.set_ylabel("mV")
-    ax.set_title("LBL droop, ff_hot, 8 cells storing 0, RWL low (droop bench)")
-    ax.legend(fontsize=7)
+    idx = [i for i, x in enumerate(t) if x >= 1.5]
+    f, (ax, az) = plt.subplots(1, 2, figsize=(7.0, 3.0), dpi=90)
+    ax.plot([t[i] for i in idx], [(col["v(lbla)"][i] - vdd) * 1e3 for i in idx], lw=1.2)
+    ax.set_title("LBLA - VDD (mV), release at 2 ns", fontsize=9)
+    late = [i for i in idx if t[i] >= 10.0]
+    az.plot([t[i] for i in late], [(col["v(lbla)"][i] - vdd) * 1e6 for i in late], lw=1.2)
+    az.set_title("the same, 10 to 22 ns (uV)", fontsize=9)
+    for a in (ax, az):
+        a.set_xlabel("time (ns)")
+        a.grid(alpha=0.3)
+    f.suptitle("LBL droop, ff_hot, 8 cells storing 0, RWL low (droop bench)", fontsize=10)
     save(f, out)
 
 

@@ -68,7 +68,10 @@ switch together (word 0, enable off, data 0 against word 15, enable on, data 1).
 | hold after CLK rise | RAA, REA | 0.035 | 0.043 | 0.027 | ns, min |
 | hold after CLK rise | RAB, REB | 0.035 | 0.043 | 0.027 | ns, min |
 
-Run: `make timing` on commit 5404166 (build/timing/timing.md). The macro benches change their
+Run: `make timing` on commit 5404166 (build/timing/timing.md). The setup is set by the push-out
+of the decoder output, not by the latch: at tt, data 0.10 ns before CLK is still latched
+right with no glitch, but its decoder output rises 0.13 ns later than with data 0.26 ns
+before CLK (one run of the same deck), which adds to t_access. The macro benches change their
 inputs at CLK rise + 0.10 ns and 0.1 ns after CLK falls (readpath, checker), inside these
 windows.
 
@@ -209,4 +212,36 @@ and is judged by the boost rows. No stability or start-up figure applies.
 
 ## Curves
 
-TBD
+Made by `make datasheet-plots` (doc/plot_datasheet.py, doc/plot_read.py, doc/plot_wave.py,
+layout/plot_layout.py) from the runs named above; the boost and droop waveforms come from a
+second run of the deck that `signoff sim` ran, with a wrdata line added (doc/plot_wave.py).
+
+![boosted word line at three loads](plots/boost.png)
+
+*The boosted word line at 0.5x, 1x and 2x the design load, tt (boost bench, schematic): the
+clamp sets the peak, 0.40 to 0.46 V over VDD, whatever the load.*
+
+![one read at ss_cold](plots/read_ss_cold.png)
+
+*One read of word 0 on port A at ss_cold, rf_core extracted (readpath bench): the word line
+passes VDD + 0.9 dV 0.15 ns before the local bit-line reaches the NAND trip.*
+
+![read access over the corners](plots/read_access.png)
+
+*Read access at the five corners, rf_core extracted (readpath bench), against the 4.0 ns
+limit.*
+
+![LBL droop](plots/droop.png)
+
+*Local bit-line over the 20 ns evaluate window at ff_hot, eight unselected cells storing 0,
+rf_core extracted (droop bench): the precharge's release kicks it 36 mV above VDD; the keeper
+brings it back and holds it 0.019 mV below VDD.*
+
+![NAND margin histogram](plots/nand_margin.png)
+
+*NAND noise margin under rail bounce over the bounce bench's mismatch samples (3 a corner),
+rf_core extracted, against the 200 mV of the project's row nand_margin.*
+
+![rf_core as drawn](plots/rf_core_layout.png)
+
+*rf_core as drawn by layout/rf_core.py: the column at left, row 0's word-line driver beside it.*
