@@ -109,6 +109,8 @@ timing:
 
 # The datasheet's curves: each bench runs once a corner into build/signoff/ds_BENCH_CORNER
 # (skipped when that run's values.csv is there), the plots go to build/plots, then to doc/plots.
+# A missed row makes signoff sim exit non-zero; the curves are drawn all the same, and a plot
+# fails if its run left no figures or waveform.
 DS := build/signoff/ds
 DS_SIM = signoff sim $(CONFIG) $(1) --corner $(2) -j 1 --out $(DS)_$(1)_$(2) $(3)
 DS_BOUNCE_SAMPLES ?= 3
