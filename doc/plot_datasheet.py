@@ -112,7 +112,7 @@ def nand(out, csvs):
     ax.set_xlabel("NAND noise margin (mV)")
     ax.set_ylabel("mismatch samples")
     ax.set_title("NAND margin under rail bounce (bounce bench)")
-    ax.legend(fontsize=7)
+    ax.legend(fontsize=7, loc="upper left")
     save(f, out)
 
 

@@ -28,7 +28,9 @@ commit 53f9fca, as recorded in the README; figures of the whole-macro checker co
 there (15 minutes a corner), so they predate the word-line driver's re-sizing (commit f85747e).
 Netlist: **extracted** is rf_core's extraction inside the schematic levels above it;
 **schematic** is the hand-written netlists alone; **model** is the Python read-path model
-(model/), which characterises rf_core's extraction.
+(model/), which characterises rf_core's extraction. `signoff sim` marks every one of these runs
+"on the schematic", since the levels above rf_core are schematics; the rf_core in each run's
+cells.spice is its extraction (devices and 731 wiring capacitors).
 
 ## Pins
 
@@ -105,7 +107,7 @@ after a 1 and a 1 after a 0, word 0 of port A through rf_core, 5 fF on every Q (
 | model_delay (%) | <= 15 | 1.21 | 0.61 | 1.74 | 1.91 | 0.43 | model | sim model | met |
 | checkerboard (errors) | <= 0 | 0 | 0 | 0 | 0 | 0 | extracted | CI, commit 53f9fca | met |
 | hv_on_boost (devices) | <= 0 | 0 | | | | | schematic | sim hvcheck | met |
-| twin_delay_ratio (stretch) | <= 1.15 | TBD | | | | | extracted (the twin: schematic) | sim twin | not met, gates nothing |
+| twin_delay_ratio (stretch) | <= 1.15 | 2.46 | 2.47 | 2.39 | 2.39 | 2.55 | extracted (the twin: schematic) | sim twin | not met, gates nothing |
 | false_read_rate (stretch) | <= 1e-6 | 1.1e-228 | 1.7e-166 | 5.6e-166 | 4.4e-146 | < 1e-300 | model | sim model | met |
 | selftest_bench, _reset, _routed, _slack_slow, _slack_fast | | | | | | | | | not built (signoff/pending) |
 
@@ -206,7 +208,7 @@ and is judged by the boost rows. No stability or start-up figure applies.
 | read energy | 6.08 pJ at tt against 4.0 | arow:spec:read_energy |
 | replica margin | TBD | arow:spec:replica_margin, replica_margin_max |
 | drawn segment area | 1716.1 um2 against the 600 planned | rf_core:goals:rf_core.area_um2 |
-| twin delay ratio (stretch) | TBD against 1.15 | stretch_twin_delay_ratio |
+| twin delay ratio (stretch) | 2.39 to 2.55 against 1.15 | stretch_twin_delay_ratio |
 | self-test engine | not built | march_cminus_engine, arow:spec:selftest_* |
 | budgets | static reference current, boost energy, clamp level, unclamped margin, X restore, stage times, CI minutes | budget_* |
 
