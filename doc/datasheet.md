@@ -4,8 +4,8 @@ AROW is a 16-word x 16-bit register-file macro for IHP SG13G2: one write port, t
 (A, B), one clock, one supply. Reads are domino local bit-lines on 10T cells whose sg13_hv
 read-select is driven by a self-limiting bootstrapped word line; a static NAND merges the two
 8-cell local bit-lines of a column onto a short global bit-line, and a latch opened by a
-replica of the read path holds each port's word. Every figure here is from a transistor-level
-simulation in ngspice on the kit's models; none is measured silicon.
+replica of the read path holds each port's word. Every figure of AROW here is from a transistor-level
+simulation in ngspice on the kit's models or from its drawing; none is measured silicon.
 
 | item | value |
 |---|---|
@@ -15,7 +15,7 @@ simulation in ngspice on the kit's models; none is measured silicon.
 | read access, worst corner | 2.92 ns (ss_hot), limit 4.0 ns |
 | read energy, both ports, tt | 6.08 pJ a cycle, limit 4.0 pJ: **not met** |
 | drawn segment (8 cells, one port's precharge and merge, one driver) | 1716.1 um2 |
-| macro, estimated from the drawn segment | about 56,000 um2 |
+| macro, estimated from the drawn segment | about 56,300 um2 |
 
 ## Sources of the figures
 
@@ -73,9 +73,9 @@ switch together (word 0, enable off, data 0 against word 15, enable on, data 1).
 Run: `make timing` on commit 5404166 (build/timing/timing.md). The setup is set by the push-out
 of the decoder output, not by the latch: at tt, data 0.10 ns before CLK is still latched
 right with no glitch, but its decoder output rises 0.13 ns later than with data 0.26 ns
-before CLK (one run of the same deck), which adds to t_access. The macro benches change their
-inputs at CLK rise + 0.10 ns and 0.1 ns after CLK falls (readpath, checker), inside these
-windows.
+before CLK (one run of the same deck), which adds to t_access. The macro benches (readpath,
+checker) disturb every input 0.10 ns after CLK rises, beyond these holds, and set the next
+cycle's inputs 0.1 ns after CLK falls, 2.4 ns before the next rise.
 
 | parameter | value | where it comes from |
 |---|---|---|
@@ -100,9 +100,9 @@ after a 1 and a 1 after a 0, word 0 of port A through rf_core, 5 fF on every Q (
 | clamp_limited (mV) | <= 100 | 60.6 | 70.5 | 83.1 | 70.7 | 38.0 | schematic | sim boost | met |
 | leakage_ratio | >= 20 | | | | | 39.6 | extracted (the twin: schematic) | sim leak | met |
 | droop (mV) | <= 100 | | | | | 0.019 | extracted | sim droop | met |
-| no_false_read | <= 0 | TBD | | | | | extracted | sim bounce, 3 samples a corner | TBD |
-| bounce_peak (mV) | >= 150 | TBD | | | | | extracted | sim bounce | TBD |
-| bounce_edge (ps) | <= 100 | TBD | | | | | extracted | sim bounce | TBD |
+| no_false_read | <= 0 | 0 | 0 | 0 | 0 | 0 | extracted | sim bounce, 3 samples a corner | met |
+| bounce_peak (mV) | >= 150 | 195 | 203 | 207 | 193 to 197 | 188 to 189 | extracted | sim bounce | met |
+| bounce_edge (ps) | <= 100 | 41 to 44 | 45 to 47 | 49 to 54 | 38 to 43 | 26 to 29 | extracted | sim bounce | met |
 | read_energy (pJ) | <= 4.0 | 6.08 | | | | | extracted | sim energy | **not met** |
 | model_delay (%) | <= 15 | 1.21 | 0.61 | 1.74 | 1.91 | 0.43 | model | sim model | met |
 | checkerboard (errors) | <= 0 | 0 | 0 | 0 | 0 | 0 | extracted | CI, commit 53f9fca | met |
@@ -117,13 +117,13 @@ after a 1 and a 1 after a 0, word 0 of port A through rf_core, 5 fF on every Q (
 |---|---|---|---|---|---|---|---|---|---|
 | boost_lead (ns) | >= 0 | 0.102 | 0.269 | 0.147 | 0.213 | 0.086 | extracted | sim readpath | met |
 | pchlb_lead (ns) | >= 0.31 | | 0.727 | 0.784 | | | extracted | sim readpath | met |
-| nand_margin (mV) | >= 200 | TBD | | | | | extracted | sim bounce | TBD |
-| replica_margin (ns) | >= 0.1 | TBD | | | | | extracted | sim bounce | TBD |
-| replica_margin_max (ns) | <= 0.3 | TBD | | | | | extracted | sim bounce | TBD |
+| nand_margin (mV) | >= 200 | 544 to 589 | 489 to 533 | 539 to 577 | 438 to 484 | 572 to 614 | extracted | sim bounce | met |
+| replica_margin (ns) | >= 0.1 | 0.114 to 0.137 | 0.176 to 0.255 | 0.386 to 0.455 | 0.154 to 0.210 | 0.103 to 0.149 | extracted | sim bounce | met in these 15 samples (CI: 0.098 in one of 50) |
+| replica_margin_max (ns) | <= 0.3 | 0.117 to 0.140 | 0.187 to 0.269 | **0.405 to 0.469** | 0.159 to 0.213 | 0.105 to 0.154 | extracted | sim bounce | **not met** at ss_cold |
 | write_flip_mc (ns) | <= 1.0 | | | | 0.109 to 0.116 | | schematic | sim write, 10 samples | met |
 | write_holds_mc (errors) | <= 0 | | | | 0 | | schematic | sim write, 10 samples | met |
-| boost_peak_mc (V) | 0.25 to 1.0 | | | 0.41 to 0.46 | | 0.41 to 0.46 | schematic | CI, commit 53f9fca, 5 samples | met |
-| clamp_limited_mc (mV) | <= 100 | | | 5 to 93 | | 5 to 93 | schematic | CI, commit 53f9fca, 5 samples | met |
+| boost_peak_mc (V) | 0.25 to 1.0 | | | 0.41 to 0.46 | | (with ss_cold) | schematic | CI, commit 53f9fca, 5 samples | met |
+| clamp_limited_mc (mV) | <= 100 | | | 5 to 93 | | (with ss_cold) | schematic | CI, commit 53f9fca, 5 samples | met |
 | model_nand_stage (ns) | <= 0.35 | 0.183 | 0.333 | 0.330 | 0.250 | 0.122 | model | sim model | met |
 | rf_core DRC, LVS | clean, matched | every leaf and rf_core | | | | | layout | `signoff run signoff/rf_core.toml --only drc,lvs,goals` | met |
 | rf_core droop (mV) | <= 100 | | | | | 0.019 | extracted | sim droop (the same bench) | met |
@@ -147,7 +147,23 @@ has not been simulated as one figure.
 
 ## Bounce immunity
 
-TBD
+The bounce bench holds one column (rf_core extracted, its precharge, merge, output latch,
+control, decoder, drivers and replica) on rails shared with an sg13g2_stdcell aggressor whose
+size the run calibrates so that the weaker rail bounces 150 to 200 mV; it reads an all-ones word
+whose other cells store zeros and a wholly unselected segment, with and without bounce, with
+mismatch in every device (fixed seeds). Sim bounce, 3 samples a corner (15 in all).
+
+| figure | value | limit |
+|---|---|---|
+| false reads | 0 in 15 samples | 0 |
+| rail bounce, weaker rail | 188 to 208 mV | >= 150 |
+| rail bounce, stronger rail | 211 to 240 mV | (budget 150 to 200: budget_bounce_window) |
+| slower 10-90 % edge | 26 to 54 ps | <= 100 |
+| NAND noise margin (lowest one-read LBL above the local VSS, less the NAND trip) | 438 (sf_hot) to 614 (ff_hot) mV | >= 200 |
+| model: false-read probability under that bounce | 4.4e-146 (sf_hot) and below | <= 1e-6 |
+| model: long Monte Carlo, 1e8 samples a corner | no false read; lowest margin 307 mV (sf_hot) | AROW read-path model, Long Monte Carlo (`make model-mc`; not re-run here) |
+
+The histogram of the NAND margin over the 15 samples is under Curves.
 
 ## Area
 
@@ -175,9 +191,9 @@ drawn.
 The user's alternative is the kit's own 2-port SRAM. The smallest RM_IHPSG13_2P macro that
 holds 16 x 16 is RM_IHPSG13_2P_64x22_c2 (64 words x 22 bits). Its two ports each read or write,
 so two read ports and one write port take two instances written together. Figures from its
-LEF (SIZE) and from its Liberty libraries RM_IHPSG13_2P_64x22_c2_slow_1p08V_125C,
-\_typ_1p20V_25C and \_fast_1p32V_m55C (port A; 0.128 ns clock transition, 5.1 fF load; internal
-energy of A_CLK's rise). The kit holds no datasheet of that size; its 64 x 32 sibling's
+LEF (SIZE) and from its Liberty libraries `RM_IHPSG13_2P_64x22_c2_slow_1p08V_125C`,
+`..._typ_1p20V_25C` and `..._fast_1p32V_m55C` (port A; 0.128 ns clock transition, 5.1 fF load;
+read and write energy: A_CLK's internal energy with the port enabled). The kit holds no datasheet of that size; its 64 x 32 sibling's
 datasheet (RM_IHPSG13_2P_64x32_c2, 52,621 um2) describes the family.
 
 | figure | slow, 1.08 V, 125 C | typ, 1.20 V, 25 C | fast, 1.32 V, -55 C |
@@ -197,16 +213,18 @@ its idle current (34 to 80 uA) is far above the SRAM's leakage. The corners are 
 
 ## Stability
 
-AROW holds no feedback amplifier and no self-biased block: its loops are the bit cell's and the
-latches' positive-feedback storage and the word-line driver's clamp, which acts once a cycle
-and is judged by the boost rows. No stability or start-up figure applies.
+AROW holds no feedback amplifier and no self-biased block, so no stability or start-up figure
+applies. Its only loops are the positive-feedback storage of the bit cells and latches and
+the word-line driver's clamp, a one-shot that stops the injection through a latch once a
+cycle (judged by boost_peak and clamp_limited); the clamp's reference is a diode on a static
+sink, with one operating point.
 
 ## Unmet
 
 | item | figure | pending key |
 |---|---|---|
 | read energy | 6.08 pJ at tt against 4.0 | arow:spec:read_energy |
-| replica margin | TBD | arow:spec:replica_margin, replica_margin_max |
+| replica margin | DONE follows GBL by up to 0.469 ns at ss_cold against 0.3 (3 samples; CI: 0.098 ns at tt in one of 50 samples against at least 0.1) | arow:spec:replica_margin, arow:spec:replica_margin_max |
 | drawn segment area | 1716.1 um2 against the 600 planned | rf_core:goals:rf_core.area_um2 |
 | twin delay ratio (stretch) | 2.39 to 2.55 against 1.15 | stretch_twin_delay_ratio |
 | self-test engine | not built | march_cminus_engine, arow:spec:selftest_* |
@@ -246,4 +264,5 @@ rf_core extracted, against the 200 mV of the project's row nand_margin.*
 
 ![rf_core as drawn](plots/rf_core_layout.png)
 
-*rf_core as drawn by layout/rf_core.py: the column at left, row 0's word-line driver beside it.*
+*rf_core as drawn by layout/rf_core.py, 23.10 x 74.29 um: the eight-cell column along the
+left edge, row 0's word-line driver to its right, CB the large square at the lower right.*
