@@ -210,3 +210,10 @@ copy of it) unless named otherwise.
     edge stretches the static NAND's stage instead, from 0.33 to 0.40 ns against its 0.35 ns
     budget, so the project's row is on that stage (model_nand_stage) and the planted fault
     long_read_select fails it at ss_hot and ss_cold.
+
+## Datasheet
+
+45. **`make timing` could pass with its bisection failed.** Its first recipe piped the script
+    through `tee`, so the recipe's status was tee's: an ngspice failure or an end point that
+    did not pass would have left a stale table and a passing make. Fix: no pipe; the script
+    writes build/timing/timing.md itself and exits non-zero on any failure.
