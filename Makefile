@@ -113,7 +113,7 @@ timing:
 # fails if its run left no figures or waveform.
 DS := build/signoff/ds
 DS_SIM = signoff sim $(CONFIG) $(1) --corner $(2) -j 1 --out $(DS)_$(1)_$(2) $(3)
-DS_BOUNCE_SAMPLES ?= 3
+DS_BOUNCE_SAMPLES ?= 5
 $(DS)_readpath_%/spec/values.csv: | layout
 	-$(call DS_SIM,readpath,$*)
 $(DS)_boost_%/spec/values.csv:
