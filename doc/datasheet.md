@@ -22,7 +22,7 @@ simulation in ngspice on the kit's models or from its drawing; none is measured 
 All simulations are of the design at commit a2106ea (the commits after it add this datasheet,
 its plots and their scripts, and change no circuit). "sim" is
 `signoff sim signoff/arow.toml BENCH --corner C -j 1 --out build/signoff/ds_BENCH_C` on that
-design (bounce with `--samples 3`, boost with `--samples 0`), and each figure is read from that
+design (bounce with `--samples 5`, boost with `--samples 0`), and each figure is read from that
 run's `spec/values.csv` or its log. "CI" is the sign-off run of `.ci/run` on a clean clone of
 commit 53f9fca, as recorded in the README; figures of the whole-macro checker come only from
 there (15 minutes a corner), so they predate the word-line driver's re-sizing (commit f85747e).
@@ -100,9 +100,9 @@ after a 1 and a 1 after a 0, word 0 of port A through rf_core, 5 fF on every Q (
 | clamp_limited (mV) | <= 100 | 60.6 | 70.5 | 83.1 | 70.7 | 38.0 | schematic | sim boost | met |
 | leakage_ratio | >= 20 | | | | | 39.6 | extracted (the twin: schematic) | sim leak | met |
 | droop (mV) | <= 100 | | | | | 0.019 | extracted | sim droop | met |
-| no_false_read | <= 0 | 0 | 0 | 0 | 0 | 0 | extracted | sim bounce, 3 samples a corner | met |
-| bounce_peak (mV) | >= 150 | 195 | 203 | 207 | 193 to 197 | 188 to 189 | extracted | sim bounce | met |
-| bounce_edge (ps) | <= 100 | 41 to 44 | 45 to 47 | 49 to 54 | 38 to 43 | 26 to 29 | extracted | sim bounce | met |
+| no_false_read | <= 0 | 0 | 0 | 0 | 0 | 0 | extracted | sim bounce, 5 samples a corner | met |
+| bounce_peak (mV) | >= 150 | 195 | 202 to 203 | 207 to 208 | 193 to 197 | 188 to 189 | extracted | sim bounce | met |
+| bounce_edge (ps) | <= 100 | 41 to 44 | 45 to 47 | 48 to 54 | 38 to 44 | 23 to 29 | extracted | sim bounce | met |
 | read_energy (pJ) | <= 4.0 | 6.08 | | | | | extracted | sim energy | **not met** |
 | model_delay (%) | <= 15 | 1.21 | 0.61 | 1.74 | 1.91 | 0.43 | model | sim model | met |
 | checkerboard (errors) | <= 0 | 0 | 0 | 0 | 0 | 0 | extracted | CI, commit 53f9fca | met |
@@ -118,8 +118,8 @@ after a 1 and a 1 after a 0, word 0 of port A through rf_core, 5 fF on every Q (
 | boost_lead (ns) | >= 0 | 0.102 | 0.269 | 0.147 | 0.213 | 0.086 | extracted | sim readpath | met |
 | pchlb_lead (ns) | >= 0.31 | | 0.727 | 0.784 | | | extracted | sim readpath | met |
 | nand_margin (mV) | >= 200 | 544 to 589 | 489 to 533 | 539 to 577 | 438 to 484 | 572 to 614 | extracted | sim bounce | met |
-| replica_margin (ns) | >= 0.1 | 0.114 to 0.137 | 0.176 to 0.255 | 0.386 to 0.455 | 0.154 to 0.210 | 0.103 to 0.149 | extracted | sim bounce | met in these 15 samples (CI: 0.098 in one of 50) |
-| replica_margin_max (ns) | <= 0.3 | 0.117 to 0.140 | 0.187 to 0.269 | **0.405 to 0.469** | 0.159 to 0.213 | 0.105 to 0.154 | extracted | sim bounce | **not met** at ss_cold |
+| replica_margin (ns) | >= 0.1 | 0.114 to 0.137 | 0.176 to 0.255 | 0.348 to 0.455 | 0.154 to 0.294 | 0.103 to 0.149 | extracted | sim bounce | met in these 25 samples (CI: 0.098 in one of 50) |
+| replica_margin_max (ns) | <= 0.3 | 0.117 to 0.140 | 0.187 to 0.269 | **0.405 to 0.469** | 0.159 to **0.303** | 0.105 to 0.154 | extracted | sim bounce | **not met**: 5 of 5 samples at ss_cold, 1 of 5 at sf_hot |
 | write_flip_mc (ns) | <= 1.0 | | | | 0.109 to 0.116 | | schematic | sim write, 10 samples | met |
 | write_holds_mc (errors) | <= 0 | | | | 0 | | schematic | sim write, 10 samples | met |
 | boost_peak_mc (V) | 0.25 to 1.0 | | | 0.41 to 0.46 | | (with ss_cold) | schematic | CI, commit 53f9fca, 5 samples | met |
@@ -151,19 +151,19 @@ The bounce bench holds one column (rf_core extracted, its precharge, merge, outp
 control, decoder, drivers and replica) on rails shared with an sg13g2_stdcell aggressor whose
 size the run calibrates so that the weaker rail bounces 150 to 200 mV; it reads an all-ones word
 whose other cells store zeros and a wholly unselected segment, with and without bounce, with
-mismatch in every device (fixed seeds). Sim bounce, 3 samples a corner (15 in all).
+mismatch in every device (fixed seeds). Sim bounce, 5 samples a corner (25 in all).
 
 | figure | value | limit |
 |---|---|---|
-| false reads | 0 in 15 samples | 0 |
+| false reads | 0 in 25 samples | 0 |
 | rail bounce, weaker rail | 188 to 208 mV | >= 150 |
-| rail bounce, stronger rail | 211 to 240 mV | (budget 150 to 200: budget_bounce_window) |
-| slower 10-90 % edge | 26 to 54 ps | <= 100 |
+| rail bounce, stronger rail | 211 to 241 mV | (budget 150 to 200: budget_bounce_window) |
+| slower 10-90 % edge | 23 to 54 ps | <= 100 |
 | NAND noise margin (lowest one-read LBL above the local VSS, less the NAND trip) | 438 (sf_hot) to 614 (ff_hot) mV | >= 200 |
 | model: false-read probability under that bounce | 4.4e-146 (sf_hot) and below | <= 1e-6 |
 | model: long Monte Carlo, 1e8 samples a corner | no false read; lowest margin 307 mV (sf_hot) | AROW read-path model, Long Monte Carlo (`make model-mc`; not re-run here) |
 
-The histogram of the NAND margin over the 15 samples is under Curves.
+The histogram of the NAND margin over the 25 samples is under Curves.
 
 ## Area
 
@@ -224,7 +224,7 @@ sink, with one operating point.
 | item | figure | pending key |
 |---|---|---|
 | read energy | 6.08 pJ at tt against 4.0 | arow:spec:read_energy |
-| replica margin | DONE follows GBL by up to 0.469 ns at ss_cold against 0.3 (3 samples; CI: 0.098 ns at tt in one of 50 samples against at least 0.1) | arow:spec:replica_margin, arow:spec:replica_margin_max |
+| replica margin | DONE follows GBL by 0.405 to 0.469 ns at ss_cold (5 of 5 samples) and up to 0.303 ns at sf_hot (1 of 5), against at most 0.3; CI: 0.098 ns at tt in one of 50 samples, against at least 0.1 | arow:spec:replica_margin, arow:spec:replica_margin_max |
 | drawn segment area | 1716.1 um2 against the 600 planned | rf_core:goals:rf_core.area_um2 |
 | twin delay ratio (stretch) | 2.39 to 2.55 against 1.15 | stretch_twin_delay_ratio |
 | self-test engine | not built | march_cminus_engine, arow:spec:selftest_* |
@@ -232,7 +232,7 @@ sink, with one operating point.
 
 ## Curves
 
-Made by `make datasheet-plots` (doc/plot_datasheet.py, doc/plot_read.py, doc/plot_wave.py,
+Made by `make datasheet-plots` on commit 8fbf865 (doc/plot_datasheet.py, doc/plot_read.py, doc/plot_wave.py,
 layout/plot_layout.py) from the runs named above; the boost and droop waveforms come from a
 second run of the deck that `signoff sim` ran, with a wrdata line added (doc/plot_wave.py).
 
@@ -259,7 +259,7 @@ brings it back and holds it 0.019 mV below VDD.*
 
 ![NAND margin histogram](plots/nand_margin.png)
 
-*NAND noise margin under rail bounce over the bounce bench's mismatch samples (3 a corner),
+*NAND noise margin under rail bounce over the bounce bench's mismatch samples (5 a corner),
 rf_core extracted, against the 200 mV of the project's row nand_margin.*
 
 ![rf_core as drawn](plots/rf_core_layout.png)
