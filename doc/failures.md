@@ -265,3 +265,9 @@ copy of it) unless named otherwise.
     density violations went to 0, the fill taking about 5 s. The first flow run with it still
     counted 15: ORFS's drc target streams the GDS again from the DEF (its merge step depends on a
     phony target), so the flow now calls it with `-o 6_final.gds` and checks the file's sum.
+## Datasheet
+
+55. **`make timing` could pass with its bisection failed.** Its first recipe piped the script
+    through `tee`, so the recipe's status was tee's: an ngspice failure or an end point that
+    did not pass would have left a stale table and a passing make. Fix: no pipe; the script
+    writes build/timing/timing.md itself and exits non-zero on any failure.
