@@ -109,7 +109,11 @@ after a 1 and a 1 after a 0, word 0 of port A through rf_core, 5 fF on every Q (
 | hv_on_boost (devices) | <= 0 | 0 | | | | | schematic | sim hvcheck | met |
 | twin_delay_ratio (stretch) | <= 1.15 | 2.46 | 2.47 | 2.39 | 2.39 | 2.55 | extracted (the twin: schematic) | sim twin | not met, gates nothing |
 | false_read_rate (stretch) | <= 1e-6 | 1.1e-228 | 1.7e-166 | 5.6e-166 | 4.4e-146 | < 1e-300 | model | sim model | met |
-| selftest_bench, _reset, _routed, _slack_slow, _slack_fast | | | | | | | | | not built (signoff/pending) |
+| selftest_bench (mismatches) | <= 0 | 0 of 19 cases | | | | | logic (Icarus) | sim selftest | met |
+| selftest_reset (unknown output bits) | <= 0 | 0 of 55 | | | | | logic (Icarus) | sim selftest | met |
+| selftest_routed (violations) | <= 0 | 0 | | | | | routed engine (OpenROAD, KLayout) | sim flow | met |
+| selftest_slack_slow (ns) | >= 0 | 0.319 (slow Liberty, 1.08 V, 125 C) | | | | | routed engine | sim flow | met |
+| selftest_slack_fast (ns) | >= 0 | 0.124 (fast Liberty, 1.32 V, -40 C) | | | | | routed engine | sim flow | met |
 
 ## Rows of the project (signoff/arow.toml) and of the drawn segment (signoff/rf_core.toml)
 
@@ -211,6 +215,16 @@ together for 6.08 pJ at tt against two reads' 29.0 pJ, in about 56,300 um2 again
 its idle current (34 to 80 uA) is far above the SRAM's leakage. The corners are not the same
 (the kit's libraries are at 125 C and -55 C).
 
+## Self-test
+
+The March C- engine rtl/arow_bist.sv (AROW self-test engine: ports, March elements, bench,
+flow) drives the write port and both read ports at the macro's minimum period and reports
+done, fail, the failing address and port. The self-test rows above stand at one corner: the
+bench is logic simulation, and the flow times the slow and fast Liberty in one run (`signoff
+sim signoff/arow.toml selftest` and `... flow`; the routed engine is 351 cells in 156 x 156 um
+with density fill). `make cosim` ran the engine against the transistor macro at tt over words
+0 to 3: done, no fail (AROW self-test engine, Co-simulation).
+
 ## Stability
 
 AROW holds no feedback amplifier and no self-biased block, so no stability or start-up figure
@@ -227,7 +241,6 @@ sink, with one operating point.
 | replica margin | DONE follows GBL by 0.405 to 0.469 ns at ss_cold (5 of 5 samples) and up to 0.303 ns at sf_hot (1 of 5), against at most 0.3; CI: 0.098 ns at tt in one of 50 samples, against at least 0.1 | arow:spec:replica_margin, arow:spec:replica_margin_max |
 | drawn segment area | 1716.1 um2 against the 600 planned | rf_core:goals:rf_core.area_um2 |
 | twin delay ratio (stretch) | 2.39 to 2.55 against 1.15 | stretch_twin_delay_ratio |
-| self-test engine | not built | march_cminus_engine, arow:spec:selftest_* |
 | budgets | static reference current, boost energy, clamp level, unclamped margin, X restore, stage times, CI minutes | budget_* |
 
 ## Curves

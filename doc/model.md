@@ -112,9 +112,11 @@ the long runs below count no false read in 10^8 samples, which alone bounds the 
 
 ## Figures
 
-Runs of the committed design, rf_core extracted: `signoff sim signoff/arow.toml model --corner C
--j 1` for each corner C (the five runs of `make model-mc`; 200,000 samples with seed 1 in
-each). Times are from RS at VDD/2.
+Runs of the design at commit f642bfc, rf_core extracted, with the word-line driver as it was
+before it was sized for its drawn wiring: `signoff sim signoff/arow.toml model --corner C -j 1`
+for each corner C (the five runs of `make model-mc`; 200,000 samples with seed 1 in each).
+Times are from RS at VDD/2. The figures of the committed design are in AROW, Results (its CI
+run) and the AROW datasheet.
 
 | figure | tt | ss_hot | ss_cold | sf_hot | ff_hot |
 |---|---|---|---|---|---|
@@ -157,7 +159,7 @@ about 37 mV above VDD, lifted by the precharge's release; the model starts at VD
 
 ## Long Monte Carlo
 
-`make model-mc` (MC_SAMPLES = 1e8, MC_SEED = 1): the bench at the five corners, then
+`make model-mc` (MC_SAMPLES = 1e8, MC_SEED = 1) on the design at commit f642bfc: the bench at the five corners, then
 `model/mc.py` on each corner's inputs. 5 min 47 s of wall time in all.
 
 | corner | samples | seed | false reads counted | count bound (95 %) | conditional estimate | its relative SE | nominal margin (mV) | lowest margin (mV) | sigma of the trip (mV) |
