@@ -61,7 +61,7 @@ sim          ``signoff sim signoff/arow.toml BENCH --corner C`` on the design as
      - medium
      - readpath simulates the whole macro with back-to-back reads
      - readpath
-     - met: readpath reads back to back on the whole macro (CI)
+     - met: readpath reads back to back on the macro with equivalent columns, which carry the whole macro's loads on every shared net (CI)
    * - R7
      - the bounce is not the same disturbance at every corner
      - medium

@@ -24,8 +24,8 @@ its plots and their scripts, and change no circuit). "sim" is
 `signoff sim signoff/arow.toml BENCH --corner C -j 1 --out build/signoff/ds_BENCH_C` on that
 design (bounce with `--samples 5`, boost with `--samples 0`), and each figure is read from that
 run's `spec/values.csv` or its log. "CI" is the sign-off run of `.ci/run` on a clean clone of
-commit 53f9fca, as recorded in the README; figures of the whole-macro checker come only from
-there (15 minutes a corner), so they predate the word-line driver's re-sizing (commit f85747e).
+commit CICOMMIT (AROW, Results), whose circuits are those of commit a2106ea: the checker and the
+mismatch rows of the boost come from it, and the self-test rows (logic and flow, no corner).
 Netlist: **extracted** is rf_core's extraction inside the schematic levels above it;
 **schematic** is the hand-written netlists alone; **model** is the Python read-path model
 (model/), which characterises rf_core's extraction. `signoff sim` marks every one of these runs
@@ -105,15 +105,15 @@ after a 1 and a 1 after a 0, word 0 of port A through rf_core, 5 fF on every Q (
 | bounce_edge (ps) | <= 100 | 41 to 44 | 45 to 47 | 48 to 54 | 38 to 44 | 23 to 29 | extracted | sim bounce | met |
 | read_energy (pJ) | <= 4.0 | 6.08 | | | | | extracted | sim energy | **not met** |
 | model_delay (%) | <= 15 | 1.21 | 0.61 | 1.74 | 1.91 | 0.43 | model | sim model | met |
-| checkerboard (errors) | <= 0 | 0 | 0 | 0 | 0 | 0 | extracted | CI, commit 53f9fca | met |
+| checkerboard (errors) | <= 0 | 0 | 0 | 0 | 0 | 0 | extracted | CI | met |
 | hv_on_boost (devices) | <= 0 | 0 | | | | | schematic | sim hvcheck | met |
 | twin_delay_ratio (stretch) | <= 1.15 | 2.46 | 2.47 | 2.39 | 2.39 | 2.55 | extracted (the twin: schematic) | sim twin | not met, gates nothing |
 | false_read_rate (stretch) | <= 1e-6 | 1.1e-228 | 1.7e-166 | 5.6e-166 | 4.4e-146 | < 1e-300 | model | sim model | met |
-| selftest_bench (mismatches) | <= 0 | 0 of 19 cases | | | | | logic (Icarus) | sim selftest | met |
-| selftest_reset (unknown output bits) | <= 0 | 0 of 55 | | | | | logic (Icarus) | sim selftest | met |
-| selftest_routed (violations) | <= 0 | 0 | | | | | routed engine (OpenROAD, KLayout) | sim flow | met |
-| selftest_slack_slow (ns) | >= 0 | 0.319 (slow Liberty, 1.08 V, 125 C) | | | | | routed engine | sim flow | met |
-| selftest_slack_fast (ns) | >= 0 | 0.124 (fast Liberty, 1.32 V, -40 C) | | | | | routed engine | sim flow | met |
+| selftest_bench (mismatches) | <= 0 | 0 of 19 cases | | | | | logic (Icarus) | CI | met |
+| selftest_reset (unknown output bits) | <= 0 | 0 of 55 | | | | | logic (Icarus) | CI | met |
+| selftest_routed (violations) | <= 0 | 0 | | | | | routed engine (OpenROAD, KLayout) | CI | met |
+| selftest_slack_slow (ns) | >= 0 | 0.319 (slow Liberty, 1.08 V, 125 C) | | | | | routed engine | CI | met |
+| selftest_slack_fast (ns) | >= 0 | 0.124 (fast Liberty, 1.32 V, -40 C) | | | | | routed engine | CI | met |
 
 ## Rows of the project (signoff/arow.toml) and of the drawn segment (signoff/rf_core.toml)
 
@@ -122,12 +122,12 @@ after a 1 and a 1 after a 0, word 0 of port A through rf_core, 5 fF on every Q (
 | boost_lead (ns) | >= 0 | 0.102 | 0.269 | 0.147 | 0.213 | 0.086 | extracted | sim readpath | met |
 | pchlb_lead (ns) | >= 0.31 | | 0.727 | 0.784 | | | extracted | sim readpath | met |
 | nand_margin (mV) | >= 200 | 544 to 589 | 489 to 533 | 539 to 577 | 438 to 484 | 572 to 614 | extracted | sim bounce | met |
-| replica_margin (ns) | >= 0.1 | 0.114 to 0.137 | 0.176 to 0.255 | 0.348 to 0.455 | 0.154 to 0.294 | 0.103 to 0.149 | extracted | sim bounce | met in these 25 samples (CI: 0.098 in one of 50) |
-| replica_margin_max (ns) | <= 0.3 | 0.117 to 0.140 | 0.187 to 0.269 | **0.405 to 0.469** | 0.159 to **0.303** | 0.105 to 0.154 | extracted | sim bounce | **not met**: 5 of 5 samples at ss_cold, 1 of 5 at sf_hot |
+| replica_margin (ns) | >= 0.1 | 0.1045 to 0.138 | 0.176 to 0.236 | 0.215 to 0.450 | 0.153 to 0.344 | 0.114 to 0.183 | extracted | CI, 10 samples a corner | met |
+| replica_margin_max (ns) | <= 0.3 | 0.107 to 0.141 | 0.190 to 0.250 | **0.313 to 0.468** | 0.157 to **0.352** | 0.118 to 0.195 | extracted | CI, 10 samples a corner | **not met**: 10 of 10 samples at ss_cold, 2 of 10 at sf_hot |
 | write_flip_mc (ns) | <= 1.0 | | | | 0.109 to 0.116 | | schematic | sim write, 10 samples | met |
 | write_holds_mc (errors) | <= 0 | | | | 0 | | schematic | sim write, 10 samples | met |
-| boost_peak_mc (V) | 0.25 to 1.0 | | | 0.41 to 0.46 | | (with ss_cold) | schematic | CI, commit 53f9fca, 5 samples | met |
-| clamp_limited_mc (mV) | <= 100 | | | 5 to 93 | | (with ss_cold) | schematic | CI, commit 53f9fca, 5 samples | met |
+| boost_peak_mc (V) | 0.25 to 1.0 | | | 0.43 to 0.46 | | (with ss_cold) | schematic | CI, 5 samples | met |
+| clamp_limited_mc (mV) | <= 100 | | | 37 to 97 | | (with ss_cold) | schematic | CI, 5 samples | met |
 | model_nand_stage (ns) | <= 0.35 | 0.183 | 0.333 | 0.330 | 0.250 | 0.122 | model | sim model | met |
 | rf_core DRC, LVS | clean, matched | every leaf and rf_core | | | | | layout | `signoff run signoff/rf_core.toml --only drc,lvs,goals` | met |
 | rf_core droop (mV) | <= 100 | | | | | 0.019 | extracted | sim droop (the same bench) | met |
@@ -238,7 +238,7 @@ sink, with one operating point.
 | item | figure | pending key |
 |---|---|---|
 | read energy | 6.08 pJ at tt against 4.0 | arow:spec:read_energy |
-| replica margin | DONE follows GBL by 0.405 to 0.469 ns at ss_cold (5 of 5 samples) and up to 0.303 ns at sf_hot (1 of 5), against at most 0.3; CI: 0.098 ns at tt in one of 50 samples, against at least 0.1 | arow:spec:replica_margin, arow:spec:replica_margin_max |
+| replica margin, late limit | DONE follows GBL by up to 0.47 ns: 10 of 10 samples over 0.3 at ss_cold, 2 of 10 at sf_hot (CI) | arow:spec:replica_margin_max |
 | drawn segment area | 1716.1 um2 against the 600 planned | rf_core:goals:rf_core.area_um2 |
 | twin delay ratio (stretch) | 2.39 to 2.55 against 1.15 | stretch_twin_delay_ratio |
 | budgets | static reference current, boost energy, clamp level, unclamped margin, X restore, stage times, CI minutes | budget_* |
