@@ -29,7 +29,7 @@ module arow_bist #(
 
   localparam logic [2:0] LAST_ELEM = 3'd5;
 
-  // operation in issue: element, address, and the write half of a read-write element
+  // operation under way: element, address, and the write half of a read-write element
   logic       run;
   logic [2:0] elem;
   logic [3:0] addr;

@@ -11,9 +11,9 @@ holds each port's word. A March C- self-test engine in SystemVerilog tests it th
 
 The whole circuit is at transistor level on the kit's models; the segment rf_core (eight cells,
 one port's precharge and merge, one word-line driver) is drawn in KLayout from the kit's PCells,
-DRC clean, LVS matched and simulated through its extraction. The datasheet,
-[doc/datasheet.md](doc/datasheet.md), gives the pins and their timing, every row at each corner
-with its source, energy, area, and the kit's own 2-port SRAM for comparison. What is not met is
+DRC clean, LVS matched and simulated through its extraction. The [AROW
+datasheet](doc/datasheet.md) gives the pins and their timing, every row at each corner with its
+source, energy, area, and the kit's own 2-port SRAM for comparison. What is not met is
 listed in signoff/pending, which CI prints.
 
 ## Block diagram
@@ -50,8 +50,8 @@ listed in signoff/pending, which CI prints.
 
 ## Results
 
-Figures of the CI run of .ci/run on a clean clone of commit CICOMMIT with an empty HOME (SIGNOFF
-OPEN for both configurations: every failing item is on the pending list; CIWALL minutes of wall
+Figures of the CI run of .ci/run on a clean clone of commit b96ed7f with an empty HOME (SIGNOFF
+OPEN for both configurations: every failing item is on the pending list; 23 minutes of wall
 time on 8 cores), against the specification's limits (signoff/arow.limits.toml). "Extracted"
 marks a bench that simulates rf_core through its extraction inside the schematic levels above
 it; "schematic" the hand-written netlists alone; "model" the Python read-path model.
@@ -182,11 +182,12 @@ test`, prints `signoff/pending` and its own wall time.
 The generated decks come from `benches/gen_benches.py` and the schedules in
 `benches/arowbench.py`; the post scripts `benches/post_*.py` judge their waveforms.
 
-Minutes on one core in the CI run of commit CICOMMIT (from its run folders): bounce 66.5 for 50
-samples (1.3 a sample), checker 56.7 for five corners, readpath 13.4, boost 11.1 (15 runs),
-model 3.5, twin 2.5, energy 2.3, flow 2.0 of wall time on 2 cores, write 1.2, the rest under
-0.2: about 160 core-minutes of simulation, over review R10's 150 (signoff/pending,
-budget_ci_minutes). CIWALL minutes of wall time on 8 cores.
+Minutes on one core in the CI run of commit b96ed7f (from its run folders): bounce 58.8 for 50
+samples (1.2 a sample), checker 56.3 for five corners, readpath 9.8, boost 9.2 (15 runs), model
+2.8, twin 2.2, energy 1.9, flow 1.9 of wall time on 2 cores, write 0.9, the rest under 0.2:
+about 144 core-minutes of simulation; the whole of CI took 149 minutes of user CPU time and 23
+minutes of wall time on 8 cores, at review R10's budget of 150 with no margin (signoff/pending,
+budget_ci_minutes). An earlier run on a machine loaded by other work took about 160.
 
 ## Files
 
@@ -198,7 +199,7 @@ budget_ci_minutes). CIWALL minutes of wall time on 8 cores.
   segment's sign-off; `model/` the read-path model; `rtl/` the self-test engine, its bench and
   co-simulation; `flow/` its OpenROAD flow; `crossings/` the crossings of the specification's
   ranges.
-- Documents: the AROW datasheet (doc/datasheet.md), Design failures (doc/failures.md), the AROW
-  design review table (doc/design_review.rst), Crossings of the specification's ranges
-  (doc/crossings.md), the AROW read-path model (doc/model.md), the March C- self-test engine
-  (doc/selftest.md); plots in doc/plots/.
+- Documents in doc/: the [AROW datasheet](doc/datasheet.md), [Design failures](doc/failures.md),
+  the [AROW design review table](doc/design_review.rst), [Crossings of the specification's
+  ranges](doc/crossings.md), the [AROW read-path model](doc/model.md), the [March C- self-test
+  engine](doc/selftest.md); the plots in doc/plots/.

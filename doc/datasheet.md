@@ -24,7 +24,7 @@ its plots and their scripts, and change no circuit). "sim" is
 `signoff sim signoff/arow.toml BENCH --corner C -j 1 --out build/signoff/ds_BENCH_C` on that
 design (bounce with `--samples 5`, boost with `--samples 0`), and each figure is read from that
 run's `spec/values.csv` or its log. "CI" is the sign-off run of `.ci/run` on a clean clone of
-commit CICOMMIT (AROW, Results), whose circuits are those of commit a2106ea: the checker and the
+commit b96ed7f (AROW, Results), whose circuits are those of commit a2106ea: the checker and the
 mismatch rows of the boost come from it, and the self-test rows (logic and flow, no corner).
 Netlist: **extracted** is rf_core's extraction inside the schematic levels above it;
 **schematic** is the hand-written netlists alone; **model** is the Python read-path model
