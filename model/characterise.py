@@ -6,6 +6,7 @@ import subprocess
 
 import numpy as np
 
+import equations as eq
 import netlist as nl
 
 PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -347,10 +348,8 @@ def segment_read(work, header, cells, ports, vdd):
 
 
 def crossing(t, y, level, rising):
-    """First time y crosses level in the given direction (linear interpolation)."""
-    s = (y - level) if rising else (level - y)
-    idx = np.nonzero((s[:-1] < 0) & (s[1:] >= 0))[0]
-    if len(idx) == 0:
+    """The model's crossing of a simulated waveform; a missing one is a failed simulation."""
+    x = eq.crossing(t, y, level, rising)
+    if x is None:
         raise SimError("no %s crossing of %.3f V" % ("rising" if rising else "falling", level))
-    i = idx[0]
-    return t[i] + (t[i + 1] - t[i]) * (0 - s[i]) / (s[i + 1] - s[i])
+    return x
