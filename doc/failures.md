@@ -271,3 +271,21 @@ copy of it) unless named otherwise.
     through `tee`, so the recipe's status was tee's: an ngspice failure or an end point that
     did not pass would have left a stale table and a passing make. Fix: no pipe; the script
     writes build/timing/timing.md itself and exits non-zero on any failure.
+
+## Sign-off
+
+56. **The planted faults stopped applying.** The CI run of commit 84b2737 ended SIGNOFF FAIL on
+    its faults check alone: the patches of no_clamp, lv_on_boost and long_read_select carried
+    context lines that the driver's re-size (MS 1 to 6 um) and the comment pass had changed, so
+    patch refused them. Fix: each patch written again against the current lines, applied to a
+    copy and run by hand (boost: clamp_limited 187 mV at tt; hvcheck: 32 devices; model:
+    model_nand_stage 0.46 ns at ss_hot); the CI run of commit b96ed7f caught all four.
+57. **The replica's DONE stalls under the bounce at ss_cold.** With 8 fF of margin on the
+    replica's LBL, DONE followed the column's GBL by 0.31 to 0.47 ns at ss_cold (all ten
+    samples, CI run of commit b96ed7f). Scratch copies of the bounce deck (tt and ss_cold,
+    sample 1) showed why: the aggressor's event about 1.65 ns after CLK takes the rails to
+    0.7 V apart, and a replica GBL that falls after about 1.6 ns, or a DONE inverter still
+    rising then, is held until 1.8 to 1.9 ns. Moving the margin from the LBL to the GBL (2 to
+    6 fF and 3 to 18 fF) or a stronger DONE inverter gave either under 0.05 ns or 0.22 to 0.30
+    ns at ss_cold, and then 0.06 to 0.10 ns at tt. Not fixed: the design keeps 8 fF on the
+    LBL (the late side costs access time only); row replica_margin_max is open.
