@@ -93,22 +93,30 @@ VIN IN 0 PWL(0 0 0.5n 0 0.6n {vdd} 4.5n {vdd} 4.6n 0 7.0n 0 7.1n {vdd} 11.0n {vd
 XB RS IN VDD VSS sg13g2_buf_4
 * WWL writes 0 into every bit cell during the first 0.3 ns; PCHLB: precharge low, released
 * 0.45 ns (before RS rises), low again 5.3..6.9 ns (word lines down), released for cycle 2
+* clamp reference of the three drivers (one port's rf_wlref), on its own supply VDR; enabled by
+* CKE (high from the start, low in the low phase) and the port's latched enable ENL
+VDR VDR 0 {vdd}
+VCKE CKE 0 PWL(0 {vdd} 4.55n {vdd} 4.65n 0 6.85n 0 6.95n {vdd} 11.05n {vdd} 11.15n 0)
+VENL ENL 0 {vdd}
+XREF CKE ENL GC VDR VSS rf_wlref
+XREF05 CKE ENL GC05 VDD VSS rf_wlref
+XREF2 CKE ENL GC2 VDD VSS rf_wlref
 VWWL WWL 0 PWL(0 {vdd} 0.2n {vdd} 0.3n 0)
 VPCH PCHLB 0 PWL(0 0 0.4n 0 0.45n {vdd} 5.3n {vdd} 5.35n 0 6.85n 0 6.9n {vdd})
 
 * 0.5x
-XD05 RS RWL05 VD05 VSS rf_wldrv
+XD05 RS RWL05 GC05 VD05 VSS rf_wldrv
 Xc05 RWL05 VSS cparasitic c=13f
 XL05a RWL05 LBL VSS rsel7
 XS05 RWL05 WWL LBL05 GBL05 PCHLB LBL VDD VSS seg8
 * 1x (design load)
-XD1 RS RWL1 VD1 VSS rf_wldrv
+XD1 RS RWL1 GC VD1 VSS rf_wldrv
 Xc1 RWL1 VSS cparasitic c=26f
 XL1a RWL1 LBL VSS rsel8
 XL1b RWL1 LBL VSS rsel7
 XS1 RWL1 WWL LBL1 GBL1 PCHLB LBL VDD VSS seg8
 * 2x
-XD2 RS RWL2 VD2 VSS rf_wldrv
+XD2 RS RWL2 GC2 VD2 VSS rf_wldrv
 Xc2 RWL2 VSS cparasitic c=52f
 XL2a RWL2 LBL VSS rsel8
 XL2b RWL2 LBL VSS rsel8
@@ -116,6 +124,7 @@ XL2c RWL2 LBL VSS rsel8
 XL2d RWL2 LBL VSS rsel7
 XS2 RWL2 WWL LBL2 GBL2 PCHLB LBL VDD VSS seg8
 
+.save v(GC) i(VDR) v(xd1.d) v(xd1.p) v(xd1.gy) v(xd1.g5) v(xd1.rsd) v(xd1.rsb) v(xd1.ef)
 .save v(VDD) v(RS) v(RWL05) v(RWL1) v(RWL2) v(xd1.x) v(xd1.y) i(VD1)
 .save v(xs05.xm.n) v(xs1.xm.n) v(xs2.xm.n)
 .tran 4p 12n
@@ -154,7 +163,9 @@ meas tran iidle avg i(VD1) from=0.1n to=0.4n
 let i_idle_ua = -iidle*1e6
 * energy of the 1x driver over the first cycle (0 .. 7.0 ns), from its own supply
 meas tran q1 integ i(VD1) from=0 to=7.0n
-let e_1x_pj = -q1*vsup*1e12
+meas tran qr integ i(VDR) from=0 to=7.0n
+let e_ref_pj = -qr*vsup*1e12
+let e_1x_pj = -q1*vsup*1e12 + e_ref_pj
 * fall: RS at VDD/2 to RWL (1x) below 0.3 V
 meas tran trsf when v(RS)=$&vh fall=1
 meas tran tlo when v(RWL1)=0.3 fall=1 from=4.5n
@@ -171,7 +182,7 @@ let dv05_v = pk05 - vsup
 let dv2x_v = pk2 - vsup
 print dv_v spread_mv t_rs_rwl_ns t_peak_ns
 print dv05_v dv2x_v e_1x_pj rwl_lo_v y_lo_v x_deficit_mv dv2_v
-print lead05_ns lead_ns lead2_ns t_rwl_low_ns i_idle_ua
+print lead05_ns lead_ns lead2_ns t_rwl_low_ns i_idle_ua e_ref_pj
 * second run: clamp actuator inert in all three drivers, first cycle only
 alter @n.xd05.xms.nsg13_hv_nmos[mult]=1e-6
 alter @n.xd1.xms.nsg13_hv_nmos[mult]=1e-6

@@ -89,27 +89,30 @@ Xctrl CLK DONE RDY REAL REBL CKE LG PCHLB PCHGB LEA LEB REN VDDN VSSN rf_ctrl
 Xrep CKE REN PCHLB PCHGB DONE RDY VDDN VSSN rf_replica
 XdecA RAA0 RAA1 RAA2 RAA3 REA CKE LG RSA0 RSA1 RSA2 RSA3 RSA4 RSA5 RSA6 RSA7 RSA8 RSA9 RSA10
 + RSA11 RSA12 RSA13 RSA14 RSA15 REAL VDDN VSSN rf_dec4
-XwA1 RSA1 RWLA1 VDDN VSSN rf_wldrv
-XwA2 RSA2 RWLA2 VDDN VSSN rf_wldrv
-XwA3 RSA3 RWLA3 VDDN VSSN rf_wldrv
-XwA4 RSA4 RWLA4 VDDN VSSN rf_wldrv
-XwA5 RSA5 RWLA5 VDDN VSSN rf_wldrv
-XwA6 RSA6 RWLA6 VDDN VSSN rf_wldrv
-XwA7 RSA7 RWLA7 VDDN VSSN rf_wldrv
-XwA8 RSA8 RWLA8 VDDN VSSN rf_wldrv
-XwA9 RSA9 RWLA9 VDDN VSSN rf_wldrv
-XwA10 RSA10 RWLA10 VDDN VSSN rf_wldrv
-XwA11 RSA11 RWLA11 VDDN VSSN rf_wldrv
-XwA12 RSA12 RWLA12 VDDN VSSN rf_wldrv
-XwA13 RSA13 RWLA13 VDDN VSSN rf_wldrv
-XwA14 RSA14 RWLA14 VDDN VSSN rf_wldrv
-XwA15 RSA15 RWLA15 VDDN VSSN rf_wldrv
+* port A's clamp reference, enabled by CKE and REAL as in the macro
+XrefA CKE REAL GCA VDDN VSSN rf_wlref
+Xc_GCA GCA VSSN cparasitic c=13f
+XwA1 RSA1 RWLA1 GCA VDDN VSSN rf_wldrv
+XwA2 RSA2 RWLA2 GCA VDDN VSSN rf_wldrv
+XwA3 RSA3 RWLA3 GCA VDDN VSSN rf_wldrv
+XwA4 RSA4 RWLA4 GCA VDDN VSSN rf_wldrv
+XwA5 RSA5 RWLA5 GCA VDDN VSSN rf_wldrv
+XwA6 RSA6 RWLA6 GCA VDDN VSSN rf_wldrv
+XwA7 RSA7 RWLA7 GCA VDDN VSSN rf_wldrv
+XwA8 RSA8 RWLA8 GCA VDDN VSSN rf_wldrv
+XwA9 RSA9 RWLA9 GCA VDDN VSSN rf_wldrv
+XwA10 RSA10 RWLA10 GCA VDDN VSSN rf_wldrv
+XwA11 RSA11 RWLA11 GCA VDDN VSSN rf_wldrv
+XwA12 RSA12 RWLA12 GCA VDDN VSSN rf_wldrv
+XwA13 RSA13 RWLA13 GCA VDDN VSSN rf_wldrv
+XwA14 RSA14 RWLA14 GCA VDDN VSSN rf_wldrv
+XwA15 RSA15 RWLA15 GCA VDDN VSSN rf_wldrv
 * port B and the write port are idle: their word lines sit on the local ground (held by
 * their drivers and decoders in the macro); REB low keeps LEB low
 Xcol WWL WWL WWL WWL WWL WWL WWL WWL WWL WWL WWL WWL WWL WWL WWL WWL
 + RWLA0 RWLA1 RWLA2 RWLA3 RWLA4 RWLA5 RWLA6 RWLA7 RWLA8 RWLA9 RWLA10 RWLA11 RWLA12 RWLA13
 + RWLA14 RWLA15 RWLB RWLB RWLB RWLB RWLB RWLB RWLB RWLB RWLB RWLB RWLB RWLB RWLB RWLB RWLB RWLB
-+ WD LG PCHLB PCHGB LEA LEB QA QB VDDN VSSN RSA0 rf_col15
++ WD LG PCHLB PCHGB LEA LEB QA QB VDDN VSSN RSA0 GCA rf_col15
 Rwwl WWL VSSN 1
 Rrwlb RWLB VSSN 1
 * wire loads: each RWL 26 fF of wire plus the other 15 columns' read-select gates

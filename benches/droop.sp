@@ -18,7 +18,9 @@ Vone one 0 {vdd}
 Vpch pchlb 0 pwl(0 0 2n 0 2.1n {vdd})
 Vl1 lbl1 0 {vdd}
 * the write driver holds WBL = 0, WBLB = 1
-Xcore zero rwla0
+* rf_core's row-0 driver idle (RS low), its clamp reference enabled as in the evaluate window
+Xref one one gc vdd vss rf_wlref
+Xcore zero gc rwla0
 + zero zero zero zero zero zero zero
 + zero zero zero zero zero zero zero zero
 + zero zero zero zero zero zero zero zero

@@ -232,7 +232,9 @@ VDD VDD 0 {vdd}
 VLBL LBL 0 {vdd}
 VRS RSI 0 PWL(0 0 0.5n 0 0.6n {vdd} 4.5n {vdd} 4.6n 0 7.0n 0)
 XB RS RSI VDD VSS sg13g2_buf_4
-XD RS RWL VDD VSS rf_wldrv
+* its clamp reference (rf_wlref), enabled
+XR VDD VDD GC VDD VSS rf_wlref
+XD RS RWL GC VDD VSS rf_wldrv
 XC RWL VSS cparasitic c=26f
 %s
 .tran 5p 7n

@@ -13,7 +13,9 @@ Vone one 0 {vdd}
 
 * design segment (sg13_hv read-selects, boosted driver idle)
 Vla lbla_c 0 {vdd}
-Xcore zero rwla0_c
+* rf_core's row-0 driver idle (RS low), its clamp reference enabled as in a read cycle
+Xref one one gc_c vdd vss rf_wlref
+Xcore zero gc_c rwla0_c
 + zero zero zero zero zero zero zero
 + zero zero zero zero zero zero zero zero
 + zero zero zero zero zero zero zero zero

@@ -13,7 +13,9 @@ Vle LE 0 {vdd}
 
 * ---- side d: rf_core
 Xbd RSD RSI VDD 0 sg13g2_buf_2
-Xcored RSD RWLD 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 WBLD WBLBD PCHLB LBLD LBLBD LBL1D GBLD VDD 0 rf_core
+* rf_core's clamp reference (rf_wlref), enabled throughout
+Xrefd VDD VDD GCD VDD 0 rf_wlref
+Xcored RSD GCD RWLD 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 WBLD WBLBD PCHLB LBLD LBLBD LBL1D GBLD VDD 0 rf_core
 Vwbld WBLD 0 {vdd}
 Vwblbd WBLBD 0 {vdd}
 Xpbd PCHLB LBLBD VDD 0 rf_lblpre

@@ -41,7 +41,7 @@ def column():
         t = []
         if core:
             t.append("* top segment of port A: the drawn unit, with the RWLA0 driver")
-            t.append(f"Xcore RS0A {seq('RWLA',0,8)} {seq('RWLB',0,8)} {seq('WWL',0,8)} "
+            t.append(f"Xcore RS0A GCA {seq('RWLA',0,8)} {seq('RWLB',0,8)} {seq('WWL',0,8)} "
                      "WBL WBLB PCHLB LBLA0 LBLB0 LBLA1 GBLA VDD VSS rf_core")
         else:
             t.append(f"Xs0 {seq('WWL',0,8)} {seq('RWLA',0,8)} {seq('RWLB',0,8)} "
@@ -73,7 +73,7 @@ def column():
     o.append(f".subckt rf_col {pins}")
     o += body(False)
     o.append(".ends rf_col\n")
-    o.append(f".subckt rf_col15 {pins} RS0A")
+    o.append(f".subckt rf_col15 {pins} RS0A GCA")
     o += body(True)
     o.append(".ends rf_col15")
     return "\n".join(o) + "\n"
@@ -179,6 +179,8 @@ WIRE = {
     "PCHGB": 26,   # one 128 um line over the global precharge gates
     "LEA": 26,     # 128 um along the port A output latches
     "LEB": 26,
+    "GCA": 13,     # a port's clamp reference along its 16 driver tiles, two columns of 8 x 8 um
+    "GCB": 13,
 }
 
 
@@ -187,7 +189,7 @@ def macro():
 * The macro arow (one supply) is arow_g with its supply groups tied together; arow_g keeps
 * the groups apart for the energy bench (review R8):
 *   VDDC control (rf_ctrl), VDDD the three decoders with their input latches,
-*   VDDW the 31 word-line drivers outside rf_core, VDDR the replica,
+*   VDDW the 31 word-line drivers outside rf_core and the two clamp references, VDDR the replica,
 *   VDDA the 16 columns (cells, precharge, merges, output latches, write drivers, and
 *   rf_core's own RWLA0 driver, which is drawn inside the column).
 * Wire loads: RWL and WWL 128 um = 26 fF each; control nets as listed below.
@@ -216,18 +218,22 @@ def macro_body(vc, vd, vw, vr, va, columns=True):
     o.append(f"XdecA {seq('RAA',0,4)} REA CKE LG {seq('RSA',0,16)} REAL {vd} VSS rf_dec4")
     o.append(f"XdecB {seq('RAB',0,4)} REB CKE LG {seq('RSB',0,16)} REBL {vd} VSS rf_dec4")
     o.append(f"XdecW {seq('WA',0,4)} WE CKE LG {seq('WWL',0,16)} WEL {vd} VSS rf_dec4")
+    o.append("* clamp references of the word-line drivers, one a port, enabled by CKE and the port's")
+    o.append("* latched enable; each holds its GC on its own capacitor between reads")
+    o.append(f"XrefA CKE REAL GCA {vw} VSS rf_wlref")
+    o.append(f"XrefB CKE REBL GCB {vw} VSS rf_wlref")
     o.append("* boosted read word-line drivers; RWLA0's is inside rf_core (column 15)")
     for r in range(16):
         if r:
-            o.append(f"XwA{r} RSA{r} RWLA{r} {vw} VSS rf_wldrv")
-        o.append(f"XwB{r} RSB{r} RWLB{r} {vw} VSS rf_wldrv")
+            o.append(f"XwA{r} RSA{r} RWLA{r} GCA {vw} VSS rf_wldrv")
+        o.append(f"XwB{r} RSB{r} RWLB{r} GCB {vw} VSS rf_wldrv")
     if columns:
         o.append("* columns")
         rows = f"{seq('WWL',0,16)} {seq('RWLA',0,16)} {seq('RWLB',0,16)}"
         for c in range(16):
             tail = f"WD{c} LG PCHLB PCHGB LEA LEB QA{c} QB{c} {va} VSS"
             if c == 15:
-                o.append(f"Xcol{c} {rows} {tail} RSA0 rf_col15")
+                o.append(f"Xcol{c} {rows} {tail} RSA0 GCA rf_col15")
             else:
                 o.append(f"Xcol{c} {rows} {tail} rf_col")
     o.append("* wire loads: word lines")
@@ -275,7 +281,7 @@ def macro_eq():
     for rep, cls in EQ_CLASSES.items():
         o.append(f"Xcol{rep} {rows} WD{rep} LG PCHLB PCHGB LEA LEB QA{rep} QB{rep} VDD VSS "
                  f"rf_colk k={len(cls)}")
-    o.append(f"Xcol15 {rows} WD15 LG PCHLB PCHGB LEA LEB QA15 QB15 VDD VSS RSA0 rf_col15")
+    o.append(f"Xcol15 {rows} WD15 LG PCHLB PCHGB LEA LEB QA15 QB15 VDD VSS RSA0 GCA rf_col15")
     o.append("* outputs of the columns that are not simulated")
     for rep, cls in EQ_CLASSES.items():
         for c in cls:

@@ -17,7 +17,9 @@
 * output stage at half the decoder's inv_4, for the same RS edge into half the gate load
 XgP RSP CKE REN VDD VSS sg13g2_nand2_1
 XgB RSR RSP VDD VSS sg13g2_inv_2
-Xdrv RSR RWLR VDD VSS rf_wldrv_rep
+* its own clamp reference (rf_wlref), enabled by CKE and REN as a port's is by its enable
+Xref CKE REN GCR VDD VSS rf_wlref
+Xdrv RSR RWLR GCR VDD VSS rf_wldrv_rep
 * the always-0 cell on the replica LBL, row 0
 Xa0 VDD VSS VDD RWLR VSS LBLR VDD VDD VSS rf_bitcell
 * 7 cells that with Xa0 give RWLR half a row of read-select gates (4.4 fF for eight, switched
