@@ -1,7 +1,9 @@
 // March C- self-test engine of the AROW register file, on the macro's own CLK.
 // Data backgrounds: the all-0 and all-1 words only.
-// The macro's inputs change at CLK fall, half a period from the rises that latch them, and a
-// read's QA/QB are compared one period after the rise that latched it, 2.5 ns after the access.
+// The macro's inputs change at CLK fall, half a period from the rises that latch them. A read
+// latched at one rise is compared at the next, while QA/QB still hold its word: valid at most
+// 4.0 ns (t_access) after the rise that latched it, held until the next read's access, at
+// least 1.0 ns after the next rise.
 `timescale 1ns / 1ps
 
 module arow_bist #(
@@ -34,11 +36,13 @@ module arow_bist #(
   logic [2:0] elem;
   logic [3:0] addr;
   logic       wph;
-  // the two reads in flight: issued last cycle (s1), compared this cycle (s2)
-  logic       s1_rd, s2_rd;
-  logic       s1_exp, s2_exp;
-  logic [3:0] s1_addr, s2_addr;
-  logic [2:0] s1_elem, s2_elem;
+  // the read in flight (c_*): the operation of the last cycle, driven at its CLK fall and
+  // latched by the macro at this cycle's opening rise, with the engine's copy taken at that
+  // same rise; compared at the next rise, the last that its word is sure to be on QA/QB
+  logic       c_rd;
+  logic       c_exp;
+  logic [3:0] c_addr;
+  logic [2:0] c_elem;
 
   // M3 to M5 sweep down
   function automatic logic is_down(input logic [2:0] e);
@@ -63,11 +67,11 @@ module arow_bist #(
     last_op   = (elem == LAST_ELEM) && last_addr;
   end
 
-  // comparison of the read in its second cycle
+  // comparison of the read in flight, taken at the next rise: 2.5 ns after its latest access
   logic mis_a, mis_b;
   always_comb begin
-    mis_a = s2_rd && (QA != {16{s2_exp}});
-    mis_b = s2_rd && (QB != {16{s2_exp}});
+    mis_a = c_rd && (QA != {16{c_exp}});
+    mis_b = c_rd && (QB != {16{c_exp}});
   end
 
   // sequencer and result
@@ -77,14 +81,10 @@ module arow_bist #(
       elem      <= 3'd0;
       addr      <= 4'd0;
       wph       <= 1'b0;
-      s1_rd     <= 1'b0;
-      s1_exp    <= 1'b0;
-      s1_addr   <= 4'd0;
-      s1_elem   <= 3'd0;
-      s2_rd     <= 1'b0;
-      s2_exp    <= 1'b0;
-      s2_addr   <= 4'd0;
-      s2_elem   <= 3'd0;
+      c_rd      <= 1'b0;
+      c_exp     <= 1'b0;
+      c_addr    <= 4'd0;
+      c_elem    <= 3'd0;
       busy      <= 1'b0;
       done      <= 1'b0;
       fail      <= 1'b0;
@@ -96,8 +96,7 @@ module arow_bist #(
       elem      <= 3'd0;
       addr      <= 4'd0;
       wph       <= 1'b0;
-      s1_rd     <= 1'b0;
-      s2_rd     <= 1'b0;
+      c_rd      <= 1'b0;
       busy      <= 1'b1;
       done      <= 1'b0;
       fail      <= 1'b0;
@@ -105,26 +104,21 @@ module arow_bist #(
       fail_port <= 2'd0;
       fail_elem <= 3'd0;
     end else if (busy) begin
-      // reads in flight
-      s1_rd   <= op_rd;
-      s1_exp  <= rd_val;
-      s1_addr <= addr;
-      s1_elem <= elem;
-      s2_rd   <= s1_rd;
-      s2_exp  <= s1_exp;
-      s2_addr <= s1_addr;
-      s2_elem <= s1_elem;
+      // the read that the macro latches at this rise
+      c_rd   <= op_rd;
+      c_exp  <= rd_val;
+      c_addr <= addr;
+      c_elem <= elem;
       if (mis_a || mis_b) begin
         // first mismatch: stop issuing, report
         run       <= 1'b0;
-        s1_rd     <= 1'b0;
-        s2_rd     <= 1'b0;
+        c_rd      <= 1'b0;
         busy      <= 1'b0;
         done      <= 1'b1;
         fail      <= 1'b1;
-        fail_addr <= s2_addr;
+        fail_addr <= c_addr;
         fail_port <= {mis_b, mis_a};
-        fail_elem <= s2_elem;
+        fail_elem <= c_elem;
       end else if (run) begin
         // next operation
         if (has_rd && has_wr && !wph) begin
@@ -140,8 +134,8 @@ module arow_bist #(
             addr <= down ? addr - 4'd1 : addr + 4'd1;
           end
         end
-      end else if (!s1_rd && !s2_rd) begin
-        // the last read compared
+      end else begin
+        // the last read compared at this rise (or none in flight)
         busy <= 1'b0;
         done <= 1'b1;
       end

@@ -12,7 +12,7 @@ WORK = Path(os.environ.get("COSIM_WORK", ROOT / "build" / "cosim"))
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 VDD = 1.2
 PERIOD, HIGH, EDGE = 6.5, 4.0, 0.1
-CYCLES = 48                      # reset 2, start 1, 40 operations, 2 to compare, margin
+CYCLES = 48                      # reset 2, start 1, 40 operations, 1 to compare, margin
 
 INS = ["CLK"] + [f"QA{i}" for i in range(16)] + [f"QB{i}" for i in range(16)]
 MACRO_IN = ([f"WA{i}" for i in range(4)] + [f"WD{i}" for i in range(16)] + ["WE"]

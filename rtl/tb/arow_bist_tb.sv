@@ -35,10 +35,18 @@ module arow_bist_tb;
   int failures = 0;
   int unknown_outputs = 0;
   int x_compares = 0;
+  int n_compares = 0;
+  int late_compares = 0;
 
-  // a compare of an unknown Q would pass silently in the engine: count it
+  // at each rise where the engine compares a read (its stage c_rd): a compare of an unknown Q
+  // would pass silently, and Q must answer that read (the model's tag of the read on QA/QB)
+  // and not the one before or after it
   always @(posedge CLK)
-    if (dut.s2_rd === 1'b1 && (^{QA, QB}) === 1'bx) x_compares++;
+    if (dut.c_rd === 1'b1) begin
+      n_compares++;
+      if ((^{QA, QB}) === 1'bx) x_compares++;
+      if (macro.qa_tag != int'(dut.c_addr) || macro.qb_tag != int'(dut.c_addr)) late_compares++;
+    end
 
   function automatic int count_unknown();
     logic [54:0] o;
@@ -69,11 +77,13 @@ module arow_bist_tb;
                           input int agg, input bit up, input bit val, input bit port,
                           input int pwr, input bit e_fail, input int e_addr, input int e_port,
                           input int e_elem);
-    int cycles = 0, miss = 0, xc0;
+    int cycles = 0, miss = 0, xc0, nc0, lc0;
     @(posedge CLK) #1.0 rst_n = 1'b0;
     macro.set_fault(kind, addr, bitn, agg, up, val, port);
     macro.power_up(pwr);
     xc0 = x_compares;
+    nc0 = n_compares;
+    lc0 = late_compares;
     @(posedge CLK) #1.0 rst_n = 1'b1;
     @(posedge CLK) #1.0 start = 1'b1;
     @(posedge CLK) #1.0 start = 1'b0;
@@ -87,12 +97,18 @@ module arow_bist_tb;
                    fail_elem !== e_elem[2:0])) miss++;
     if (macro.violations != 0) miss++;
     if (x_compares != xc0) miss++;
+    if (late_compares != lc0) miss++;
+    // every read compared (both ports read together): as many compares as reads on port A,
+    // but for the read that the macro latches at the rise of a failing compare, after which
+    // the engine stops (M5 reads on every cycle)
+    if (n_compares - nc0 > macro.n_rda ||
+        n_compares - nc0 < macro.n_rda - ((fail === 1'b1) ? 1 : 0)) miss++;
     // the whole March on a clean model: 80 writes, 80 reads on each port
     if (kind == F_NONE && (macro.n_wr != 80 || macro.n_rda != 80 || macro.n_rdb != 80)) miss++;
-    $display("case %-22s done=%b fail=%b addr=%0d port=%b elem=%0d cycles=%0d ops w/a/b=%0d/%0d/%0d violations=%0d  expected fail=%b addr=%0d port=%b elem=%0d  %s",
+    $display("case %-22s done=%b fail=%b addr=%0d port=%b elem=%0d cycles=%0d ops w/a/b=%0d/%0d/%0d compares=%0d late=%0d violations=%0d  expected fail=%b addr=%0d port=%b elem=%0d  %s",
              name, done, fail, fail_addr, fail_port, fail_elem, cycles, macro.n_wr,
-             macro.n_rda, macro.n_rdb, macro.violations, e_fail, e_addr, e_port[1:0], e_elem,
-             miss ? "MISS" : "ok");
+             macro.n_rda, macro.n_rdb, n_compares - nc0, late_compares - lc0, macro.violations,
+             e_fail, e_addr, e_port[1:0], e_elem, miss ? "MISS" : "ok");
     if (miss) failures++;
   endtask
 
@@ -123,6 +139,15 @@ module arow_bist_tb;
     run_case("cfid_down0_a14_v8",    F_CF_ID,    8, 11, 14, 0, 0, 0, 0, 1,  8, 3, 4);
     // inversion, aggressor 13 falling (M2) inverts victim 1 from 0 to 1: M3 reads it
     run_case("cfin_down_a13_v1",     F_CF_IN,    1,  9, 13, 0, 0, 0, 0, 1,  1, 3, 3);
+    // aggressor falling sets the victim above it: in M2 the victim still holds 1, and only in
+    // M4 does the aggressor fall after the victim's w0, so the last element M5 (r0 on every
+    // cycle, down) alone reads it. Victim 15 is M5's first read, victim 1 its last but one.
+    run_case("cfid_down1_a3_v15",    F_CF_ID,   15,  2,  3, 0, 1, 0, 0, 1, 15, 3, 5);
+    run_case("cfid_down1_a2_v8",     F_CF_ID,    8, 13,  2, 0, 1, 0, 0, 1,  8, 3, 5);
+    run_case("cfid_down1_a0_v1",     F_CF_ID,    1,  5,  0, 0, 1, 0, 0, 1,  1, 3, 5);
+    // as above from a power-up all ones: M0's w0 of the aggressor sets the victim before its own
+    // w0, which clears it; M5 alone reads it again
+    run_case("cfid_down1_a7_v12_ones", F_CF_ID, 12, 0,  7, 0, 1, 0, 1, 1, 12, 3, 5);
     // port A's Q bit 6 stuck at 1: M1's first read, port A alone
     run_case("qa_b6_stuck1",         F_Q_STUCK,  0,  6,  0, 0, 1, 0, 0, 1,  0, 1, 1);
     // port B's Q bit 11 stuck at 0: M2's first read, port B alone

@@ -29,6 +29,10 @@ module arow_model #(
   // a word never written
   int          violations;
   int          n_wr, n_rda, n_rdb;
+  // the address of the read that QA/QB answer (-1 from T_QMIN after a read's rise until its
+  // access, and before the first read), kept with a planted fault too: the bench checks that
+  // the engine compares each read while Q answers it
+  int          qa_tag, qb_tag;
 
   // the planted fault
   int  f_kind;
@@ -50,6 +54,8 @@ module arow_model #(
       mem[i] = (state == 1) ? 16'hffff : (state == 2) ? 16'h0000 : 16'hxxxx;
     QA = 16'h0000;
     QB = 16'h0000;
+    qa_tag = -1;
+    qb_tag = -1;
     violations = 0;
     n_wr = 0; n_rda = 0; n_rdb = 0;
   endtask
@@ -110,6 +116,8 @@ module arow_model #(
       ra_word = read_word(l_raa, 0);
       if ((^mem[l_raa]) === 1'bx) violations++;
       n_rda++;
+      qa_tag <= #(T_QMIN) -1;
+      qa_tag <= #(T_ACC) int'(l_raa);
       if (!(f_kind == F_Q_HOLD && f_port == 0)) begin
         QA <= #(T_QMIN) 16'hxxxx;
         QA <= #(T_ACC) ra_word;
@@ -119,6 +127,8 @@ module arow_model #(
       rb_word = read_word(l_rab, 1);
       if ((^mem[l_rab]) === 1'bx) violations++;
       n_rdb++;
+      qb_tag <= #(T_QMIN) -1;
+      qb_tag <= #(T_ACC) int'(l_rab);
       if (!(f_kind == F_Q_HOLD && f_port == 1)) begin
         QB <= #(T_QMIN) 16'hxxxx;
         QB <= #(T_ACC) rb_word;

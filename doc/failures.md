@@ -265,6 +265,18 @@ copy of it) unless named otherwise.
     density violations went to 0, the fill taking about 5 s. The first flow run with it still
     counted 15: ORFS's drc target streams the GDS again from the DEF (its merge step depends on a
     phony target), so the flow now calls it with `-o 6_final.gds` and checks the file's sum.
+58. **The engine compared a read one period late.** It kept two stages for a read in flight
+    and compared the second, two rises after the macro latched the read. Where a write follows
+    the read, the port is idle and Q still held the word; in M5, a read on every cycle, each
+    compare saw the next read's word: M5's first read (word 15) was never compared and a fault
+    found in M5 was reported at the word before it in the sweep. The bench's model answered
+    correctly, but no case needed M5 alone. Fix: one stage, compared at the next rise, while
+    the macro's Q still holds that read (t_access at most 4.0 ns, the next change no sooner
+    than the fastest t_access after the next rise); the model tags Q with the read it answers
+    and the bench counts every compare that sees another read's word, and four coupling cases
+    that only M5 detects name the victim (`signoff sim signoff/arow.toml selftest`: 0 of 23
+    missed; the two-stage engine missed all 23, 15 misplaced compares each in the clean cases).
+
 ## Datasheet
 
 55. **`make timing` could pass with its bisection failed.** Its first recipe piped the script

@@ -28,10 +28,19 @@ Parameter LAST (default 15): the last word tested; the co-simulation uses 3.
 The sequencer advances at CLK rise. The macro's inputs are registered at CLK fall, so they
 change in the low phase, 2.5 ns before the rise that latches them, and are held for the whole
 high phase (the macro's pins need a short hold after the rise). A read latched at rise k gives
-QA/QB within the 4.0 ns access, held until the next read of that port; the engine compares them
-at rise k+1, 2.5 ns after the latest access. One operation a cycle, so no cycle reads and writes
-the same word; the cycles without a read leave the ports disabled, and the bench's model holds
-their Q as the specification says.
+QA/QB within the 4.0 ns access (t_access), and the macro holds them until the next read of that
+port changes them, no sooner than t_access after the next rise (1.26 ns at ff_hot, the fastest
+corner in the AROW datasheet). The engine keeps one stage for the read in flight (c_rd, c_exp,
+c_addr, c_elem), loaded at rise k from the operation that it drove at the fall before, and
+compares QA/QB with it at rise k+1: 2.5 ns after the latest access and before the earliest
+change, in the last element M5 (a read on every cycle) as in the others. One operation a
+cycle, so no cycle reads and writes the same word; the cycles without a read leave the ports
+disabled, and the bench's model holds their Q as the specification says.
+
+An earlier engine kept two such stages and compared a read at rise k+2, where QA/QB hold it
+only when the cycle after it is a write; in M5 each compare saw the next read's word, M5's first
+read (word 15) was never compared, and a fault found in M5 was reported at the word before it
+in the sweep (Design failures, item 58).
 
 ## March elements
 
@@ -46,8 +55,8 @@ Data backgrounds: the all-0 and the all-1 word only.
 | M4 | down | r1, w0 | 0xFFFF | 0x0000 |
 | M5 | down | r0 | 0x0000 | |
 
-160 operations (80 writes, 80 reads on each port); a whole test takes 163 cycles from start to
-done, 1.06 us at 6.5 ns.
+160 operations (80 writes, 80 reads on each port); a whole test takes 161 cycles from start to
+done, 1.05 us at 6.5 ns: done rises at the rise that compares the last read.
 
 ## Bench
 
@@ -55,10 +64,15 @@ done, 1.06 us at 6.5 ns.
 the macro: inputs latched at CLK rise, Q unknown from 1.0 ns after the rise until the 4.0 ns
 access, a disabled port holding its word. The model counts protocol errors (an input unknown or
 changing within 0.5 ns of a rise, a read and a write of one word in one cycle, a read of a word
-never written), and the bench counts a compare of an unknown Q. Each case plants one fault in
-the model; a case is a miss if the report (done, fail, address, ports, element) differs from
-the one expected, if a protocol error occurred, or, without a fault, if the operations are not
-80 writes and 80 reads a port.
+never written) and tags each port's Q with the address of the read that it answers (no tag while
+Q is unknown). At each rise where the engine compares a read, the bench counts a compare of an
+unknown Q and a compare whose Q answers another read than the engine's (a late or early
+compare), and it counts the compares. Each case plants one fault in the model; a case is a miss
+if the report (done, fail, address, ports, element) differs from the one expected, if a
+protocol error, an unknown or a misplaced compare occurred, if a read went uncompared (all
+reads compared, but for the one that the macro latches at the rise of a failing compare, after
+which the engine stops), or, without a fault, if the operations are not 80 writes and 80 reads
+a port.
 
 | case | fault planted | expected report |
 |---|---|---|
@@ -73,11 +87,21 @@ the one expected, if a protocol error occurred, or, without a fault, if the oper
 | cfid_down0_a2_v6 | word 2 falling clears word 6 | M2, word 6 |
 | cfid_down0_a14_v8 | word 14 falling clears word 8 | M4, word 8 |
 | cfin_down_a13_v1 | word 13 falling inverts word 1 | M3, word 1 |
+| cfid_down1_a3_v15 | word 3 falling sets word 15 | M5, word 15 (M5's first read; only M5 finds it) |
+| cfid_down1_a2_v8 | word 2 falling sets word 8 | M5, word 8 (only M5) |
+| cfid_down1_a0_v1 | word 0 falling sets word 1 | M5, word 1 (M5's last read but one; only M5) |
+| cfid_down1_a7_v12_ones | word 7 falling sets word 12, power-up all ones | M5, word 12 (only M5) |
 | qa_b6_stuck1 | port A's Q bit 6 stuck at 1 | M1, word 0, port A alone |
 | qb_b11_stuck0 | port B's Q bit 11 stuck at 0 | M2, word 0, port B alone |
 | qb_latch_stuck | port B's output latch never opens | M2, word 0, port B alone |
 | raa_b2_stuck0 | port A's address bit 2 stuck at 0 | M1, word 4, port A alone |
 | wa_b1_stuck1_ones | write address bit 1 stuck at 1, power-up all ones | M1, word 0, both ports |
+
+In the four M5 cases the aggressor, below the victim, falls in M2 while the victim still holds
+1 and again in M4 after the victim's own w0, so M5 is the first element to read the victim
+after a disturbance it can see. The earlier engine (two stages) let cfid_down1_a3_v15 pass and
+reported the other three one word up (9, 2 and 13), and every case, the clean ones too, counted
+15 misplaced compares in M5 or as many as it reached.
 
 The reset test starts from power-up (every register unknown), asserts rst_n, and counts the
 engine's 55 output bits that are unknown right after it, after two rises under reset and after
@@ -117,7 +141,8 @@ TopMetal1:filler 5.23, TopMetal2:filler 5.26):
 - TopMetal1 and 2: 10 um squares 3 um apart, then 5 um ones.
 
 Each pattern is aligned to each piece of the room it may fill; a shape that comes closer than
-its space to one of another piece is dropped (one, on Metal2). The script then checks that every
+its space to one of another piece is dropped (four in the run below: three on Metal2, one on
+Metal3). The script then checks that every
 filler lies in its room and keeps its space, and that the layout beside the filler is unchanged
 (KLayout's layout compare against the unfilled GDS, kept as 6_final_unfilled.gds); the filler is
 a cell of its own, on datatype 22 only, touching no drawn shape, contact or via of its level,
@@ -127,41 +152,43 @@ see the filler (metal filler at least 0.42 um from every wire).
 
 | layer | drawn | filler | density | deck's window |
 |---|---|---|---|---|
-| Activ | 16.6 % | 22.1 % | 38.7 % | 35 to 55 % |
-| GatPoly | 11.8 % | 7.6 % | 19.4 % | at least 15 % |
-| Metal1 | 14.6 % | 30.9 % | 45.5 % | 35 to 60 % |
-| Metal2 | 4.6 % | 35.7 % | 40.3 % | 35 to 60 % |
-| Metal3 | 3.8 % | 39.0 % | 42.8 % | 35 to 60 % |
-| Metal4 | 0.6 % | 46.2 % | 46.7 % | 35 to 60 % |
-| Metal5 | 1.0 % | 46.3 % | 47.3 % | 35 to 60 % |
-| TopMetal1 | 15.8 % | 32.9 % | 48.7 % | 25 to 70 % |
-| TopMetal2 | 16.2 % | 32.9 % | 49.1 % | 25 to 70 % |
+| Activ | 16.2 % | 24.2 % | 40.3 % | 35 to 55 % |
+| GatPoly | 11.2 % | 7.8 % | 19.1 % | at least 15 % |
+| Metal1 | 14.3 % | 32.3 % | 46.6 % | 35 to 60 % |
+| Metal2 | 4.5 % | 36.3 % | 40.7 % | 35 to 60 % |
+| Metal3 | 4.0 % | 38.2 % | 42.2 % | 35 to 60 % |
+| Metal4 | 0.5 % | 47.0 % | 47.5 % | 35 to 60 % |
+| Metal5 | 1.0 % | 47.0 % | 48.0 % | 35 to 60 % |
+| TopMetal1 | 16.4 % | 31.6 % | 47.9 % | 25 to 70 % |
+| TopMetal2 | 16.8 % | 29.5 % | 46.4 % | 25 to 70 % |
 
 *Densities over the 156 x 156 um layout, printed by flow/fill.py in
 `signoff sim signoff/arow.toml flow`.*
 
-Beyond the flow's deck, the filled GDS of that run passes the platform's full deck
-(sg13g2_maximal, with the filler rules: 0 violations) and the kit's DRC on its five filler
-tables (0 violations).
+Beyond the flow's deck, the filled GDS of the two-stage engine's run passed the platform's full
+deck (sg13g2_maximal, with the filler rules: 0 violations) and the kit's DRC on its five filler
+tables (0 violations); neither was run again on the one-stage engine.
 
 ## Figures
 
 | figure | result | limit | run |
 |---|---|---|---|
-| bench mismatches (failures) | 0 of 19 cases | 0 | `signoff sim signoff/arow.toml selftest` (also `make selftest`) |
+| bench mismatches (failures) | 0 of 23 cases | 0 | `signoff sim signoff/arow.toml selftest` (also `make selftest`) |
 | outputs unknown after reset | 0 of 55 bits, at each of three points | 0 | same run |
 | routing DRC | 0 | | `signoff sim signoff/arow.toml flow` (also `make flow`) |
 | antenna nets | 0 | | same run |
 | KLayout DRC (the platform's deck, on the filled GDS) | 0 | | same run |
 | violations (their sum) | 0 | 0 | same run: met |
-| worst slack, slow (setup, hold) | 0.319 ns (0.556, 0.319) | >= 0 | same run |
-| worst slack, fast (setup, hold) | 0.124 ns (1.363, 0.124) | >= 0 | same run |
-| cells, area | 351 cells (46 registers, 102 buffers from timing repair), 5037 um2 in a 156 x 156 um layout | | same run (ORFS final report) |
-| flow wall time | 2.1 min on 2 cores (2.9 core-minutes; 1.9 min in the run before), the fill 5.4 s of it | | same run; the fill timed alone on its unfilled GDS |
+| worst slack, slow (setup, hold) | 0.309 ns (0.610, 0.309) | >= 0 | same run |
+| worst slack, fast (setup, hold) | 0.140 ns (1.446, 0.140) | >= 0 | same run |
+| cells, area | 340 cells (37 registers, 102 buffers from timing repair), 4589 um2 in a 156 x 156 um layout | | same run (ORFS final report) |
+| flow wall time | 1.3 min on 2 cores (ORFS 1.2 min; 2.1 min in the run of the two-stage engine), the fill about 5 s of it | | same run |
 
-At the slow corner the worst setup path runs from QB (4.0 ns after the rise) through the
-compare into the sequencer's address register, and the worst hold path from start to busy; at
-the fast corner the worst hold path is between two of the engine's own registers. Before the
+At the slow corner the worst setup path runs from QA (4.0 ns after the rise) through the
+compare into the sequencer's address register, and the worst hold path from start to done; at
+the fast corner the worst hold path is between two of the engine's own registers (fail_port
+onto itself). The compare moved from the second stage to the first without changing that
+path's logic: QA/QB, the 16-bit compare, then the sequencer. Before the
 fill the KLayout DRC flagged the 15 global density rules (Design failures, items 48 and 54).
 
 ![the routed engine](plots/arow_bist_layout.png)
@@ -182,8 +209,12 @@ loaded with 5 fF, CLK and Q read at half the supply, the engine's outputs driven
 edges 100 ps after its clock edge. The wrapper releases reset after two rises and raises start
 for one cycle; the whole March C- over words 0 to 3 (40 operations) then runs.
 
-Result of `make cosim` (35.9 minutes on one core): the engine ends at 302 ns with done = 1 and
-fail = 0; both ports read the 1-words of M2 and M4 and the 0-words of M1, M3 and M5 (QA0 rises
-1.7 ns after the CLK rise of M2's first read). The wrapper takes each CLK edge once: d_cosim
-passes an edge again when ngspice rejects the time step that held it (Design failures,
-item 49).
+Result of `make cosim` (35.9 minutes on one core) with the two-stage engine (Design failures,
+item 58): the engine ends at 302 ns with done = 1 and fail = 0; both ports read the 1-words of
+M2 and M4 and the 0-words of M1, M3 and M5 (QA0 rises 1.7 ns after the CLK rise of M2's first
+read). The co-simulation has not been run with the one-stage engine. Nothing in the wrapper or
+the deck depends on the stages: the engine now compares each read at the rise after the one
+that latched it, where the transistor macro's Q still holds it (the next read moves Q 1.7 ns
+after that rise at tt), and ends two periods sooner, at about 289 ns, within the run's 48
+cycles. The wrapper takes each CLK edge once: d_cosim passes an edge again when ngspice rejects
+the time step that held it (Design failures, item 49).
