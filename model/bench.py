@@ -136,11 +136,19 @@ def main():
     figure("margin_mv", fr["margin_nominal"] * 1e3)
     figure("margin_min_mv", fr["margin_min"] * 1e3)
     figure("sigma_trip_mv", fr["sigma_trip"] * 1e3)
+    # the trip's margin in sigma: from the lowest LBL level of the samples (the largest
+    # droop) to the trip's nominal level, over sigma_trip; and the nominal one
+    figure("false_read_sigma", fr["sigma_min"])
+    figure("false_read_sigma_nominal", fr["sigma_nominal"])
     # how many times sigma_trip would have to grow for the rate to reach 1e-6
     figure("sigma_scale_at_1e6", fr["margin_nominal"] / fr["sigma_trip"] / -norm.ppf(1e-6))
     figure("mc_samples", fr["n"])
     figure("mc_seed", seed)
     figure("mc_false_reads", fr["count"])
+    # what the count of this run's samples bounds, with no Gaussian tail (95 %, one-sided)
+    figure("mc_count_bound_95", fr["count_bound"])
+    # the Gaussian tail's rate (row false_read_rate): the model's arithmetic, no figure of
+    # the circuit that far out; the documents quote false_read_sigma and the count bound
     figure("false_read_log10", log10_up)
     figure("false_read_rate", rate)
     return 0

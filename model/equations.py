@@ -18,12 +18,16 @@ Noise margin of a read of 1 (selected cell stores 1, the other seven 0) under a 
   V_trip = V_trip0 - s_n dVt_n + s_p dVt_p         (NAND's LBLA-gated NMOS and PMOS)
   I_leak = I_one e^(-dVt_data0 / nU_T) + sum_i=1..7 I_cell e^(-dVt_sel,i / nU_T)
 with dVt ~ N(0, A_VT / sqrt(W L)) (the kit's mismatch parameters), and the false-read
-probability P(M < 0).
+probability P(M < 0).  Far out, P rests on the Gaussian tail of the trip alone, which no
+mismatch model holds beyond a few sigma: the figures that stand are the trip's margin in sigma,
+(V_LBL - V_trip0) / sigma_trip, and the bound that a count of samples gives,
+  P < p_u, with P(k or fewer in n | p_u) = 1 - confidence (one-sided Clopper-Pearson),
+which for no false read in n samples is 1 - (1 - confidence)^(1/n), about 3 / n at 95 %.
 """
 import numpy as np
 from scipy.integrate import solve_ivp
 from scipy.interpolate import RegularGridInterpolator
-from scipy.special import log_ndtr
+from scipy.special import betaincinv, log_ndtr
 
 
 class ModelError(Exception):
@@ -223,12 +227,27 @@ def margin_samples(n, rng, m):
     return dv
 
 
+def count_bound(count, n, confidence=0.95):
+    """One-sided upper bound on a probability from `count` events in `n` samples, at
+    `confidence` (Clopper-Pearson): the p at which `count` or fewer occur with probability
+    1 - confidence.  With no event, 1 - (1 - confidence)^(1/n)."""
+    if n < 1 or count < 0 or count > n or not 0 < confidence < 1:
+        raise ModelError("count bound of %s in %s at %s" % (count, n, confidence))
+    if count == n:
+        return 1.0
+    if count == 0:
+        return float(-np.expm1(np.log1p(-confidence) / n))
+    return float(betaincinv(count + 1, n - count, confidence))
+
+
 def false_read(n, seed, m, chunk=1_000_000):
     """Monte Carlo of the noise margin.  The droop's mismatch (log-normal leakage) is sampled;
     the NAND trip, linear in its devices' offsets, is Gaussian with sigma_trip, and for each
     sample its probability of lying above the LBL is taken exactly (Phi), so the mean over
-    samples estimates P(M < 0) below any count that a run could reach; the samples' own M
-    (with a drawn trip) are counted too."""
+    samples estimates P(M < 0) below any count that a run could reach, as far as the trip is
+    Gaussian that far out (many sigma: no figure); the samples' own M (with a drawn trip) are
+    counted too, and give the count bound, which needs the Gaussian only out to about
+    -Phi^-1(bound)."""
     rng = np.random.default_rng(seed)
     s_trip = np.hypot(m["s_n"] * m["sig_nand_n"], m["s_p"] * m["sig_nand_p"])
     done, count, m_min, top_min = 0, 0, np.inf, np.inf
@@ -256,6 +275,12 @@ def false_read(n, seed, m, chunk=1_000_000):
     var = max(s2 / n - mean * mean, 0.0)
     # standard error of the mean of the conditional probabilities, relative
     rel_se = np.sqrt(var / (n - 1)) / mean if n > 1 else np.inf
+    nominal = m["vdd"] - m["bounce"] * (1 - m["k_vss"]) - m["trip0"]
     return {"log10_p": log_p / np.log(10), "rel_se": rel_se, "count": count, "n": n,
             "margin_min": m_min, "sigma_trip": s_trip, "top_min": top_min,
-            "margin_nominal": m["vdd"] - m["bounce"] * (1 - m["k_vss"]) - m["trip0"]}
+            "margin_nominal": nominal,
+            # the trip's margin in sigma: nominal, and from the lowest LBL level of the
+            # samples (the largest droop) to the trip's nominal level
+            "sigma_nominal": nominal / s_trip,
+            "sigma_min": (top_min - m["trip0"]) / s_trip,
+            "count_bound": count_bound(count, n)}

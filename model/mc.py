@@ -1,5 +1,11 @@
 #!/usr/bin/env python3
-"""Long Monte Carlo of the noise margin on the inputs that the bench `model` wrote at a corner."""
+"""Long Monte Carlo of the noise margin on the inputs that the bench `model` wrote at a corner.
+
+For each corner: the false reads counted in the samples (each with a drawn, Gaussian trip) and
+the upper bound on the false-read probability that the count gives at 95 % confidence
+(one-sided Clopper-Pearson; with no false read in n samples, 1 - 0.05^(1/n), about 3 / n), and
+the trip's margin in sigma.  The rate of the Gaussian tail far beyond the samples is not
+printed: no mismatch model holds there."""
 import argparse
 import json
 import os
@@ -21,21 +27,20 @@ def main():
     ap.add_argument("--seed", type=int, default=1)
     a = ap.parse_args()
     n = int(a.samples)
-    print("| corner | samples | seed | false reads counted | count bound (95 %) | "
-          "fitted rate | its relative SE | nominal margin (mV) | lowest margin (mV) | "
-          "sigma of the trip (mV) |")
-    print("|---|---|---|---|---|---|---|---|---|---|")
+    print("| corner | samples | seed | false reads counted | count bound (95 %, one-sided) | "
+          "nominal margin (mV) | lowest margin (mV) | sigma of the trip (mV) | "
+          "trip's margin (sigma), nominal / lowest LBL |")
+    print("|---|---|---|---|---|---|---|---|---|")
     for path in a.inputs:
         m = json.load(open(path))
         miss = [k for k in KEYS if k not in m or not np.isfinite(m[k])]
         if miss:
             raise SystemExit("mc: %s lacks %s" % (path, ", ".join(miss)))
         r = eq.false_read(n, a.seed, m)
-        bound = 3.0 / n if r["count"] == 0 else float("nan")
-        print("| %s | %.0e | %d | %d | %s | 1e%.1f | %.2g | %.1f | %.1f | %.2f |" % (
-            m.get("corner", "?"), n, a.seed, r["count"],
-            "%.0e" % bound if r["count"] == 0 else "n/a", r["log10_p"], r["rel_se"],
-            r["margin_nominal"] * 1e3, r["margin_min"] * 1e3, r["sigma_trip"] * 1e3))
+        print("| %s | %.0e | %d | %d | %.2g | %.1f | %.1f | %.2f | %.1f / %.1f |" % (
+            m.get("corner", "?"), n, a.seed, r["count"], r["count_bound"],
+            r["margin_nominal"] * 1e3, r["margin_min"] * 1e3, r["sigma_trip"] * 1e3,
+            r["sigma_nominal"], r["sigma_min"]))
     return 0
 
 

@@ -154,6 +154,36 @@ class FalseRead(unittest.TestCase):
         self.assertAlmostEqual(a["log10_p"], b["log10_p"], delta=0.05)
         self.assertLess(a["rel_se"], 0.05)
 
+    def test_margin_in_sigma(self):
+        s = np.hypot(0.5 * 0.02, 0.4 * 0.01)
+        r = eq.false_read(1000, 1, self.inputs())
+        self.assertAlmostEqual(r["sigma_nominal"], (VDD - 0.15 - 0.5) / s, delta=1e-9)
+        # no leakage: the lowest LBL level is the nominal one
+        self.assertAlmostEqual(r["sigma_min"], r["sigma_nominal"], delta=1e-9)
+        m = self.inputs()
+        m.update(i_cell0=1e-7, i_one=1e-7, g_k=1e-6)
+        r = eq.false_read(1000, 1, m)
+        self.assertAlmostEqual(r["sigma_min"], (r["top_min"] - 0.5) / s, delta=1e-9)
+        self.assertLess(r["sigma_min"], r["sigma_nominal"])
+
+    def test_count_bound_without_a_false_read(self):
+        # none in 10^8 samples: below 3e-8 at 95 % (1 - 0.05^(1/n), about 3 / n)
+        b = eq.count_bound(0, 10 ** 8)
+        self.assertLess(b, 3e-8)
+        self.assertAlmostEqual(b * 1e8, -np.log(0.05), delta=1e-6)
+        self.assertEqual(eq.false_read(1000, 1, self.inputs())["count_bound"],
+                         eq.count_bound(0, 1000))
+
+    def test_count_bound_is_clopper_pearson(self):
+        from scipy.stats import binom
+        for k, n in ((1, 100), (5, 1000), (0, 20)):
+            p = eq.count_bound(k, n)
+            # k or fewer at the bound: 5 %
+            self.assertAlmostEqual(binom.cdf(k, n, p), 0.05, delta=1e-9)
+        self.assertEqual(eq.count_bound(7, 7), 1.0)
+        with self.assertRaises(eq.ModelError):
+            eq.count_bound(3, 2)
+
     def test_seed_repeats(self):
         m = self.inputs()
         m.update(i_cell0=1e-9, i_one=1e-9)

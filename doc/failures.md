@@ -275,7 +275,8 @@ copy of it) unless named otherwise.
     than the fastest t_access after the next rise); the model tags Q with the read it answers
     and the bench counts every compare that sees another read's word, and four coupling cases
     that only M5 detects name the victim (`signoff sim signoff/arow.toml selftest`: 0 of 23
-    missed; the two-stage engine missed all 23, 15 misplaced compares each in the clean cases).
+    missed; the two-stage engine on the same bench missed 6: the two clean cases, with 15
+    misplaced compares each, and the four M5 cases).
 
 ## Datasheet
 

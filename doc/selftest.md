@@ -99,9 +99,9 @@ a port.
 
 In the four M5 cases the aggressor, below the victim, falls in M2 while the victim still holds
 1 and again in M4 after the victim's own w0, so M5 is the first element to read the victim
-after a disturbance it can see. The earlier engine (two stages) let cfid_down1_a3_v15 pass and
-reported the other three one word up (9, 2 and 13), and every case, the clean ones too, counted
-15 misplaced compares in M5 or as many as it reached.
+after a disturbance it can see. On this bench the earlier engine (two stages) missed 6 cases:
+it let cfid_down1_a3_v15 pass, reported the other three M5 cases one word up (9, 2 and 13), and
+counted 15 misplaced compares in each clean case, one for each of M5's reads but the last.
 
 The reset test starts from power-up (every register unknown), asserts rst_n, and counts the
 engine's 55 output bits that are unknown right after it, after two rises under reset and after
