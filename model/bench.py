@@ -137,9 +137,8 @@ def main():
     figure("margin_min_mv", fr["margin_min"] * 1e3)
     figure("sigma_trip_mv", fr["sigma_trip"] * 1e3)
     # the trip's margin in sigma: from the lowest LBL level of the samples (the largest
-    # droop) to the trip's nominal level, over sigma_trip; and the nominal one
+    # droop) to the trip's nominal level, over sigma_trip
     figure("false_read_sigma", fr["sigma_min"])
-    figure("false_read_sigma_nominal", fr["sigma_nominal"])
     # how many times sigma_trip would have to grow for the rate to reach 1e-6
     figure("sigma_scale_at_1e6", fr["margin_nominal"] / fr["sigma_trip"] / -norm.ppf(1e-6))
     figure("mc_samples", fr["n"])
