@@ -11,7 +11,7 @@ BENCH   ?= boost
 
 .PHONY: all setup macro benches check-generated demo plots sim test crossings clean unit layout \
 	model model-mc model-plot timing datasheet-plots \
-	selftest flow cosim
+	selftest flow cosim bounce-twin
 
 all: demo
 
@@ -114,6 +114,31 @@ flow:
 # words 0 to 3 (build/cosim; about 25 minutes on one core, outside CI)
 cosim:
 	$(PY) rtl/cosim/run_cosim.py
+
+# AROW's column and its all-sg13_lv, unboosted twin under the same rail bounce, outside CI: the
+# bounce bench (AROW's deck) and the twin's deck that bounce_twin/gen_deck.py derives from it,
+# at BT_CORNERS, the nominal run and BT_SAMPLES mismatch samples each (signoff's fixed seeds),
+# under bounce_twin/arow_bounce_twin.toml; the table goes to build/bounce-twin/table.md.
+# BT_SIDES=bounce_twin runs the twin alone (AROW's rows then read "not run"). About 11
+# core-minutes for both sides (AROW's runs 1.3 min each, the twin's 0.5), BT_JOBS cores.
+BT         := build/bounce-twin
+BT_CONFIG  := bounce_twin/arow_bounce_twin.toml
+BT_SIDES   ?= bounce bounce_twin
+BT_CORNERS ?= sf_hot ff_hot
+BT_SAMPLES ?= 2
+BT_JOBS    ?= 2
+bounce-twin: layout
+	git diff --quiet HEAD -- cells macro benches layout bounce_twin || { echo "bounce-twin: commit the design first"; exit 1; }
+	$(PY) bounce_twin/gen_deck.py
+	rm -rf $(BT)/runs $(BT)/table.md
+	for s in $(BT_SIDES); do for c in $(BT_CORNERS); do \
+	  echo "== $$s $$c"; \
+	  signoff sim $(BT_CONFIG) $$s --corner $$c -j $(BT_JOBS) --samples $(BT_SAMPLES) --out $(BT)/runs/$${s}_$$c \
+	    > $(BT)/runs_$${s}_$$c.log 2>&1; tail -4 $(BT)/runs_$${s}_$$c.log; \
+	done; done
+	$(PY) bounce_twin/report.py $(BT)/runs --sides $(BT_SIDES) --corners $(BT_CORNERS) \
+	  --samples $(BT_SAMPLES) --commit $$(git rev-parse --short HEAD) > $(BT)/table.md
+	cat $(BT)/table.md
 
 # Setup and hold of the input classes at the pins, outside CI: bisection of the data edge
 # against CLK on the input path alone (benches/timing_pins.sp), at three corners; the table

@@ -37,7 +37,7 @@ def main():
         if miss:
             raise SystemExit("mc: %s lacks %s" % (path, ", ".join(miss)))
         r = eq.false_read(n, a.seed, m)
-        print("| %s | %.0e | %d | %d | %.2g | %.1f | %.1f | %.2f | %.1f / %.1f |" % (
+        print("| %s | %.0e | %d | %d | %.4g | %.1f | %.1f | %.2f | %.1f / %.1f |" % (
             m.get("corner", "?"), n, a.seed, r["count"], r["count_bound"],
             r["margin_nominal"] * 1e3, r["margin_min"] * 1e3, r["sigma_trip"] * 1e3,
             r["sigma_nominal"], r["sigma_min"]))
