@@ -89,7 +89,9 @@ model-plot: $(VPY) model
 	$(VPY) model/plot_model.py build/signoff/arow.sim.model/spec/model/$(CORNER) doc/plots/model_read.png
 
 # The long Monte Carlo of the noise margin at the five corners, on the inputs that the bench
-# model characterises there; doc/model.md records its table with the seed.
+# model characterises there (each corner's figures kept in build/model-mc/CORNER.figures): the
+# false reads counted, their count bound at 95 % and the trip's margin in sigma, in
+# build/model-mc/table.md; doc/model.md records its table with the seed.
 MC_CORNERS := tt ss_hot ss_cold sf_hot ff_hot
 MC_SAMPLES ?= 1e8
 MC_SEED    ?= 1
@@ -98,6 +100,7 @@ model-mc: layout
 	for c in $(MC_CORNERS); do \
 	  signoff sim $(CONFIG) model --corner $$c -j 1 > build/model-mc/$$c.log 2>&1 || exit 1; \
 	  cp build/signoff/arow.sim.model/spec/model/$$c/model_mc.json build/model-mc/$$c.json || exit 1; \
+	  cp build/signoff/arow.sim.model/spec/model/$$c/command.log build/model-mc/$$c.figures || exit 1; \
 	done
 	$(PY) model/mc.py $(foreach c,$(MC_CORNERS),build/model-mc/$(c).json) \
 	  --samples $(MC_SAMPLES) --seed $(MC_SEED) | tee build/model-mc/table.md
