@@ -1,9 +1,10 @@
 # AROW read-path model
 
 The model (`model/`, Python with numpy and scipy) predicts the read delay of the drawn segment
-rf_core, its local bit-line's leakage droop and the probability of a false read under rail
-bounce. Its parameters come from block simulations of rf_core's extraction that the bench
-`model` makes at the corner it runs; nothing is carried from one run to another.
+rf_core, its local bit-line's leakage droop and its margin against a false read under rail
+bounce: the NAND trip's distance in sigma and the bound that a count of samples gives. Its
+parameters come from block simulations of rf_core's extraction that the bench `model` makes
+at the corner it runs; nothing is carried from one run to another.
 
 | file | what it is |
 |---|---|
@@ -11,7 +12,7 @@ bounce. Its parameters come from block simulations of rf_core's extraction that 
 | model/characterise.py | the decks: DC, AC and transient characterisation of the extracted rf_core, and the simulated read it is judged against |
 | model/netlist.py | rf_core's netlist as the sign-off gives it: its devices by role, its wiring capacitors, a probe copy with inner nets as ports |
 | model/bench.py | the command bench `model` of signoff/arow.toml |
-| model/mc.py | the long Monte Carlo (`make model-mc`) |
+| model/mc.py | the long Monte Carlo (`make model-mc`): false reads counted, their count bound, the margin in sigma |
 | tests/unit/test_model.py | unit tests (`make unit`) |
 
 `make model` runs the bench at tt (`signoff sim signoff/arow.toml model --corner tt -j 1`);
@@ -99,56 +100,71 @@ left out. The window is the droop row's 20 ns, the longest high phase. The keepe
 mismatch is left out: it moves only the droop, which is microvolts here (the table below); the
 LV data device takes the HV select's subthreshold slope.
 
-The rate is far below any count that a run can reach, so it is estimated by conditioning: the
-trip is linear in its devices' offsets and so Gaussian with sigma_trip = hypot(s_n sigma_n,
-s_p sigma_p); for each sample of the leakage (log-normal through the select and data
-offsets) the probability that the trip lies above the LBL is taken exactly (the Gaussian tail,
-scipy's log_ndtr), and the rate is the mean over the samples, with its standard error. The
-printed false_read_rate is that mean times (1 + 2 relative standard errors); below 1e-300 it is
-printed as 1e-300 (false_read_log10 gives the exponent). The samples' own margins, with a drawn
-trip, are counted as well (mc_false_reads). In CI the bench runs 200,000 samples with seed 1;
-the long runs below count no false read in 10^8 samples, which alone bounds the rate below
-3e-8 (95 %, three over the count) without the Gaussian tail.
+A false read lies far beyond any count that a run can reach. Two figures stand for it, and
+neither is a rate read off a distribution's tail:
+
+- **The trip's margin in sigma** (false_read_sigma): the distance from the NAND's nominal trip
+  to the lowest LBL level of the samples (the largest droop, under the bounce), over the
+  trip's standard deviation sigma_trip = hypot(s_n sigma_n, s_p sigma_p). The trip is linear
+  in the offsets of its two devices, so it is Gaussian as far as their offsets are: the
+  figure assumes the kit's Gaussian mismatch (Pelgrom coefficients) for the NAND's two
+  devices. The smallest is 25.7 sigma (sf_hot, below).
+- **The count bound**: the samples draw the trip and the leakage and count the false reads
+  (mc_false_reads); with k counted in n samples, the probability of a false read is below the
+  one-sided Clopper-Pearson bound at 95 % confidence, 1 - 0.05^(1/n) for k = 0, about 3 / n.
+  The long Monte Carlo's 10^8 samples a corner with none counted bound it below 3.0e-8
+  (2.996e-8); the bench's 200,000, below 1.5e-5 (mc_count_bound_95). The bound needs the
+  model's distributions only out to the count's reach, about 5.4 sigma for 3e-8, not in their
+  far tail.
+
+The bench also computes the Gaussian tail itself for the stretch row false_read_rate: for each
+sample of the leakage (log-normal through the select and data offsets) the probability that
+the trip lies above the LBL, taken exactly (scipy's log_ndtr), averaged over the samples and
+raised by two relative standard errors (false_read_rate, with a floor at the smallest number
+it prints; the exponent in false_read_log10). At 25 sigma and more no model of mismatch
+holds: the kit's coefficients describe the body of the offset distribution, not a tail 25
+sigma out, so that number is the model's arithmetic on the Gaussian assumption and not a
+figure of the circuit; the documents give the margin in sigma and the count bound instead. In
+CI the bench runs 200,000 samples with seed 1.
 
 ## Figures
 
-Runs of the design at commit f642bfc, rf_core extracted, with the word-line driver as it was
-before it was sized for its drawn wiring: `signoff sim signoff/arow.toml model --corner C -j 1`
-for each corner C (the five runs of `make model-mc`; 200,000 samples with seed 1 in each).
-Times are from RS at VDD/2. The figures of the committed design are in AROW, Results (its CI
-run) and the AROW datasheet.
+Runs of the design at commit 09400de, rf_core extracted: `signoff sim signoff/arow.toml model
+--corner C -j 1` for each corner C (the five runs of `make model-mc`, whose figures it keeps in
+build/model-mc/C.figures; 200,000 samples with seed 1 in each). Times are from RS at VDD/2.
 
 | figure | tt | ss_hot | ss_cold | sf_hot | ff_hot |
 |---|---|---|---|---|---|
-| delay, model (ns): RS to GBL at the latch trip | 1.125 | 1.923 | 1.906 | 1.495 | 0.793 |
-| delay, simulated read (ns) | 1.112 | 1.914 | 1.878 | 1.472 | 0.790 |
-| delay_error_pct (row model_delay, at most 15) | 1.13 | 0.46 | 1.49 | 1.53 | 0.37 |
-| RWL at VDD/2, model / simulated (ns) | 0.306 / 0.306 | 0.486 / 0.486 | 0.579 / 0.579 | 0.366 / 0.366 | 0.216 / 0.216 |
-| LBL at the NAND trip, model / simulated (ns) | 0.937 / 0.929 | 1.591 / 1.587 | 1.576 / 1.553 | 1.249 / 1.241 | 0.667 / 0.677 |
-| N at VDD/2, model / simulated (ns) | 1.068 / 1.063 | 1.837 / 1.829 | 1.817 / 1.792 | 1.427 / 1.407 | 0.763 / 0.766 |
-| NAND and pull-down stage, model / simulated (ns; row model_nand_stage, at most 0.35) | 0.188 / 0.183 | 0.332 / 0.327 | 0.330 / 0.325 | 0.246 / 0.232 | 0.127 / 0.114 |
-| boosted word line's peak (V) | 1.879 | 1.716 | 1.706 | 1.740 | 2.079 |
-| read stack at the peak, LBL at VDD (uA) | 51.2 | 28.3 | 36.1 | 32.1 | 62.7 |
+| delay, model (ns): RS to GBL at the latch trip | 1.018 | 1.726 | 1.697 | 1.328 | 0.730 |
+| delay, simulated read (ns) | 1.006 | 1.716 | 1.668 | 1.303 | 0.727 |
+| delay_error_pct (row model_delay, at most 15) | 1.21 | 0.61 | 1.74 | 1.91 | 0.43 |
+| RWL at VDD/2, model / simulated (ns) | 0.357 / 0.357 | 0.574 / 0.574 | 0.677 / 0.677 | 0.424 / 0.424 | 0.246 / 0.246 |
+| LBL at the NAND trip, model / simulated (ns) | 0.836 / 0.830 | 1.393 / 1.390 | 1.367 / 1.347 | 1.078 / 1.072 | 0.608 / 0.617 |
+| N at VDD/2, model / simulated (ns) | 0.962 / 0.957 | 1.638 / 1.629 | 1.607 / 1.581 | 1.258 / 1.236 | 0.700 / 0.702 |
+| NAND and pull-down stage, model / simulated (ns; row model_nand_stage, at most 0.35) | 0.183 / 0.176 | 0.333 / 0.326 | 0.330 / 0.320 | 0.250 / 0.231 | 0.122 / 0.110 |
+| boosted word line's peak (V) | 1.632 | 1.491 | 1.512 | 1.511 | 1.764 |
+| read stack at the peak, LBL at VDD (uA) | 37.4 | 19.8 | 26.3 | 22.8 | 45.5 |
 | keeper, largest (uA) | 2.24 | 1.14 | 1.03 | 1.59 | 3.24 |
 | C_L at VDD, C_N at 0, C_G at VDD (fF) | 10.8, 2.58, 5.98 | 10.9, 2.62, 6.17 | 10.9, 2.59, 6.17 | 10.9, 2.60, 6.21 | 10.8, 2.58, 5.81 |
 | NAND trip, latch trip (V) | 0.586, 0.622 | 0.539, 0.561 | 0.539, 0.554 | 0.576, 0.602 | 0.651, 0.690 |
 | droop over 20 ns, model (mV) | 0.0002 | 0.0011 | 0.00003 | 0.0020 | 0.021 |
 | droop without the keeper, I_leak T / C_L (mV) | 0.004 | 0.013 | 0.0004 | 0.031 | 0.47 |
-| keeper's time constant C_L / g_k (ns) | 0.96 | 1.68 | 1.39 | 1.31 | 0.87 |
+| keeper's time constant C_L / g_k (ns) | 0.96 | 1.67 | 1.39 | 1.31 | 0.87 |
 | noise margin at the 150 mV bounce, nominal (mV) | 503 | 430 | 430 | 393 | 558 |
 | sigma of the NAND trip (mV) | 15.6 | 15.6 | 15.7 | 15.3 | 14.3 |
-| sigma_trip growth that would bring the rate to 1e-6 | 6.8 | 5.8 | 5.8 | 5.4 | 8.2 |
-| false_read_log10 (row false_read_rate, below 1e-6) | -227.9 | -165.8 | -165.2 | -145.4 | -331.2 (printed as 1e-300) |
+| trip's margin in sigma, Gaussian trip (false_read_sigma) | 32.3 | 27.5 | 27.4 | 25.7 | 38.9 |
+| false reads counted in the bench's 200,000 samples; count bound at 95 % | 0; 1.5e-5 | 0; 1.5e-5 | 0; 1.5e-5 | 0; 1.5e-5 | 0; 1.5e-5 |
+| growth of sigma_trip that would bring the Gaussian tail to 1e-6 | 6.8 | 5.8 | 5.8 | 5.4 | 8.2 |
 
 The droop bench on the same design gives 0.019 mV at ff_hot and a NAND trip of 0.651 V
 (`signoff sim signoff/arow.toml droop --corner ff_hot -j 1`), against the model's 0.021 mV
 and 0.651 V.
 
-The bench took 35 to 41 s of wall time a corner on one core (`signoff sim
-signoff/arow.toml model --corner C -j 1`: tt 38 s, ss_hot 35 s, ss_cold 37 s, sf_hot 41 s,
-ff_hot 41 s, on a machine shared with other work); its seven ngspice decks take most of it
-(10^7 Monte Carlo samples take 5 s, so the bench's 200,000 about 0.1 s). At the five corners
-it adds about 3.3 core-minutes to CI, and as much again for the planted fault.
+The bench took 36 s of wall time at tt on one core (`signoff sim signoff/arow.toml model
+--corner tt -j 1` on commit 8ae8755; 35 to 41 s a corner in earlier runs on a machine shared
+with other work); its seven ngspice decks take most of it (10^7 Monte Carlo samples take 5 s,
+so the bench's 200,000 about 0.1 s). At the five corners it adds about 3.3 core-minutes to CI,
+and as much again for the planted fault.
 
 ![model against simulation at tt](plots/model_read.png)
 
@@ -159,29 +175,34 @@ about 37 mV above VDD, lifted by the precharge's release; the model starts at VD
 
 ## Long Monte Carlo
 
-`make model-mc` (MC_SAMPLES = 1e8, MC_SEED = 1) on the design at commit f642bfc: the bench at the five corners, then
-`model/mc.py` on each corner's inputs. 5 min 47 s of wall time in all.
+`make model-mc` (MC_SAMPLES = 1e8, MC_SEED = 1) on commit 09400de: the bench at the five
+corners, then `model/mc.py` on each corner's inputs, drawing the trip and the leakage for every
+sample and counting the false reads. 6 min 2 s of wall time in all.
 
-| corner | samples | seed | false reads counted | count bound (95 %) | conditional estimate | its relative SE | nominal margin (mV) | lowest margin (mV) | sigma of the trip (mV) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 1e+08 | 1 | 0 | 3e-08 | 1e-227.9 | 8.4e-08 | 502.7 | 414.9 | 15.58 |
-| ss_hot | 1e+08 | 1 | 0 | 3e-08 | 1e-165.8 | 3.6e-07 | 429.8 | 341.6 | 15.64 |
-| ss_cold | 1e+08 | 1 | 0 | 3e-08 | 1e-165.2 | 2.6e-10 | 430.0 | 341.6 | 15.68 |
-| sf_hot | 1e+08 | 1 | 0 | 3e-08 | 1e-145.4 | 8.8e-07 | 392.6 | 306.5 | 15.27 |
-| ff_hot | 1e+08 | 1 | 0 | 3e-08 | 1e-331.2 | 1.7e-05 | 558.0 | 477.0 | 14.32 |
+| corner | samples | seed | false reads counted | count bound (95 %, one-sided) | nominal margin (mV) | lowest margin (mV) | sigma of the trip (mV) | trip's margin (sigma), nominal / lowest LBL |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1e+08 | 1 | 0 | 2.996e-08 | 502.7 | 414.9 | 15.58 | 32.3 / 32.3 |
+| ss_hot | 1e+08 | 1 | 0 | 2.996e-08 | 429.8 | 341.6 | 15.64 | 27.5 / 27.5 |
+| ss_cold | 1e+08 | 1 | 0 | 2.996e-08 | 430.0 | 341.6 | 15.68 | 27.4 / 27.4 |
+| sf_hot | 1e+08 | 1 | 0 | 2.996e-08 | 392.6 | 306.5 | 15.27 | 25.7 / 25.7 |
+| ff_hot | 1e+08 | 1 | 0 | 2.996e-08 | 558.0 | 477.0 | 14.32 | 39.0 / 38.9 |
 
-The statistical error is negligible: the leakage moves the LBL by microvolts, so every
-sample's conditional probability is nearly the same. What bounds the estimate is the model:
-the Gaussian trip (the kit's Pelgrom coefficients on two devices), the bounce taken as a step
-at its largest, and the keeper holding. The sigma of the trip would have to grow 5.4 times
-(sf_hot) for the rate to reach 1e-6; the count alone, with no tail, bounds it below 3e-8.
+No sample of 5 x 10^8 read falsely: at each corner the false-read probability of the model
+is below 3.0e-8 at 95 % confidence (one-sided, none in 10^8), and the NAND's trip lies 25.7
+sigma (sf_hot) to 38.9 sigma (ff_hot) from the lowest LBL level under the bounce, sigma being
+that of the trip with the kit's Gaussian mismatch on its two devices. The lowest margin of a
+drawn sample is 306.5 mV (sf_hot). The leakage moves the LBL by microvolts, so the margin in
+sigma barely depends on the samples (nominal and lowest agree within 0.1 sigma). The model
+takes the bounce as a step at its largest and the keeper as holding; on its Gaussian
+assumption, sigma_trip would have to grow 5.4 times (sf_hot) before even its tail reached
+1e-6.
 
 ## Row model_nand_stage and the planted fault
 
 Row model_nand_stage (signoff/arow.toml, a row of the project): the model's NAND and
 pull-down stage, from the 0-read's LBL at the NAND trip to GBL at the latch trip, at most
 0.35 ns, the architecture's budget for that stage (Budgets, read access). The design meets it
-at every corner (0.127 to 0.332 ns above). The planted fault long_read_select
+at every corner (0.122 to 0.333 ns above). The planted fault long_read_select
 (tests/faults/long_read_select.patch) draws port A's read-select at L = 0.90 um in the
 schematic and in layout/rf_core.py together, so the extraction carries it; the slower LBL
 edge stretches the static NAND's stage. On a copy of the project with the patch applied and
