@@ -211,13 +211,13 @@ copy of it) unless named otherwise.
     budget, so the project's row is on that stage (model_nand_stage) and the planted fault
     long_read_select fails it at ss_hot and ss_cold.
 59. **The documents quoted the Gaussian tail as the false-read rate.** The model's conditional
-    estimate, 4e-146 at sf_hot, is the tail of a Gaussian trip 25.7 sigma out, where no model of
-    mismatch holds, and the README, the datasheet and the model's own table gave it as the rate.
-    Fix: the bench prints the trip's margin in sigma (false_read_sigma) and its samples' count
-    bound (mc_count_bound_95); `make model-mc` reports the false reads counted in 10^8 samples
-    a corner and their one-sided Clopper-Pearson bound at 95 % (below 3.0e-8 with none
-    counted); the AROW read-path model quotes those two with the Gaussian assumption named, and
-    the tail stays only as the stretch row's figure.
+    estimate at sf_hot is the tail of a Gaussian trip 25.7 sigma out, where no model of
+    mismatch holds, and AROW (Results), the AROW datasheet and the model's own table gave it as
+    the rate. Fix: the bench prints the trip's margin in sigma (false_read_sigma) and its
+    samples' count bound (mc_count_bound_95); `make model-mc` reports the false reads counted
+    in 10^8 samples a corner and their one-sided Clopper-Pearson bound at 95 % (below 3.0e-8
+    with none counted); the AROW read-path model quotes those two with the Gaussian assumption
+    named, and the tail stays only as the stretch row's figure.
 
 
 ## Self-test engine
