@@ -1,0 +1,80 @@
+# AROW and its twin under the same bounce
+
+What the thick-oxide read-select and the boosted word line buy under rail bounce shows only
+beside a column without them. `make bounce-twin` runs the bounce bench on AROW's column and on
+the all-sg13_lv, unboosted twin column under the same aggressor, and writes both columns' false
+reads and merge-NAND margins into one table (build/bounce-twin/table.md). It is outside CI:
+neither its configuration nor its decks are in signoff/.
+
+## What runs
+
+| side | deck | column |
+|---|---|---|
+| AROW | benches/bounce.sp, the CI bench itself | column 15 with rf_core extracted, 15 rf_wldrv, rf_replica |
+| twin | build/bounce-twin/bounce_twin.sp, written by bounce_twin/gen_deck.py from benches/bounce.sp | rf_col15_lv: rf_core_lv and rf_bitcell_lv as schematics, 15 rf_wldrv_lv, rf_replica_lv |
+
+The twin's deck is derived, not copied: bounce_twin/gen_deck.py applies a fixed list of
+substitutions to AROW's deck and to the levels above the leaves (macro/rf_col.sp,
+macro/rf_replica.sp), each of which must match a fixed number of times, so a change to the
+bounce deck either carries over or stops the generator. What it exchanges:
+
+- the column: rf_core becomes rf_core_lv (eight rf_bitcell_lv, the row-0 driver
+  rf_wldrv_lv), the other segment's cells rf_bitcell_lv; precharge and keeper, merge NAND,
+  output latch and write driver are AROW's. rf_core's local bit-lines are wired in its
+  extraction (7.9 fF drawn); the twin's carry the 6.4 fF estimate of the segments that are not
+  drawn.
+- the other 15 port-A word-line drivers: rf_wldrv_lv, two LV inverters, RWL = RS.
+- the replica: its cells rf_bitcell_lv and its half-scale driver rf_wldrv_lv at half width
+  (macro/gen_macro.py's own scaling rule), so that DONE and RDY follow the twin's read as
+  AROW's replica follows AROW's. With AROW's replica, the twin's zero reads, about 2.4 times
+  slower (row twin_delay_ratio), would be latched before they settle.
+- the row loads: 26 fF of wire as in AROW's deck, and the other 15 columns' read-select gates
+  at 0.634 of AROW's 9 fF, 5.7 fF: an sg13_lv select takes 0.258 fF from 0 to VDD at tt against
+  0.407 fF for an sg13_hv one, a cell storing 1 with its LBL at VDD (`python3
+  bounce_twin/gen_deck.py --gate-charge`).
+- the cells' initial states, named as in a schematic (xc0.q) where the extraction names them
+  xc0_q.
+
+All else is AROW's deck: control and decoder, the aggressor of sg13g2 inverters and its
+calibration in the run (the size at which the weaker rail bounces 160 mV with the column idle),
+the four read cycles (two reads of an all-ones word over zeros, two of a zero, back to back),
+the merge-NAND trip copies on the ideal supply, and benches/post_bounce.py, which judges both.
+
+The configuration bounce_twin/arow_bounce_twin.toml holds the specification's sf_hot and
+ff_hot corners, rf_core through its extraction, the two benches, and the rows no_false_read and
+nand_margin on AROW's bench with the same bounds printed on the twin's as stretch rows (the twin
+is a comparison, not a product). The target refuses to run with the design uncommitted, makes
+the layout and the twin's deck, runs each side at each corner with its nominal run and
+BT_SAMPLES mismatch samples (2; signoff's fixed seeds) on BT_JOBS cores (2), and
+bounce_twin/report.py reads every run's figures into the table, failing if a run left none.
+`make bounce-twin BT_SIDES=bounce_twin` runs the twin alone. Cost: 6 runs a side; a twin run
+takes about 33 s, an AROW run about 70 s at sf_hot on one core (about 11 core-minutes for both
+sides).
+
+## Figures
+
+The twin, `make bounce-twin BT_SIDES=bounce_twin` on commit e156043 (2.2 minutes of wall time
+on 2 cores):
+
+| column | corner | runs | false reads | lost zeros | aggressor cells | bounce, weaker / stronger rail (mV) | NAND margin, nominal (mV) | NAND margin, lowest (mV) | replica margin (ns) |
+|---|---|---|---|---|---|---|---|---|---|
+| twin (all sg13_lv, unboosted) | sf_hot | 3 | 0 | 0 | 72 to 73 | 211 to 214 / 226 to 232 | 467 | 439 | 0.092 to 0.103 |
+| twin (all sg13_lv, unboosted) | ff_hot | 3 | 0 | 0 | 63 | 240 to 242 / 286 to 287 | 571 | 540 | 0.132 to 0.145 |
+
+AROW's side of the same target has not been run for this table: the word-line driver is being
+rebuilt, and AROW's figures belong to the new one. For orientation only, AROW's column in the
+bounce bench at the same corners, 5 mismatch samples each (the AROW datasheet, Rows of the
+project: nand_margin): 438 to 484 mV at sf_hot, 572 to 614 mV at ff_hot, no false read; and
+one nominal run of AROW's side through this configuration at sf_hot on commit 09400de
+(`signoff sim bounce_twin/arow_bounce_twin.toml bounce --corner sf_hot -j 1 --samples 0`):
+456 mV, 0 false reads, 193 / 210 mV of bounce, 81 aggressor cells.
+
+Under this bounce the twin reads no one falsely and keeps 439 mV of NAND margin or more, close
+to AROW's: within a read cycle the keeper holds the twin's LBL against its LV selects' leakage,
+and the margin is the LBL's level under the bounce less the trip of the merge NAND, which the
+two columns share. The calibration gives the twin a smaller aggressor for the same 160 mV
+(72 to 73 cells against 81 at sf_hot), so its idle column decouples the rails less, and in the
+read cycles its weaker rail bounces 211 to 214 mV at sf_hot and 240 to 242 mV at ff_hot,
+against AROW's 193 to 197 and 188 to 189 mV (the AROW datasheet, row bounce_peak). In these read cycles the
+thick-oxide select does not buy NAND margin; what it buys is the leakage (row leakage_ratio:
+the twin's segment leaks 39.6 times as much at ff_hot).
