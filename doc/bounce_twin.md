@@ -72,9 +72,9 @@ one nominal run of AROW's side through this configuration at sf_hot on commit 09
 Under this bounce the twin reads no one falsely and keeps 439 mV of NAND margin or more, close
 to AROW's: within a read cycle the keeper holds the twin's LBL against its LV selects' leakage,
 and the margin is the LBL's level under the bounce less the trip of the merge NAND, which the
-two columns share. The calibration gives the twin a smaller aggressor for the same 160 mV
-(72 to 73 cells against 81 at sf_hot), so its idle column decouples the rails less, and in the
-read cycles its weaker rail bounces 211 to 214 mV at sf_hot and 240 to 242 mV at ff_hot,
-against AROW's 193 to 197 and 188 to 189 mV (the AROW datasheet, row bounce_peak). In these read cycles the
-thick-oxide select does not buy NAND margin; what it buys is the leakage (row leakage_ratio:
+two columns share. The calibration gives the twin a smaller aggressor for the same 160 mV (72 to
+73 cells against 81 at sf_hot), so its idle column decouples the rails less, and in the read
+cycles its weaker rail bounces 211 to 214 mV at sf_hot and 240 to 242 mV at ff_hot, against
+AROW's 193 to 197 and 188 to 189 mV (the AROW datasheet, row bounce_peak). In these read cycles
+the thick-oxide select does not buy NAND margin; what it buys is the leakage (row leakage_ratio:
 the twin's segment leaks 39.6 times as much at ff_hot).
