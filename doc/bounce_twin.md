@@ -16,7 +16,9 @@ neither its configuration nor its decks are in signoff/.
 The twin's deck is derived, not copied: bounce_twin/gen_deck.py applies a fixed list of
 substitutions to AROW's deck and to the levels above the leaves (macro/rf_col.sp,
 macro/rf_replica.sp), each of which must match a fixed number of times, so a change to the
-bounce deck either carries over or stops the generator. What it exchanges:
+bounce deck either carries over or stops the generator; the unit tests (`make unit`,
+tests/unit/test_bounce_twin.py) derive the twin's deck on every run of CI and check that only
+these lines differ from AROW's. What it exchanges:
 
 - the column: rf_core becomes rf_core_lv (eight rf_bitcell_lv, the row-0 driver
   rf_wldrv_lv), the other segment's cells rf_bitcell_lv; precharge and keeper, merge NAND,
@@ -69,7 +71,7 @@ one nominal run of AROW's side through this configuration at sf_hot on commit 09
 (`signoff sim bounce_twin/arow_bounce_twin.toml bounce --corner sf_hot -j 1 --samples 0`):
 456 mV, 0 false reads, 193 / 210 mV of bounce, 81 aggressor cells.
 
-Under this bounce the twin reads no one falsely and keeps 439 mV of NAND margin or more, close
+Under this bounce the twin has no false read and keeps 439 mV of NAND margin or more, close
 to AROW's: within a read cycle the keeper holds the twin's LBL against its LV selects' leakage,
 and the margin is the LBL's level under the bounce less the trip of the merge NAND, which the
 two columns share. The calibration gives the twin a smaller aggressor for the same 160 mV (72 to
