@@ -142,8 +142,8 @@ TopMetal1:filler 5.23, TopMetal2:filler 5.26):
 
 Each pattern is aligned to each piece of the room it may fill; a shape that comes closer than
 its space to one of another piece is dropped (four in the run below: three on Metal2, one on
-Metal3). The script then checks that every
-filler lies in its room and keeps its space, and that the layout beside the filler is unchanged
+Metal3). The script then checks that every filler lies in its room and keeps its space, and
+that the layout beside the filler is unchanged
 (KLayout's layout compare against the unfilled GDS, kept as 6_final_unfilled.gds); the filler is
 a cell of its own, on datatype 22 only, touching no drawn shape, contact or via of its level,
 so it is connected to nothing. Any failure stops the flow. The cells, nets and parasitics are
@@ -173,9 +173,9 @@ tables (0 violations); neither was run again on the one-stage engine.
 
 | figure | result | limit | run |
 |---|---|---|---|
-| bench mismatches (failures) | 0 of 23 cases | 0 | `signoff sim signoff/arow.toml selftest` (also `make selftest`) |
+| bench mismatches (failures) | 0 of 23 cases | 0 | `signoff sim signoff/arow.toml selftest` on commit 8223e68 (also `make selftest`) |
 | outputs unknown after reset | 0 of 55 bits, at each of three points | 0 | same run |
-| routing DRC | 0 | | `signoff sim signoff/arow.toml flow` (also `make flow`) |
+| routing DRC | 0 | | `signoff sim signoff/arow.toml flow` on the engine of commit 8223e68 (also `make flow`) |
 | antenna nets | 0 | | same run |
 | KLayout DRC (the platform's deck, on the filled GDS) | 0 | | same run |
 | violations (their sum) | 0 | 0 | same run: met |
