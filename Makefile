@@ -122,8 +122,8 @@ cosim:
 # bounce bench (AROW's deck) and the twin's deck that bounce_twin/gen_deck.py derives from it,
 # at BT_CORNERS, the nominal run and BT_SAMPLES mismatch samples each (signoff's fixed seeds),
 # under bounce_twin/arow_bounce_twin.toml; the table goes to build/bounce-twin/table.md.
-# BT_SIDES=bounce_twin runs the twin alone (AROW's rows then read "not run"). About 11
-# core-minutes for both sides (AROW's runs 1.3 min each, the twin's 0.5), BT_JOBS cores.
+# BT_SIDES=bounce_twin runs the twin alone (AROW's rows then read "not run"). About 10
+# core-minutes for both sides (AROW's runs 1.2 min each, the twin's 0.5), BT_JOBS cores.
 BT         := build/bounce-twin
 BT_CONFIG  := bounce_twin/arow_bounce_twin.toml
 BT_SIDES   ?= bounce bounce_twin

@@ -50,33 +50,34 @@ the layout and the twin's deck, runs each side at each corner with its nominal r
 BT_SAMPLES mismatch samples (2; signoff's fixed seeds) on BT_JOBS cores (2), and
 bounce_twin/report.py reads every run's figures into the table, failing if a run left none.
 `make bounce-twin BT_SIDES=bounce_twin` runs the twin alone. Cost: 6 runs a side; a twin run
-takes about 33 s, an AROW run about 70 s at sf_hot on one core (about 11 core-minutes for both
-sides).
+takes about 33 s, an AROW run about 70 s at sf_hot on one core (10 core-minutes for both
+sides in the run below).
 
 ## Figures
 
-The twin, `make bounce-twin BT_SIDES=bounce_twin` on commit e156043 (2.2 minutes of wall time
-on 2 cores):
+`make bounce-twin` on commit 3fc542e (6 min 40 s of wall time on 2 cores, 10 core-minutes),
+with the word-line driver rf_wldrv of that commit; AROW's rows are to be run again with each
+new driver:
 
 | column | corner | runs | false reads | lost zeros | aggressor cells | bounce, weaker / stronger rail (mV) | NAND margin, nominal (mV) | NAND margin, lowest (mV) | replica margin (ns) |
 |---|---|---|---|---|---|---|---|---|---|
+| AROW (rf_core extracted) | sf_hot | 3 | 0 | 0 | 81 to 82 | 192 to 196 / 210 to 213 | 456 | 456 | 0.171 to 0.287 |
+| AROW (rf_core extracted) | ff_hot | 3 | 0 | 0 | 67 | 188 to 189 / 240 to 241 | 588 | 588 | 0.124 to 0.156 |
 | twin (all sg13_lv, unboosted) | sf_hot | 3 | 0 | 0 | 72 to 73 | 211 to 214 / 226 to 232 | 467 | 439 | 0.092 to 0.103 |
 | twin (all sg13_lv, unboosted) | ff_hot | 3 | 0 | 0 | 63 | 240 to 242 / 286 to 287 | 571 | 540 | 0.132 to 0.145 |
 
-AROW's side of the same target has not been run for this table: the word-line driver is being
-rebuilt, and AROW's figures belong to the new one. For orientation only, AROW's column in the
-bounce bench at the same corners, 5 mismatch samples each (the AROW datasheet, Rows of the
-project: nand_margin): 438 to 484 mV at sf_hot, 572 to 614 mV at ff_hot, no false read; and
-one nominal run of AROW's side through this configuration at sf_hot on commit 09400de
-(`signoff sim bounce_twin/arow_bounce_twin.toml bounce --corner sf_hot -j 1 --samples 0`):
-456 mV, 0 false reads, 193 / 210 mV of bounce, 81 aggressor cells.
+*Runs: the nominal one and samples 1 and 2 at each corner. The twin's side alone (`make
+bounce-twin BT_SIDES=bounce_twin` on commit e156043) gave the same twin rows.*
 
-Under this bounce the twin has no false read and keeps 439 mV of NAND margin or more, close
-to AROW's: within a read cycle the keeper holds the twin's LBL against its LV selects' leakage,
-and the margin is the LBL's level under the bounce less the trip of the merge NAND, which the
-two columns share. The calibration gives the twin a smaller aggressor for the same 160 mV (72 to
-73 cells against 81 at sf_hot), so its idle column decouples the rails less, and in the read
-cycles its weaker rail bounces 211 to 214 mV at sf_hot and 240 to 242 mV at ff_hot, against
-AROW's 193 to 197 and 188 to 189 mV (the AROW datasheet, row bounce_peak). In these read cycles
-the thick-oxide select does not buy NAND margin; what it buys is the leakage (row leakage_ratio:
-the twin's segment leaks 39.6 times as much at ff_hot).
+Neither column reads a one falsely or loses a zero under this bounce. The twin keeps 439 mV of
+NAND margin or more at sf_hot and 540 mV at ff_hot, against AROW's 456 and 588 mV: within a read
+cycle the keeper holds the twin's LBL against its LV selects' leakage, and the margin is the
+LBL's level under the bounce less the trip of the merge NAND, which the two columns share. The
+calibration gives the twin a smaller aggressor for the same 160 mV (72 to 73 cells against 81
+to 82 at sf_hot, 63 against 67 at ff_hot), so its idle column decouples the rails less, and in
+the read cycles its weaker rail bounces 15 to 20 mV more at sf_hot and about 50 mV more at
+ff_hot. Over the three runs of a corner the thick-oxide select buys 17 mV of the lowest NAND
+margin at sf_hot and 48 mV at ff_hot, the twin's samples spreading more (at sf_hot's nominal run
+the twin is 11 mV ahead); what it buys above all is the leakage (row leakage_ratio: the twin's
+segment leaks 39.6 times as much at ff_hot). The twin's own replica follows its read by
+0.092 ns at the least, short of the 0.1 ns that AROW's row replica_margin asks of AROW.
