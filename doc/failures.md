@@ -210,6 +210,14 @@ copy of it) unless named otherwise.
     edge stretches the static NAND's stage instead, from 0.33 to 0.40 ns against its 0.35 ns
     budget, so the project's row is on that stage (model_nand_stage) and the planted fault
     long_read_select fails it at ss_hot and ss_cold.
+59. **The documents quoted the Gaussian tail as the false-read rate.** The model's conditional
+    estimate at sf_hot is the tail of a Gaussian trip 25.7 sigma out, where no model of
+    mismatch holds, and AROW (Results), the AROW datasheet and the model's own table gave it as
+    the rate. Fix: the bench prints the trip's margin in sigma (false_read_sigma) and its
+    samples' count bound (mc_count_bound_95); `make model-mc` reports the false reads counted
+    in 10^8 samples a corner and their one-sided Clopper-Pearson bound at 95 % (below 3.0e-8
+    with none counted); the AROW read-path model quotes those two with the Gaussian assumption
+    named, and the tail stays only as the stretch row's figure.
 
 
 ## Self-test engine
@@ -265,6 +273,19 @@ copy of it) unless named otherwise.
     density violations went to 0, the fill taking about 5 s. The first flow run with it still
     counted 15: ORFS's drc target streams the GDS again from the DEF (its merge step depends on a
     phony target), so the flow now calls it with `-o 6_final.gds` and checks the file's sum.
+58. **The engine compared a read one period late.** It kept two stages for a read in flight
+    and compared the second, two rises after the macro latched the read. Where a write follows
+    the read, the port is idle and Q still held the word; in M5, a read on every cycle, each
+    compare saw the next read's word: M5's first read (word 15) was never compared and a fault
+    found in M5 was reported at the word before it in the sweep. The bench's model answered
+    correctly, but no case needed M5 alone. Fix: one stage, compared at the next rise, while
+    the macro's Q still holds that read (t_access at most 4.0 ns, the next change no sooner
+    than the fastest t_access after the next rise); the model tags Q with the read it answers
+    and the bench counts every compare that sees another read's word, and four coupling cases
+    that only M5 detects name the victim (`signoff sim signoff/arow.toml selftest`: 0 of 23
+    missed; the two-stage engine on the same bench missed 6: the two clean cases, with 15
+    misplaced compares each, and the four M5 cases).
+
 ## Datasheet
 
 55. **`make timing` could pass with its bisection failed.** Its first recipe piped the script
