@@ -88,21 +88,35 @@ VD05 VD05 0 {vdd}
 VD1 VD1 0 {vdd}
 VD2 VD2 0 {vdd}
 
-* RS: 100 ps pulse into an sg13g2_buf_4; high 0.5..4.5 ns, low 4.5..7.0 ns, high 7.0..11.0 ns
-VIN IN 0 PWL(0 0 0.5n 0 0.6n {vdd} 4.5n {vdd} 4.6n 0 7.0n 0 7.1n {vdd} 11.0n {vdd} 11.1n 0)
+* Timing: every source below is offset by T0.  The run that gives the figures has T0 = 1 us: the
+* references are enabled (CKE high) at the operating point and through the first 1 ns, then
+* the port idles for 1 us with CKE low, GC held on its capacitor, before the first read
+* (W8: the first read after a long idle); the second read follows back-to-back.  The
+* unclamped run (below) has T0 = 0, its reference enabled from the start.
+.param t0=1u
+.csparam t0c={t0}
+* RS: 100 ps pulse into an sg13g2_buf_4; high T0+0.5..4.5 ns, low ..7.0 ns, high 7.0..11.0 ns
+VIN IN 0 PWL(0 0 {t0+0.5n} 0 {t0+0.6n} {vdd} {t0+4.5n} {vdd} {t0+4.6n} 0 {t0+7.0n} 0
++ {t0+7.1n} {vdd} {t0+11.0n} {vdd} {t0+11.1n} 0)
 XB RS IN VDD VSS sg13g2_buf_4
-* WWL writes 0 into every bit cell during the first 0.3 ns; PCHLB: precharge low, released
-* 0.45 ns (before RS rises), low again 5.3..6.9 ns (word lines down), released for cycle 2
-* clamp reference of the three drivers (one port's rf_wlref), on its own supply VDR; enabled by
-* CKE (high from the start, low in the low phase) and the port's latched enable ENL
+* clamp references, one a driver as in the macro (one port's rf_wlref serves 16 drivers, of
+* which one fires); the 1x driver's on its own supply VDR, counted in its energy.  Enabled by
+* CKE and the port's latched enable ENL: CKE high from the start to 1 ns (T0 > 0), low through
+* the idle, high with each read's high phase (from T0+0.3 ns, before RS rises)
 VDR VDR 0 {vdd}
-VCKE CKE 0 PWL(0 {vdd} 4.55n {vdd} 4.65n 0 6.85n 0 6.95n {vdd} 11.05n {vdd} 11.15n 0)
+VCKA CKA 0 PWL(0 0 {t0+0.3n} 0 {t0+0.4n} {vdd} {t0+4.55n} {vdd} {t0+4.65n} 0 {t0+6.85n} 0
++ {t0+6.95n} {vdd} {t0+11.05n} {vdd} {t0+11.15n} 0)
+VCKB CKB 0 PWL(0 {vdd} 1n {vdd} 1.1n 0)
+BCKE CKE 0 V = max(v(CKA), v(CKB))
 VENL ENL 0 {vdd}
 XREF CKE ENL GC VDR VSS rf_wlref
 XREF05 CKE ENL GC05 VDD VSS rf_wlref
 XREF2 CKE ENL GC2 VDD VSS rf_wlref
+* WWL writes 0 into every bit cell during the first 0.3 ns; PCHLB: precharge low, released
+* T0+0.45 ns (before RS rises), low again 5.3..6.9 ns (word lines down), released for cycle 2
 VWWL WWL 0 PWL(0 {vdd} 0.2n {vdd} 0.3n 0)
-VPCH PCHLB 0 PWL(0 0 0.4n 0 0.45n {vdd} 5.3n {vdd} 5.35n 0 6.85n 0 6.9n {vdd})
+VPCH PCHLB 0 PWL(0 0 {t0+0.4n} 0 {t0+0.45n} {vdd} {t0+5.3n} {vdd} {t0+5.35n} 0 {t0+6.85n} 0
++ {t0+6.9n} {vdd})
 
 * 0.5x
 XD05 RS RWL05 GC05 VD05 VSS rf_wldrv
@@ -124,20 +138,27 @@ XL2c RWL2 LBL VSS rsel8
 XL2d RWL2 LBL VSS rsel7
 XS2 RWL2 WWL LBL2 GBL2 PCHLB LBL VDD VSS seg8
 
-.save v(GC) i(VDR) v(xd1.d) v(xd1.p) v(xd1.gy) v(xd1.g5) v(xd1.rsd) v(xd1.rsb) v(xd1.ef)
+.save v(GC) i(VDR) v(xd1.d) v(xd1.p) v(xd1.gy) v(xd1.rsd) v(xd1.rsb) v(xd1.ef)
 .save v(VDD) v(RS) v(RWL05) v(RWL1) v(RWL2) v(xd1.x) v(xd1.y) i(VD1)
 .save v(xs05.xm.n) v(xs1.xm.n) v(xs2.xm.n)
-.tran 4p 12n
+* the step is allowed to grow to 1 ns through the quiet idle; the edges are refined by the
+* time-step control
+.tran 4p {t0+12n} 0 1n
 
 .control
 run
 let vh = v(VDD)[0]/2
 let vsup = v(VDD)[0]
 let v90 = 0.9*v(VDD)[0]
-* first cycle: RS high 0.5..4.5 ns
-meas tran pk05 max v(RWL05) from=0.5n to=7.0n
-meas tran pk1 max v(RWL1) from=0.5n to=7.0n
-meas tran pk2 max v(RWL2) from=0.5n to=7.0n
+* times of the schedule (T0 = t0c): first cycle T0+0.5 .. T0+7.0 ns, second to T0+11.0 ns
+let ta = t0c + 0.5e-9
+let tb = t0c + 7.0e-9
+let tc = t0c + 11.0e-9
+let tf = t0c + 4.5e-9
+let tq = t0c + 0.3e-9
+meas tran pk05 max v(RWL05) from=$&ta to=$&tb
+meas tran pk1 max v(RWL1) from=$&ta to=$&tb
+meas tran pk2 max v(RWL2) from=$&ta to=$&tb
 meas tran trs when v(RS)=$&vh rise=1
 meas tran t90 when v(RWL1)=$&v90 rise=1
 let dv_v = pk1 - vsup
@@ -158,32 +179,53 @@ meas tran tn2 when v(xs2.xm.n)=$&vh rise=1
 let lead05_ns = (tn05 - tpk05)*1e9
 let lead_ns = (tn1 - tpk)*1e9
 let lead2_ns = (tn2 - tpk2)*1e9
-* idle supply current of the 1x driver (RS low, before the first read): leakage and the bias
-meas tran iidle avg i(VD1) from=0.1n to=0.4n
+* idle supply current of the 1x driver and of its reference through the idle (RS low, CKE
+* low): leakage only, no static current (W8)
+let ti0 = 0.1*t0c + 2e-9
+let ti1 = t0c
+meas tran iidle avg i(VD1) from=$&ti0 to=$&ti1
+meas tran irefidle avg i(VDR) from=$&ti0 to=$&ti1
 let i_idle_ua = -iidle*1e6
-* energy of the 1x driver over the first cycle (0 .. 7.0 ns), from its own supply
-meas tran q1 integ i(VD1) from=0 to=7.0n
-meas tran qr integ i(VDR) from=0 to=7.0n
+let i_ref_idle_ua = -irefidle*1e6
+* energy of the 1x driver and its reference over the first read cycle (T0 .. T0+7.0 ns)
+meas tran q1 integ i(VD1) from=$&t0c to=$&tb
+meas tran qr integ i(VDR) from=$&t0c to=$&tb
 let e_ref_pj = -qr*vsup*1e12
 let e_1x_pj = -q1*vsup*1e12 + e_ref_pj
+* the reference held through the idle (W8): GC when Y starts to rise (the injection) in the
+* first read after the idle and in the back-to-back second read, against GC settled with the
+* reference on (at 1 ns, before the idle)
+meas tran gcset find v(GC) at=1n
+meas tran tinj1 when v(xd1.y)=0.1 rise=1 from=$&ta
+meas tran tinj2 when v(xd1.y)=0.1 rise=1 from=$&tb
+meas tran gcinj1 find v(GC) at=$&tinj1
+meas tran gcinj2 find v(GC) at=$&tinj2
+let gc_idle_mv = 1000*(gcinj1 - gcset)
+let gc_b2b_mv = 1000*(gcinj2 - gcset)
 * fall: RS at VDD/2 to RWL (1x) below 0.3 V
 meas tran trsf when v(RS)=$&vh fall=1
-meas tran tlo when v(RWL1)=0.3 fall=1 from=4.5n
+meas tran tlo when v(RWL1)=0.3 fall=1 from=$&tf
 let t_rwl_low_ns = (tlo - trsf)*1e9
-* re-arm at the end of the 2.5 ns low phase (RS falls at 4.55 ns, rises at 7.05 ns)
-meas tran rwl_lo_v find v(RWL1) at=7.0n
-meas tran y_lo_v find v(xd1.y) at=7.0n
-meas tran x_lo find v(xd1.x) at=7.0n
+* re-arm at the end of the 2.5 ns low phase
+meas tran rwl_lo_v find v(RWL1) at=$&tb
+meas tran y_lo_v find v(xd1.y) at=$&tb
+meas tran x_lo find v(xd1.x) at=$&tb
 let x_deficit_mv = 1000*(vsup - x_lo)
 * dv2_v: boost of the back-to-back second cycle (4.0 ns high, 2.5 ns low), shows re-arm
-meas tran pk1b max v(RWL1) from=7.0n to=11.0n
+meas tran pk1b max v(RWL1) from=$&tb to=$&tc
 let dv2_v = pk1b - vsup
 let dv05_v = pk05 - vsup
 let dv2x_v = pk2 - vsup
 print dv_v spread_mv t_rs_rwl_ns t_peak_ns
 print dv05_v dv2x_v e_1x_pj rwl_lo_v y_lo_v x_deficit_mv dv2_v
-print lead05_ns lead_ns lead2_ns t_rwl_low_ns i_idle_ua e_ref_pj
-* second run: clamp actuator inert in all three drivers, first cycle only
+print lead05_ns lead_ns lead2_ns t_rwl_low_ns i_idle_ua i_ref_idle_ua e_ref_pj
+print gc_idle_mv gc_b2b_mv
+* second run: clamp actuator inert in all three drivers, first cycle only, no idle (T0 = 0)
+alter @n.xd05.xms.nsg13_hv_nmos[mult]=1e-6
+alter @n.xd1.xms.nsg13_hv_nmos[mult]=1e-6
+alter @n.xd2.xms.nsg13_hv_nmos[mult]=1e-6
+alterparam t0=0
+reset
 alter @n.xd05.xms.nsg13_hv_nmos[mult]=1e-6
 alter @n.xd1.xms.nsg13_hv_nmos[mult]=1e-6
 alter @n.xd2.xms.nsg13_hv_nmos[mult]=1e-6
