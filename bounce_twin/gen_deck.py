@@ -72,6 +72,8 @@ def column_lv():
     t = sub(t, r"\brf_seg8\b", "rf_seg8_lv", 5, "rf_col.sp segments")
     t = sub(t, r"\brf_col15\b", "rf_col15_lv", 3, "rf_col.sp column 15")
     t = sub(t, r"\brf_col\b", "rf_col_lv", 2, "rf_col.sp column")
+    # rf_core_lv's unboosted driver has no clamp reference: rf_col15_lv has no GCA pin
+    t = sub(t, r" RS0A GCA\b", " RS0A", 2, "rf_col.sp clamp reference pin")
     # rf_core's LBLA0 and LBLB0 wiring is in its extraction; rf_core_lv is a schematic, so its
     # two LBLs take the estimate of the segments that are not drawn, as in rf_col
     t = sub(t, r"the drawn unit rf_core_lv, whose",
@@ -115,6 +117,11 @@ def replica_lv():
             f".include $ROOT/{OUT_REL}/rf_wldrv_lv_rep.sp", 1, "rf_replica.sp include")
     t = sub(t, r"^(\.subckt|\.ends) rf_replica\b", r"\1 rf_replica_lv", 2, "rf_replica.sp name")
     t = sub(t, r"\brf_wldrv_rep\b", "rf_wldrv_lv_rep", 2, "rf_replica.sp driver")
+    # the unboosted replica driver has no clamp reference
+    t = sub(t, r"^\* its own clamp reference \(rf_wlref\).*\nXref CKE REN GCR VDD VSS rf_wlref\n", "", 1,
+            "rf_replica.sp clamp reference")
+    t = sub(t, r"^(Xdrv RSR RWLR) GCR (VDD VSS rf_wldrv_lv_rep)$", r"\1 \2", 1,
+            "rf_replica.sp driver's reference pin")
     t = sub(t, r"rf_wldrv_lv_rep, rf_wldrv with every", "rf_wldrv_lv_rep, rf_wldrv_lv with every", 1,
             "rf_replica.sp driver comment")
     t = sub(t, r"^(X\w+ .*) rf_bitcell$", r"\1 rf_bitcell_lv", 15, "rf_replica.sp cells")
@@ -135,11 +142,13 @@ def deck_lv():
             f".include $ROOT/{OUT_REL}/rf_col_lv.sp", 1, "bounce.sp column include")
     t = sub(t, r"^\.include \$ROOT/macro/rf_replica\.sp$",
             f".include $ROOT/{OUT_REL}/rf_replica_lv.sp", 1, "bounce.sp replica include")
-    t = sub(t, r"^(XwA\d+ RSA\d+ RWLA\d+ VDDN VSSN) rf_wldrv$", r"\1 rf_wldrv_lv", 15,
+    t = sub(t, r"^(XwA\d+ RSA\d+ RWLA\d+) GCA (VDDN VSSN) rf_wldrv$", r"\1 \2 rf_wldrv_lv", 15,
             "bounce.sp word-line drivers")
+    t = sub(t, r"^\* port A's clamp reference.*\nXrefA CKE REAL GCA VDDN VSSN rf_wlref\nXc_GCA GCA VSSN cparasitic c=13f\n",
+            "", 1, "bounce.sp clamp reference")
     t = sub(t, r"^(Xrep CKE REN PCHLB PCHGB DONE RDY VDDN VSSN) rf_replica$",
             r"\1 rf_replica_lv", 1, "bounce.sp replica")
-    t = sub(t, r"^(\+ .* RSA0) rf_col15$", r"\1 rf_col15_lv", 1, "bounce.sp column")
+    t = sub(t, r"^(\+ .* RSA0) GCA rf_col15$", r"\1 rf_col15_lv", 1, "bounce.sp column")
     t = sub(t, r"^(\* \(15 x sg13_hv_nmos 0\.30 x 0\.45 um, about 0\.6 fF each: 9 fF\))$",
             r"\1" + f"; in the twin 15 sg13_lv selects, {AROW_GATES_FF * GATE_RATIO:.1f} fF",
             1, "bounce.sp row-load comment")
@@ -147,7 +156,8 @@ def deck_lv():
             "bounce.sp row loads")
     t = sub(t, r"v\(xcol\.xcore\.xc(\d)_(qb?)\)", r"v(xcol.xcore.xc\1.\2)", 16,
             "bounce.sp rf_core cell states")
-    if re.search(r"\brf_wldrv\b|\brf_core\b|\brf_col15\b|\brf_replica\b", strip_comments(t)):
+    if re.search(r"\brf_wldrv\b|\brf_wlref\b|\brf_core\b|\brf_col15\b|\brf_replica\b",
+                 strip_comments(t)):
         raise GenError("the twin deck still names one of AROW's blocks")
     return t
 

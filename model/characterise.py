@@ -131,7 +131,8 @@ def fixtures(ports):
     """Probe instances of rf_core and their sources, by name."""
     def inst(name, conn):
         return "%s %s rf_core_probe" % (name, pins(ports + ["N", "KD", "GN", "GP"], conn))
-    base = {"RS0": "0", "PCHLB": "VDD", "LBLB": "VDD", "LBL1": "VDD", "VDD": "VDD", "VSS": "0"}
+    # the row-0 driver is idle (RS0 low): its clamp reference input GC is tied low
+    base = {"RS0": "0", "GC": "0", "PCHLB": "VDD", "LBLB": "VDD", "LBL1": "VDD", "VDD": "VDD", "VSS": "0"}
     store0 = dict(base, WWL0="VDD", WWL1="VDD", WWL2="VDD", WWL3="VDD", WWL4="VDD",
                   WWL5="VDD", WWL6="VDD", WWL7="VDD", WBL="0", WBLB="VDD")
     store1 = dict(store0, WBL="VDD", WBLB="0")
@@ -283,8 +284,8 @@ def tran_deck(title, header, cells, ports, vdd, read):
     segment's read of cell 0 (storing 0, the other seven 1) through the NAND onto GBL with
     rf_rdout."""
     loads, ic_loads = row_loads("RWL", "w")
-    conn = {"RS0": "RS", "RWLA0": "RWL", "PCHLB": "PCHLB", "LBLB": "LBLB", "LBL1": "VDD",
-            "WBL": "VDD", "WBLB": "VDD", "VDD": "VDD", "VSS": "0"}
+    conn = {"RS0": "RS", "GC": "GC", "RWLA0": "RWL", "PCHLB": "PCHLB", "LBLB": "LBLB",
+            "LBL1": "VDD", "WBL": "VDD", "WBLB": "VDD", "VDD": "VDD", "VSS": "0"}
     if read:
         conn.update(LBLA="LBL", GBL="GBL")
         extra = """* precharge released at 0.2 ns, before RS rises; LE high (latch transparent)
@@ -309,6 +310,8 @@ Vdd VDD 0 {vdd}
 Vrs RS 0 %s
 * port B's LBL precharged (no port-B read)
 Vlb LBLB 0 {vdd}
+* the driver's clamp reference (rf_wlref), enabled, as in a read cycle
+Xref VDD VDD GC VDD 0 rf_wlref
 Xs %s rf_core
 %s
 %s

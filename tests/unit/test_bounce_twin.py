@@ -33,6 +33,10 @@ class TwinDeck(unittest.TestCase):
 
     def test_only_the_named_lines_change(self):
         a, t = body(self.arow), body(self.twin)
+        # the twin's unboosted drivers have no clamp reference: AROW's XrefA and its wire go
+        ref = [x for x in a if x.startswith("XrefA ") or x.startswith("Xc_GCA ")]
+        self.assertEqual(len(ref), 2)
+        a = [x for x in a if x not in ref]
         self.assertEqual(len(a), len(t))
         changed = [(x, y) for x, y in zip(a, t) if x != y]
         for x, y in changed:
@@ -47,7 +51,7 @@ class TwinDeck(unittest.TestCase):
         self.assertEqual(len(re.findall(r" rf_wldrv_lv$", t, re.M)), 15)
         self.assertIn(" rf_replica_lv", t)
         self.assertIn(" rf_col15_lv", t)
-        self.assertNotRegex(t, r"\brf_wldrv\b|\brf_core\b|\brf_col15\b|\brf_replica\b")
+        self.assertNotRegex(t, r"\brf_wldrv\b|\brf_wlref\b|\brf_core\b|\brf_col15\b|\brf_replica\b")
         self.assertEqual(len(re.findall(r"cparasitic c=31\.7f", t)), 16)
         self.assertIn("v(xcol.xcore.xc0.q)", t)
         self.assertNotIn("xc0_q", t)
