@@ -72,8 +72,9 @@ XCB X Y X X sg13_hv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u
 XMC D GC RWL RWL sg13_hv_pmos w=12u l=0.4u ng=4 as=3.18p ad=2.28p ps=14.1u pd=1.52u
 * MS clears P once D passes its threshold
 XMS P D VSS VSS sg13_hv_nmos w=3u l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-* MDR resets D in the low phase; MDK 0.3/0.8 um drains MC's current below the trip, so that a
-* slow 2x edge does not integrate it into an early trip; off once P has fallen
+* MDR resets D in the low phase; MDK 0.3/0.45 um drains MC's current below the trip, so that a
+* slow 2x edge does not integrate it into an early trip (0.3/0.8 um left two of five
+* mismatch samples over 100 mV of spread at ss_cold); off once P has fallen
 XMDR D EF VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMDK D P VSS VSS sg13_hv_nmos w=0.3u l=0.8u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMDK D P VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 .ends rf_wldrv

@@ -152,3 +152,110 @@ sim          ``signoff sim signoff/arow.toml BENCH --corner C`` on the design as
      - the sensor counted in the replica's row load; PCHLB at least 0.31 ns before the next CLK rise
      - project row pchlb_lead (readpath, ss_hot and ss_cold)
      - met: the ready sensor counted in the replica's half-scale row load; row pchlb_lead (CI)
+   * - W1
+     - the word-line driver is sized against its own parasitics: one boost 0.78 pJ, a static
+       clamp reference in every driver, a driver strip two thirds of the macro
+     - high
+     - charge budget before sizing (below); CB an sg13_hv PMOS in inversion on X's well; one
+       reference a port (rf_wlref), off between reads; inverter-only logic, no MOS hold
+       capacitors; the driver drawn as a tile beside its rows
+     - read_energy and its shares; boost e_1x_pj; project row idle_current; rf_core.area_um2
+     - see AROW, Results
+   * - W2
+     - the self-test engine compares a read one period late
+     - high
+     - one stage for the read in flight, compared while its own word is on Q
+     - selftest bench: four coupling cases that only the last element detects, with the word named
+     - met: 0 of 23 cases missed (signoff sim signoff/arow.toml selftest)
+   * - W3
+     - the model's false-read rate quoted as 4e-146
+     - low
+     - the documents quote the trip's margin in sigma and the count bound of the long Monte Carlo
+     - model bench false_read_sigma; make model-mc
+     - met: 25.7 to 38.9 sigma; below 3.0e-8 at 95 % from 10^8 samples a corner (AROW read-path model)
+   * - W4
+     - the bounce bench does not show what the sg13_hv select buys over the all-sg13_lv twin
+     - low
+     - the twin under the same bounce, its NAND margin beside AROW's
+     - make bounce-twin (outside CI)
+     - see AROW and its twin under the same bounce
+   * - W5
+     - the kit's varactor model stops every hot transient
+     - medium
+     - CB is an sg13_hv PMOS; the varactor is not used
+     - boost and readpath at ss_hot, sf_hot, ff_hot
+     - met: no varactor in the design
+   * - W6
+     - the CB rule left out the charge RWL still lacks when the injection starts
+     - medium
+     - CB sized with delta, the charge RWL lacks at 2x load, ss_cold, when M5 lets go
+     - boost unclamped_margin_v at 2x, every corner
+     - open at ss_cold: see budget_unclamped_margin in signoff/pending
+   * - W7
+     - the boost energy estimate left out the word line's own charge
+     - medium
+     - E = VDD [(C0 + C_Y) VDD + (2 C0 + C_X) dV + C0 delta VDD] + E_logic (below)
+     - boost e_1x_pj beside the charge budget
+     - see the charge budget below
+   * - W8
+     - a clamp reference switched on at each read cannot settle
+     - high
+     - one reference a port, enabled by CKE and the port's latched enable, GC held on a 0.6 pF
+       capacitor between reads
+     - boost bench: first read after 1 us of idle (gc_idle_mv) and back to back (gc_b2b_mv);
+       project row idle_current
+     - met: GC within 3.4 to 4.8 mV of its settled level at the injection at ss_cold (boost
+       bench, sim)
+   * - W9
+     - the tools reject a new CB device
+     - low
+     - CB stays a kit MOS (sg13_hv_pmos): hvcheck counts it as sg13_hv; gen_macro halves its width
+       for the replica (5 x 10 um, above the least width)
+     - hv_on_boost; replica margin rows
+     - met: hv_on_boost 0 (signoff sim signoff/arow.toml hvcheck --corner tt)
+
+The word-line driver at its load: charge budget
+-----------------------------------------------
+
+Written before the sizes of rf_wldrv were set and checked against the runs named. C0 is the
+word line at 1x load, C_X the node X besides CB, C_Y the node Y besides CB, all at tt. Device
+figures are the kit's models for the drawn sizes (gate, overlap, junction); the wire is the
+plan's 0.2 fF/um.
+
+======================  ==========================================================  ========
+node                    what loads it                                               fF
+======================  ==========================================================  ========
+RWL (C0)                row wire 128 um                                             26
+                        16 sg13_hv read-select gates 0.30 x 0.45 um                 13
+                        M7's drain (14 um, 6 fingers) and overlap                   8
+                        MN's drain (5 um)                                           2
+                        MC's source and its N-well on RWL (12 um)                   8
+                        total                                                       about 57
+X (C_X)                 the N-well of M7, M5 and CB (about 16 x 7 um)               25
+                        M7's source, M5's drain (14 um each)                        12
+                        total besides CB                                            about 37
+Y (C_Y)                 CB's gate edges over field, MPY and MNY drains, wire        about 8
+CB                      sg13_hv PMOS 10 x 10 um in inversion, gate on Y             460 (inverted)
+logic                   RSB (M7's gate, 30), EB (M5's gate, 25), RSD1 (MN's gate    about 95 switched
+                        and the delay, 15), RSD, EF, P, GY, RSO, D (25)
+======================  ==========================================================  ========
+
+With dV = 0.42 V and delta = 0.2 (RWL at 0.8 VDD when M5 lets go, tt), the charge balance
+gives E = VDD [(C0 + C_Y) VDD + (2 C0 + C_X) dV + C0 delta VDD] = 1.2 [78 + 63 + 16] fJ =
+0.19 pJ for the word line's own charge, and about 0.14 pJ for the logic's 95 fF switched once
+up and down: 0.33 pJ against the budget of 0.45 pJ. The boost bench measures 0.49 pJ at tt
+(e_1x_pj, with its reference's 0.025 pJ; signoff sim signoff/arow.toml boost --corner tt);
+a scratch copy of the bench with the driver's supplies split gives restore through M5 0.14,
+Y's driver 0.12, logic 0.20 pJ. The logic is twice its budget of 0.1 pJ: M7's and M5's gates
+alone take about 0.08 pJ, and the stages that keep the inner nodes under VDD + 50 mV
+(hvcheck) without MOS hold capacitors are wider than a bare chain.
+
+CB from the rule of review W6: r = (Vc + 0.1) / VDD = (0.42 + 0.1) / 1.08 = 0.48 at ss_cold,
+delta = 0.35 at 2x load there (RWL at 0.65 VDD when M5 lets go), so CB >= [0.48 (114 + 37) +
+2 x 57 x 0.35] / 0.52 = 216 fF of charge-delivering capacitance. The HV PMOS in inversion
+delivers about 2 fC per um2 over its swing (1.08 V down to 0.45 V between gate and channel),
+about 2.3 fF/um2 effective: 100 um2 gives about 230 fF. The unclamped 2x boost clears the
+clamp level by 0.03 to 0.04 V at ss_cold and 0.13 to 0.22 V elsewhere (boost bench,
+unclamped_margin_v, sim): the rule's 0.1 V is missed at ss_cold, where the 2x word line's
+slower rise leaves more charge to CB than delta = 0.35 assumed (pending,
+budget_unclamped_margin).

@@ -133,6 +133,46 @@ copy of it) unless named otherwise.
     3 um EB pull-up.
 28. **CB 10 x 10 um** left an unclamped margin of -0.01 to 0.09 V at ss_hot. Fix: 12 x 12 um.
 
+## Word-line driver rebuilt to its load (rf_wldrv, third design; rf_wlref)
+
+Runs are `signoff sim signoff/arow.toml boost --corner C` and hvcheck at tt, or scratch copies
+of the boost bench, named as such.
+
+60. **CB as an HV NMOS in inversion lost its channel as Y rose.** Gate on X, source and drain
+    on Y, body on VSS: as Y rises to VDD the channel sits VDD above the body, its threshold
+    rises by the body effect, and the channel is gone after a fraction of Y's swing. A 96 um2
+    NMOS gave an unclamped 2x boost of 0.03 V at ss_cold and a 0.5x one of 0.30 V, against
+    0.74 V for the 144 um2 accumulation PMOS, and cost more energy (its gate-to-body charge
+    loads X) (scratch copies of the boost bench). Fix: an HV PMOS in inversion, gate on Y,
+    source, drain and well on X: the body moves with the channel, and the well is X's own
+    (M7, M5), so Y has no well to charge.
+61. **GC's hold capacitor was depleted.** An LV NMOS capacitor on GC sits at 0.2 to 0.4 V at
+    ss_cold, under its threshold, so it held almost nothing: the three drivers' MC coupled
+    GC up by 0.15 to 0.2 V during a read, and the clamp tripped late (boost bench, ss_cold,
+    scratch). Fix: an LV PMOS to VDD (inverted at every corner, since GC is at least one
+    threshold below VDD), 8 x 8 um, about 0.6 pF; the boost bench gives each driver its own
+    reference, as in the macro, where one driver of a port's 16 fires at a time.
+62. **M5 off at RSD left X to sag before Y rose.** With M5's gate on RSD it turned off as RSD
+    passed VDD - |Vt,HV|, about 0.3 ns before GY fell; RWL drew on X alone, which fell 0.2 V
+    at ss_cold, and the 2x boost fell short (boost bench, ss_cold, scratch). Fix: M5's gate on
+    EB, the signal that also starts Y's rise.
+63. **Without the MOS hold capacitors, RS's edge kicked inner nodes above VDD + 50 mV.** The
+    first rebuild dropped the old driver's five MOS capacitors (they swung every read): RSD1
+    reached 1.29 V, RSD 1.41 V, RSM (the NOR's inner node) 1.27 to 1.40 V and RSB 1.29 V at tt,
+    so hvcheck counted 9 LV devices a driver. Fix: MN's gate on RSD1 (its load damps RS's
+    Miller kick), RSB and EF from inverters instead of a NOR and a NAND (no floating stack
+    node), XD1P 0.8 um and XD2N 0.2 um so that RSD1's rise kicks RSD less; hvcheck 0.
+64. **RSB from RS in one stage made the macro's boost later.** Taking M7's gate from one slow-
+    rising inverter of RS put RS's fast edge on RSB (1.31 V, hvcheck) and did not move the
+    boost ahead of the bit-line (readpath on the schematic macro, ss_hot: -0.049 ns). Kept: two
+    inverters from RSD1.
+65. **A faster Y broke the clamp's spread.** MPY 1.8 um with a faster loop (MS 4 um) brought the
+    macro's boost 0.01 ns ahead of the bit-line at ss_hot, but the 0.5x boost overshot the
+    clamp: spread 103 to 132 mV (boost bench, tt, ss_cold, ff_hot, scratch). Kept: MPY 1.2 um.
+66. **The 1 us idle at a 50 ps step ceiling took 2.7 minutes a run.** Fix: a 1 ns ceiling; the
+    time-step control still refines every edge (every figure within 1 mV and 1 ps of the 50 ps
+    run, ss_cold), 34 s a run.
+
 ## Replica
 
 29. **Two full-size replicas cost 1.93 pJ a cycle** (energy bench, CI run of commit d6f85be).
