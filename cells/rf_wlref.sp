@@ -14,12 +14,15 @@ XEN1 ENB CKE EN1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.2
 XEN2 EN1 ENL VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XIP EN ENB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XIN EN ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* --- header XH (on while enabled), diode XGD, sink XGB (gate EN).  XGD 0.3/0.65 um over XGB
-* 0.15/8 um: GC 0.15 V (ss_cold) to 0.6 V (ff_hot), a clamp level of 0.39 to 0.46 V over VDD
-* at 1x load (sim, dv_v); the sink's long channel keeps the current at a few uA
+* --- header XH (on while enabled), diode XGD, switch XGS (on while enabled) and the sink XGB
+* (gate on VDD).  XGD 0.3/0.65 um over XGB 0.15/8 um: GC 0.15 V (ss_cold) to 0.6 V (ff_hot),
+* a clamp level of 0.39 to 0.46 V over VDD at 1x load (sim, dv_v); the sink's long channel
+* keeps the current at 1 to 2 uA.  The sink's 1.2 um2 gate sits on VDD, so EN switches only
+* XGS's small gate: the reference costs about 0.02 pJ a read cycle (sim, e_ref_pj)
 XH S ENB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XGD GC GC S VDD sg13_lv_pmos w=0.3u l=0.65u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XGB GC EN VSS VSS sg13_lv_nmos w=0.15u l=8u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XGS GC EN GM VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XGB GM VDD VSS VSS sg13_lv_nmos w=0.15u l=8u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * --- XCG: GC's hold capacitor, an LV PMOS to VDD (inverted at every corner, since GC sits at
 * least |Vt| below VDD), about 0.6 pF: the charge that the firing driver's MC couples in as
 * RWL rises moves GC by about 20 mV, and leakage moves it less between reads.  GC does not
