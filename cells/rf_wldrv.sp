@@ -10,7 +10,7 @@
 * No static current: every stage is a CMOS gate or a device off at rest; the reference draws
 * only while its port reads (rf_wlref).
 * Charge budget (doc/design_review.rst, the word-line driver at its load): RWL 1x about 60 fF,
-* X about 45 fF besides CB, Y about 10 fF besides CB; one boost 0.49 pJ at tt (boost bench
+* X about 40 fF besides CB, Y about 10 fF besides CB; one boost 0.48 pJ at tt (boost bench
 * e_1x_pj, with the reference's share).
 * "sim": signoff sim signoff/arow.toml boost --corner C; "hvcheck": the hvcheck bench at tt.
 .subckt rf_wldrv RS RWL GC VDD VSS
@@ -24,11 +24,11 @@ XD1N RSD1 RS VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u
 * VDD + 50 mV (hvcheck), and still re-arms within 0.1 ns
 XD2P RSD RSD1 VDD VDD sg13_lv_pmos w=0.3u l=0.2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XD2N RSD RSD1 VSS VSS sg13_lv_nmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
-* --- RSO = not RSD1, falls slowly (XON 0.4/0.2 um) so that M7 stays on until Y has fallen;
+* --- RSO = not RSD1, one stage after RSD1, so that M7 turns off after Y has started to fall;
 * RSB = not RSO, M7's gate (about 30 fF with the gate's overlap on X): two inverters, no
 * stacked gate whose inner node RS's edge could kick above VDD (hvcheck)
 XOP RSO RSD1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XON RSO RSD1 VSS VSS sg13_lv_nmos w=0.4u l=0.2u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XON RSO RSD1 VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
 XBP RSB RSO VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XBN RSB RSO VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * --- word-line pass M7: HV PMOS, well on X.  14 um: RWL at 0.9 VDD 0.56 ns after RS at tt, 0.89
@@ -38,8 +38,8 @@ XM7 RWL RSB X X sg13_hv_pmos w=14u l=0.4u ng=6 as=3.36p ad=2.66p ps=12.2u pd=2.2
 XMN RWL RSD1 VSS VSS sg13_hv_nmos w=5u l=0.45u ng=2 as=1.7p ad=0.95p ps=11.4u pd=0.76u
 * --- M5 restore, gate EB (high from the injection until RS falls): feeds RWL from VDD until
 * the injection starts (V4), then off, since its gate at VDD holds it off while X is less than
-* one HV threshold above VDD; back on as RS falls.  14 um: X within 7 mV of VDD after the
-* 2.5 ns low phase at tt, 22 to 23 mV at ss (sim, x_deficit_mv; budget 20)
+* one HV threshold above VDD; back on as RS falls.  14 um: X within 9 mV of VDD after the
+* 2.5 ns low phase at tt, 23 to 26 mV at ss (sim, x_deficit_mv; budget 20)
 XM5 X EB VDD X sg13_hv_pmos w=14u l=0.4u ng=4 as=3.71p ad=2.66p ps=16.1u pd=1.52u
 * --- EF = not RSD: Y's pull-down and the clamp's reset in the low phase.  XFP 1.5 um also
 * loads RSD against its kicks (hvcheck)
@@ -58,23 +58,26 @@ XGP2 GY P VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd
 XGN1 GN EB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XGN2 GY P GN VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * --- Y driver.  MPY 1.2 um paces Y: the clamp's loop (about 0.15 ns at tt) stops Y within
-* the spread (86 to 96 mV over 0.5x to 2x load, sim), while the boost still leads the 0-read's
-* bit-line by 0.08 ns or more (lead2_ns at ff_hot, sim).  MNY 1.5 um pulls Y low as RS falls
+* the spread (64 to 78 mV over 0.5x to 2x load, sim), while the boost leads the 0-read's
+* bit-line by 0.07 ns or more (lead2_ns at ff_hot, sim); 1.8 um gave 103 to 132 mV of spread.
+* MNY 1.5 um pulls Y low as RS falls
 XMPY Y GY VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XMNY Y EF VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-* --- CB: HV PMOS in inversion, gate on Y, source, drain and well on X: 100 um2.  The
-* unclamped boost at 2x load clears the clamp level by 0.03 V at ss_cold and 0.13 to 0.22 V at
-* the other corners (sim, unclamped_margin_v; R1 asks 0.1)
-XCB X Y X X sg13_hv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u
+* --- CB: HV PMOS in inversion, gate on Y, source, drain and well on X: 120 um2 from the charge
+* budget (review table, the word-line driver at its load).  The unclamped boost at 2x load
+* clears the clamp level by 0.11 V at ss_cold and 0.16 to 0.25 V at the other corners (sim,
+* unclamped_margin_v; R1 asks 0.1); 100 um2 left 0.02 V at ss_cold and a spread of 92 to 108
+* mV there in mismatch samples
+XCB X Y X X sg13_hv_pmos w=12u l=10u ng=1 as=4.08p ad=4.08p ps=24.7u pd=24.7u
 * --- clamp: MC, source and own well on RWL, charges D once RWL passes GC + |Vt,HV PMOS|;
 * sensing RWL, not X, keeps M7's drop at 2x load out of the trip.  12 um: D reaches MS's
 * threshold fast enough that the 0.5x boost overshoots the trip by about 0.1 V only
 XMC D GC RWL RWL sg13_hv_pmos w=12u l=0.4u ng=4 as=3.18p ad=2.28p ps=14.1u pd=1.52u
 * MS clears P once D passes its threshold
 XMS P D VSS VSS sg13_hv_nmos w=3u l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-* MDR resets D in the low phase; MDK 0.3/0.45 um drains MC's current below the trip, so that a
+* MDR resets D as RS falls (1 um: D falls before P is set again, or MS fights XPP); MDK 0.3/0.45 um drains MC's current below the trip, so that a
 * slow 2x edge does not integrate it into an early trip (0.3/0.8 um left two of five
 * mismatch samples over 100 mV of spread at ss_cold); off once P has fallen
-XMDR D EF VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMDR D EF VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMDK D P VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 .ends rf_wldrv
