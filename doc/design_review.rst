@@ -235,7 +235,7 @@ X (C_X)                 the N-well of M7, M5 and CB (about 16 x 7 um)           
                         M7's source, M5's drain (14 um each)                        12
                         total besides CB                                            about 37
 Y (C_Y)                 CB's gate edges over field, MPY and MNY drains, wire        about 8
-CB                      sg13_hv PMOS 10 x 10 um in inversion, gate on Y             460 (inverted)
+CB                      sg13_hv PMOS 12 x 10 um in inversion, gate on Y             550 (inverted)
 logic                   RSB (M7's gate, 30), EB (M5's gate, 25), RSD1 (MN's gate    about 95 switched
                         and the delay, 15), RSD, EF, P, GY, RSO, D (25)
 ======================  ==========================================================  ========
@@ -243,10 +243,10 @@ logic                   RSB (M7's gate, 30), EB (M5's gate, 25), RSD1 (MN's gate
 With dV = 0.42 V and delta = 0.2 (RWL at 0.8 VDD when M5 lets go, tt), the charge balance
 gives E = VDD [(C0 + C_Y) VDD + (2 C0 + C_X) dV + C0 delta VDD] = 1.2 [78 + 63 + 16] fJ =
 0.19 pJ for the word line's own charge, and about 0.14 pJ for the logic's 95 fF switched once
-up and down: 0.33 pJ against the budget of 0.45 pJ. The boost bench measures 0.49 pJ at tt
-(e_1x_pj, with its reference's 0.025 pJ; signoff sim signoff/arow.toml boost --corner tt);
-a scratch copy of the bench with the driver's supplies split gives restore through M5 0.14,
-Y's driver 0.12, logic 0.20 pJ. The logic is twice its budget of 0.1 pJ: M7's and M5's gates
+up and down: 0.33 pJ against the budget of 0.45 pJ. The boost bench measures 0.48 pJ at tt
+(e_1x_pj, with its reference's 0.02 pJ; signoff sim signoff/arow.toml boost --corner tt);
+a scratch copy of the bench with a supply for each device gives restore through M5 0.15,
+Y's driver 0.13, logic 0.18 pJ (M7's gate 0.05, M5's gate 0.04, the go flag 0.02). The logic is twice its budget of 0.1 pJ: M7's and M5's gates
 alone take about 0.08 pJ, and the stages that keep the inner nodes under VDD + 50 mV
 (hvcheck) without MOS hold capacitors are wider than a bare chain.
 
@@ -254,8 +254,9 @@ CB from the rule of review W6: r = (Vc + 0.1) / VDD = (0.42 + 0.1) / 1.08 = 0.48
 delta = 0.35 at 2x load there (RWL at 0.65 VDD when M5 lets go), so CB >= [0.48 (114 + 37) +
 2 x 57 x 0.35] / 0.52 = 216 fF of charge-delivering capacitance. The HV PMOS in inversion
 delivers about 2 fC per um2 over its swing (1.08 V down to 0.45 V between gate and channel),
-about 2.3 fF/um2 effective: 100 um2 gives about 230 fF. The unclamped 2x boost clears the
-clamp level by 0.03 to 0.04 V at ss_cold and 0.13 to 0.22 V elsewhere (boost bench,
-unclamped_margin_v, sim): the rule's 0.1 V is missed at ss_cold, where the 2x word line's
-slower rise leaves more charge to CB than delta = 0.35 assumed (pending,
-budget_unclamped_margin).
+about 2.3 fF/um2 effective: 100 um2 gives about 230 fF, just the rule's figure. On it the
+unclamped 2x boost cleared the clamp level by only 0.02 to 0.04 V at ss_cold, where the 2x word
+line's slower rise leaves more charge to CB than delta = 0.35 assumed, and the spread reached
+108 mV in a mismatch sample there. CB is 120 um2: the unclamped margin is 0.11 V at ss_cold and
+0.16 to 0.25 V at the other corners, the spread 64 to 78 mV (boost bench, sim), at no cost in
+energy (0.48 pJ at tt: CB enters the energy only through C_Y and delta).

@@ -33,7 +33,8 @@ listed in signoff/pending, which CI prints.
 | block | file | what it is |
 |---|---|---|
 | rf_bitcell | cells/rf_bitcell.sp | 10T cell: LV storage and write pair, per port an LV data NMOS under an sg13_hv read-select 0.30/0.45 um |
-| rf_wldrv | cells/rf_wldrv.sp | bootstrapped read word-line driver: HV pass M7, accumulation-mode HV capacitor CB (12 x 12 um), restore M5 feeding RWL until the injection starts from an LV delay of RS, self-limiting clamp (MC senses RWL against a reference one LV PMOS threshold below VDD, go flag P) |
+| rf_wldrv | cells/rf_wldrv.sp | bootstrapped read word-line driver: HV pass M7, HV PMOS CB (10 x 10 um, in inversion on X's well), restore M5 feeding RWL until the injection starts, an LV delay of RS, self-limiting clamp (MC senses RWL against the port's reference GC, go flag P); inverter-only logic, no static current |
+| rf_wlref | cells/rf_wlref.sp | a port's clamp reference GC, one LV PMOS threshold below VDD, on only while the port reads (CKE and its latched enable), held on its capacitor between reads |
 | rf_rdysense | cells/rf_rdysense.sp | RWL-low sensor of the replica (sg13_hv first stage) |
 | rf_lblpre | cells/rf_lblpre.sp | LBL precharge and a thick-oxide keeper |
 | rf_merge | cells/rf_merge.sp | static NAND2 of the two LBLs and the GBL pull-down |
@@ -144,11 +145,13 @@ test`, prints `signoff/pending` and its own wall time.
   open, and the delay covers the fall of every decoder output and write word line.
 - rf_rdysense is a leaf of its own (the replica's RWL-low sensor with an sg13_hv first stage),
   listed with the other leaves.
-- rf_wldrv's clamp senses RWL, not X, against a reference GC one LV PMOS threshold below VDD
-  (a diode on a weak static sink, with a MOS capacitor), so its level tracks the HV PMOS
-  threshold over corners; the reference draws 1.0 to 2.4 uA in every driver (open, in
-  signoff/pending). Y falls as soon as RS falls; M7's gate, a NOR of RS and its delayed copy,
-  rises one delay later (Design failures, items 19 to 28).
+- rf_wldrv has a fifth pin, GC: its clamp senses RWL, not X, against GC, which one block a
+  port, rf_wlref (a leaf of its own), holds one LV PMOS threshold below VDD, so the clamp's
+  level tracks the HV PMOS threshold over corners. rf_wlref draws current only while its port
+  reads (enabled by CKE and the port's latched enable) and holds GC on a 0.6 pF capacitor in
+  between; the replica has its own, enabled by CKE and REN. rf_core has the pin GC after RS0.
+  CB is an HV PMOS in inversion (gate on Y, source, drain and well on X). M5's gate is EB,
+  which rises as Y starts to rise (Design failures, items 60 to 66).
 - The replica's driver is rf_wldrv_rep, written by macro/gen_macro.py from rf_wldrv with every
   device at half width, into half a row's load (Design failures, item 29).
 - macro/arow.sp is arow_g with its five supply groups tied together; the energy bench keeps them
