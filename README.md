@@ -75,7 +75,7 @@ it; "schematic" the hand-written netlists alone; "model" the Python read-path mo
 | selftest_routed | <= 0 | 0 violations (routing, antennas, KLayout DRC with density fill) | routed engine | met |
 | selftest_slack_slow, selftest_slack_fast | >= 0 ns | 0.319, 0.124 (setup and hold, 5 % derate) | routed engine | met |
 | twin_delay_ratio (stretch) | <= 1.15 | 2.39 to 2.55 | extracted | not met, gates nothing |
-| false_read_rate (stretch) | <= 1e-6 | 4e-146 (sf_hot) and below | model | met |
+| false_read_rate (stretch) | <= 1e-6 | below 3.0e-8 at 95 % confidence: no false read in 10^8 model samples a corner; the NAND trip 25.7 (sf_hot) to 38.9 (ff_hot) sigma from the bounced bit-line, Gaussian mismatch assumed (make model-mc on commit 09400de) | model | met |
 
 Rows of the project (signoff/arow.toml), from the architecture's budgets:
 
@@ -122,7 +122,8 @@ local bit-line falls through the NAND's trip.*
 `make sim BENCH=boost CORNER=ss_cold` runs one bench at one corner while designing. Outside CI:
 `make crossings` (the crossings of the specification's ranges), `make model-mc` (the model's
 long Monte Carlo), `make timing` (setup and hold at the pins), `make datasheet-plots` (the
-datasheet's curves), `make cosim` (the self-test engine against the transistor macro), `make
+datasheet's curves), `make bounce-twin` (AROW's column and its all-sg13_lv twin under the same
+bounce), `make cosim` (the self-test engine against the transistor macro), `make
 flow` and `make selftest` (the engine's flow and bench alone).
 
 Tools the project needs: **signoff** (the project's sign-off; its last line is the verdict, and
@@ -178,7 +179,7 @@ test`, prints `signoff/pending` and its own wall time.
 | twin | benches/twin.sp | rf_core against rf_core_lv, same wire loads | ratio (stretch) |
 | write | benches/write.sp | one bit cell and its write driver, mismatch | t_flip_ns, held_errors |
 | hvcheck | benches/hvcheck.py | rf_wldrv simulated, then the flattened macro traced | lv_devices |
-| model | model/bench.py | characterises the extracted rf_core, then the model against its simulated read | delay_error_pct, false_read_rate, stage times |
+| model | model/bench.py | characterises the extracted rf_core, then the model against its simulated read | delay_error_pct, stage times, false_read_sigma and its samples' count bound (false_read_rate: the Gaussian tail, for the stretch row only) |
 | selftest | rtl/tb/run_selftest.sh | the engine in Icarus around a behavioural model of the macro, 19 memory faults, reset | failures, unknown_outputs |
 | flow | flow/run_flow.sh | the kit's stock OpenROAD flow on the engine, density fill, KLayout DRC, OpenSTA at slow and fast | violations, slack_slow_ns, slack_fast_ns |
 

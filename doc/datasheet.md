@@ -108,7 +108,7 @@ after a 1 and a 1 after a 0, word 0 of port A through rf_core, 5 fF on every Q (
 | checkerboard (errors) | <= 0 | 0 | 0 | 0 | 0 | 0 | extracted | CI | met |
 | hv_on_boost (devices) | <= 0 | 0 | | | | | schematic | sim hvcheck | met |
 | twin_delay_ratio (stretch) | <= 1.15 | 2.46 | 2.47 | 2.39 | 2.39 | 2.55 | extracted (the twin: schematic) | sim twin | not met, gates nothing |
-| false_read_rate (stretch) | <= 1e-6 | 1.1e-228 | 1.7e-166 | 5.6e-166 | 4.4e-146 | < 1e-300 | model | sim model | met |
+| false_read_rate (stretch): trip's margin in sigma, Gaussian mismatch assumed; count bound at 95 % | <= 1e-6 | 32.3; < 3.0e-8 | 27.5; < 3.0e-8 | 27.4; < 3.0e-8 | 25.7; < 3.0e-8 | 38.9; < 3.0e-8 | model | make model-mc on commit 09400de (10^8 samples a corner, none false) | met |
 | selftest_bench (mismatches) | <= 0 | 0 of 19 cases | | | | | logic (Icarus) | CI | met |
 | selftest_reset (unknown output bits) | <= 0 | 0 of 55 | | | | | logic (Icarus) | CI | met |
 | selftest_routed (violations) | <= 0 | 0 | | | | | routed engine (OpenROAD, KLayout) | CI | met |
@@ -164,7 +164,8 @@ mismatch in every device (fixed seeds). Sim bounce, 5 samples a corner (25 in al
 | rail bounce, stronger rail | 211 to 241 mV | (budget 150 to 200: budget_bounce_window) |
 | slower 10-90 % edge | 23 to 54 ps | <= 100 |
 | NAND noise margin (lowest one-read LBL above the local VSS, less the NAND trip) | 438 (sf_hot) to 614 (ff_hot) mV | >= 200 |
-| model: false-read probability under that bounce | 4.4e-146 (sf_hot) and below | <= 1e-6 |
+| model: the NAND trip's margin under that bounce, in sigma of the trip (Gaussian mismatch assumed) | 25.7 (sf_hot) to 38.9 (ff_hot) | |
+| model: long Monte Carlo, 10^8 samples a corner | no false read: below 3.0e-8 at 95 % confidence (one-sided) | <= 1e-6 (AROW read-path model, Long Monte Carlo: make model-mc on commit 09400de) |
 | model: long Monte Carlo, 1e8 samples a corner | no false read; lowest margin 307 mV (sf_hot) | AROW read-path model, Long Monte Carlo (`make model-mc`; not re-run here) |
 
 The histogram of the NAND margin over the 25 samples is under Curves.
