@@ -85,9 +85,11 @@ BN5 AN5 0 V = {vdd} * v(SB5) * (1 - v(AGGU)) + {vdd} * v(CAL) * v(CN5)
 BP6 AP6 0 V = {vdd} * v(SB6) * v(AGGU) + {vdd} * v(CAL) * v(CP6)
 BN6 AN6 0 V = {vdd} * v(SB6) * (1 - v(AGGU)) + {vdd} * v(CAL) * v(CN6)
 * ---- the column and its periphery on the shared rails
-Xctrl CLK DONE RDY REAL REBL CKE LG PCHLB PCHGB LEA LEB REN VDDN VSSN rf_ctrl
+* the write port is idle: its latched enable WEL sits on the local ground, as the write
+* decoder holds it in the macro, and the WE pin is low
+Xctrl CLK DONE RDY REAL REBL WE VSSN CKE CKEW LG LGW PCHLB PCHGB LEA LEB REN VDDN VSSN rf_ctrl
 Xrep CKE REN PCHLB PCHGB DONE RDY VDDN VSSN rf_replica
-XdecA RAA0 RAA1 RAA2 RAA3 REA CKE LG RSA0 RSA1 RSA2 RSA3 RSA4 RSA5 RSA6 RSA7 RSA8 RSA9 RSA10
+XdecA RAA0 RAA1 RAA2 RAA3 REA CKE LG LG RSA0 RSA1 RSA2 RSA3 RSA4 RSA5 RSA6 RSA7 RSA8 RSA9 RSA10
 + RSA11 RSA12 RSA13 RSA14 RSA15 REAL VDDN VSSN rf_dec4
 XwA1 RSA1 RWLA1 VDDN VSSN rf_wldrv
 XwA2 RSA2 RWLA2 VDDN VSSN rf_wldrv
@@ -109,7 +111,7 @@ XwA15 RSA15 RWLA15 VDDN VSSN rf_wldrv
 Xcol WWL WWL WWL WWL WWL WWL WWL WWL WWL WWL WWL WWL WWL WWL WWL WWL
 + RWLA0 RWLA1 RWLA2 RWLA3 RWLA4 RWLA5 RWLA6 RWLA7 RWLA8 RWLA9 RWLA10 RWLA11 RWLA12 RWLA13
 + RWLA14 RWLA15 RWLB RWLB RWLB RWLB RWLB RWLB RWLB RWLB RWLB RWLB RWLB RWLB RWLB RWLB RWLB RWLB
-+ WD LG PCHLB PCHGB LEA LEB QA QB VDDN VSSN RSA0 rf_col15
++ WD LGW PCHLB PCHGB LEA LEB QA QB VDDN VSSN RSA0 rf_col15
 Rwwl WWL VSSN 1
 Rrwlb RWLB VSSN 1
 * wire loads: each RWL 26 fF of wire plus the other 15 columns' read-select gates
@@ -131,7 +133,9 @@ Xc_RWLA13 RWLA13 VSSN cparasitic c=35f
 Xc_RWLA14 RWLA14 VSSN cparasitic c=35f
 Xc_RWLA15 RWLA15 VSSN cparasitic c=35f
 Xc_CKE CKE VSSN cparasitic c=20f
-Xc_LG LG VSSN cparasitic c=30f
+Xc_CKEW CKEW VSSN cparasitic c=10f
+Xc_LG LG VSSN cparasitic c=12f
+Xc_LGW LGW VSSN cparasitic c=20f
 Xc_PCHLB PCHLB VSSN cparasitic c=51f
 Xc_PCHGB PCHGB VSSN cparasitic c=26f
 Xc_LEA LEA VSSN cparasitic c=26f
@@ -151,6 +155,7 @@ Vra2 RAA2 0 0
 Vra3 RAA3 0 pwl(0 0 6.6n 0 6.725n {vdd} 13.1n {vdd} 13.225n 0)
 Vrea REA 0 {vdd}
 Vreb REB 0 0
+Vwe WE 0 0
 Vwd WD 0 0
 * the aggressor's unit timing waveform (0..1 V): high from the start, so that the banks settle
 * with the rest of the circuit in the first 2.5 ns, then six events in each read cycle.  Edges

@@ -8,7 +8,9 @@ AROW pin timing bench: setup and hold of the input classes against CLK
 * word 15 enabled with data 1), with 100 ps edges placed at CLK's 50 % point minus the
 * class's setup offset s_x (cycles 1 and 3, rising then falling) or plus its hold
 * offset h_x (cycles 2 and 4, falling then rising).  CLK: 4.0 ns high, 2.5 ns low, the
-* architecture's minimum times.
+* architecture's minimum times.  The write address and data latches open only before a write
+* (LGW, rf_ctrl), so class W's address and data are judged in the cycles whose WE is 1 (its
+* setup with WE arriving with them, and its hold), and its enable latch in all four.
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -24,17 +26,19 @@ Va ina 0 pwl(0 0 {t1-s_a-e} 0 {t1-s_a+e} {vdd} {t2+h_a-e} {vdd} {t2+h_a+e} 0 {t2
 Vb inb 0 pwl(0 0 {t1-s_b-e} 0 {t1-s_b+e} {vdd} {t2+h_b-e} {vdd} {t2+h_b+e} 0 {t2+4.1n-e} 0 {t2+4.1n+e} {vdd} {t3-s_b-e} {vdd} {t3-s_b+e} 0 {t4+h_b-e} 0 {t4+h_b+e} {vdd})
 
 * control; no read completes here (DONE low) and the replica word line stays low (RDY high)
-Xctrl CLK vss vdd REAL REBL CKE LG PCHLB PCHGB LEA LEB REN vdd vss rf_ctrl
+Xctrl CLK vss vdd REAL REBL inw WEL CKE CKEW LG LGW PCHLB PCHGB LEA LEB REN vdd vss rf_ctrl
 * the replica's CKE gate
 XgP rsp CKE REN vdd vss sg13g2_nand2_1
 Xc_CKE CKE vss cparasitic c=20f
-Xc_LG LG vss cparasitic c=30f
+Xc_CKEW CKEW vss cparasitic c=10f
+Xc_LG LG vss cparasitic c=12f
+Xc_LGW LGW vss cparasitic c=20f
 Xc_PCHLB PCHLB vss cparasitic c=51f
 Xc_PCHGB PCHGB vss cparasitic c=26f
 
 * decoders; read outputs load as an estimate of rf_wldrv's RS input (about 10 um of LV gate)
 * and its wire, write outputs as the write word line (26 fF of wire and 32 pass gates)
-XdecA ina ina ina ina ina CKE LG ya0 ya1 ya2 ya3 ya4 ya5 ya6 ya7 ya8 ya9 ya10 ya11 ya12 ya13 ya14 ya15 REAL vdd vss rf_dec4
+XdecA ina ina ina ina ina CKE LG LG ya0 ya1 ya2 ya3 ya4 ya5 ya6 ya7 ya8 ya9 ya10 ya11 ya12 ya13 ya14 ya15 REAL vdd vss rf_dec4
 Xc_ya0 ya0 vss cparasitic c=15f
 Xc_ya1 ya1 vss cparasitic c=15f
 Xc_ya2 ya2 vss cparasitic c=15f
@@ -51,7 +55,7 @@ Xc_ya12 ya12 vss cparasitic c=15f
 Xc_ya13 ya13 vss cparasitic c=15f
 Xc_ya14 ya14 vss cparasitic c=15f
 Xc_ya15 ya15 vss cparasitic c=15f
-XdecB inb inb inb inb inb CKE LG yb0 yb1 yb2 yb3 yb4 yb5 yb6 yb7 yb8 yb9 yb10 yb11 yb12 yb13 yb14 yb15 REBL vdd vss rf_dec4
+XdecB inb inb inb inb inb CKE LG LG yb0 yb1 yb2 yb3 yb4 yb5 yb6 yb7 yb8 yb9 yb10 yb11 yb12 yb13 yb14 yb15 REBL vdd vss rf_dec4
 Xc_yb0 yb0 vss cparasitic c=15f
 Xc_yb1 yb1 vss cparasitic c=15f
 Xc_yb2 yb2 vss cparasitic c=15f
@@ -68,7 +72,7 @@ Xc_yb12 yb12 vss cparasitic c=15f
 Xc_yb13 yb13 vss cparasitic c=15f
 Xc_yb14 yb14 vss cparasitic c=15f
 Xc_yb15 yb15 vss cparasitic c=15f
-XdecW inw inw inw inw inw CKE LG yw0 yw1 yw2 yw3 yw4 yw5 yw6 yw7 yw8 yw9 yw10 yw11 yw12 yw13 yw14 yw15 WEL vdd vss rf_dec4
+XdecW inw inw inw inw inw CKEW LG LGW yw0 yw1 yw2 yw3 yw4 yw5 yw6 yw7 yw8 yw9 yw10 yw11 yw12 yw13 yw14 yw15 WEL vdd vss rf_dec4
 Xc_yw0 yw0 vss cparasitic c=45f
 Xc_yw1 yw1 vss cparasitic c=45f
 Xc_yw2 yw2 vss cparasitic c=45f
@@ -87,52 +91,52 @@ Xc_yw14 yw14 vss cparasitic c=45f
 Xc_yw15 yw15 vss cparasitic c=45f
 
 * write-data latches and drivers, each bit-line with 13 fF of wire and 16 pass drains
-Xwd0 inw LG wbl0 wblb0 vdd vss rf_wrdrv
+Xwd0 inw LGW wbl0 wblb0 vdd vss rf_wrdrv
 Xc_wbl0 wbl0 vss cparasitic c=17f
 Xc_wblb0 wblb0 vss cparasitic c=17f
-Xwd1 inw LG wbl1 wblb1 vdd vss rf_wrdrv
+Xwd1 inw LGW wbl1 wblb1 vdd vss rf_wrdrv
 Xc_wbl1 wbl1 vss cparasitic c=17f
 Xc_wblb1 wblb1 vss cparasitic c=17f
-Xwd2 inw LG wbl2 wblb2 vdd vss rf_wrdrv
+Xwd2 inw LGW wbl2 wblb2 vdd vss rf_wrdrv
 Xc_wbl2 wbl2 vss cparasitic c=17f
 Xc_wblb2 wblb2 vss cparasitic c=17f
-Xwd3 inw LG wbl3 wblb3 vdd vss rf_wrdrv
+Xwd3 inw LGW wbl3 wblb3 vdd vss rf_wrdrv
 Xc_wbl3 wbl3 vss cparasitic c=17f
 Xc_wblb3 wblb3 vss cparasitic c=17f
-Xwd4 inw LG wbl4 wblb4 vdd vss rf_wrdrv
+Xwd4 inw LGW wbl4 wblb4 vdd vss rf_wrdrv
 Xc_wbl4 wbl4 vss cparasitic c=17f
 Xc_wblb4 wblb4 vss cparasitic c=17f
-Xwd5 inw LG wbl5 wblb5 vdd vss rf_wrdrv
+Xwd5 inw LGW wbl5 wblb5 vdd vss rf_wrdrv
 Xc_wbl5 wbl5 vss cparasitic c=17f
 Xc_wblb5 wblb5 vss cparasitic c=17f
-Xwd6 inw LG wbl6 wblb6 vdd vss rf_wrdrv
+Xwd6 inw LGW wbl6 wblb6 vdd vss rf_wrdrv
 Xc_wbl6 wbl6 vss cparasitic c=17f
 Xc_wblb6 wblb6 vss cparasitic c=17f
-Xwd7 inw LG wbl7 wblb7 vdd vss rf_wrdrv
+Xwd7 inw LGW wbl7 wblb7 vdd vss rf_wrdrv
 Xc_wbl7 wbl7 vss cparasitic c=17f
 Xc_wblb7 wblb7 vss cparasitic c=17f
-Xwd8 inw LG wbl8 wblb8 vdd vss rf_wrdrv
+Xwd8 inw LGW wbl8 wblb8 vdd vss rf_wrdrv
 Xc_wbl8 wbl8 vss cparasitic c=17f
 Xc_wblb8 wblb8 vss cparasitic c=17f
-Xwd9 inw LG wbl9 wblb9 vdd vss rf_wrdrv
+Xwd9 inw LGW wbl9 wblb9 vdd vss rf_wrdrv
 Xc_wbl9 wbl9 vss cparasitic c=17f
 Xc_wblb9 wblb9 vss cparasitic c=17f
-Xwd10 inw LG wbl10 wblb10 vdd vss rf_wrdrv
+Xwd10 inw LGW wbl10 wblb10 vdd vss rf_wrdrv
 Xc_wbl10 wbl10 vss cparasitic c=17f
 Xc_wblb10 wblb10 vss cparasitic c=17f
-Xwd11 inw LG wbl11 wblb11 vdd vss rf_wrdrv
+Xwd11 inw LGW wbl11 wblb11 vdd vss rf_wrdrv
 Xc_wbl11 wbl11 vss cparasitic c=17f
 Xc_wblb11 wblb11 vss cparasitic c=17f
-Xwd12 inw LG wbl12 wblb12 vdd vss rf_wrdrv
+Xwd12 inw LGW wbl12 wblb12 vdd vss rf_wrdrv
 Xc_wbl12 wbl12 vss cparasitic c=17f
 Xc_wblb12 wblb12 vss cparasitic c=17f
-Xwd13 inw LG wbl13 wblb13 vdd vss rf_wrdrv
+Xwd13 inw LGW wbl13 wblb13 vdd vss rf_wrdrv
 Xc_wbl13 wbl13 vss cparasitic c=17f
 Xc_wblb13 wblb13 vss cparasitic c=17f
-Xwd14 inw LG wbl14 wblb14 vdd vss rf_wrdrv
+Xwd14 inw LGW wbl14 wblb14 vdd vss rf_wrdrv
 Xc_wbl14 wbl14 vss cparasitic c=17f
 Xc_wblb14 wblb14 vss cparasitic c=17f
-Xwd15 inw LG wbl15 wblb15 vdd vss rf_wrdrv
+Xwd15 inw LGW wbl15 wblb15 vdd vss rf_wrdrv
 Xc_wbl15 wbl15 vss cparasitic c=17f
 Xc_wblb15 wblb15 vss cparasitic c=17f
 

@@ -1,14 +1,20 @@
 * rf_dec4: AROW 4-to-16 word-line decoder, sg13g2_stdcell netlist (read ports A, B and write).
 * Yi = (latched A == i) & latched EN & CKE.  All but the last two gates are static and settle
 * while CKE is low, so CKE to Y is a nand2 and an inverter.
-.subckt rf_dec4 A0 A1 A2 A3 EN CKE LG Y0 Y1 Y2 Y3 Y4 Y5 Y6 Y7 Y8 Y9 Y10 Y11 Y12 Y13 Y14 Y15
+* LG opens the enable latch, LGA the address latches: the same net for a read decoder; for the
+* write decoder LGA is LGW, which opens only before a write (rf_ctrl), so the write address
+* latches' clock buffers stay still in the cycles that do not write: the three decoders draw
+* 0.32 pJ a read cycle at tt, 0.38 with every latch clocked (signoff sim signoff/arow.toml energy
+* --corner tt -j 1), 0.15 of it in the eleven latches' own clock buffers.
+.subckt rf_dec4 A0 A1 A2 A3 EN CKE LG LGA Y0 Y1 Y2 Y3 Y4 Y5 Y6 Y7 Y8 Y9 Y10 Y11 Y12 Y13 Y14 Y15
 + ENL VDD VSS
-* --- input latches, transparent while LG is high; Q (inv_1 strength) drives 3 gate inputs
-XLA0 la0 A0 LG VDD VSS sg13g2_dlhq_1
-XLA1 la1 A1 LG VDD VSS sg13g2_dlhq_1
-XLA2 la2 A2 LG VDD VSS sg13g2_dlhq_1
-XLA3 la3 A3 LG VDD VSS sg13g2_dlhq_1
-* enable latch: drives 4 and3 inputs and the ENL buffer (about 10 fF); len low holds every Y low
+* --- address latches, transparent while LGA is high; Q (inv_1 strength) drives 3 gate inputs
+XLA0 la0 A0 LGA VDD VSS sg13g2_dlhq_1
+XLA1 la1 A1 LGA VDD VSS sg13g2_dlhq_1
+XLA2 la2 A2 LGA VDD VSS sg13g2_dlhq_1
+XLA3 la3 A3 LGA VDD VSS sg13g2_dlhq_1
+* enable latch, transparent while LG is high: drives 4 and3 inputs and the ENL buffer (about
+* 10 fF); len low holds every Y low, whatever the address latches hold
 XLEN len EN LG VDD VSS sg13g2_dlhq_1
 * complements of the latched address: each drives two static predecoder inputs, minimum size
 XIA0 la0b la0 VDD VSS sg13g2_inv_1
@@ -41,10 +47,11 @@ XQ3 qb3 la2 la3 VDD VSS sg13g2_nand2_1
 *     CKE and Y (nand2, nor2, buf_4) and measured 0.34 ns (8 fF) to 0.39 ns (45 fF) at ss_hot
 *     against the 0.20 ns budget; its 15 um of gate on CKE (4 nand2_2) against 30 um here
 *     left the energy at tt the same within 0.01 pJ a decoder.
-*     Glitch-free: LG is low whenever CKE is high, so s_i is frozen then; while CKE is low
-*     every Y is low whatever the latches pass.
+*     Glitch-free: LG and LGA are low whenever CKE is high, so s_i is frozen then; while CKE
+*     is low every Y is low whatever the latches pass.
 * XY: Yi = not g_i, inv_4 for the write word line (26 fF wire + 32 pass gates, about 45 fF) at
-*     fan-out about 4: 0.26 ns from CKE at ss_hot; 0.20 ns into the few fF of a read driver's RS
+*     fan-out about 4: 0.26 ns from CKE at ss_hot (the write decoder's CKE pin is CKEW, one
+*     gate later: rf_ctrl); 0.25 ns into a read driver's RS (readpath t_cke_rs_ns, ss_hot)
 XS0 s0 qb0 eb0 VDD VSS sg13g2_nor2_1
 XG0 g0 CKE s0 VDD VSS sg13g2_nand2_1
 XY0 Y0 g0 VDD VSS sg13g2_inv_4

@@ -1,6 +1,8 @@
 * rf_wrdrv: AROW write-data latch and bit-line drivers, one column.
 .subckt rf_wrdrv D LG WBL WBLB VDD VSS
-* latch, transparent while LG is high: WD changing while WWL is high cannot overwrite the word
+* latch, transparent while LG is high (the macro's LGW: only before a write, rf_ctrl): WD
+* changing while WWL is high cannot overwrite the word; a cycle that does not write leaves the
+* latch and its clock buffers still
 XLAT DL D LG VDD VSS sg13g2_dlhq_1
 * DLB: small inverter feeding the WBL driver
 XMIP DLB DL VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 as=2.04e-13 ad=2.04e-13 ps=1.88u pd=1.88u

@@ -72,8 +72,8 @@ sim          ``signoff sim signoff/arow.toml BENCH --corner C`` on the design as
      - the energy budget does not add up
      - high
      - replica-timed latches, short GBL, small C0 and CB, supply groups measured apart
-     - row read_energy and its shares
-     - open: read energy over 4.0 pJ after three attempts (arow:spec:read_energy)
+     - row read_energy and its shares; the charge budget below
+     - open: 5.22 pJ at tt (energy bench, sim), 2.44 of it outside the word-line drivers (arow:spec:read_energy)
    * - R9
      - the word-line stage and the segment are under-budgeted
      - medium
@@ -152,3 +152,160 @@ sim          ``signoff sim signoff/arow.toml BENCH --corner C`` on the design as
      - the sensor counted in the replica's row load; PCHLB at least 0.31 ns before the next CLK rise
      - project row pchlb_lead (readpath, ss_hot and ss_cold)
      - met: the ready sensor counted in the replica's half-scale row load; row pchlb_lead (CI)
+
+Charge budget of a read cycle
+-----------------------------
+
+Every net outside the word-line drivers that swings in the energy bench's cycle (tt, both ports
+reading all-zero words, write port idle), with its loads: the kit's Liberty input pins (typical,
+1.20 V) for the sg13g2 gates; for the hand-written devices, the charge of a full 1.2 V swing from
+single-device runs of the kit's models at tt (gate of an inverter input: LV NMOS 2.25 fF/um, LV
+PMOS 1.85; drain: LV NMOS 0.59 fF/um of width and 0.83 fF/um2 of junction, LV PMOS 0.45 and
+0.72, HV NMOS 0.38 and 0.74); the wires of macro/gen_macro.py; LBLA of the extracted rf_core (7.9
+fF of wire). E is C VDD\ :sup:`2` times the nets that swing. *Measured* is the energy drawn by
+the net's driving block in a scratch copy of the energy deck with a supply a block (tt); the
+shares of the five groups are those of ``signoff sim signoff/arow.toml energy --corner tt -j 1``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 6 42 10 9 9 10
+
+   * - net
+     - swings
+     - loads (fF)
+     - C (fF)
+     - E (pJ)
+     - measured (pJ)
+     - first cut (pJ)
+   * - CKE, buf_8 inside
+     - 1
+     - 32 read-decoder nand2_1 inputs 92, replica, lgx, lgxw and CKEW gates 10, wire 20, drains 10; buf_8's inner node 34
+     - 133 + 34
+     - 0.24
+     - 0.22
+     - 0.27 (48 NAND inputs)
+   * - LG, lgx
+     - 1
+     - 11 latch GATE pins 25, wire 12, drains 7; lgx 13
+     - 44 + 13
+     - 0.08
+     - 0.12
+     - 0.30 (31 latches)
+   * - PCHLB, plb_n
+     - 1
+     - 65 precharge gates 60, wire 51, inv_4 drains 5; plb_n 13
+     - 116 + 13
+     - 0.19
+     - 0.20
+     - 0.23
+   * - PCHGB, pgb_n
+     - 1
+     - 33 precharge gates (0.3 um) 18, wire 26, drains 2; pgb_n 9
+     - 47 + 9
+     - 0.08
+     - 0.08
+     - 0.12
+   * - LEA, LEB, lea_n, ga
+     - 2
+     - 16 latch enables (1.0 um of gate each) 25, wire 26, drains 2; lea_n 8, ga 4
+     - 54 + 12
+     - 0.19
+     - 0.23
+     - 0.33
+   * - control
+     -
+     -
+     -
+     - 0.78
+     - 0.85
+     - 1.25
+   * - decoders' latch clocks
+     - 11
+     - each dlhq_1's GATE_B and GATE_BB 10
+     - 10
+     - 0.15
+     - 0.16
+     - 0.22 (15 latches)
+   * - RS, g of the two read decoders
+     - 2
+     - the word-line driver's RS input, inv_4 input and drains
+     -
+     -
+     - 0.16
+     - 0.16
+   * - decoders
+     -
+     -
+     -
+     -
+     - 0.32
+     - 0.38
+   * - LBL
+     - 32
+     - wire 6.4, 8 read-select drains 1.6, precharge and keeper drains 0.5, keeper inverter and NAND gates 1.4
+     - 10.0
+     - 0.46
+     - 0.50
+     - 0.49
+   * - merge output N
+     - 32
+     - pull-down gate 2.2, NAND drains 0.5
+     - 2.7
+     - 0.13
+     - 0.14
+     - 0.14
+   * - GBL
+     - 32
+     - wire 2, pull-down drain 0.9, precharge and keeper drains 0.3, sense inverter 1.2
+     - 4.4
+     - 0.20
+     - 0.24
+     - 0.32 (5.7 fF)
+   * - NG, the latch's sense node
+     - 32
+     - keeper gate 0.7, transmission-gate drains 0.6, sense drains 0.5
+     - 1.8
+     - 0.08
+     - 0.10
+     - 0.19 (3.2 fF)
+   * - LEB inside each latch
+     - 32
+     - transmission-gate PMOS and feedback gates 0.8, drains 0.3
+     - 1.2
+     - 0.05
+     - 0.06
+     - 0.10
+   * - KB, the LBL keeper's gate
+     - 32
+     - keeper gate 0.8, drains 0.2
+     - 1.0
+     - 0.05
+     - 0.06
+     - 0.05
+   * - write-data latch clocks
+     - 0
+     - 16 dlhq_1, 10 each (first cut: every cycle)
+     - 0
+     - 0
+     - 0.00
+     - 0.23
+   * - array without rf_core's driver
+     -
+     -
+     -
+     - 0.97
+     - 1.12
+     - 1.53
+
+What dominated the first cut outside the drivers was clocking, not the bit-lines: the 20 write
+latches (16 data, 4 address) and the write decoder's 16 clock gates swung in every read cycle
+with nothing to write, about 0.4 pJ with their share of LG and CKE; the output latch's sense inverter,
+keeper and transmission gate, sized for speed, put 0.15 pJ more on GBL, NG and LE. The
+write port's latches now open only before a write (LGW, from the WE pin) and its decoder is
+clocked by CKEW (CKE and its latched enable); the latch and its LE drivers are halved. Measured
+energy stays within 25 % of the charge budget on every net but LG (43 % over: its nor2_2 gates'
+inner PMOS node and the latches' GATE pins, whose rise capacitance is 2.6 fF against 2.3 on
+average): no keeper fight (the LBL keepers draw 7 fJ in all, the GBL keepers 12 fJ), no crowbar
+of note in the slow LBL edge (the merge NANDs 0.14 pJ against 0.13). Timing after the
+change (``signoff sim signoff/arow.toml readpath --corner C -j 1``): read access 1.27 (ff_hot) to
+2.98 ns (ss_hot), 1.26 to 2.92 before; pchlb_lead 0.70 (ss_hot) and 0.76 ns (ss_cold).

@@ -78,14 +78,19 @@ def judge(names, col, vdd, cls, ref_rise=None):
     """Pass/fail of each cycle for one class: the latched word and the decoder's outputs."""
     t = [x * 1e9 for x in col[names[0]]]
     latch = ["v(xdec%s.la%d)" % (cls, i) for i in range(4)] + ["v(xdec%s.len)" % cls]
-    if cls == "w":
-        latch += ["v(xwd%d.dl)" % i for i in range(16)]
     ok, rise = [], None
     for k, tk in enumerate(T):
         exp = 1 if k in (0, 1) else 0
         good = True
         hold_win = (tk + 1.0, tk + TH - 0.1)
-        nodes = latch + (["v(wbl%d)" % i for i in range(16)] if cls == "w" else [])
+        nodes = list(latch)
+        if cls == "w" and exp:
+            # the write address and data latches open only before a write (LGW, rf_ctrl): they
+            # are judged in the cycles whose WE is 1; with WE 0 they hold, and no word line
+            # uses them (the enable latch, judged above, holds every write word line low)
+            nodes += ["v(xwd%d.dl)" % i for i in range(16)] + ["v(wbl%d)" % i for i in range(16)]
+        elif cls == "w":
+            nodes = ["v(xdecw.len)"]
         for n in nodes:
             w = window(t, col[n], *hold_win)
             good &= (min(w) > 0.9 * vdd) if exp else (max(w) < 0.1 * vdd)

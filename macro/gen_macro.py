@@ -173,8 +173,11 @@ def wldrv_rep(src=os.path.join(HERE, "..", "cells", "rf_wldrv.sp")):
 # ---------------------------------------------------------------- the macro
 # Control-net wire loads (estimates until the macro is drawn, 0.2 fF/um):
 WIRE = {
-    "CKE": 20,     # to three decoders and the replica, about 100 um
-    "LG": 30,      # to 15 address/enable latches and 16 write-data latches, about 150 um
+    "CKE": 20,     # to the two read decoders, the replica and the CKEW gate, about 100 um
+    "CKEW": 10,    # to the write decoder, about 50 um
+    "LG": 12,      # to the three decoders' enable latches and the read address latches, 60 um
+    "LGW": 20,     # to the write address latches and the 16 write-data latches at the
+                   # columns' foot, about 100 um
     "PCHLB": 51,   # two 128 um lines over the local precharge gates
     "PCHGB": 26,   # one 128 um line over the global precharge gates
     "LEA": 26,     # 128 um along the port A output latches
@@ -210,12 +213,15 @@ def macro_body(vc, vd, vw, vr, va, columns=True):
     (word-line drivers), vr (replica) and va (columns); the columns left out if not columns."""
     o = []
     o.append("* control: clock, enables, precharge and latch timing (replica-timed)")
-    o.append(f"Xctrl CLK DONE RDY REAL REBL CKE LG PCHLB PCHGB LEA LEB REN {vc} VSS rf_ctrl")
+    o.append(f"Xctrl CLK DONE RDY REAL REBL WE WEL CKE CKEW LG LGW PCHLB PCHGB LEA LEB REN {vc} VSS "
+             "rf_ctrl")
     o.append(f"Xrep CKE REN PCHLB PCHGB DONE RDY {vr} VSS rf_replica")
-    o.append("* decoders: read A, read B, write (input latches inside, transparent while LG high)")
-    o.append(f"XdecA {seq('RAA',0,4)} REA CKE LG {seq('RSA',0,16)} REAL {vd} VSS rf_dec4")
-    o.append(f"XdecB {seq('RAB',0,4)} REB CKE LG {seq('RSB',0,16)} REBL {vd} VSS rf_dec4")
-    o.append(f"XdecW {seq('WA',0,4)} WE CKE LG {seq('WWL',0,16)} WEL {vd} VSS rf_dec4")
+    o.append("* decoders: read A, read B, write (input latches inside, transparent while LG high;")
+    o.append("* the write address latches and the columns' write-data latches while LGW is high, only")
+    o.append("* before a write; the write decoder's clock CKEW swings only in a write cycle)")
+    o.append(f"XdecA {seq('RAA',0,4)} REA CKE LG LG {seq('RSA',0,16)} REAL {vd} VSS rf_dec4")
+    o.append(f"XdecB {seq('RAB',0,4)} REB CKE LG LG {seq('RSB',0,16)} REBL {vd} VSS rf_dec4")
+    o.append(f"XdecW {seq('WA',0,4)} WE CKEW LG LGW {seq('WWL',0,16)} WEL {vd} VSS rf_dec4")
     o.append("* boosted read word-line drivers; RWLA0's is inside rf_core (column 15)")
     for r in range(16):
         if r:
@@ -225,7 +231,7 @@ def macro_body(vc, vd, vw, vr, va, columns=True):
         o.append("* columns")
         rows = f"{seq('WWL',0,16)} {seq('RWLA',0,16)} {seq('RWLB',0,16)}"
         for c in range(16):
-            tail = f"WD{c} LG PCHLB PCHGB LEA LEB QA{c} QB{c} {va} VSS"
+            tail = f"WD{c} LGW PCHLB PCHGB LEA LEB QA{c} QB{c} {va} VSS"
             if c == 15:
                 o.append(f"Xcol{c} {rows} {tail} RSA0 rf_col15")
             else:
@@ -273,9 +279,9 @@ def macro_eq():
     o.append("* columns: 0 and 1 stand for their classes")
     rows = f"{seq('WWL',0,16)} {seq('RWLA',0,16)} {seq('RWLB',0,16)}"
     for rep, cls in EQ_CLASSES.items():
-        o.append(f"Xcol{rep} {rows} WD{rep} LG PCHLB PCHGB LEA LEB QA{rep} QB{rep} VDD VSS "
+        o.append(f"Xcol{rep} {rows} WD{rep} LGW PCHLB PCHGB LEA LEB QA{rep} QB{rep} VDD VSS "
                  f"rf_colk k={len(cls)}")
-    o.append(f"Xcol15 {rows} WD15 LG PCHLB PCHGB LEA LEB QA15 QB15 VDD VSS RSA0 rf_col15")
+    o.append(f"Xcol15 {rows} WD15 LGW PCHLB PCHGB LEA LEB QA15 QB15 VDD VSS RSA0 rf_col15")
     o.append("* outputs of the columns that are not simulated")
     for rep, cls in EQ_CLASSES.items():
         for c in cls:

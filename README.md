@@ -21,6 +21,7 @@ listed in signoff/pending, which CI prints.
 ```
  inputs --[input latches, open while LG high]--+
  CLK --[rf_ctrl]-- CKE, LG, PCHLB, PCHGB, LEA, LEB <--- one replica (DONE, RDY: RWL low)
+                   CKEW, LGW (write port: only before and in a write)
  RAA,REA --[rf_dec4 A]-- RSA[15:0] --[rf_wldrv x16]-- RWLA[15:0] (boosted)
  RAB,REB --[rf_dec4 B]-- RSB[15:0] --[rf_wldrv x16]-- RWLB[15:0] (boosted)
  WA,WE   --[rf_dec4 W]-- WWL[15:0]             WD --[rf_wrdrv x16: latch, drivers]-- WBL/WBLB
@@ -89,6 +90,14 @@ Rows of the project (signoff/arow.toml), from the architecture's budgets:
 | boost_peak_mc, clamp_limited_mc | as the specification's | 0.43 to 0.46 V, 37 to 97 mV (ss_cold, ff_hot, 5 samples each) | met |
 | model_nand_stage | <= 0.35 ns | 0.12 (ff_hot) to 0.33 (ss_hot) | met |
 
+After that run, outside the word-line driver (AROW design review table, Charge budget of a read
+cycle): the write port's latches open only before a write and its decoder is clocked only in
+one, and the control buffers, output latch and GBL sense are lighter. Read energy 5.22 pJ at tt
+(control 0.85, decoders 0.32, word-line drivers 1.36, replica 0.52, array 2.17 of which 1.02 is
+rf_core's driver; `signoff sim signoff/arow.toml energy --corner tt -j 1`), read access 1.27
+(ff_hot) to 2.98 ns (ss_hot), pchlb_lead 0.70 and 0.76 ns, checkerboard 0 errors at ss_hot,
+ss_cold and ff_hot (sim).
+
 The drawn segment (signoff/rf_core.toml): every leaf and rf_core DRC clean in KLayout and LVS
 matched in netgen; the droop on its extraction 0.019 mV at ff_hot; the planted layout fault
 (the merge's LBL0 gate contact left out) fails LVS. rf_core.area_um2 is 1716.1 (23.10 x 74.29
@@ -133,15 +142,22 @@ test`, prints `signoff/pending` and its own wall time.
 
 ## Departures from the architecture
 
-- rf_dec4's third control pin is LG (input latches transparent while LG is high) in place of
-  PCHLB, and it has one more output, ENL (its latched enable), which rf_ctrl takes as REA/REB
-  (second review, case 1).
-- rf_wrdrv has a pin LG: it latches WD with the addresses (second review, case 1).
+- rf_dec4's third control pin is LG (its enable latch transparent while LG is high) in place of
+  PCHLB, a fourth, LGA, opens its address latches (LG for a read decoder, LGW for the write
+  decoder), and it has one more output, ENL (its latched enable), which rf_ctrl takes as REA/REB
+  and WEL (second review, case 1).
+- rf_wrdrv has a pin LG: it latches WD with the write address, on the macro's LGW (second
+  review, case 1).
 - rf_ctrl has an output LG. It falls one gate after CLK rises, ahead of CKE (second review, case
-  3), and rises once CKE and a copy of it delayed by about 0.3 ns are low, not once PCHLB is low:
-  at the ss corners PCHLB falls only about 0.5 ns before the next CLK rise, which left the latches
-  no time (Design failures, item 11). CKE holds every decoder output low while the latches are
-  open, and the delay covers the fall of every decoder output and write word line.
+  3), and rises once CKE is low, and in a write cycle once CKEW and a copy of it delayed by about
+  0.3 ns are low, not once PCHLB is low: at the ss corners PCHLB falls only about 0.5 ns before
+  the next CLK rise, which left the latches no time (Design failures, item 11). CKE holds every
+  decoder output low while the latches are open, and the delay covers the fall of every write
+  word line.
+- rf_ctrl takes the WE pin and the write decoder's latched enable WEL, and gives the write port
+  clocks of its own: CKEW = CKE and WEL for the write decoder, and LGW, LG gated by the WE pin,
+  for the write address and data latches, so a cycle that does not write clocks none of them
+  (Design failures, item 58).
 - rf_rdysense is a leaf of its own (the replica's RWL-low sensor with an sg13_hv first stage),
   listed with the other leaves.
 - rf_wldrv's clamp senses RWL, not X, against a reference GC one LV PMOS threshold below VDD

@@ -289,3 +289,19 @@ copy of it) unless named otherwise.
     6 fF and 3 to 18 fF) or a stronger DONE inverter gave either under 0.05 ns or 0.22 to 0.30
     ns at ss_cold, and then 0.06 to 0.10 ns at tt. Not fixed: the design keeps 8 fF on the
     LBL (the late side costs access time only); row replica_margin_max is open.
+
+## Read energy outside the word-line driver
+
+58. **The write port's latches were clocked in every read cycle.** LG opened all 31 input
+    latches in every cycle: the 16 write-data latches and the write decoder's four address
+    latches switched their clock buffers, and CKE swung the write decoder's 16 clock gates,
+    with nothing to write: about 0.4 pJ of the read cycle's 6.08 at tt (energy bench, a
+    scratch copy with a supply a block; AROW design review table, Charge budget of a read
+    cycle). Fix: LGW, LG gated by the WE pin, opens the write address and data latches only
+    before a write, and CKEW, CKE and the latched write enable, clocks the write decoder only
+    in one; control and decoders went from 1.63 to 1.17 pJ a read cycle with the lighter
+    buffers below (signoff sim signoff/arow.toml energy --corner tt -j 1).
+59. **The first gated write-latch clock still swung in every cycle.** LGW first came from three
+    nor3_2 on CLK, lgx and not WE: their lgx inputs (17 fF) swung with lgx in every read cycle,
+    0.02 pJ (the same scratch copy). Fix: three nor2_2 on CLK and lgxw = CKE | CKED | not WE,
+    which stays high through a cycle that does not write.
