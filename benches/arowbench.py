@@ -34,13 +34,15 @@ def t_fall(k):
 
 
 class Cycle:
-    """One clock cycle: an optional write (word, data) and optional reads on A and B."""
+    """One clock cycle: an optional write (word, data) and optional reads on A and B; high: a
+    CLK high time other than TH, for a schedule's last cycle only (its fall ends the run)."""
 
-    def __init__(self, write=None, ra=None, rb=None, note=""):
+    def __init__(self, write=None, ra=None, rb=None, note="", high=None):
         self.write = write  # (word, data) or None
         self.ra = ra        # word read on port A, or None (port disabled)
         self.rb = rb
         self.note = note
+        self.high = high
 
 
 # ------------------------------------------------------------------ schedules
@@ -96,11 +98,20 @@ READPATH_MEASURED = (3, 6)   # cycles whose Q transitions give t_access
 READPATH_B2B = 4             # the back-to-back cycle
 
 
+ENERGY_MEASURED = 2   # the energy bench's measured read cycle
+IDLE_HIGH = 20.0      # ns, the idle cycle's CLK high time: the longest the macro's pins allow
+IDLE_QUIET = 10.0     # ns after that CLK rise from which the idle current is averaged
+
+
 def energy_schedule():
-    """Three cycles, both ports reading all-zero words (0 and 1, preset by .ic), write idle.
-    The third cycle is measured; the first two bring every dynamic node to its steady
-    cycle."""
-    return [Cycle(ra=0, rb=1) for _ in range(3)]
+    """Four cycles in which both ports read all-zero words (0 and 1, preset by .ic), write
+    idle, then one idle cycle.  The third cycle is measured (ENERGY_MEASURED): the first two
+    bring every dynamic node to its steady cycle, and the fourth keeps the measured cycle's
+    low phase free of input changes, as in a run of reads.  The idle cycle (REA = REB = WE = 0,
+    its inputs set in the fourth cycle's low phase) holds CLK high for IDLE_HIGH: the macro's
+    idle current is the supply current averaged over its quiet part, from IDLE_QUIET after CLK
+    rises to the end of the run."""
+    return [Cycle(ra=0, rb=1) for _ in range(4)] + [Cycle(note="idle", high=IDLE_HIGH)]
 
 
 def class_uniform(cycles, classes, init=None):
@@ -171,8 +182,11 @@ def sources(cycles, disturb=True, vdd="{vdd}"):
     lines = []
     n = len(cycles)
     clk = [(0.0, 0)]
-    for k in range(n):
-        tr, tf = t_rise(k), t_fall(k)
+    for k, c in enumerate(cycles):
+        if c.high is not None and k != n - 1:
+            raise ValueError("only a schedule's last cycle may have its own high time")
+        tr = t_rise(k)
+        tf = tr + (TH if c.high is None else c.high)
         clk += [(tr, 0), (tr + EDGE / 0.8, 1), (tf, 1), (tf + EDGE / 0.8, 0)]
     lines.append("* bench clock: 100 ps edges through 100 ohm")
     lines.append("Vclk CLKS 0 pwl(" + " ".join(f"{fmt(t)} {{{l}*vdd}}" for t, l in clk) + ")")
@@ -189,6 +203,11 @@ def sources(cycles, disturb=True, vdd="{vdd}"):
 
 
 def t_stop(cycles):
+    """End of the run: 0.5 ns into the cycle after the last one; with a last cycle of its own
+    high time, that cycle's CLK fall."""
+    last = cycles[-1]
+    if last.high is not None:
+        return t_rise(len(cycles) - 1) + last.high
     return t_rise(len(cycles)) + 0.5
 
 

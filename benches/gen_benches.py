@@ -176,12 +176,18 @@ def checker():
 
 def energy():
     cyc = ab.energy_schedule()
-    k = len(cyc) - 1
+    k = ab.ENERGY_MEASURED
     t0, t1 = ab.t_rise(k), ab.t_rise(k + 1)
+    ti = ab.t_rise(len(cyc) - 1)
+    q0, q1 = ti + ab.IDLE_QUIET, ab.t_stop(cyc)
     lines = head("read energy", [
         "Supply energy of one clock cycle of the whole macro, both ports reading all-zero",
-        "words (word 0 on A, word 1 on B, preset by .ic), write port idle (review R8).  Three",
-        f"cycles; the third ({t0:.2f} to {t1:.2f} ns, CLK rise to CLK rise) is measured.",
+        "words (word 0 on A, word 1 on B, preset by .ic), write port idle (review R8).  Four",
+        f"read cycles; the third ({t0:.2f} to {t1:.2f} ns, CLK rise to CLK rise) is measured, and",
+        "the fourth keeps its low phase free of input changes.",
+        "Then the macro's idle current: REA = REB = WE = 0 from the fourth cycle's low phase,",
+        f"CLK high from {ti:.2f} ns for {ab.IDLE_HIGH:.0f} ns (the longest high time), the supply current",
+        f"averaged from {q0:.2f} to {q1:.2f} ns (third review, W1 and W8).",
         "The supply groups are kept apart (arow_g): control, decoders, word-line drivers,",
         "replicas, array."])
     pins = PINS.replace(" ".join(ab.OUTPUT_PINS), " ".join(ab.OUTPUT_PINS))
@@ -205,6 +211,13 @@ def energy():
         lines.append(f"print e_{g}_pj")
     lines.append("let energy_pj = " + " + ".join(f"e_{g}_pj" for g, _ in groups))
     lines.append("print energy_pj")
+    lines.append("* idle current, each group and in all (uA drawn from the supply)")
+    for g, src in groups:
+        lines.append(f"meas tran a_{g} avg i({src}) from={ab.fmt(q0)} to={ab.fmt(q1)}")
+        lines.append(f"let idle_{g}_ua = -a_{g} * 1e6")
+        lines.append(f"print idle_{g}_ua")
+    lines.append("let idle_ua = " + " + ".join(f"idle_{g}_ua" for g, _ in groups))
+    lines.append("print idle_ua")
     lines.append(".endc")
     lines.append(".end")
     return "\n".join(lines) + "\n"

@@ -2,6 +2,7 @@
 import io
 import math
 import os
+import re
 import unittest
 from contextlib import redirect_stdout
 
@@ -24,6 +25,30 @@ class Timing(unittest.TestCase):
     def test_t_stop_covers_last_cycle(self):
         cyc = ab.readpath_schedule()
         self.assertAlmostEqual(ab.t_stop(cyc), ab.t_rise(len(cyc)) + 0.5)
+
+    def test_energy_idle_cycle(self):
+        """The energy bench: reads up to and after the measured cycle, then one idle cycle whose
+        long high phase ends the run; its inputs change only after the measured cycle."""
+        cyc = ab.energy_schedule()
+        k = ab.ENERGY_MEASURED
+        self.assertTrue(all(c.ra is not None and c.rb is not None for c in cyc[:k + 2]))
+        idle = cyc[-1]
+        self.assertEqual((idle.ra, idle.rb, idle.write), (None, None, None))
+        self.assertLessEqual(idle.high, 20.0)      # the longest CLK high time
+        self.assertAlmostEqual(ab.t_stop(cyc), ab.t_rise(len(cyc) - 1) + idle.high)
+        self.assertLess(ab.IDLE_QUIET, idle.high)
+        # the CLK source stays high from the idle cycle's rise to the end of the run
+        clk = ab.sources(cyc, disturb=False)[1]
+        self.assertIn(f"{ab.fmt(ab.t_stop(cyc))} {{1*vdd}}", clk)
+        # no input changes before the measured cycle's end
+        for line in ab.sources(cyc, disturb=False)[4:]:
+            for t in [float(x) for x in re.findall(r"([0-9.]+)n ", line)]:
+                self.assertTrue(t == 0.0 or t > ab.t_rise(k + 1), line)
+
+    def test_only_last_cycle_has_own_high(self):
+        cyc = [ab.Cycle(ra=0, high=10.0), ab.Cycle(ra=0)]
+        with self.assertRaises(ValueError):
+            ab.sources(cyc)
 
 
 class CheckerSchedule(unittest.TestCase):

@@ -89,6 +89,7 @@ Rows of the project (signoff/arow.toml), from the architecture's budgets:
 | write_flip_mc, write_holds_mc | <= 1.0 ns, 0 errors | 0.109 to 0.116 ns, 0 (sf_hot, 10 samples) | met |
 | boost_peak_mc, clamp_limited_mc | as the specification's | 0.43 to 0.46 V, 37 to 97 mV (ss_cold, ff_hot, 5 samples each) | met |
 | model_nand_stage | <= 0.35 ns | 0.12 (ff_hot) to 0.33 (ss_hot) | met |
+| idle_current | <= 2 uA, tt | added after that run: 72 uA at tt (sim), 67.5 of it in the word-line drivers' clamp references; 95.7 at ff_hot (idle_current_ff_hot, printed only) | **not met** (pending) |
 
 After that run, outside the word-line driver (AROW design review table, Charge budget of a read
 cycle): the write port's latches open only before a write and its decoder is clocked only in
@@ -183,7 +184,7 @@ test`, prints `signoff/pending` and its own wall time.
 |---|---|---|---|
 | readpath | benches/readpath.sp (generated) | the macro with equivalent columns; word 0 on port A through rf_core; 0 after 1, back-to-back, 1 after 0 | t_access_ns, stage times, boost_lead_ns |
 | checker | benches/checker.sp (generated) | the macro with equivalent columns; checkerboard and inverse on both ports, disabled-port cycles, inputs disturbed at the hold and changed 100 ps after CLK falls | errors |
-| energy | benches/energy.sp (generated) | the whole macro, 3 cycles, tt, five supply groups | energy_pj and shares |
+| energy | benches/energy.sp (generated) | the whole macro, five supply groups: four read cycles, the third measured, then an idle cycle with CLK high for 20 ns; tt, and ff_hot for the idle current | energy_pj and shares, idle_ua and shares |
 | boost | benches/boost.sp | three rf_wldrv at 0.5x, 1x, 2x load | dv_v, spread_mv, unclamped margin, lead |
 | leak | benches/leak.sp | rf_core and rf_core_lv, LBL held at VDD | ratio |
 | droop | benches/droop.sp | rf_core, 20 ns evaluate window | droop_mv |
@@ -200,7 +201,7 @@ The generated decks come from `benches/gen_benches.py` and the schedules in
 
 Minutes on one core in the CI run of commit b96ed7f (from its run folders): bounce 58.8 for 50
 samples (1.2 a sample), checker 56.3 for five corners, readpath 9.8, boost 9.2 (15 runs), model
-2.8, twin 2.2, energy 1.9, flow 1.9 of wall time on 2 cores, write 0.9, the rest under 0.2:
+2.8, twin 2.2, energy 1.9 (2.6 a corner since its idle cycle, at tt and ff_hot), flow 1.9 of wall time on 2 cores, write 0.9, the rest under 0.2:
 about 144 core-minutes of simulation; the whole of CI took 149 minutes of user CPU time and 23
 minutes of wall time on 8 cores, at review R10's budget of 150 with no margin (signoff/pending,
 budget_ci_minutes). An earlier run on a machine loaded by other work took about 160.

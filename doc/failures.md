@@ -305,3 +305,10 @@ copy of it) unless named otherwise.
     nor3_2 on CLK, lgx and not WE: their lgx inputs (17 fF) swung with lgx in every read cycle,
     0.02 pJ (the same scratch copy). Fix: three nor2_2 on CLK and lgxw = CKE | CKED | not WE,
     which stays high through a cycle that does not write.
+60. **An idle cycle right after the measured one would move the read energy.** In the energy
+    deck, the read cycle whose low phase takes the idle cycle's inputs (REA and REB falling)
+    draws 5.33 pJ against the 5.19 of the cycle before it at tt, as the input latches,
+    predecoders and enables switch (a scratch copy of the deck). Fix: the idle cycle follows a
+    fourth read cycle, and the measured cycle stays the third, its figure unmoved by the added
+    cycles (5.189 pJ from the three-cycle deck and from this one on one design, signoff sim
+    signoff/arow.toml energy --corner tt -j 1).
