@@ -94,6 +94,14 @@ XdecA RAA0 RAA1 RAA2 RAA3 REA CKE LG LG RSA0 RSA1 RSA2 RSA3 RSA4 RSA5 RSA6 RSA7 
 * port A's clamp reference, enabled by CKE and REAL as in the macro
 XrefA CKE REAL GCA VDDN VSSN rf_wlref
 Xc_GCA GCA VSSN cparasitic c=13f
+* bench fixture (benches/wlref_init.sp, not part of the macro): the clamp references start
+* settled; the switches let go at 1 ns, in the first low phase
+.include $ROOT/benches/wlref_init.sp
+Vgci VDDGCI 0 {vdd}
+Xgci GCI VDDGCI 0 wlref_init
+Vgcs GCS 0 pwl(0 {vdd} 1n {vdd} 1.01n 0)
+Sgci0 GCA GCI GCS 0 sw_init
+Sgci1 xrep.gcr GCI GCS 0 sw_init
 XwA1 RSA1 RWLA1 GCA VDDN VSSN rf_wldrv
 XwA2 RSA2 RWLA2 GCA VDDN VSSN rf_wldrv
 XwA3 RSA3 RWLA3 GCA VDDN VSSN rf_wldrv

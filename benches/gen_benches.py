@@ -123,6 +123,66 @@ def tran(cyc, saves, opts=ACCURATE):
             f".tran {ceiling} {ab.fmt(ab.t_stop(cyc))} uic"]
 
 
+# Bench fixture, not part of the macro: the clamp references (rf_wlref) start from their
+# settled level.  A reference holds GC on about 1 pF (its capacitor and its port's 16 clamp
+# gates) and moves it by 1 to 2 uA only while its port reads, so from a wrong start it takes
+# tens of read cycles to settle; the macro decks start with uic from .ic states.  The fixture
+# is rf_wlref's bias path (header, diode, switch, sink) at INIT_SCALE times its fingers, the same
+# current density and so the same GC, settled in well under 1 ns; ideal switches hold each
+# reference's GC to it until INIT_RELEASE ns, inside the first low phase (CKE low, every
+# reference off), and then let go: from there on each reference holds its own.
+INIT_SCALE = 50
+INIT_RELEASE = 1.0      # ns, before the first CLK rise at arowbench.T0
+INIT_DEVICES = ("XH", "XGD", "XGS", "XGB")
+
+
+def wlref_init():
+    """benches/wlref_init.sp: the fixture's subcircuit, rf_wlref's bias path scaled, with its
+    enables tied on, and the switch model."""
+    src = os.path.join(HERE, "..", "cells", "rf_wlref.sp")
+    found = {}
+    for line in open(src):
+        t = line.split()
+        if t and t[0] in INIT_DEVICES:
+            found[t[0]] = t
+    if set(found) != set(INIT_DEVICES):
+        raise SystemExit(f"{src}: the bias path {INIT_DEVICES} not found (found {sorted(found)})")
+    out = ["* wlref_init: bench fixture, not part of the macro (benches/gen_benches.py writes it from",
+           f"* cells/rf_wlref.sp; do not edit by hand): rf_wlref's bias path at {INIT_SCALE} times its fingers,",
+           "* enabled (ENB on VSS, EN on VDD), no capacitor: the settled GC within 1 ns.",
+           ".subckt wlref_init GC VDD VSS"]
+    ren = {"ENB": "VSS", "EN": "VDD"}
+    for name in INIT_DEVICES:
+        t = found[name]
+        nodes = [ren.get(n, n) for n in t[1:5]]
+        par = dict(x.split("=", 1) for x in t[6:])
+        # INIT_SCALE fingers of the cell's own width: the same narrow-width behaviour
+        w = float(par["w"].rstrip("u")) * INIT_SCALE
+        ng = int(par.get("ng", "1")) * INIT_SCALE
+        out.append(f"{name} {' '.join(nodes)} {t[5]} w={w:g}u l={par['l']} ng={ng}")
+    out.append(".ends wlref_init")
+    out.append(".model sw_init sw vt={0.5*vdd} vh={0.1*vdd} ron=10 roff=1e15")
+    return "\n".join(out) + "\n"
+
+
+def gc_init(nodes):
+    """The fixture's instance and one switch a reference's GC node (flat names)."""
+    lines = ["* bench fixture (benches/wlref_init.sp): the clamp references start settled; the",
+             f"* switches let go at {INIT_RELEASE:g} ns, in the first low phase",
+             ".include $ROOT/benches/wlref_init.sp",
+             "Vgci VDDGCI 0 {vdd}",
+             "Xgci GCI VDDGCI 0 wlref_init",
+             f"Vgcs GCS 0 pwl(0 {{vdd}} {ab.fmt(INIT_RELEASE)} {{vdd}} "
+             f"{ab.fmt(INIT_RELEASE + 0.01)} 0)"]
+    for k, n in enumerate(nodes):
+        lines.append(f"Sgci{k} {n} GCI GCS 0 sw_init")
+    return lines
+
+
+def gc_nodes(top):
+    return [f"{top}.gca", f"{top}.gcb", f"{top}.xrep.gcr"]
+
+
 def waveform_deck(title, purpose, cyc, vecs, datfile, eq=True):
     """A deck of the macro that runs the schedule and writes the waveforms its post script
     judges (wrdata, one time column); eq: the macro with equivalent columns (arow_eq), for a
@@ -139,6 +199,7 @@ def waveform_deck(title, purpose, cyc, vecs, datfile, eq=True):
     lines += loads()
     lines += ab.sources(cyc)
     lines += ic_lines({}, eq=eq)
+    lines += gc_init(gc_nodes("xdut.x0"))
     lines += tran(cyc, vecs, ACCURATE_EQ if eq else ACCURATE)
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "run",
               f"wrdata {datfile} " + " ".join(vecs), ".endc", ".end"]
@@ -200,6 +261,7 @@ def energy():
     lines += loads()
     lines += ab.sources(cyc, disturb=False)
     lines += ic_lines({}, top="xdut")
+    lines += gc_init(gc_nodes("xdut"))
     lines += tran(cyc, ["v(VDDA)"] + [f"i({src})" for _, src in GROUPS])
     lines.append(".control")
     lines.append("run")
@@ -223,7 +285,8 @@ def energy():
     return "\n".join(lines) + "\n"
 
 
-DECKS = {"readpath.sp": readpath, "checker.sp": checker, "energy.sp": energy}
+DECKS = {"readpath.sp": readpath, "checker.sp": checker, "energy.sp": energy,
+         "wlref_init.sp": wlref_init}
 
 
 def main():

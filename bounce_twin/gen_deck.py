@@ -146,6 +146,8 @@ def deck_lv():
             "bounce.sp word-line drivers")
     t = sub(t, r"^\* port A's clamp reference.*\nXrefA CKE REAL GCA VDDN VSSN rf_wlref\nXc_GCA GCA VSSN cparasitic c=13f\n",
             "", 1, "bounce.sp clamp reference")
+    t = sub(t, r"^\* bench fixture \(benches/wlref_init.sp.*\n(\*.*\n)*?\.include \$ROOT/benches/wlref_init.sp\n"
+            r"Vgci .*\nXgci .*\nVgcs .*\nSgci0 .*\nSgci1 .*\n", "", 1, "bounce.sp clamp reference fixture")
     t = sub(t, r"^(Xrep CKE REN PCHLB PCHGB DONE RDY VDDN VSSN) rf_replica$",
             r"\1 rf_replica_lv", 1, "bounce.sp replica")
     t = sub(t, r"^(\+ .* RSA0) GCA rf_col15$", r"\1 rf_col15_lv", 1, "bounce.sp column")
@@ -156,7 +158,7 @@ def deck_lv():
             "bounce.sp row loads")
     t = sub(t, r"v\(xcol\.xcore\.xc(\d)_(qb?)\)", r"v(xcol.xcore.xc\1.\2)", 16,
             "bounce.sp rf_core cell states")
-    if re.search(r"\brf_wldrv\b|\brf_wlref\b|\brf_core\b|\brf_col15\b|\brf_replica\b",
+    if re.search(r"\brf_wldrv\b|\brf_wlref\b|\bwlref_init\b|\brf_core\b|\brf_col15\b|\brf_replica\b",
                  strip_comments(t)):
         raise GenError("the twin deck still names one of AROW's blocks")
     return t

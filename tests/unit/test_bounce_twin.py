@@ -34,8 +34,9 @@ class TwinDeck(unittest.TestCase):
     def test_only_the_named_lines_change(self):
         a, t = body(self.arow), body(self.twin)
         # the twin's unboosted drivers have no clamp reference: AROW's XrefA and its wire go
-        ref = [x for x in a if x.startswith("XrefA ") or x.startswith("Xc_GCA ")]
-        self.assertEqual(len(ref), 2)
+        ref = [x for x in a if x.split()[0] in ("XrefA", "Xc_GCA", "Vgci", "Xgci", "Vgcs", "Sgci0",
+                                                   "Sgci1") or "wlref_init.sp" in x]
+        self.assertEqual(len(ref), 8)
         a = [x for x in a if x not in ref]
         self.assertEqual(len(a), len(t))
         changed = [(x, y) for x, y in zip(a, t) if x != y]
@@ -44,6 +45,7 @@ class TwinDeck(unittest.TestCase):
                   or x.startswith("Xcol ") or x.startswith("Xc_RWLA") or x.startswith(".ic"))
             self.assertTrue(ok, f"unexpected change: {x!r} -> {y!r}")
         # the title, 2 includes, 15 drivers, the replica, the column, 16 row loads, 8 .ic lines
+        # (the clamp reference and its bench fixture are left out, above)
         self.assertEqual(len(changed), 1 + 2 + 15 + 1 + 1 + 16 + 8)
 
     def test_twin_blocks(self):
