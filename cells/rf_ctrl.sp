@@ -12,7 +12,7 @@
 * the 100 ohm source
 
 * --- CKE = CLK, buffered: the two read decoders' 32 nand2_1 inputs, the replica's RS gate,
-* the lgx, lgxw and CKEW gates and about 100 um of wire, 133 fF with its drains.  buf_8, two
+* the lgx_n and CKEW gates and about 100 um of wire, 131 fF with its drains.  buf_8, two
 * stages (5.6 um in, 15 um inside): CLK pin to CKE 0.16 ns at ss_hot (budget 0.40 ns); buf_4
 * took 0.02 pJ less a cycle but 0.25 ns, and read access at ss_hot from 2.98 to 3.10 ns.  Two
 * stages, not four: LG must fall first, and CLK to Y is on the read path.
@@ -49,21 +49,23 @@ XLG2 LG CLK lgx VDD VSS sg13g2_nor2_2
 XLW1 LGW CLK lgxw VDD VSS sg13g2_nor2_2
 XLW2 LGW CLK lgxw VDD VSS sg13g2_nor2_2
 XLW3 LGW CLK lgxw VDD VSS sg13g2_nor2_2
-* lgxw = CKE | CKED | not WE: high all through a cycle that does not write, so the three
-* nor2_2 B inputs (17 fF) swing only before a write (on lgx they drew 0.02 pJ a read cycle);
-* the WE pin arrives, like the data, at least a setup time before CLK rises.  or3_1: its
-* edges are not timing-critical (LGW falls from CLK, and rises in the low phase)
-XWEB web WE VDD VSS sg13g2_inv_1
-XLXW lgxw CKE cked web VDD VSS sg13g2_or3_1
+* lgxw = not (lgx_n & WE) = CKE | CKED | not WE: high all through a cycle that does not
+* write, so the three nor2_2 B inputs (17 fF) swing only before a write (on lgx they drew
+* 0.02 pJ a read cycle).  nand2_1, WE on pin A (NMOS next to the output) as it arrives last:
+* one gate from the WE pin to lgxw, as the WE pin, like the data, need only arrive a setup
+* time before CLK rises; through an inv_1 and an or3_1 the pin's setup was 0.69 ns at ss_hot
+* against 0.53 for the read classes (make timing)
+XLXW lgxw WE lgx_n VDD VSS sg13g2_nand2_1
 * lgx = CKE | CKED: the latches reopen only once CKE, and in a write cycle CKEW and a copy of
 * it delayed by about 0.3 ns, are low: every write word line has fallen before the write
 * latches pass the next address and data (design review table, R5); CKE holds every read
 * decoder output low while the latches are open, so a read cycle needs no delay, and the
 * delay swings only in write cycles.
-* dlygate4sd1_1: about 0.3 ns at the slow corner.  or2_1 drives the two LG gates' lgx inputs
-* (11 fF)
+* dlygate4sd1_1: about 0.3 ns at the slow corner.  lgx_n = not (CKE | CKED), nor2_1, drives
+* the inv_1 and the nand2_1; the inv_1 drives the two LG gates' lgx inputs (11 fF)
 XCKD cked CKEW VDD VSS sg13g2_dlygate4sd1_1
-XLGX lgx CKE cked VDD VSS sg13g2_or2_1
+XLXN lgx_n CKE cked VDD VSS sg13g2_nor2_1
+XLGX lgx lgx_n VDD VSS sg13g2_inv_1
 
 * --- PCHLB = CLK | not RDY: local precharge off at CLK rise, back on once CLK has fallen and
 * the replica word line is below 0.3 V (design review table, R3).  65 LBL precharge gates

@@ -2,8 +2,8 @@
 * is high, held while LE is low).
 * GBL, the sense node NG and the latch's LE and LEB swing in every 0-read: each device on them
 * is as small as its edge allows (AROW design review table, Charge budget of a read cycle).
-* In the energy bench at tt (a scratch copy with a supply a block) the 32 GBLs draw 0.24 pJ a
-* read cycle, the NGs 0.10 and the latches' LEB 0.06 (the first cut's sizes: 0.32, 0.19, 0.10).
+* In the energy bench at tt (a scratch copy with a supply a block) the 32 GBLs draw 0.25 pJ a
+* read cycle, the NGs 0.13 and the latches' LEB 0.06 (the first cut's sizes: 0.32, 0.19, 0.10).
 .subckt rf_rdout PCHGB LE GBL Q VDD VSS
 * GBL precharge: 0.30 um, GBL is short (2 fF wire plus about 4 fF of devices) and has the
 * rest of the low phase after PCHGB falls; 32 of these sit on PCHGB

@@ -186,9 +186,9 @@ shares of the five groups are those of ``signoff sim signoff/arow.toml energy --
      - 0.27 (48 NAND inputs)
    * - LG, lgx
      - 1
-     - 11 latch GATE pins 25, wire 12, drains 7; lgx 13
-     - 44 + 13
-     - 0.08
+     - 11 latch GATE pins 25, wire 12, drains 7; lgx and lgx_n 20
+     - 44 + 20
+     - 0.09
      - 0.12
      - 0.30 (31 latches)
    * - PCHLB, plb_n
@@ -210,13 +210,13 @@ shares of the five groups are those of ``signoff sim signoff/arow.toml energy --
      - 16 latch enables (1.0 um of gate each) 25, wire 26, drains 2; lea_n 8, ga 4
      - 54 + 12
      - 0.19
-     - 0.23
+     - 0.22
      - 0.33
    * - control
      -
      -
      -
-     - 0.78
+     - 0.79
      - 0.85
      - 1.25
    * - decoders' latch clocks
@@ -259,14 +259,14 @@ shares of the five groups are those of ``signoff sim signoff/arow.toml energy --
      - wire 2, pull-down drain 0.9, precharge and keeper drains 0.3, sense inverter 1.2
      - 4.4
      - 0.20
-     - 0.24
+     - 0.25
      - 0.32 (5.7 fF)
    * - NG, the latch's sense node
      - 32
-     - keeper gate 0.7, transmission-gate drains 0.6, sense drains 0.5
-     - 1.8
-     - 0.08
-     - 0.10
+     - keeper gate (0.15/1.0 um) 1.4, transmission-gate drains 0.6, sense drains 0.5
+     - 2.5
+     - 0.12
+     - 0.13
      - 0.19 (3.2 fF)
    * - LEB inside each latch
      - 32
@@ -280,7 +280,7 @@ shares of the five groups are those of ``signoff sim signoff/arow.toml energy --
      - keeper gate 0.8, drains 0.2
      - 1.0
      - 0.05
-     - 0.06
+     - 0.05
      - 0.05
    * - write-data latch clocks
      - 0
@@ -293,8 +293,8 @@ shares of the five groups are those of ``signoff sim signoff/arow.toml energy --
      -
      -
      -
-     - 0.97
-     - 1.12
+     - 1.00
+     - 1.15
      - 1.53
 
 What dominated the first cut outside the drivers was clocking, not the bit-lines: the 20 write
@@ -305,7 +305,8 @@ write port's latches now open only before a write (LGW, from the WE pin) and its
 clocked by CKEW (CKE and its latched enable); the latch and its LE drivers are halved. Measured
 energy stays within 25 % of the charge budget on every net but LG (43 % over: its nor2_2 gates'
 inner PMOS node and the latches' GATE pins, whose rise capacitance is 2.6 fF against 2.3 on
-average): no keeper fight (the LBL keepers draw 7 fJ in all, the GBL keepers 12 fJ), no crowbar
+average): no keeper fight (the LBL keepers draw 7 fJ in all, the GBL keepers 5 fJ), no crowbar
 of note in the slow LBL edge (the merge NANDs 0.14 pJ against 0.13). Timing after the
-change (``signoff sim signoff/arow.toml readpath --corner C -j 1``): read access 1.27 (ff_hot) to
-2.98 ns (ss_hot), 1.26 to 2.92 before; pchlb_lead 0.70 (ss_hot) and 0.76 ns (ss_cold).
+change (``signoff sim signoff/arow.toml readpath --corner C -j 1``): read access 1.75 (tt), 2.98
+(ss_hot), 2.86 (ss_cold), 2.34 (sf_hot) and 1.27 ns (ff_hot), 1.26 to 2.92 before; pchlb_lead
+0.70 (ss_hot) and 0.76 ns (ss_cold); checkerboard 0 errors at ss_hot, ss_cold and ff_hot.

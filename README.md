@@ -19,7 +19,7 @@ listed in signoff/pending, which CI prints.
 ## Block diagram
 
 ```
- inputs --[input latches, open while LG high]--+
+ inputs --[input latches, open while LG high; the write address and data while LGW high]--+
  CLK --[rf_ctrl]-- CKE, LG, PCHLB, PCHGB, LEA, LEB <--- one replica (DONE, RDY: RWL low)
                    CKEW, LGW (write port: only before and in a write)
  RAA,REA --[rf_dec4 A]-- RSA[15:0] --[rf_wldrv x16]-- RWLA[15:0] (boosted)

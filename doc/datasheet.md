@@ -12,8 +12,9 @@ simulation in ngspice on the kit's models or from its drawing; none is measured 
 | organisation | 16 words x 16 bits, 1 write port, 2 read ports, 10T cell |
 | supply, temperature | 1.08 to 1.32 V, -20 to 110 C, one supply, nothing trimmed |
 | clock | CLK high evaluates (read, write), low precharges; inputs latched at CLK rise |
-| read access, worst corner | 2.92 ns (ss_hot), limit 4.0 ns |
-| read energy, both ports, tt | 6.08 pJ a cycle, limit 4.0 pJ: **not met** |
+| read access, worst corner | 2.98 ns (ss_hot), limit 4.0 ns |
+| read energy, both ports, tt | 5.22 pJ a cycle, limit 4.0 pJ: **not met** |
+| idle current, tt | 72 uA (67.5 of it in the word-line drivers' clamp references), limit 2 uA (a project row): **not met** |
 | drawn segment (8 cells, one port's precharge and merge, one driver) | 1716.1 um2 |
 | macro, estimated from the drawn segment | about 56,300 um2 |
 
@@ -26,6 +27,15 @@ design (bounce with `--samples 5`, boost with `--samples 0`), and each figure is
 run's `spec/values.csv` or its log. "CI" is the sign-off run of `.ci/run` on a clean clone of
 commit b96ed7f (AROW, Results), whose circuits are those of commit a2106ea: the checker and the
 mismatch rows of the boost come from it, and the self-test rows (logic and flow, no corner).
+Since then rf_ctrl, rf_dec4 and rf_rdout were sized from the charge budget of a read cycle (AROW
+design review table, Charge budget of a read cycle; the write port's latches clocked only for a
+write): read access, read energy, the idle current and the pin timing below are of that design
+(`signoff sim signoff/arow.toml readpath|energy --corner C -j 1`, `make timing`, on the commit
+that added this paragraph), the other figures still of commit a2106ea. Of those, the bounce,
+model, twin and droop benches hold the changed blocks; their rows were run again at some corners
+on the new design and met (droop 0.019 mV at ff_hot; bounce at ff_hot and ss_cold, 2 samples:
+no false read, NAND margin 549 to 602 mV, replica margin 0.116 to 0.45 ns; model at ss_hot:
+model_delay 0.66 %, model_nand_stage 0.329 ns).
 Netlist: **extracted** is rf_core's extraction inside the schematic levels above it;
 **schematic** is the hand-written netlists alone; **model** is the Python read-path model
 (model/), which characterises rf_core's extraction. `signoff sim` marks every one of these runs
@@ -50,8 +60,10 @@ read from the next cycle on.
 
 ## Timing
 
-Input path: the pin, the input latches (kit D latches, transparent while LG is high) in the
-three decoders and the sixteen write-data latches; LG falls one gate after CLK rises. Setup and
+Input path: the pin, the input latches (kit D latches) in the three decoders and the sixteen
+write-data latches: the enable and read address latches are transparent while LG is high, the
+write address and data latches while LGW is high, which is LG gated by the WE pin (only before a
+write); LG and LGW fall one gate after CLK rises. Setup and
 hold are the smallest passing offsets of a 100 ps data edge (50 %) before or after the CLK pin
 (50 %, 100 ps edge through 100 ohm), found by `make timing`: benches/timing_pins.sp (rf_ctrl,
 the three rf_dec4 and sixteen rf_wrdrv, the macro's wire loads on CKE and LG), bisected by
@@ -63,14 +75,17 @@ switch together (word 0, enable off, data 0 against word 15, enable on, data 1).
 
 | parameter | class | tt | ss_hot | ff_hot | unit |
 |---|---|---|---|---|---|
-| setup to CLK rise | WA, WD, WE | 0.285 | 0.496 | 0.184 | ns, min |
-| setup to CLK rise | RAA, REA | 0.285 | 0.496 | 0.184 | ns, min |
-| setup to CLK rise | RAB, REB | 0.285 | 0.496 | 0.184 | ns, min |
-| hold after CLK rise | WA, WD, WE | 0.035 | 0.043 | 0.027 | ns, min |
-| hold after CLK rise | RAA, REA | 0.035 | 0.043 | 0.027 | ns, min |
-| hold after CLK rise | RAB, REB | 0.035 | 0.043 | 0.027 | ns, min |
+| setup to CLK rise | WA, WD, WE | 0.348 | 0.582 | 0.255 | ns, min |
+| setup to CLK rise | RAA, REA | 0.317 | 0.535 | 0.208 | ns, min |
+| setup to CLK rise | RAB, REB | 0.317 | 0.535 | 0.208 | ns, min |
+| hold after CLK rise | WA, WD, WE | 0.027 | 0.043 | 0.027 | ns, min |
+| hold after CLK rise | RAA, REA | 0.019 | 0.027 | 0.019 | ns, min |
+| hold after CLK rise | RAB, REB | 0.019 | 0.027 | 0.019 | ns, min |
 
-Run: `make timing` on commit 5404166 (build/timing/timing.md). The setup is set by the push-out
+Run: `make timing` (build/timing/timing.md). The write class's setup is longer, as its
+address latches open only once the WE pin has arrived (WE to LGW, then the latch); with every
+latch on LG it was that of the read classes (0.285, 0.496, 0.184 ns, `make timing` on commit
+5404166). The setup is set by the push-out
 of the decoder output, not by the latch: at tt, data 0.10 ns before CLK is still latched
 right with no glitch, but its decoder output rises 0.13 ns later than with data 0.26 ns
 before CLK (one run of the same deck), which adds to t_access. The macro benches (readpath,
@@ -81,12 +96,12 @@ cycle's inputs 0.1 ns after CLK falls, 2.4 ns before the next rise.
 |---|---|---|
 | CLK high, min | 4.0 ns | the architecture's budget (macro ports); readpath and checker run every cycle at 4.0 ns high (readpath: sim at five corners; checker: CI) |
 | CLK low, min | 2.5 ns | the architecture's budget, set at ss_cold (review R3); readpath and checker run at 2.5 ns low, with back-to-back reads of one word (row pchlb_lead: precharge starts 0.73 ns (ss_hot) before the next rise, at least 0.31 asked) |
-| CLK high, max | 20 ns | the droop bench holds a precharged local bit-line for 20 ns at ff_hot: 0.019 mV of droop |
+| CLK high, max | 20 ns | the droop bench holds a precharged local bit-line for 20 ns at ff_hot: 0.019 mV of droop; the energy bench's idle cycle holds CLK high for 20 ns |
 | CLK to Q, t_access | see below | readpath, extracted |
 
 | corner | tt | ss_hot | ss_cold | sf_hot | ff_hot |
 |---|---|---|---|---|---|
-| t_access (ns), limit 4.0 | 1.728 | 2.922 | 2.788 | 2.295 | 1.255 |
+| t_access (ns), limit 4.0 | 1.746 | 2.983 | 2.859 | 2.335 | 1.269 |
 
 t_access is the CLK pin (50 %) to the last 50 % crossing of the latched outputs, worst bit, a 0
 after a 1 and a 1 after a 0, word 0 of port A through rf_core, 5 fF on every Q (readpath, sim).
@@ -95,7 +110,7 @@ after a 1 and a 1 after a 0, word 0 of port A through rf_core, 5 fF on every Q (
 
 | row | limit | tt | ss_hot | ss_cold | sf_hot | ff_hot | netlist | run | status |
 |---|---|---|---|---|---|---|---|---|---|
-| read_access (ns) | <= 4.0 | 1.728 | 2.922 | 2.788 | 2.295 | 1.255 | extracted | sim readpath | met |
+| read_access (ns) | <= 4.0 | 1.746 | 2.983 | 2.859 | 2.335 | 1.269 | extracted | sim readpath | met |
 | boost_peak (V over VDD) | 0.25 to 1.0 | 0.441 | 0.411 | 0.441 | 0.421 | 0.447 | schematic | sim boost | met |
 | clamp_limited (mV) | <= 100 | 60.6 | 70.5 | 83.1 | 70.7 | 38.0 | schematic | sim boost | met |
 | leakage_ratio | >= 20 | | | | | 39.6 | extracted (the twin: schematic) | sim leak | met |
@@ -103,7 +118,8 @@ after a 1 and a 1 after a 0, word 0 of port A through rf_core, 5 fF on every Q (
 | no_false_read | <= 0 | 0 | 0 | 0 | 0 | 0 | extracted | sim bounce, 5 samples a corner | met |
 | bounce_peak (mV) | >= 150 | 195 | 202 to 203 | 207 to 208 | 193 to 197 | 188 to 189 | extracted | sim bounce | met |
 | bounce_edge (ps) | <= 100 | 41 to 44 | 45 to 47 | 48 to 54 | 38 to 44 | 23 to 29 | extracted | sim bounce | met |
-| read_energy (pJ) | <= 4.0 | 6.08 | | | | | extracted | sim energy | **not met** |
+| read_energy (pJ) | <= 4.0 | 5.22 | | | | | extracted | sim energy | **not met** |
+| idle_current (uA, a project row) | <= 2, tt | 72.1 | | | | 95.7 (printed only) | extracted | sim energy | **not met** |
 | model_delay (%) | <= 15 | 1.21 | 0.61 | 1.74 | 1.91 | 0.43 | model | sim model | met |
 | checkerboard (errors) | <= 0 | 0 | 0 | 0 | 0 | 0 | extracted | CI | met |
 | hv_on_boost (devices) | <= 0 | 0 | | | | | schematic | sim hvcheck | met |
@@ -137,8 +153,10 @@ after a 1 and a 1 after a 0, word 0 of port A through rf_core, 5 fF on every Q (
 
 | figure | value | netlist | run |
 |---|---|---|---|
-| read energy, one cycle, both ports reading all-zero words, write idle, tt | 6.08 pJ (limit 4.0: **not met**) | extracted | sim energy tt |
-| its shares: control, decoders, word-line drivers, replica, columns | 1.25, 0.38, 1.36, 0.53, 2.55 pJ | extracted | as above |
+| read energy, one cycle, both ports reading all-zero words, write idle, tt | 5.22 pJ (limit 4.0: **not met**) | extracted | sim energy tt |
+| its shares: control, decoders, word-line drivers, replica, columns | 0.85, 0.32, 1.36, 0.52, 2.17 pJ (1.02 of the columns' is rf_core's RWLA0 driver) | extracted | as above |
+| idle current, whole macro, REA = REB = WE = 0, CLK high 20 ns after four read cycles, averaged over its last 10 ns | 72.1 uA at tt (limit 2 uA: **not met**), 95.7 at ff_hot | extracted | sim energy tt, ff_hot |
+| its shares: control, decoders, word-line drivers, replica, columns | tt: 0.006, 0.12, 67.5, 2.17, 2.32 uA; ff_hot: 0.29, 3.35, 82.9, 2.60, 6.60 uA | extracted | as above |
 | one boost (1x load, one cycle) | 0.58 (ss_hot) to 1.01 (ff_hot) pJ; 0.78 at tt | schematic | sim boost |
 | bit-line leakage of one 8-cell segment, 8 cells storing 0, RWL low, ff_hot | 255 pA (the all-sg13_lv twin: 10.1 nA) | extracted | sim leak ff_hot |
 | the same over the macro's 64 segments, ff_hot | about 16 nA | | from the line above |
@@ -146,8 +164,9 @@ after a 1 and a 1 after a 0, word 0 of port A through rf_core, 5 fF on every Q (
 | the same over the macro's 33 drivers | 34 to 80 uA | | from the line above |
 
 The clamp references set the macro's idle current; a register file should draw only leakage
-while idle (signoff/pending, budget_static_reference). The whole macro's idle supply current
-has not been simulated as one figure.
+while idle (signoff/pending, arow:spec:idle_current and budget_static_reference). Without the
+drivers the macro draws 0.17 uA at tt and about 7.6 at ff_hot (a scratch copy of the energy deck
+with a supply a block), under the 2 uA limit at tt.
 
 ## Bounce immunity
 
@@ -210,9 +229,9 @@ datasheet (RM_IHPSG13_2P_64x32_c2, 52,621 um2) describes the family.
 | leakage, one instance (nW) | 163.8 | 27.4 | 77.6 |
 | minimum clock pulse width (ns) | 0.40 | 0.21 | 0.12 |
 
-Against it AROW reads in 2.92 ns at ss_hot (1.08 V, 110 C) and 1.73 ns at tt, both ports
-together for 6.08 pJ at tt against two reads' 29.0 pJ, in about 56,300 um2 against 78,768;
-its idle current (34 to 80 uA) is far above the SRAM's leakage. The corners are not the same
+Against it AROW reads in 2.98 ns at ss_hot (1.08 V, 110 C) and 1.75 ns at tt, both ports
+together for 5.22 pJ at tt against two reads' 29.0 pJ, in about 56,300 um2 against 78,768;
+its idle current (72 uA at tt, 96 at ff_hot) is far above the SRAM's leakage. The corners are not the same
 (the kit's libraries are at 125 C and -55 C).
 
 ## Self-test
@@ -237,11 +256,12 @@ sink, with one operating point.
 
 | item | figure | pending key |
 |---|---|---|
-| read energy | 6.08 pJ at tt against 4.0 | arow:spec:read_energy |
+| read energy | 5.22 pJ at tt against 4.0 | arow:spec:read_energy |
+| idle current | 72 uA at tt against 2 | arow:spec:idle_current |
 | replica margin, late limit | DONE follows GBL by up to 0.47 ns: 10 of 10 samples over 0.3 at ss_cold, 2 of 10 at sf_hot (CI) | arow:spec:replica_margin_max |
 | drawn segment area | 1716.1 um2 against the 600 planned | rf_core:goals:rf_core.area_um2 |
 | twin delay ratio (stretch) | 2.39 to 2.55 against 1.15 | stretch_twin_delay_ratio |
-| budgets | static reference current, boost energy, clamp level, unclamped margin, X restore, stage times, CI minutes | budget_* |
+| budgets | static reference current, boost energy, control energy, clamp level, unclamped margin, X restore, stage times, CI minutes | budget_* |
 
 ## Curves
 
