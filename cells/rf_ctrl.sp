@@ -34,7 +34,8 @@ XCKW CKEW CKE WEL VDD VSS sg13g2_and2_2
 * ss_hot and ss_cold).
 * Two nor2_2 in parallel act as one nor2_4: 3.0 um of NMOS from CLK at 15 fF a um, against
 * 19 fF a um in the first cut's four nor2_2 that drove every input latch (115 fF; 0.30 pJ a
-* cycle with lgx, 0.12 now).
+* cycle with lgx, 0.12 now): the read pins' hold is 0.027 ns at ss_hot, 0.043 before (make
+* timing).
 * CLK on pin A (PMOS at VDD), lgx on pin B (next to the output) as it falls last; the series
 * PMOS raise LG in the low phase, which is not timing-critical.
 XLG1 LG CLK lgx VDD VSS sg13g2_nor2_2
@@ -45,7 +46,8 @@ XLG2 LG CLK lgx VDD VSS sg13g2_nor2_2
 * cycle that does not write keeps the last address and data, which no word line uses (the
 * write decoder's enable latch, on LG, holds every write word line low).  Clocked in every
 * cycle, the 16 write-data latches' clock buffers alone drew 0.23 pJ a read cycle.  One gate
-* from CLK, as LG: three nor2_2 in parallel, 4.4 um of NMOS from CLK at 17 fF a um.
+* from CLK, as LG: three nor2_2 in parallel, 4.4 um of NMOS from CLK at 17 fF a um; the
+* write pins' hold is 0.043 ns at ss_hot, as before (make timing).
 XLW1 LGW CLK lgxw VDD VSS sg13g2_nor2_2
 XLW2 LGW CLK lgxw VDD VSS sg13g2_nor2_2
 XLW3 LGW CLK lgxw VDD VSS sg13g2_nor2_2
