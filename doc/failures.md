@@ -373,12 +373,12 @@ of the boost bench, named as such.
     fourth read cycle, and the measured cycle stays the third, its figure unmoved by the added
     cycles (5.189 pJ from the three-cycle deck and from this one on one design, signoff sim
     signoff/arow.toml energy --corner tt -j 1).
-61. **The gated write-latch clock lengthened the write pins' setup.** With lgxw from an inv_1
+70. **The gated write-latch clock lengthened the write pins' setup.** With lgxw from an inv_1
     and an or3_1 on the WE pin, WE to LGW took 0.47 ns at ss_hot (0.29 in the or3's stack of
     three PMOS), and the setup of WA, WD and WE went from 0.50 to 0.69 ns (`make timing`; the
     write address latches open only once WE has arrived). Fix: lgxw a nand2_1 of the WE pin and
     not (CKE | CKED), one gate: 0.58 ns at ss_hot, against 0.535 for the read classes.
-62. **A stronger GBL keeper slowed the NAND stage.** The output latch's GBL keeper at 0.15/0.5
+71. **A stronger GBL keeper slowed the NAND stage.** The output latch's GBL keeper at 0.15/0.5
     um, for half the gate load on NG, fought the pull-down: the model's NAND stage took 0.343 ns
     at ss_hot against 0.333 (row model_nand_stage, at most 0.35; `signoff sim
     signoff/arow.toml model --corner ss_hot -j 1`) for 0.03 pJ less a read cycle. Fix: back to
