@@ -309,4 +309,5 @@ average): no keeper fight (the LBL keepers draw 7 fJ in all, the GBL keepers 5 f
 of note in the slow LBL edge (the merge NANDs 0.14 pJ against 0.13). Timing after the
 change (``signoff sim signoff/arow.toml readpath --corner C -j 1``): read access 1.75 (tt), 2.98
 (ss_hot), 2.86 (ss_cold), 2.34 (sf_hot) and 1.27 ns (ff_hot), 1.26 to 2.92 before; pchlb_lead
-0.70 (ss_hot) and 0.76 ns (ss_cold); checkerboard 0 errors at ss_hot, ss_cold and ff_hot.
+0.70 (ss_hot) and 0.76 ns (ss_cold); checkerboard 0 errors at the five corners (``signoff sim
+signoff/arow.toml checker --corner C -j 1``).

@@ -96,8 +96,8 @@ cycle): the write port's latches open only before a write and its decoder is clo
 one, and the control buffers, output latch and GBL sense are lighter. Read energy 5.22 pJ at tt
 (control 0.85, decoders 0.32, word-line drivers 1.36, replica 0.52, array 2.17 of which 1.02 is
 rf_core's driver; `signoff sim signoff/arow.toml energy --corner tt -j 1`), read access 1.27
-(ff_hot) to 2.98 ns (ss_hot), pchlb_lead 0.70 and 0.76 ns, checkerboard 0 errors at ss_hot,
-ss_cold and ff_hot (sim).
+(ff_hot) to 2.98 ns (ss_hot), pchlb_lead 0.70 and 0.76 ns, checkerboard 0 errors at the five
+corners (sim).
 
 The drawn segment (signoff/rf_core.toml): every leaf and rf_core DRC clean in KLayout and LVS
 matched in netgen; the droop on its extraction 0.019 mV at ff_hot; the planted layout fault
