@@ -1,6 +1,6 @@
 * rf_core: AROW drawn unit, one 8-cell column segment of both read ports.
 * No wire loads inside: the levels above and the benches carry them.
-.subckt rf_core RS0 RWLA0 RWLA1 RWLA2 RWLA3 RWLA4 RWLA5 RWLA6 RWLA7 RWLB0 RWLB1 RWLB2 RWLB3 RWLB4 RWLB5 RWLB6 RWLB7 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WBL WBLB PCHLB LBLA LBLB LBL1 GBL VDD VSS
+.subckt rf_core RS0 GC RWLA0 RWLA1 RWLA2 RWLA3 RWLA4 RWLA5 RWLA6 RWLA7 RWLB0 RWLB1 RWLB2 RWLB3 RWLB4 RWLB5 RWLB6 RWLB7 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WBL WBLB PCHLB LBLA LBLB LBL1 GBL VDD VSS
 * cells, rows 0..7, on LBLA (port A) and LBLB (port B)
 Xc0 WWL0 WBL WBLB RWLA0 RWLB0 LBLA LBLB VDD VSS rf_bitcell
 Xc1 WWL1 WBL WBLB RWLA1 RWLB1 LBLA LBLB VDD VSS rf_bitcell
@@ -13,6 +13,7 @@ Xc7 WWL7 WBL WBLB RWLA7 RWLB7 LBLA LBLB VDD VSS rf_bitcell
 * port A: precharge and keeper; merge NAND with the other segment's LBL1 onto GBL
 Xpre PCHLB LBLA VDD VSS rf_lblpre
 Xmrg LBLA LBL1 GBL VDD VSS rf_merge
-* word-line driver of row 0, port A; RWLA0 is a pin as the row runs on across 15 columns
-Xdrv RS0 RWLA0 VDD VSS rf_wldrv
+* word-line driver of row 0, port A (a tile beside rows 0 and 1); RWLA0 is a pin as the row
+* runs on across 15 columns; GC is port A's clamp reference (rf_wlref, not drawn)
+Xdrv RS0 RWLA0 GC VDD VSS rf_wldrv
 .ends rf_core

@@ -2,6 +2,7 @@
 # Coordinates in um, x along the word lines: Metal2 and Metal4 run along the column, Metal3
 # along the row; the row-0 driver stands beside the column, mirrored in y.
 import os
+import sys
 import klayout.db as db
 
 OUT = os.environ.get("RF_CORE_GDS", "build/layout/rf_core.gds")
@@ -18,6 +19,13 @@ ly = db.Layout()
 ly.dbu = 0.001
 LI = {k: ly.layer(*v) for k, v in LAY.items()}
 LIB = db.Library.library_by_name("SG13_dev")
+
+
+def fail(msg):
+    """Stop the drawing with an error (KLayout ends a script's SystemExit silently, with
+    status 0)."""
+    print("layout/rf_core.py: " + msg, file=sys.stderr)
+    sys.exit(1)
 
 
 def um(v):
@@ -186,11 +194,12 @@ def label(cell, layer, name, x, y, pin=None):
 # rf_bitcell: 8.0 x 4.0 um
 # =============================================================================================
 BW, BH = 8.0, 4.0
-# the driver's x in rf_core, beside the column
-XD_OFF = 7.9
+# the word-line driver tile beside rows 0 and 1 of rf_core stands clear of the column by
+# at least this much (its Metal3 off the rows' line ends at x = BW)
+XD_GAP = 0.4
 # Metal2 tracks along the column (x centres, 0.20 wide) and Metal3 lines along the row (y)
 X_LBLB, X_LBLA, X_WBL, X_WBLB = 0.20, 0.70, 3.70, 7.40
-# Metal4 supply straps of rf_core along the column (and through the driver)
+# Metal4 supply straps of rf_core along the column
 X_VDD4, X_VSS4 = 7.20, 7.70
 Y_WWL, Y_VSS, Y_RWLB, Y_VDD, Y_RWLA = 0.20, 0.80, 1.33, 2.30, 3.33
 TGO_X = (0.28, 1.95)   # read-select stripe: PCell ThickGateOx edges of the HV devices at x 0.55
@@ -465,388 +474,621 @@ def draw_merge():
 
 
 # =============================================================================================
-# rf_wldrv: the row-0 read word-line driver, in rows of device groups.  Each terminal drops on
-# Metal2 to a Metal3 track of its net in the next channel (drains, gates, taps up; sources
-# down); Metal4 risers join a net's tracks across channels.
+# rf_wldrv: the read word-line driver as a tile 8.0 um tall (two bit-cell rows) that stacks on
+# itself by translation, not mirrored: whatever meets the tile's top edge meets its bottom
+# edge at the same x (the VDD well, the VSS rails, the GC, VDD and VSS straps).  Along x, from
+# the column's side:
+#   RWL column  the clamp MC in its N-well on RWL (with that well's tap), MN above the well
+#   N column 1  LV NMOS in the 1.8 um between the RWL and VDD wells (NW.b1), VSS rail beside
+#   VDD column  the LV PMOS in four strips, VDD rails R1 and R2 between them; the VDD well
+#               runs the tile's height and merges with the neighbours' above and below
+#   N column 2  LV NMOS in the 1.8 um between the VDD and X wells, VSS rail beside
+#   X well      M7 and M5 abutted on X, CB in two halves round the well's tap; above the X
+#               well, in the 1.8 um to the next tile's X well, the HV NMOS MS, MDR, MDK and
+#               two LV NMOS
+# The X and RWL wells end 1.8 um below the tile's top edge (NW.b1 to the next tile's wells):
+# 6.2 um tall, HV P+ active at most 4.96 um (NW.c1, 0.62 um each side).
+# Sizes (W, L, fingers) are read from the netlist, DRV_SP; the slots below place each device,
+# and the script stops where a finger no longer fits its slot (naming the fingers that fit).
+# Device Metal1 (pads, gate strips, combs, rails) is drawn with the devices; VDD, VSS and GC
+# are wired by hand (straps, Metal5 links, via stacks); the other nets are routed on a
+# 0.255 um grid, Metal2 to Metal5, by layout/route.py, which keeps Metal5 free where a second
+# column of tiles would bring its word line (row 2k + 1) across.
 # =============================================================================================
-# name: (PCell, W um, L um, fingers, drain, gate, source); the schematic's sizes (W, L) with
-# the fingers chosen for the 8 um width
-DRV = {
-    "D1P": ("pmos", 0.6, 0.13, 1, "RSD1", "RS", "VDD"),
-    "D1N": ("nmos", 0.8, 0.13, 1, "RSD1", "RS", "VSS"),
-    "CD1": ("nmos", 0.6, 0.6, 1, "VSS", "RSD1", "VSS"),
-    "D2P": ("pmos", 2.4, 0.13, 1, "RSD", "RSD1", "VDD"),
-    "CD": ("nmos", 1.5, 1, 1, "VSS", "RSD", "VSS"),
-    "D2N": ("nmos", 0.6, 0.13, 1, "RSD", "RSD1", "VSS"),
-    "I1Q": ("pmos", 4, 0.13, 2, "RSM", "RS", "VDD"),
-    "CM": ("nmos", 1, 1, 1, "VSS", "RSM", "VSS"),
-    "I1P": ("pmos", 3, 0.13, 2, "RSB", "RSD", "RSM"),
-    "I1N": ("nmos", 2, 0.13, 1, "RSB", "RS", "VSS"),
-    "I1M": ("nmos", 0.3, 0.13, 1, "RSB", "RSD", "VSS"),
-    "I2P": ("pmos", 2, 0.13, 1, "RSBN", "RS", "VDD"),
-    "I2N": ("nmos", 1, 0.13, 1, "RSBN", "RS", "VSS"),
-    "EP": ("pmos", 1, 0.13, 1, "E", "RSD", "VDD"),
-    "EN": ("nmos", 1, 0.13, 1, "E", "RSD", "VSS"),
-    "M7": ("pmosHV", 20, 0.4, 5, "RWL", "RSB", "X"),
-    "MN": ("nmosHV", 8, 0.45, 4, "RWL", "RSBN", "VSS"),
-    "MGP": ("pmosHV", 4, 0.4, 2, "G5", "E", "X"),
-    "MGN": ("nmosHV", 6, 0.45, 2, "G5", "RSB", "VSS"),
-    "M5": ("pmosHV", 24, 0.4, 6, "X", "G5", "VDD"),
-    "FP1": ("pmos", 0.5, 0.13, 1, "EF", "RS", "VDD"),
-    "FP2": ("pmos", 0.5, 0.13, 1, "EF", "RSD", "VDD"),
-    "FN1": ("nmos", 2, 0.13, 1, "EF", "RSD", "FM"),
-    "FN2": ("nmos", 2, 0.13, 1, "FM", "RS", "VSS"),
-    "EBP": ("pmos", 6, 0.13, 1, "EB", "EF", "VDD"),
-    "EBN": ("nmos", 0.5, 0.13, 1, "EB", "EF", "VSS"),
-    "PP": ("pmos", 0.5, 0.13, 1, "P", "EB", "VDD"),
-    "PK": ("pmos", 0.15, 1, 1, "P", "GY", "VDD"),
-    "GP1": ("pmos", 0.5, 0.13, 1, "GY", "EB", "VDD"),
-    "GP2": ("pmos", 3, 0.13, 1, "GY", "P", "VDD"),
-    "GN1": ("nmos", 4, 0.13, 1, "GN", "EB", "VSS"),
-    "GN2": ("nmos", 1, 0.13, 1, "GY", "P", "GN"),
-    "CGY": ("nmos", 0.6, 0.6, 1, "VSS", "GY", "VSS"),
-    "CP": ("nmos", 0.6, 0.6, 1, "VSS", "P", "VSS"),
-    "MPY": ("pmos", 2, 0.13, 1, "Y", "GY", "VDD"),
-    "MNY": ("nmos", 2, 0.13, 1, "Y", "EF", "VSS"),
-    "CB": ("pmosHV", 12, 12, 1, "Y", "X", "Y"),
-    "GD": ("pmos", 0.15, 0.65, 1, "GC", "GC", "VDD"),
-    "GB1": ("nmos", 0.15, 8, 1, "GC", "VDD", "VSS"),
-    "CG": ("nmos", 4, 4, 1, "VSS", "GC", "VSS"),
-    "MC": ("pmosHV", 12, 0.4, 3, "D", "GC", "RWL"),
-    "MS": ("nmosHV", 6, 0.45, 1, "P", "D", "VSS"),
-    "MDR": ("nmosHV", 0.3, 0.45, 1, "D", "E", "VSS"),
-    "MDK": ("nmosHV", 0.3, 2, 1, "D", "P", "VSS"),
-}
-# groups from the bottom (LV NMOS; LV PMOS; HV NMOS; MC, N-well on RWL; CB, N-well on Y; HV
-# PMOS, N-well on X), each a hand-ordered list of devices and taps ("T:NET") filling its rows
-DRV_GROUPS = [
-    ("n", ["T:VSS", "D1N", "CD1", "D2N", "CD", "I1N", "I1M", "CM", "I2N", "EN", "FN2", "FN1",
-           "EBN", "MNY", "GN1", "GN2", "CGY", "CP", "GB1", "CG"]),
-    ("p", ["T:VDD", "D1P", "D2P", "I1Q", "I1P", "I2P", "EP", "FP1", "FP2", "EBP", "PP", "GP1",
-           "GP2", "PK", "MPY", "GD"]),
-    ("hn", ["T:VSS", "MN", "MGN", "MS", "MDR", "MDK"]),
-    ("rw", ["MC", "T:RWL"]),
-    ("cb", ["CB", "T:Y"]),
-    ("x", ["M7", "MGP", "M5", "T:X"]),
-]
-# MC's own N-well on RWL sits just above the HV NMOS row to keep the clamp's D short (10.4 fF
-# over the CB row, 6.4 fF here: extraction of signoff/rf_core.toml).  The X row starts XD_OFF
-# further left, below row 0 of the column
-WELL_OF = {"MC": "rw", "T:RWL": "rw"}
-ROW_X0 = {"x": -XD_OFF}
-DRV_W = 8.0
-DRV_ROWS = []
-DRV_WMAX = [DRV_W]
-# Metal4 riser columns: VDD and VSS on the column's straps; other nets take the first free
-# column (0.45 um pitch, right of LBLB) whose risers do not overlap theirs along y
-DRV_RISER = {"VDD": X_VDD4, "VSS": X_VSS4}
-RISER_X = [0.80 + 0.45 * k for k in range(14)]
-MARGIN = {"n": 0.35, "p": 0.45, "hn": 0.70, "cb": 0.75, "x": 0.75, "rw": 0.75}
-GAP = {"n": 0.35, "p": 0.35, "hn": 0.35, "cb": 0.5, "x": 0.35, "rw": 0.35}
-# N-well of each group and its enclosure of the P+ active (LV 0.31, HV 0.62); HV groups sit
-# in ThickGateOx
-NWELL = {"p": 0.31, "cb": 0.62, "x": 0.62, "rw": 0.62}
-HV = ("hn", "cb", "x", "rw")
-# channel height added between groups beyond their tracks: the LV PMOS row's gate bars clear
-# of the ThickGateOx over the HV NMOS row; the wells' rules are applied where the rows are
-# stacked (draw_wldrv)
-GROUP_SEP = {("n", "p"): 0.0, ("p", "hn"): 0.6}
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import route  # noqa: E402
+
+DRV_SP = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "cells", "rf_wldrv.sp")
+TH = 8.0                    # tile height: two bit-cell rows
+GP = route.P                # routing grid; device gate rows and accessed pads sit on it
+KIND = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "sg13_hv_nmos": "nmosHV",
+        "sg13_hv_pmos": "pmosHV"}
+# slots: N columns bottom to top (single fingers), PMOS strips and band left to right
+G1_COL = ["D1N", "D2N", "ON", "BN"]          # N column 1, beside strips A and B
+G2_COL = ["FN", "EBN", "MNY"]                # N column 2, beside strips B to D
+STRIPS = [["D1P", "D2P", "OP"],              # A: gate row below, sources up to R1
+          ["BP", "PP", "FP"],                # B: gate row above, sources down to R1
+          ["PK", "EBP"],                     # C: gate row below, sources up to R2
+          ["GP1", "GP2", "MPY"]]             # D: gate row above, sources down to R2
+BAND_LV = ["GN1", "GN2"]                     # band, after MS, MDR and MDK
+# grid rows of the VDD column (gate rows of strips A to D, rails), the band and MN
+ROW_A, ROW_R1, ROW_B, ROW_C, ROW_R2, ROW_D = 1, 8, 15, 17, 24, 30
+ROW_BAND, ROW_MN = 25, 30
+ROW_RWL = 13                # RWL's Metal2 strips and port (row 0's RWLA line is 15 nm higher)
+ROW_RS = 11                 # the RS port at the tile's right edge
+ROW_VSS5 = 18               # the VSS Metal5 link (VDD's is on R1's row)
+Y_XTOP = 6.2                # top of the X and RWL wells
+Y_BANDVSS = (7.60, 7.90)    # the band's VSS rail (Metal1)
+DRV_INFO = {}               # positions rf_core and the report use
 
 
-class Tap:
-    """A well or substrate tap: 0.36 um active, one contact, Metal1 up to the drain combs'
-    height for its drop."""
-
-    def __init__(self, cell, net, x, y_top, group):
-        self.net = net
-        self.act = (x, y_top - 0.36, x + 0.36, y_top)
-        rect(cell, "Activ", *self.act)
-        cx, cy = x + 0.18, y_top - 0.18
-        cont_diff(cell, cx, cy)
-        if group in ("n", "hn"):
-            rect(cell, "pSD", x - 0.18, y_top - 0.54, x + 0.54, y_top + 0.18)
-        rect(cell, "M1", cx - 0.08, cy - 0.13, cx + 0.08, y_top + 0.84)
-
-
-def _add(lst, v):
-    if v not in lst:
-        lst.append(v)
-
-
-def _width(it):
-    if it.startswith("T:"):
-        return 0.36
-    k, w, l, ng = DRV[it][:4]
-    c = ly.create_cell(k, "SG13_dev", {"w": "%gu" % w, "l": "%gu" % l, "ng": str(ng)})
-    return db.Region(c.begin_shapes_rec(LI["Activ"])).merged().bbox().width() / 1000
+def drv_sizes(path=DRV_SP):
+    """{name: (drain, gate, source, bulk, model, W, L, fingers)} of rf_wldrv's devices."""
+    out, inside = {}, False
+    for ln in open(path):
+        t = ln.split()
+        if not t or t[0].startswith("*"):
+            continue
+        if t[0].lower() == ".subckt" and t[1] == "rf_wldrv":
+            inside = True
+        elif t[0].lower() == ".ends":
+            inside = False
+        elif inside and t[0][0] in "Xx":
+            kv = dict(a.split("=") for a in t[6:])
+            num = lambda v: float(v.rstrip("u"))
+            out[t[0][1:]] = (t[1], t[2], t[3], t[4], t[5], num(kv["w"]), num(kv["l"]),
+                             int(kv.get("ng", "1")))
+    return out
 
 
-def _rows():
-    # the rows share the widest single device's width (CB's), at least the column's 8 um; each
-    # device goes into the first row of its group with room for it (first fit), so the small
-    # devices fill the rows that a long one (GB1, CG) left short
-    wmax = DRV_W
-    for grp, items in DRV_GROUPS:
-        for it in items:
-            wmax = max(wmax, 2 * MARGIN[grp] + _width(it) + 1.2)
-    DRV_WMAX[0] = wmax
-    rows = []
-    for grp, items in DRV_GROUPS:
-        mine = []
-        for it in items:
-            wd = _width(it) + (0.30 if it.startswith("T:") else 0.0)
-            for r in mine:
-                if r[1] + _well_gap(grp, r[0][-1], it) + wd <= wmax - MARGIN[grp]:
-                    break
-            else:
-                r = [[], MARGIN[grp] + ROW_X0.get(grp, 0.0)]
-                mine.append(r)
-            if r[0]:
-                r[1] += _well_gap(grp, r[0][-1], it)
-            r[0].append(it)
-            r[1] += wd + GAP[grp]
-        rows += [(grp, r[0]) for r in mine]
-    return rows
+SZ = drv_sizes()
 
 
-def _well_gap(grp, a, b):
-    """The space added between neighbours a and b of a row whose N-wells are on different nets:
-    their actives 1.8 um (NW.b1) plus both enclosures apart."""
-    wa, wb = WELL_OF.get(a, grp), WELL_OF.get(b, grp)
-    if wa == wb or wa not in NWELL or wb not in NWELL:
-        return 0.0
-    return NWELL[wa] + 1.8 + NWELL[wb] - GAP[grp]
+class Tr:
+    """The kit's PCell of the netlist's device name, its active's lower left at (x, y).
+    pads: its Metal1 source/drain pads left to right; pnet: their nets, the source's first
+    (first="s") or the drain's; gates: the fingers' poly; w, ng override the netlist's."""
+
+    def __init__(self, cell, name, x, y, first="s", w=None, ng=None):
+        d, g, s, b, model, w0, l, ng0 = SZ[name]
+        w, ng = (w0 if w is None else w), (ng0 if ng is None else ng)
+        self.name, self.kind, self.l, self.ng = name, KIND[model], l, ng
+        self.d, self.g, self.s = d, g, s
+        c = ly.create_cell(self.kind, "SG13_dev",
+                           {"w": "%gu" % w, "l": "%gu" % l, "ng": str(ng)})
+        cell.insert(db.CellInstArray(c.cell_index(), db.Trans(um(x), um(y))))
+        reg = lambda k: db.Region(c.begin_shapes_rec(LI[k])).merged()
+        f = lambda b: (round(x + b.left / 1000, 4), round(y + b.bottom / 1000, 4),
+                       round(x + b.right / 1000, 4), round(y + b.top / 1000, 4))
+        self.act = f(reg("Activ").bbox())
+        self.pads = sorted((f(p.bbox()) for p in reg("M1").each()), key=lambda b: b[0])
+        self.gates = sorted((f(p.bbox()) for p in reg("GatPoly").each()), key=lambda b: b[0])
+        a, b_ = (s, d) if first == "s" else (d, s)
+        self.pnet = [a if k % 2 == 0 else b_ for k in range(len(self.pads))]
+        self.wf = round(self.act[3] - self.act[1], 4)
 
 
-def _probe(k, w, l, ng):
-    """Pad centres (x, from the active's left edge) and active size of a device, drawn once
-    into a scratch cell that is then deleted."""
+def tr_geom(name, first="s"):
+    """Active width, height, pad centres (from the active's left edge) and pad nets of a
+    device, from a scratch instance."""
     t = ly.create_cell("probe")
-    f = Fingers(t, k, w, l, ng, 0.0, 0.0)
-    g = ([(p[0] + p[2]) / 2 for p in f.pads], f.act[2] - f.act[0], f.act[3] - f.act[1])
+    d = Tr(t, name, 0.0, 0.0, first=first)
     ly.delete_cell(t.cell_index())
-    return g
+    return d.act[2] - d.act[0], d.act[3] - d.act[1], [cx(p) for p in d.pads], d.pnet
 
 
-def _seg_ext(x0, x1):
-    """The Metal3 extent of a track segment with vias at x0..x1 (see track())."""
-    a, b = x0 - 0.145, x1 + 0.145
-    if b - a < 0.72:
-        a, b = (a + b) / 2 - 0.36, (a + b) / 2 + 0.36
-    return a, b
+def snap(v):
+    """v on the 5 nm manufacturing grid."""
+    return round(round(v / 0.005) * 0.005, 4)
 
 
-def _pack(segs):
-    """Left-edge packing of (net, x0, x1) segments into tracks: 0.21 um of Metal3 between
-    neighbours on one track.  Returns {net: track index}."""
-    tracks, out = [], {}
-    for net, x0, x1 in sorted(segs, key=lambda sg: _seg_ext(sg[1], sg[2])[0]):
-        a, b = _seg_ext(x0, x1)
-        for k, end in enumerate(tracks):
-            if a >= end + 0.21:
-                tracks[k] = b
-                out[net] = k
-                break
+def cx(b):
+    return round((b[0] + b[2]) / 2, 4)
+
+
+def cy(b):
+    return round((b[1] + b[3]) / 2, 4)
+
+
+def on_grid(v):
+    return abs(v / GP - round(v / GP)) < 1e-4
+
+
+def grid_up(v):
+    """The first grid value at or above v."""
+    k = int(v / GP - 1e-6)
+    while k * GP < v - 1e-6:
+        k += 1
+    return round(k * GP, 4)
+
+
+def has_row(y0, y1):
+    """Whether a Via1 on a grid row fits between y0 and y1."""
+    return grid_up(y0 + 0.145) + 0.145 <= y1 + 1e-6
+
+
+def fit(name, wmax, where, ng_max=None):
+    """Stop where a device's finger is wider than its slot allows."""
+    w, ng = SZ[name][5], SZ[name][7]
+    if ng_max is not None and ng > ng_max:
+        fail("rf_wldrv: X%s has %d fingers; %s takes %d" % (name, ng, where, ng_max))
+    if w / ng > wmax + 1e-6:
+        k = ng
+        while w / k > wmax + 1e-6:
+            k += 1
+        fail("rf_wldrv: X%s's fingers (%g um / %d) exceed the %.3f um of %s: ng=%d in "
+             "cells/rf_wldrv.sp fits" % (name, w, ng, wmax, where, k))
+
+
+def gate_strip(cell, t, yrow, full=True, lim=None):
+    """Poly bar on grid row yrow joining the fingers of t, a contact on each finger and the
+    Metal1 strip over them (0.30 um tall): as wide as the active where full (more grid columns
+    for a Via1), else over the fingers only (devices that share a diffusion); lim clips it."""
+    g0, g1 = t.gates[0], t.gates[-1]
+    a = t.act
+    x0 = min(g0[0], cx(g0) - 0.15)
+    x1 = max(g1[2], cx(g1) + 0.15)
+    rect(cell, "GatPoly", x0, yrow - 0.15, x1, yrow + 0.15)
+    for g in t.gates:
+        if yrow < a[1]:
+            rect(cell, "GatPoly", g[0], yrow, g[2], a[1])
         else:
-            tracks.append(b)
-            out[net] = len(tracks) - 1
-    return out, len(tracks)
+            rect(cell, "GatPoly", g[0], a[3], g[2], yrow)
+        c = snap(cx(g))
+        rect(cell, "Cont", c - 0.08, yrow - 0.08, c + 0.08, yrow + 0.08)
+    m0, m1 = snap(cx(g0)) - 0.155, snap(cx(g1)) + 0.155
+    if full:
+        m0, m1 = min(m0, a[0]), max(m1, a[2])
+    if lim:
+        m0, m1 = max(m0, lim[0]), min(m1, lim[1])
+    # at least one grid column with 0.21 um of Metal1 for a Via1
+    cols = [k * GP for k in range(int(m0 / GP) - 1, int(m1 / GP) + 2)]
+    if not any(c - 0.105 >= m0 - 1e-6 and c + 0.105 <= m1 + 1e-6 for c in cols):
+        c = min(cols, key=lambda v: abs(v - (m0 + m1) / 2))
+        m0, m1 = min(m0, c - 0.105), max(m1, c + 0.105)
+        rect(cell, "GatPoly", min(x0, c - 0.105), yrow - 0.15, max(x1, c + 0.105), yrow + 0.15)
+    bx = (round(m0, 4), round(yrow - 0.15, 4), round(m1, 4), round(yrow + 0.15, 4))
+    rect(cell, "M1", *bx)
+    return bx
+
+
+def place_x(x_min, name, k, first="s"):
+    """The left edge of a device's active at or right of x_min with pad k on a grid column."""
+    pc = tr_geom(name, first)[2]
+    for n in range(60):
+        x = round(x_min + 0.005 * n, 4)
+        if on_grid(x + pc[k]):
+            return x
+    fail("rf_wldrv: X%s cannot be put on the grid" % name)
+
+
+def pads_of(t, nets):
+    """Pad indices of t whose net is among nets."""
+    return [k for k, n in enumerate(t.pnet) if n in nets]
+
+
+def p_tap(cell, x, y):
+    """A substrate tap (P+ in pSD), 0.36 um square, centre (x, y), its contact's Metal1."""
+    rect(cell, "Activ", x - 0.18, y - 0.18, x + 0.18, y + 0.18)
+    rect(cell, "pSD", x - 0.36, y - 0.36, x + 0.36, y + 0.36)
+    cont_diff(cell, x, y)
+    rect(cell, "M1", x - 0.13, y - 0.13, x + 0.13, y + 0.13)
+
+
+def n_tap(cell, x, y):
+    """A well tap (N+), 0.36 um square, centre (x, y), its contact's Metal1."""
+    rect(cell, "Activ", x - 0.18, y - 0.18, x + 0.18, y + 0.18)
+    cont_diff(cell, x, y)
+    rect(cell, "M1", x - 0.13, y - 0.13, x + 0.13, y + 0.13)
 
 
 def draw_wldrv():
     c = ly.create_cell("rf_wldrv")
-    DRV_ROWS[:] = _rows()
-    n = len(DRV_ROWS)
-    # 1. x: devices left to right in each row; their terminals (row, up/down, net, x, dy),
-    #    dy from the row's active top
-    place, terms, hmax = [], [], []
-    for r, (grp, items) in enumerate(DRV_ROWS):
-        x, h, row = MARGIN[grp] + ROW_X0.get(grp, 0.0), 0.36, []
-        for i, it in enumerate(items):
-            if i:
-                x += _well_gap(grp, items[i - 1], it)
-            if it.startswith("T:"):
-                x += 0.15
-                row.append((it, x))
-                terms.append((r, "up", it[2:], x + 0.18, 0.52))
-                x += 0.36 + GAP[grp] + 0.15
-                continue
-            k, w, l, ng, dn, gn, sn = DRV[it]
-            pads, aw, ah = _probe(k, w, l, ng)
-            row.append((it, x))
-            terms.append((r, "up", gn, x + pads[0], 0.52))
-            terms.append((r, "up", dn, x + pads[1], 0.74))
-            terms.append((r, "down", sn, x + pads[0], -ah - 0.35))
-            h = max(h, ah)
-            x += aw + GAP[grp]
-        place.append(row)
-        hmax.append(h)
-    # 2. channels: channel r lies above row r (channel -1 below row 0); a row's gates, drains
-    #    and taps go up to the lower half of channel r, its sources down to the upper half of
-    #    channel r - 1: a slot (channel, half)
-    def slot(t):
-        return (t[0], 0) if t[1] == "up" else (t[0] - 1, 1)
-    nets = {}
-    for t in terms:
-        nets.setdefault(t[2], set()).add(slot(t))
-    multi = {v for v in nets if len(nets[v]) > 1 or v in ("VDD", "VSS", "RWL")}
-    # 3. Metal4 risers join a net's tracks in several slots; columns are reused where the
-    #    channels differ
-    used = {x: [] for x in RISER_X}
-    # RWL first, on the first column with the next one kept empty beside it: neighbouring
-    # risers along the driver's height coupled 6 to 7 fF each into RWL (E and G5; `signoff
-    # extract signoff/rf_core.toml rf_core` on the first cut of the driver)
-    if "RWL" in nets:
-        DRV_RISER["RWL"] = RISER_X[0]
-        # both columns kept for RWL over the driver's whole height: rf_core runs RWL on down
-        # this column to the level of row 0's word line
-        used[RISER_X[0]].append((-2, 10 ** 6))
-        used[RISER_X[1]].append((-2, 10 ** 6))
-    cols = [0.80 + 0.45 * k for k in range(int((DRV_WMAX[0] - 1.2) / 0.45) + 1)]
-    cols = [xr for xr in cols if all(abs(xr - xs) > 0.44 for xs in (X_VDD4, X_VSS4))]
-    for xr in cols:
-        used.setdefault(xr, [])
-    xs = {}
-    for t in terms:
-        xs.setdefault(t[2], []).append(t[3])
-    for net in sorted(multi, key=lambda v: (min(nets[v]), v)):
-        if net in DRV_RISER:
-            continue
-        c0, c1 = min(nets[net])[0], max(nets[net])[0]
-        # the column that adds the least Metal3 beyond the net's terminals
-        free = [xr for xr in cols if all(c1 < a or c0 > b for a, b in used[xr])]
-        if not free:
-            raise SystemExit("no riser column left for " + net)
-        lo, hi = min(xs[net]), max(xs[net])
-        xr = min(free, key=lambda v: (max(0.0, lo - v) + max(0.0, v - hi), abs(v - (lo + hi) / 2)))
-        used[xr].append((c0, c1))
-        DRV_RISER[net] = xr
-    # 4. segments of each slot, packed into tracks, the lower half's below the upper's
-    seg = {}
-    for t in terms:
-        key = (slot(t), t[2])
-        x0, x1 = seg.get(key, (t[3], t[3]))
-        seg[key] = (min(x0, t[3]), max(x1, t[3]))
-    for (sl, net), (x0, x1) in list(seg.items()):
-        if net in multi:
-            xr = DRV_RISER[net]
-            seg[(sl, net)] = (min(x0, xr), max(x1, xr))
-    ytrk = {}
-    tops = []
-    y = 0.4
-    for ch in range(-1, n):
-        if ch >= 0:
-            y = tops[ch] + 0.95
-        first = True
-        for half in (0, 1):
-            z = [(net, x0, x1) for (sl, net), (x0, x1) in seg.items() if sl == (ch, half)]
-            if not z:
-                continue
-            idx, cnt = _pack(z)
-            if not first:
-                y += 0.50
-            for net, k in idx.items():
-                ytrk[((ch, half), net)] = y + 0.42 * k
-            y += 0.42 * (cnt - 1)
-            first = False
-        if ch + 1 < n:
-            if ch >= 0:
-                y += GROUP_SEP.get((DRV_ROWS[ch][0], DRV_ROWS[ch + 1][0]), 0.0)
-            t = y + 0.35 + hmax[ch + 1]
-            if ch >= 0:
-                # the wells' rules between the two rows' actives: N-wells of different nets
-                # 1.8 um apart (NW.b1), an N-well 0.31 um from LV and 0.62 um from HV n+ active
-                g0, g1 = DRV_ROWS[ch][0], DRV_ROWS[ch + 1][0]
-                if g0 != g1:
-                    m0 = NWELL.get(g0, 0.62 if g0 in HV else 0.31)
-                    m1 = NWELL.get(g1, 0.62 if g1 in HV else 0.31)
-                    if g0 in NWELL and g1 in NWELL:
-                        t = max(t, tops[ch] + m0 + 1.8 + m1 + hmax[ch + 1])
-                    elif g0 in NWELL or g1 in NWELL:
-                        t = max(t, tops[ch] + m0 + m1 + hmax[ch + 1])
-            tops.append(t)
-    # 5. devices, drops, tracks, risers
-    acts, tgo = {}, {}
-    for r, row in enumerate(place):
-        grp, top = DRV_ROWS[r][0], tops[r]
-        for it, x in row:
-            if it.startswith("T:"):
-                Tap(c, it[2:], x, top, grp)
-                a = (x, top - 0.36, x + 0.36, top)
+    terms = {}       # net -> terminals: ("m1", box) for device Metal1, ("pre",) for drawn metal
+    pre = []         # (layer, box, net): metal of Metal2..5 drawn before routing
+    placed = []
+
+    def new(name, x, y, first="s", **kw):
+        t = Tr(c, name, x, y, first, **kw)
+        placed.append(name)
+        return t
+
+    def term(net, t):
+        terms.setdefault(net, []).append(t)
+
+    def pad_term(t, k):
+        p = t.pads[k]
+        term(t.pnet[k], ("m1", (p[0], t.act[1], p[2], t.act[3])))
+
+    def gate_term(t, yrow, full=True, lim=None):
+        term(t.g, ("m1", gate_strip(c, t, yrow, full, lim)))
+
+    def m2_strip(net, xs, y):
+        """Points (pads, rails) joined by a Metal2 strip on grid row y, a Via1 on each (its
+        Metal1 0.32 x 0.29 um: the 0.09 um2 minimum area on a narrow pad)."""
+        for x in xs:
+            rect(c, "V1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+            rect(c, "M1", x - 0.16, y - 0.145, x + 0.16, y + 0.145)
+        bx = (min(xs) - 0.145, y - 0.10, max(xs) + 0.145, y + 0.10)
+        rect(c, "M2", *bx)
+        pre.append(("M2", bx, net))
+        term(net, ("pre",))
+        return bx
+
+    def stack(net, x, y, lo, hi):
+        """Vias from layer lo up to hi at (x, y), landings 0.29 x 0.50 um between (along
+        each layer's direction: the minimum area), kept from the router."""
+        order = ["M1", "M2", "M3", "M4", "M5"]
+        a, b = order.index(lo), order.index(hi)
+        for k in range(a, b):
+            rect(c, "V%d" % (k + 1), x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        for ln in order[max(a, 1):b + 1]:
+            bx = ((x - 0.145, y - 0.25, x + 0.145, y + 0.25) if ln in ("M2", "M4") else
+                  (x - 0.25, y - 0.145, x + 0.25, y + 0.145))
+            rect(c, ln, *bx)
+            pre.append((ln, bx, net))
+
+    def column(names, x_min, x_max, y, vss_left, rail):
+        """Single-finger LV NMOS stacked upwards from gate row y, x_min..x_max, each drain on
+        a grid column and a grid row, the source on the VSS rail beside; the next gate row
+        clears the finger's endcap (0.18 um) by the poly space (0.18 um)."""
+        for name in names:
+            fit(name, TH, "an N column", ng_max=1)
+            first = "s" if vss_left else "d"
+            wa, ha, pc, pn = tr_geom(name, first)
+            kd = 1 if vss_left else 0
+            ya = y + 0.33
+            while not has_row(ya, ya + ha):
+                ya = round(ya + 0.005, 4)
+            t = new(name, place_x(x_min, name, kd, first), ya, first)
+            if t.act[2] > x_max + 1e-6:
+                fail("rf_wldrv: X%s does not fit its N column" % name)
+            gate_term(t, y, lim=(rail[2] + 0.18, x_max + 0.31) if vss_left else
+                      (x_min - 0.31, rail[0] - 0.18))
+            pad_term(t, kd)
+            ks = 1 - kd
+            p = t.pads[ks]
+            if t.pnet[ks] == "VSS":
+                rect(c, "M1", *((rail[2], p[1], p[2], p[3]) if vss_left else
+                                (p[0], p[1], rail[0], p[3])))
             else:
-                k, w, l, ng = DRV[it][:4]
-                a = Fingers(c, k, w, l, ng, x, top - max(w / ng, 0.3)).act
-            acts.setdefault(WELL_OF.get(it, grp), []).append(a)
-            if grp in HV:
-                tgo.setdefault(grp == "x", []).append(a)
-    tracks = {}
-    for t in terms:
-        r, d, net, x, dy = t
-        sl = slot(t)
-        _drop(c, tracks, sl, net, x, tops[r] + dy, ytrk[(sl, net)], "v" if d == "up" else "h")
-    spans = {}
-    for (sl, net), (yt, x0, x1) in tracks.items():
-        x0, x1 = seg[(sl, net)]
-        spans.setdefault(net, []).append((sl, yt, x0, x1))
-    for net, segs in spans.items():
-        xr = DRV_RISER.get(net) if net in multi else None
-        for ch, yt, x0, x1 in segs:
-            if xr is not None:
-                via3(c, xr, yt)
-            track(c, yt, x0, x1)
-        if xr is not None:
-            ys = [sg[1] for sg in segs]
-            rect(c, "M4", xr - 0.10, min(ys) - 0.145, xr + 0.10, max(ys) + 0.145)
-    # wells and thick oxide
-    def bb(boxes, m):
-        return (min(b[0] for b in boxes) - m, min(b[1] for b in boxes) - m,
-                max(b[2] for b in boxes) + m, max(b[3] for b in boxes) + m)
-    for grp, m in NWELL.items():
-        if grp in acts:
-            rect(c, "NWell", *bb(acts[grp], m))
-    # ThickGateOx: one box over the HV NMOS and CB rows, one over the row that reaches under
-    # the column (1.8 um or more apart, their wells' space)
-    for boxes in tgo.values():
-        rect(c, "TGO", *bb(boxes, 0.62))
-    # ports
-    for net in ("RS", "RWL", "VDD", "VSS"):
-        ch, yt, x0, x1 = max(spans[net], key=lambda sg: sg[1])
-        label(c, "M3", net, (x0 + x1) / 2, yt)
-    return c, 0.0, spans
+                pad_term(t, ks)
+            y = grid_up(t.act[3] + 0.51)
+        return y
 
+    # --- RWL column: MC (pads RWL D RWL D), its well tap, MN above the well -----------------
+    fit("MC", Y_XTOP - 1.24, "the RWL well (6.2 um tall)")
+    mc = new("MC", 0.62, 0.62)
+    mc_g = gate_strip(c, mc, 1 * GP)
+    y_dc = grid_up(mc.act[3] + 0.33)                 # D: the drains up to a comb above MC
+    dk = [mc.pads[k] for k in pads_of(mc, (mc.d,))]
+    for p in dk:
+        rect(c, "M1", p[0], p[3], p[2], y_dc - 0.15)
+    dcomb = (dk[0][0], y_dc - 0.15, dk[-1][2], y_dc + 0.15)
+    rect(c, "M1", *dcomb)
+    term(mc.d, ("m1", dcomb))
+    m2_strip(mc.s, [cx(mc.pads[k]) for k in pads_of(mc, (mc.s,))], ROW_RWL * GP)
+    # the well's tap beside MC (N+, 0.035 um outside MC's pSD); its Metal1 reaches a column
+    xt = round(mc.act[2] + 0.18 + 0.035 + 0.18, 3)
+    yt = 4 * GP
+    n_tap(c, xt, yt)
+    xg = round(round(xt / GP) * GP, 4)
+    tbox = (min(xg - 0.105, xt - 0.13), yt - 0.145, max(xg + 0.105, xt + 0.13), yt + 0.145)
+    rect(c, "M1", *tbox)
+    term(mc.s, ("m1", tbox))
+    wr = round(xt + 0.18 + 0.62, 3)                  # NW.e1: the tap 0.62 um inside
+    y_rw = round(mc.act[3] + 0.62, 3)
+    rect(c, "NWell", 0.0, 0.0, wr, y_rw)
+    rect(c, "TGO", 0.0, 0.0, wr, TH)
+    # MN: drains down to a comb (RWL), gate row above, sources on a Metal2 strip to VSS
+    y_nc = round(y_dc + 2 * GP, 4)
+    y_mn = round(max(y_rw + 0.62, y_nc + 0.33), 3)
+    fit("MN", ROW_MN * GP - 0.33 - y_mn, "the band above the RWL well")
+    wa = tr_geom("MN")[0]
+    if wa + 0.54 > wr:
+        fail("rf_wldrv: MN is wider than the RWL column")
+    mn = new("MN", snap((wr - wa) / 2), y_mn)         # pads VSS RWL VSS RWL VSS
+    dk = [mn.pads[k] for k in pads_of(mn, (mn.d,))]
+    for p in dk:
+        rect(c, "M1", p[0], y_nc + 0.15, p[2], p[1])
+    ncomb = (dk[0][0], y_nc - 0.15, dk[-1][2], y_nc + 0.15)
+    rect(c, "M1", *ncomb)
+    term(mn.d, ("m1", ncomb))
+    gate_term(mn, ROW_MN * GP)
 
-def _track(tracks, ch, net, yt, x):
-    t = tracks.setdefault((ch, net), [yt, x, x])
-    t[1], t[2] = min(t[1], x), max(t[2], x)
+    # --- N column 1, sources on its VSS rail at the left (0.18 um from the RWL column) -----
+    m1_right = max(tbox[2], ncomb[2], dcomb[2], cx(mn.pads[-1]) + 0.16, mc.pads[-1][2])
+    xg1r = grid_up(m1_right + 0.18 + 0.13)
+    rail1 = (round(xg1r - 0.13, 4), 0.0, round(xg1r + 0.13, 4), TH)
+    rect(c, "M1", *rail1)
+    m2_strip("VSS", [cx(mn.pads[k]) for k in pads_of(mn, ("VSS",))] + [xg1r],
+             grid_up(cy(mn.act) - 0.13))
+    xv0 = round(wr + 1.8, 3)                          # the VDD well (NW.b1)
+    y = column(G1_COL, snap(max(wr + 0.27, rail1[2] + 0.05)), xv0 - 0.31, 1 * GP, True, rail1)
+    ytap = round(y + 0.39, 3)                         # its substrate tap, where there is room
+    if ytap + 0.36 <= TH - 0.3:
+        p_tap(c, rail1[2] + 0.6, ytap)
+        rect(c, "M1", rail1[2], ytap - 0.13, rail1[2] + 0.6, ytap + 0.13)
 
+    # --- VDD column: four PMOS strips -------------------------------------------------------
+    rows = [ROW_A * GP, ROW_B * GP, ROW_C * GP, ROW_D * GP]
+    rails = [ROW_R1 * GP, ROW_R1 * GP, ROW_R2 * GP, ROW_R2 * GP]
+    xs0 = round(xv0 + 0.31, 3)
+    xend = xs0
+    for k, items in enumerate(STRIPS):
+        below = k in (0, 2)
+        lo = round(rows[k] + 0.33 if below else rails[k] + 0.33, 4)
+        hi = round(rails[k] - 0.33 if below else rows[k] - 0.33, 4)
+        x = xs0
+        for nm in items:
+            fit(nm, hi - lo, "PMOS strip " + "ABCD"[k])
+            wa, ha, pc, pn = tr_geom(nm)
+            acc = [i for i, n in enumerate(pn) if n != "VDD"]
+            # against the rail, moved off it until the drains hold a grid row
+            ya = (hi - ha) if below else lo
+            while not has_row(ya, ya + ha):
+                ya = round(ya + (-0.005 if below else 0.005), 4)
+                if ya < lo - 1e-6 or ya + ha > hi + 1e-6:
+                    fail("rf_wldrv: X%s's drain holds no grid row" % nm)
+            t = new(nm, place_x(x, nm, acc[0]), ya)
+            gate_term(t, rows[k])
+            for i, n in enumerate(t.pnet):
+                p = t.pads[i]
+                if n != "VDD":
+                    pad_term(t, i)
+                elif below:
+                    rect(c, "M1", p[0], p[1], p[2], rails[k] - 0.15)
+                else:
+                    rect(c, "M1", p[0], rails[k] + 0.15, p[2], p[3])
+            x = round(t.act[2] + 0.21, 4)
+            xend = max(xend, t.act[2])
+    # N+ well taps at the rails' right end, 0.035 um outside the strips' pSD; the VDD strap
+    # over them, clear of the strips' pads
+    xtp = round(xend + 0.18 + 0.035 + 0.18, 3)
+    x_vdd4 = round(round(xtp / GP) * GP, 4)
+    r_vdd = []
+    for r in (ROW_R1 * GP, ROW_R2 * GP):
+        n_tap(c, xtp, r)
+        bx = (xs0 - 0.1, r - 0.15, max(xtp + 0.13, x_vdd4 + 0.16), r + 0.15)
+        rect(c, "M1", *bx)
+        r_vdd.append(bx)
+    xv1 = round(max(xtp + 0.18 + 0.24, xend + 0.31), 3)
+    rect(c, "NWell", xv0, 0.0, xv1, TH)
+    # one pSD over the strips (no notch between neighbouring strips' implants), off the taps
+    rect(c, "pSD", xv0, 0.0, xtp - 0.18 - 0.035, TH)
 
-_VIA2 = {}
+    # --- N column 2, sources on its VSS rail at the right ------------------------------------
+    xx0 = round(xv1 + 1.8, 3)                         # the X well (NW.b1)
+    x2 = round(xv1 + 0.31, 3)
+    w2 = max(tr_geom(nm)[0] for nm in G2_COL)
+    xg2r = grid_up(x2 + GP + w2 + 0.18 + 0.13)
+    rail2 = (round(xg2r - 0.13, 4), 0.0, round(xg2r + 0.13, 4), TH)
+    rect(c, "M1", *rail2)
+    y = column(G2_COL, x2, xx0 - 0.34, 1 * GP, False, rail2)
+    ytap2 = round(y + 0.39, 3)
+    if ytap2 + 0.36 > TH - 0.3:
+        fail("rf_wldrv: no room for N column 2's substrate tap")
+    p_tap(c, x2 + 0.45, ytap2)
+    rect(c, "M1", x2 + 0.45, ytap2 - 0.13, rail2[0], ytap2 + 0.13)
 
-
-def _drop(c, tracks, ch, net, x, y, yt, m1):
-    """A terminal's drop to its net's track in channel ch; a drop of the same net that lands
-    within 0.45 um of an earlier one shares its Via2 through a Metal2 bridge."""
-    near = [xe for xe in _VIA2.get((ch, net), []) if abs(xe - x) < 0.45]
-    drop(c, x, y, yt, m1=m1, via_2=not near, up=(m1 == "v"))
-    if near:
-        # fill between the two runs over the new one's length: no notch between them
-        xe = near[0]
-        y0, y1 = min(y, yt) - 0.145, max(y, yt) + 0.145
-        if y1 - y0 < 0.72:
-            y0, y1 = (y1 - 0.72, y1) if m1 == "v" else (y0, y0 + 0.72)
-        rect(c, "M2", min(x, xe) - 0.10, y0, max(x, xe) + 0.10, y1)
+    # --- X well: M7 (pads RWL X RWL X) and M5 (X VDD X VDD) abutted on X where their fingers
+    # match, CB in two halves round the well's tap ----------------------------------------
+    for nm in ("M7", "M5", "CB"):
+        fit(nm, Y_XTOP - 1.24, "the X well (6.2 um tall)")
+    m7 = new("M7", round(xx0 + 0.62, 3), 0.62, "d")
+    if m7.pnet[-1] == "X" and abs(SZ["M5"][5] / SZ["M5"][7] - m7.wf) < 0.01:
+        m5 = new("M5", round(m7.act[2] - 0.30, 4), 0.62, "d")
     else:
-        _VIA2.setdefault((ch, net), []).append(x)
-    _track(tracks, ch, net, yt, x)
+        m5 = new("M5", round(m7.act[2] + 0.21, 4), 0.62, "d")
+    gate_term(m7, 1 * GP, False)
+    gate_term(m5, 1 * GP, False)
+    m2_strip(m7.d, [cx(m7.pads[k]) for k in pads_of(m7, (m7.d,))], ROW_RWL * GP)
+    vdd_strip = m2_strip("VDD", [cx(m5.pads[k]) for k in pads_of(m5, ("VDD",))], ROW_R1 * GP)
+    w, ng = SZ["CB"][5], SZ["CB"][7]
+    halves = [ng // 2, ng - ng // 2] if ng > 1 else [1]
+    cbs, x = [], round(m5.act[2] + 0.21, 4)
+    for k, n in enumerate(halves):
+        t = Tr(c, "CB", x, 0.62, w=n * w / ng, ng=n)
+        gate_term(t, 1 * GP)
+        cbs.append(t)
+        if k == 0:
+            x_xt = round(t.act[2] + 0.215 + 0.18, 3)  # the tap: 0.035 um outside CB's pSD
+            x = round(x_xt + 0.18 + 0.215, 4)
+    placed.append("CB")
+    # X: M7's and M5's X pads up past the other pads' tops to a comb over the row, which CB's
+    # pads (all X) reach; the well's tap just below it
+    y_c0 = round(max(m7.act[3], m5.act[3]) + 0.18, 3)
+    y_c1 = round(max(y_c0 + 0.30, cbs[0].act[3] + 0.05), 3)
+    if y_c1 > Y_XTOP - 0.3:
+        fail("rf_wldrv: no room for the X comb")
+    for t in (m7, m5):
+        for k in pads_of(t, ("X",)):
+            p = t.pads[k]
+            rect(c, "M1", p[0], p[3], p[2], y_c0)
+    for t in cbs:
+        for p in t.pads:
+            rect(c, "M1", p[0], p[1], p[2], y_c0 + 0.01)
+    x_right = max(cbs[-1].pads[-1][2], x_xt + 0.13)
+    rect(c, "M1", m7.pads[pads_of(m7, ("X",))[0]][0], y_c0, x_right, y_c1)
+    y_xt = round(cbs[0].act[3] - 0.18, 3)
+    n_tap(c, x_xt, y_xt)
+    rect(c, "M1", x_xt - 0.13, y_xt, x_xt + 0.13, y_c0 + 0.01)
+    xx1 = round(max(cbs[-1].act[2], x_xt + 0.18) + 0.62, 3)
+    rect(c, "NWell", xx0, 0.0, xx1, Y_XTOP)
+    rect(c, "TGO", xx0, 0.0, xx1, Y_XTOP)
+
+    # --- band above the X well: MS (pads VSS P .. VSS, the drains on a Metal2 strip), MDR and
+    # MDK, then LV NMOS after the band's ThickGateOx (TGO.b 0.27 um, TGO.d 0.34 um) ---------
+    yb = ROW_BAND * GP
+    y_hv = round(max(Y_XTOP + 0.625, yb + 0.33), 3)   # NW.d1: 0.62 um from the X well
+    fit("MS", TH - 0.625 - y_hv, "the band above the X well")
+    ms = new("MS", round(max(rail2[2] + 0.3, xx0 + 0.25), 3), y_hv)
+    gate_term(ms, yb)
+    yp = grid_up(ms.act[1] + 0.145)
+    if yp + 0.145 > ms.act[3] + 1e-6:
+        fail("rf_wldrv: no grid row for MS's drains")
+    m2_strip(ms.d, [cx(ms.pads[k]) for k in pads_of(ms, (ms.d,))], yp)
+    x, hv = round(ms.act[2] + 0.21, 4), [ms]
+    for name in ("MDR", "MDK"):
+        fit(name, TH - 0.625 - y_hv, "the band above the X well")
+        wa, ha, pc, pn = tr_geom(name)
+        acc = [i for i, n in enumerate(pn) if n != "VSS"]
+        ya = y_hv
+        while not has_row(ya, ya + ha):
+            ya = round(ya + 0.005, 4)
+        if ya + ha > TH - 0.625 + 1e-6:
+            fail("rf_wldrv: X%s's drain holds no grid row in the band" % name)
+        t = new(name, place_x(x, name, acc[0]), ya)
+        gate_term(t, yb)
+        for i in acc:
+            pad_term(t, i)
+        hv.append(t)
+        x = round(t.act[2] + 0.21, 4)
+    mdk = hv[-1]
+    tgo_b = (ms.act[0] - 0.27, Y_XTOP, mdk.act[2] + 0.27, TH)
+    rect(c, "TGO", *tgo_b)
+    y_lv = round(yb + 0.33, 3)
+    x, lv = round(tgo_b[2] + 0.27, 3), []
+    for name in BAND_LV:
+        fit(name, Y_BANDVSS[0] - 0.18 - y_lv, "the band above the X well")
+        wa, ha, pc, pn = tr_geom(name)
+        acc = [i for i, n in enumerate(pn) if n != "VSS"]
+        t = new(name, place_x(x, name, acc[0]), y_lv)
+        if not has_row(t.act[1], t.act[3]):
+            fail("rf_wldrv: X%s's drain holds no grid row" % name)
+        gate_term(t, yb)
+        for i in acc:
+            pad_term(t, i)
+        lv.append(t)
+        x = round(t.act[2] + 0.21, 4)
+    # sources up to the band's VSS rail, which meets N column 2's
+    for t in hv + lv:
+        for i in pads_of(t, ("VSS",)):
+            p = t.pads[i]
+            rect(c, "M1", p[0], p[3], p[2], Y_BANDVSS[0] + 0.01)
+    x_bend = max(t.act[2] for t in lv)
+    rect(c, "M1", rail2[0], Y_BANDVSS[0], x_bend, Y_BANDVSS[1])
+    W = round(max(xx1, x_bend + 0.3), 3)
+
+    missing = sorted(set(SZ) - set(placed))
+    if missing or len(placed) != len(set(placed)):
+        fail("rf_wldrv: devices with no slot: %s" % " ".join("X" + n for n in missing))
+
+    # --- ports --------------------------------------------------------------------------------
+    for net, x0, x1, yr in (("RWL", 0.0, 0.9, ROW_RWL * GP), ("RS", W - 0.9, W, ROW_RS * GP)):
+        bx = (x0, yr - 0.10, x1, yr + 0.10)
+        rect(c, "M3", *bx)
+        pre.append(("M3", bx, net))
+        term(net, ("pre",))
+        label(c, "M3", net, (x0 + x1) / 2, yr, pin=bx)
+
+    # --- VDD, VSS and GC: Metal4 straps the tile's height, Metal5 links of VDD and VSS from
+    # the tile's left edge (where rf_core and the macro take them), and the stacks to the rails
+    x_gc = grid_up(cx(mc_g) - GP)
+    straps = {"GC": (x_gc, 0.10), "VDD": (x_vdd4, 0.15), "VSS": (xg2r, 0.15)}
+    for net, (xs, hw) in straps.items():
+        bx = (xs - hw, 0.0, xs + hw, TH)
+        rect(c, "M4", *bx)
+        pre.append(("M4", bx, net))
+        label(c, "M4", net, xs, TH / 2, pin=bx)
+    y_vdd5, y_vss5 = ROW_R1 * GP, ROW_VSS5 * GP
+    for bx in r_vdd:
+        stack("VDD", x_vdd4, cy(bx), "M1", "M4")
+    stack("VDD", x_vdd4, y_vdd5, "M4", "M5")
+    xs_m5 = grid_up(vdd_strip[0] + 0.145)
+    stack("VDD", xs_m5, y_vdd5, "M2", "M5")
+    stack("VSS", xg1r, y_vss5, "M1", "M5")
+    stack("VSS", xg2r, y_vss5, "M1", "M5")
+    stack("GC", x_gc, cy(mc_g), "M1", "M4")
+    for net, y, xe in (("VDD", y_vdd5, xs_m5), ("VSS", y_vss5, xg2r)):
+        bx = (0.0, y - 0.10, xe + 0.145, y + 0.10)
+        rect(c, "M5", *bx)
+        pre.append(("M5", bx, net))
+    for net in ("VDD", "VSS", "GC"):
+        terms.pop(net, None)
+
+    DRV_INFO.update(W=W, wr=wr, xv0=xv0, xv1=xv1, xx0=xx0, xx1=xx1, straps=straps,
+                    m5={"VDD": y_vdd5, "VSS": y_vss5}, rs=(W - 0.45, ROW_RS * GP))
+    drv_route(c, W, terms, pre)
+    return c
 
 
-def _drop_to(c, tracks, chans, r, net, x, y, m1):
-    _drop(c, tracks, r, net, x, y, chans[r][net], m1)
+def drv_route(c, W, terms, pre):
+    """Route every net of terms but X (device Metal1 alone) on the tile's grid."""
+    nx = int(W / GP)
+    g = route.Grid(0.0, nx + 1, 0.0, ROW_D + 1)
+    nl = len(route.LAYERS)
+    for i in range(nx + 1):
+        for j in range(ROW_D + 1):
+            for l in range(nl):
+                # row 0 and the columns at the tile's edges stay free (the neighbours')
+                if j == 0 or g.x(i) < 0.2 or g.x(i) > W - 0.2:
+                    g.hard[g.idx(l, i, j)] = True
+            # Metal5 free where a second column of tiles brings its RWL (row 2k + 1) across
+            if abs(g.y(j) - (Y_RWLA + BH)) < 0.46:
+                g.hard[g.idx(3, i, j)] = True
+    for layer, bx, net in pre:
+        g.add_shape(layer, bx, net)
+    r = route.Router(g)
+    acc = {}
+    for net, ts in terms.items():
+        lst = []
+        for t in ts:
+            if t[0] != "m1":
+                continue
+            # Metal2 nodes where a Via1 and its 0.21 x 0.29 um of Metal1 fit on the shape (a
+            # pad narrower than 0.21 um is grown to it)
+            b = t[1]
+            ex = max(0.0, (0.21 - (b[2] - b[0])) / 2) + 1e-6
+            nodes = [(0, i, j) for i in range(nx + 1) for j in range(1, ROW_D + 1)
+                     if b[0] - ex <= g.x(i) - 0.105 and g.x(i) + 0.105 <= b[2] + ex and
+                     b[1] - 1e-6 <= g.y(j) - 0.145 and g.y(j) + 0.145 <= b[3] + 1e-6]
+            if not nodes:
+                fail("rf_wldrv: no access node on %s's terminal %s" % (net, b))
+            lst.append((nodes, True))
+        for layer, bx, n in pre:
+            if n != net:
+                continue
+            li = route.LAYERS.index(layer)
+            nodes = [(li, i, j) for i in range(nx + 1) for j in range(1, ROW_D + 1)
+                     if g.pre[g.idx(li, i, j)] == net and bx[0] - 1e-6 <= g.x(i) <= bx[2] + 1e-6
+                     and bx[1] - 1e-6 <= g.y(j) <= bx[3] + 1e-6]
+            if not nodes:
+                fail("rf_wldrv: %s's drawn %s %s holds no grid node" % (net, layer, bx))
+            lst.append((nodes, False))
+        acc[net] = lst
+        for nodes, v1 in lst:
+            if v1:
+                r.mark_pins(net, nodes)
+    order = sorted((n for n in acc if n != "X"), key=lambda n: -len(acc[n]))
+    log = (lambda m: print(m, file=sys.stderr)) if os.environ.get("RF_ROUTELOG") else None
+    passes = route.route_all(r, acc, order, log=log)
+    if passes is None:
+        fail("rf_wldrv: routing failed: " + r.why)
+    DRV_INFO["route_passes"] = passes
+    for net in order:
+        rects, vias = r.shapes(net)
+        reg = {}
+        for layer, bx in rects:
+            reg.setdefault(layer, db.Region()).insert(box(*bx))
+        for layer, bx, n in pre:
+            if n == net and layer in reg:
+                reg[layer].insert(box(*bx))
+        for layer, rg in reg.items():
+            # close the gaps under the spacing between pieces of one net (no notch)
+            for p in rg.merged().sized(105).sized(-105).each():
+                c.shapes(LI[layer]).insert(p)
+        for v, x, y in vias:
+            rect(c, v, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+            if v == "V1":
+                # 0.32 x 0.29 um of Metal1: the 0.09 um2 minimum area on a narrow pad
+                rect(c, "M1", x - 0.16, y - 0.145, x + 0.16, y + 0.145)
 
 
 # =============================================================================================
-# rf_core: the column (rows 0..7 upwards), rf_lblpre and rf_merge above it, the row-0 driver
-# to the right of the column.  Metal4 straps along the column join the rows' VDD and VSS lines.
+# rf_core: the column (rows 0..7 upwards), rf_lblpre and rf_merge above it, the word-line
+# driver tile beside rows 0 and 1.  Metal4 straps along the column join the rows' VDD and VSS
+# lines; Metal5 straps join them to the tile's Metal4 straps.
 # =============================================================================================
 
 
@@ -861,44 +1103,22 @@ def m5(cell, y, x0, x1):
 
 def draw_core(bit, pre, mrg, drv):
     top = ly.create_cell("rf_core")
-    # the driver beside the column, mirrored in y so that its RWL end (MC's row and the HV
-    # rows) comes down to row 0 and its LV rows stand at the column's top; its top flush with
-    # the column's, XD_OFF to the right of the column's origin
-    dcell, dh, dspans = drv
-    db_ = dcell.dbbox()
-    yo = 8 * BH + PH + MH + db_.bottom
-    top.insert(db.CellInstArray(dcell.cell_index(), db.Trans(db.Trans.M0, um(XD_OFF), um(yo))))
-    y_bot = min(0.0, yo - db_.top)
-    # the part of the driver left of its origin (the X row) must stand clear below row 0
-    left = db.Region(dcell.begin_shapes_rec(LI["M3"]))
-    for k in ("Activ", "GatPoly", "NWell", "TGO", "M1", "M2", "M4"):
-        left += db.Region(dcell.begin_shapes_rec(LI[k]))
-    left &= db.Region(db.Box(um(-XD_OFF - 1), 0, 0, um(db_.top + 1)))
-    if not left.is_empty() and yo - left.bbox().bottom / 1000 > -0.6:
-        raise SystemExit("the driver's part under the column reaches row 0")
-
-    def core(x, y):
-        return XD_OFF + x, yo - y
-    # RWL: the driver's riser column (kept free over its whole height) runs on Metal4 to the
-    # level of row 0's RWLA line; a Metal5 strap over the column's Metal4 straps takes it to
-    # a Via3 on that line at x 5.5
-    ys = [sg[1] for sg in dspans["RWL"]]
-    xr, _ = core(DRV_RISER["RWL"], 0.0)
-    yhi = yo - min(ys) + 0.145
-    rect(top, "M4", xr - 0.10, min(yhi - 0.29, Y_RWLA - 0.145), xr + 0.10, max(yhi, Y_RWLA + 0.145))
-    via4(top, xr, Y_RWLA)
-    m5(top, Y_RWLA, 6.0, xr)
-    via4(top, 6.0, Y_RWLA)
-    rect(top, "M4", 5.355, Y_RWLA - 0.10, 6.145, Y_RWLA + 0.10)
-    via3(top, 5.5, Y_RWLA)
-    ch, yt, x0, x1 = dspans["RS"][-1]
-    label(top, "M3", "RS0", *core((x0 + x1) / 2, yt))
     for k in range(8):
         top.insert(db.CellInstArray(bit.cell_index(), db.Trans(0, um(k * BH))))
     y_pre, y_mrg = 8 * BH, 8 * BH + PH
     top.insert(db.CellInstArray(pre.cell_index(), db.Trans(0, um(y_pre))))
     top.insert(db.CellInstArray(mrg.cell_index(), db.Trans(0, um(y_mrg))))
     y_top = y_mrg + MH
+    # the driver tile beside rows 0 and 1, its RWL well 1.8 um (NW.b1) from the bit cells'
+    # N-wells, on a grid column of the tile's routing
+    nw = db.Region(bit.begin_shapes_rec(LI["NWell"])).bbox().right / 1000
+    xd = grid_up(max(nw + 1.8, BW + XD_GAP))
+    top.insert(db.CellInstArray(drv.cell_index(), db.Trans(um(xd), 0)))
+    # RWLA0: row 0's line (Metal3, to the cell's edge) on to the tile's RWL port
+    rect(top, "M3", BW - 0.5, 13 * GP - 0.10, xd + 0.9, Y_RWLA + 0.10)
+    x_rs, y_rs = DRV_INFO["rs"]
+    label(top, "M3", "RS0", xd + x_rs, y_rs)
+    label(top, "M4", "GC", xd + DRV_INFO["straps"]["GC"][0], TH / 2)
     vdd = [k * BH + Y_VDD for k in range(8)] + [y_pre + 3.30, y_mrg + 3.20]
     vss = [k * BH + Y_VSS for k in range(8)] + [y_pre + 0.45, y_mrg + 0.75]
     for x, ys, name in ((X_VDD4, vdd, "VDD"), (X_VSS4, vss, "VSS")):
@@ -906,14 +1126,10 @@ def draw_core(bit, pre, mrg, drv):
         for y in ys:
             via3(top, x, y)
         label(top, "M4", name, x, y_top - 1.0, pin=(x - 0.10, 0.0, x + 0.10, y_top))
-        # the driver's riser of the same net joined to the strap by a Metal5 strap, half way
-        # between the riser's two highest vias inside the column's height
-        xd, _ = core(DRV_RISER[name], 0.0)
-        yr = sorted(yo - sg[1] for sg in dspans[name] if 1.0 < yo - sg[1] < y_top - 1.0)
-        yj = (yr[-1] + yr[-2]) / 2 if name == "VDD" else (yr[-2] + yr[-3]) / 2
-        via4(top, x, yj)
-        via4(top, xd, yj)
-        m5(top, yj, x, xd)
+        # the tile's Metal5 link of the same net, on to the column's strap
+        y = DRV_INFO["m5"][name]
+        via4(top, x, y)
+        m5(top, y, x, xd + 0.5)
     # port labels of the segment, on the leaves' metal
     for k in range(8):
         for name, y in (("WWL", Y_WWL), ("RWLB", Y_RWLB), ("RWLA", Y_RWLA)):
@@ -936,7 +1152,8 @@ def main():
     draw_core(bit, pre, mrg, drv)
     os.makedirs(os.path.dirname(OUT), exist_ok=True)
     ly.write(OUT)
-    print("wrote", OUT)
+    print("wrote", OUT, "(rf_wldrv %.2f x %.2f um, routed in %d passes)" % (
+        DRV_INFO["W"], TH, DRV_INFO["route_passes"]))
 
 
 main()
