@@ -13,6 +13,7 @@ Xc7 WWL7 WBL WBLB RWLA7 RWLB7 LBLA LBLB VDD VSS rf_bitcell
 * port A: precharge and keeper; merge NAND with the other segment's LBL1 onto GBL
 Xpre PCHLB LBLA VDD VSS rf_lblpre
 Xmrg LBLA LBL1 GBL VDD VSS rf_merge
-* word-line driver of row 0, port A; RWLA0 is a pin as the row runs on across 15 columns
+* word-line driver of row 0, port A (a tile beside rows 0 and 1); RWLA0 is a pin as the row
+* runs on across 15 columns; GC is port A's clamp reference (rf_wlref, not drawn)
 Xdrv RS0 RWLA0 GC VDD VSS rf_wldrv
 .ends rf_core

@@ -13,6 +13,10 @@
 * X about 40 fF besides CB, Y about 10 fF besides CB; one boost 0.48 pJ at tt (boost bench
 * e_1x_pj, with the reference's share).
 * "sim": signoff sim signoff/arow.toml boost --corner C; "hvcheck": the hvcheck bench at tt.
+* Drawn as the tile of layout/rf_core.py (8.0 um tall, beside two rows): the fingers, and the
+* junctions as/ad/ps/pd of the devices with more than one, are those drawn; each finger fits
+* its slot (X and RWL wells: HV P+ at most 4.96 um; PMOS strips 0.87 to 1.125 um; the band
+* above the X well 0.55 um HV, 0.715 um LV; the N columns one finger).
 .subckt rf_wldrv RS RWL GC VDD VSS
 * --- RSD1 = not RS: MN's gate and the first stage of the delay.  XD1P 0.8 um: RWL below 0.3 V
 * 0.38 (ff_hot) to 0.98 ns (ss_hot) after RS falls (sim); wider, its fast rise kicks RSD above
@@ -29,24 +33,24 @@ XD2N RSD RSD1 VSS VSS sg13_lv_nmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.
 * stacked gate whose inner node RS's edge could kick above VDD (hvcheck)
 XOP RSO RSD1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XON RSO RSD1 VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XBP RSB RSO VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XBP RSB RSO VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
 XBN RSB RSO VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * --- word-line pass M7: HV PMOS, well on X.  14 um: RWL at 0.9 VDD 0.56 ns after RS at tt, 0.89
 * at ss_cold (sim; budget 0.8); its drain is a fifth of RWL's load
-XM7 RWL RSB X X sg13_hv_pmos w=14u l=0.4u ng=6 as=3.36p ad=2.66p ps=12.2u pd=2.28u
+XM7 RWL RSB X X sg13_hv_pmos w=14u l=0.4u ng=3 as=3.36p ad=3.36p ps=20.11u pd=20.11u
 * MN: 5 um brings the boosted RWL below 0.3 V in time for the replica's precharge release
-XMN RWL RSD1 VSS VSS sg13_hv_nmos w=5u l=0.45u ng=2 as=1.7p ad=0.95p ps=11.4u pd=0.76u
+XMN RWL RSD1 VSS VSS sg13_hv_nmos w=5u l=0.45u ng=4 as=1.325p ad=0.95p ps=9.62u pd=6.52u
 * --- M5 restore, gate EB (high from the injection until RS falls): feeds RWL from VDD until
 * the injection starts (V4), then off, since its gate at VDD holds it off while X is less than
 * one HV threshold above VDD; back on as RS falls.  14 um: X within 9 mV of VDD after the
 * 2.5 ns low phase at tt, 23 to 26 mV at ss (sim, x_deficit_mv; budget 20)
-XM5 X EB VDD X sg13_hv_pmos w=14u l=0.4u ng=4 as=3.71p ad=2.66p ps=16.1u pd=1.52u
+XM5 X EB VDD X sg13_hv_pmos w=14u l=0.4u ng=3 as=3.36p ad=3.36p ps=20.11u pd=20.11u
 * --- EF = not RSD: Y's pull-down and the clamp's reset in the low phase.  XFP 1.5 um also
 * loads RSD against its kicks (hvcheck)
-XFP EF RSD VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XFP EF RSD VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=2 as=0.51p ad=0.285p ps=4.36u pd=2.26u
 XFN EF RSD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * --- EB = not EF: M5's gate (about 25 fF), the go flag's set and GY
-XEBP EB EF VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XEBP EB EF VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
 XEBN EB EF VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * --- go flag P: set while EB is low (low phase), held by XPK while GY is low, cleared by MS;
 * Y then stays put while X and RWL share their charge.  XPK 0.15/1 um: weak, so MS wins fast
@@ -54,30 +58,32 @@ XPP P EB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=
 XPK P GY VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * --- GY = NAND(EB, P): EB at the rail so that its edge does not reach GY (hvcheck)
 XGP1 GY EB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XGP2 GY P VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XGN1 GN EB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XGN2 GY P GN VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XGP2 GY P VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=2 as=0.51p ad=0.285p ps=4.36u pd=2.26u
+XGN1 GN EB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=3 as=0.48p ad=0.48p ps=4.107u pd=4.107u
+XGN2 GY P GN VSS sg13_lv_nmos w=1u l=0.13u ng=2 as=0.34p ad=0.19p ps=3.36u pd=1.76u
 * --- Y driver.  MPY 1.2 um paces Y: the clamp's loop (about 0.15 ns at tt) stops Y within
 * the spread (64 to 78 mV over 0.5x to 2x load, sim), while the boost leads the 0-read's
 * bit-line by 0.07 ns or more (lead2_ns at ff_hot, sim); 1.8 um gave 103 to 132 mV of spread.
 * MNY 1.5 um pulls Y low as RS falls
-XMPY Y GY VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMPY Y GY VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=2 as=0.408p ad=0.228p ps=3.76u pd=1.96u
 XMNY Y EF VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 * --- CB: HV PMOS in inversion, gate on Y, source, drain and well on X: 120 um2 from the charge
-* budget (review table, the word-line driver at its load).  The unclamped boost at 2x load
+* budget (review table, the word-line driver at its load), drawn as 10 fingers of 4.96 x 2.42
+* um (the X well's height), so that the channel's charge reaches a diffusion within about
+* L^2 / (12 mu Vov) = 0.1 ns (2 ns for one 10 um channel).  The unclamped boost at 2x load
 * clears the clamp level by 0.11 V at ss_cold and 0.16 to 0.25 V at the other corners (sim,
 * unclamped_margin_v; R1 asks 0.1); 100 um2 left 0.02 V at ss_cold and a spread of 92 to 108
 * mV there in mismatch samples
-XCB X Y X X sg13_hv_pmos w=12u l=10u ng=1 as=4.08p ad=4.08p ps=24.7u pd=24.7u
+XCB X Y X X sg13_hv_pmos w=49.6u l=2.42u ng=10 as=10.91p ad=10.91p ps=63.92u pd=63.92u
 * --- clamp: MC, source and own well on RWL, charges D once RWL passes GC + |Vt,HV PMOS|;
 * sensing RWL, not X, keeps M7's drop at 2x load out of the trip.  12 um: D reaches MS's
 * threshold fast enough that the 0.5x boost overshoots the trip by about 0.1 V only
-XMC D GC RWL RWL sg13_hv_pmos w=12u l=0.4u ng=4 as=3.18p ad=2.28p ps=14.1u pd=1.52u
+XMC D GC RWL RWL sg13_hv_pmos w=12u l=0.4u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u
 * MS clears P once D passes its threshold
-XMS P D VSS VSS sg13_hv_nmos w=3u l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMS P D VSS VSS sg13_hv_nmos w=3u l=0.45u ng=6 as=0.72p ad=0.57p ps=6.88u pd=5.28u
 * MDR resets D as RS falls (1 um: D falls before P is set again, or MS fights XPP); MDK 0.3/0.45 um drains MC's current below the trip, so that a
 * slow 2x edge does not integrate it into an early trip (0.3/0.8 um left two of five
 * mismatch samples over 100 mV of spread at ss_cold); off once P has fallen
-XMDR D EF VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMDR D EF VSS VSS sg13_hv_nmos w=1u l=0.45u ng=2 as=0.34p ad=0.19p ps=3.36u pd=1.76u
 XMDK D P VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 .ends rf_wldrv
