@@ -51,10 +51,11 @@ Xs RWLR RDY VDD VSS rf_rdysense
 Xc_RWLR RWLR VSS cparasitic c=5.2f
 Xc_LBLR LBLR VSS cparasitic c=6.4f
 * LMARG: the replica's margin (V3), on its LBL, so that it scales with the read stack's
-* current over corners; the drawn LBLA carries 1.5 fF more than the 6.4 fF estimate.  DONE
-* follows the column's GBL by 0.098 to 0.43 ns over 50 samples (bounce bench, CI run of commit
-* 53f9fca), outside the 0.1 to 0.3 ns asked (open, in the pending list)
-Xc_LMARG LBLR VSS cparasitic c=8f
+* current over corners.  With the rebuilt driver on the drawn segment, 8 fF left DONE 0.088 ns
+* after the column's GBL at ss_cold (bounce bench, sim, nominal); 18 fF gives 0.126 to 0.15 ns
+* there and 0.17 ns at tt, but 0.56 to 0.58 ns at sf_hot, where the aggressor's event holds
+* DONE (Design failures, item 57; the upper limit is open, in the pending list)
+Xc_LMARG LBLR VSS cparasitic c=18f
 Xc_GBLR GBLR VSS cparasitic c=2f
 Xc_MARG GBLR VSS cparasitic c=3f
 Xc_QR QR VSS cparasitic c=8f
