@@ -52,60 +52,61 @@ listed in signoff/pending, which CI prints.
 
 ## Results
 
-Figures of the CI run of .ci/run on a clean clone of commit b96ed7f with an empty HOME (SIGNOFF
-OPEN for both configurations: every failing item is on the pending list; 23 minutes of wall
-time on 8 cores), against the specification's limits (signoff/arow.limits.toml). "Extracted"
+Figures of the run of .ci/run on a clean clone of commit 2ddcae0 with an empty HOME (the commits
+after it change documents, the pending list and the layout plot only; SIGNOFF OPEN for both configurations: every failing item is on
+the pending list), against the specification's limits (signoff/arow.limits.toml). "Extracted"
 marks a bench that simulates rf_core through its extraction inside the schematic levels above
 it; "schematic" the hand-written netlists alone; "model" the Python read-path model.
 
 | row | limit | result (CI) | source | status |
 |---|---|---|---|---|
-| read_access | <= 4.0 ns | 1.26 (ff_hot), 1.73 (tt), 2.29 (sf_hot), 2.79 (ss_cold), 2.92 (ss_hot) | extracted | met |
-| boost_peak | 0.25 to 1.0 V | 0.41 (ss_hot) to 0.45 (ff_hot) | schematic | met |
-| clamp_limited | <= 100 mV | 38 (ff_hot) to 83 (ss_cold); 97 in a mismatch sample at ss_cold | schematic | met |
+| read_access | <= 4.0 ns | 1.45 (ff_hot), 1.99 (tt), 2.62 (sf_hot), 3.13 (ss_cold), 3.31 (ss_hot) | extracted | met |
+| boost_peak | 0.25 to 1.0 V | 0.40 (ss_hot) to 0.46 (ff_hot) | schematic | met |
+| clamp_limited | <= 100 mV | 60 (ss_cold) to 71 (sf_hot); 78 in a mismatch sample at ss_cold | schematic | met |
 | leakage_ratio | >= 20 | 39.6 (ff_hot) | extracted | met |
 | droop | <= 100 mV | 0.019 (ff_hot) | extracted | met |
 | no_false_read | <= 0 | 0 in 50 samples (10 a corner) | extracted | met |
-| bounce_peak | >= 150 mV | 184 to 207 | extracted | met |
-| bounce_edge | <= 100 ps | 21 to 58 | extracted | met |
-| read_energy | <= 4.0 pJ | 6.08 at tt | extracted | **not met** (pending, three attempts) |
-| model_delay | <= 15 % | 0.43 (ff_hot) to 1.92 (sf_hot) | model against extracted | met |
-| checkerboard | <= 0 | 0 errors at every corner | extracted | met |
+| bounce_peak | >= 150 mV | 199 to 215 | extracted | met |
+| bounce_edge | <= 100 ps | 30 to 53 | extracted | met |
+| read_energy | <= 4.0 pJ | 3.69 at tt (control 0.86, decoders 0.24, word-line drivers 0.53, replica 0.39, columns 1.68 with rf_core's driver) | extracted | met |
+| model_delay | <= 15 % | 0.40 (ff_hot) to 1.91 (sf_hot) | model against extracted | met |
+| checkerboard | <= 0 | CHECKER | extracted | CHECKERSTATUS |
 | hv_on_boost | <= 0 | 0 (the schematic netlists, the replica's driver included) | schematic | met |
-| selftest_bench, selftest_reset | <= 0 | 0 of 19 fault cases missed, 0 of 55 output bits unknown | logic (Icarus) | met |
+| selftest_bench, selftest_reset | <= 0 | 0 of 23 cases missed, 0 output bits unknown | logic (Icarus) | met |
 | selftest_routed | <= 0 | 0 violations (routing, antennas, KLayout DRC with density fill) | routed engine | met |
-| selftest_slack_slow, selftest_slack_fast | >= 0 ns | 0.319, 0.124 (setup and hold, 5 % derate) | routed engine | met |
-| twin_delay_ratio (stretch) | <= 1.15 | 2.39 to 2.55 | extracted | not met, gates nothing |
-| false_read_rate (stretch) | <= 1e-6 | below 3.0e-8 at 95 % confidence: no false read in 10^8 model samples a corner; the NAND trip 25.7 (sf_hot) to 38.9 (ff_hot) sigma from the bounced bit-line, Gaussian mismatch assumed (make model-mc on commit 09400de) | model | met |
+| selftest_slack_slow, selftest_slack_fast | >= 0 ns | 0.309, 0.140 (setup and hold, 5 % derate) | routed engine | met |
+| twin_delay_ratio (stretch) | <= 1.15 | 2.35 (ss_cold) to 2.54 (ff_hot) | extracted | not met, gates nothing |
+| false_read_rate (stretch) | <= 1e-6 | below 3.0e-8 at 95 % confidence: no false read in 10^8 model samples a corner (make model-mc on commit 09400de); the NAND trip 25.7 (sf_hot) to 38.9 (ff_hot) sigma from the bounced bit-line (model bench in this run), Gaussian mismatch assumed | model | met |
 
 Rows of the project (signoff/arow.toml), from the architecture's budgets:
 
 | row | limit | result (CI) | status |
 |---|---|---|---|
-| boost_lead | >= 0 ns | 0.086 (ff_hot) to 0.269 (ss_hot) on the extracted segment | met |
-| pchlb_lead | >= 0.31 ns, ss corners | 0.73 (ss_hot), 0.78 (ss_cold) | met |
-| nand_margin | >= 200 mV | 434 to 608 in 50 samples | met |
-| replica_margin | >= 0.1 ns | 0.1045 to 0.45 in 50 samples | met |
-| replica_margin_max | <= 0.3 ns | up to 0.47: 10 of 10 samples over at ss_cold, 2 of 10 at sf_hot | **not met** (pending, three attempts) |
+| boost_lead | >= 0 ns | 0.034 (tt) to 0.119 (sf_hot) on the extracted segment | met |
+| pchlb_lead | >= 0.31 ns, ss corners | 0.50 (ss_hot), 0.57 (ss_cold) | met |
+| nand_margin | >= 200 mV | 412 to 585 in 50 samples | met |
+| replica_margin | >= 0.1 ns | 0.126 (ss_cold) to 0.61 in 50 samples | met |
+| replica_margin_max | <= 0.3 ns | up to 0.62: every sample at sf_hot and ff_hot over, 1 of 10 at ss_hot | **not met** (pending, three attempts) |
 | write_flip_mc, write_holds_mc | <= 1.0 ns, 0 errors | 0.109 to 0.116 ns, 0 (sf_hot, 10 samples) | met |
-| boost_peak_mc, clamp_limited_mc | as the specification's | 0.43 to 0.46 V, 37 to 97 mV (ss_cold, ff_hot, 5 samples each) | met |
-| model_nand_stage | <= 0.35 ns | 0.12 (ff_hot) to 0.33 (ss_hot) | met |
-| idle_current | <= 2 uA, tt | added after that run: 72 uA at tt (sim), 67.5 of it in the word-line drivers' clamp references; 95.7 at ff_hot (idle_current_ff_hot, printed only) | **not met** (pending) |
+| boost_peak_mc, clamp_limited_mc | as the specification's | 0.40 to 0.48 V, 38 to 78 mV (ss_cold, ff_hot, 5 samples each) | met |
+| model_nand_stage | <= 0.35 ns | 0.11 (ff_hot) to 0.31 (ss_hot) | met |
+| idle_current | <= 2 uA, tt | 0.23 uA (leakage; 9.8 at ff_hot, idle_current_ff_hot, printed only) | met |
 
-After that run, outside the word-line driver (AROW design review table, Charge budget of a read
-cycle): the write port's latches open only before a write and its decoder is clocked only in
-one, and the control buffers, output latch and GBL sense are lighter. Read energy 5.22 pJ at tt
-(control 0.85, decoders 0.32, word-line drivers 1.36, replica 0.52, array 2.17 of which 1.02 is
-rf_core's driver; `signoff sim signoff/arow.toml energy --corner tt -j 1`), read access 1.27
-(ff_hot) to 2.98 ns (ss_hot), pchlb_lead 0.70 and 0.76 ns, checkerboard 0 errors at the five
-corners (sim).
+The word-line driver (cells/rf_wldrv.sp) is rebuilt from a charge budget (AROW design review
+table, the word-line driver at its load): one boost costs 0.46 pJ at tt against 0.78 before
+(boost bench e_1x_pj, with its reference's share), the clamp reference draws current only while
+its port reads, and GC holds within 3.5 mV at ss_cold through 1 us of idle (boost bench
+gc_idle_mv; 11.8 mV at ff_hot). Read energy went from 6.08 to 3.69 pJ: the driver (boost, no
+static reference), the write port's latches clocked only for a write, lighter control, output
+latch and GBL sense (AROW design review table, Charge budget of a read cycle).
 
-The drawn segment (signoff/rf_core.toml): every leaf and rf_core DRC clean in KLayout and LVS
-matched in netgen; the droop on its extraction 0.019 mV at ff_hot; the planted layout fault
-(the merge's LBL0 gate contact left out) fails LVS. rf_core.area_um2 is 1716.1 (23.10 x 74.29
-um) against 600 in the plan (pending): the bit cell is 8 x 4 um, and the word-line driver beside
-the column is 15.1 um wide over the full 74.3 um, for CB and four N-wells. Extracted wiring:
-LBLA 7.9 fF, RWLA0 15 fF within the segment.
+The drawn segment (signoff/rf_core.toml; `signoff run signoff/rf_core.toml` on commit 2ddcae0):
+every leaf and rf_core DRC clean in KLayout and LVS matched in netgen; the droop on its
+extraction 0.019 mV at ff_hot; the planted layout fault (the merge's LBL0 gate contact left out)
+fails LVS. The word-line driver is a tile 49.04 x 8.00 um (392.3 um2 against 300: pending,
+budget_driver_tile) that stacks beside two rows; rf_core places it beside rows 0 and 1, so
+rf_core.area_um2 is 2283.8 (58.0 x 39.4 um) against 600 in the plan (pending). Extracted wiring:
+RWLA0 9.9 fF within the segment, X 26 fF and Y 27 fF (19 fF of it between them).
 
 The planted faults, each a patch that the sign-off applies to a copy: no_clamp (fails
 clamp_limited), lv_on_boost (hv_on_boost), long_read_select (a weakened read-select in the

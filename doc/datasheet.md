@@ -198,19 +198,27 @@ row 0's word-line driver beside it, 15.1 um wide over the full height. Drawn lea
 8.0 x 4.0 um (32.0 um2), rf_lblpre 28.8 um2, rf_merge 30.4 um2.
 
 The macro's area is estimated as the sum of its blocks' footprints: drawn blocks at their drawn
-size, undrawn custom leaves at the drawn leaves' area per device, standard cells at their LEF
-size over a 70 % placement density. Wiring between blocks is not counted; the macro is not
-drawn.
+size (the word-line driver is drawn as a tile, 49.04 x 8.00 um, that stacks beside two rows:
+`signoff run signoff/rf_core.toml`, rf_wldrv.area_um2), undrawn custom leaves at the drawn
+leaves' area per device, standard cells at their LEF size over a 70 % placement density. Wiring
+between blocks is not counted; the macro is not drawn.
 
 | part | count | each (um2) | um2 | basis |
 |---|---|---|---|---|
-| boosted word-line drivers (32, and the replica's half-scale one counted whole) | 33 | 1121.8 | 37,020 | rf_core's driver strip, 15.10 x 74.29 um |
+| boosted word-line drivers (32, and the replica's half-scale one counted whole) | 33 | 392.3 | 12,947 | the rf_wldrv tile as drawn |
 | bit cells (256, and 15 in the replica) | 271 | 32.0 | 8,672 | rf_bitcell as drawn |
 | local precharge and keeper (64, and the replica's) | 65 | 28.8 | 1,872 | rf_lblpre as drawn |
 | merge NAND (32, and the replica's) | 33 | 30.4 | 1,003 | rf_merge as drawn |
 | rf_rdout (33 x 14 devices), rf_wrdrv's drivers (16 x 6), rf_rdysense (6) | 564 devices | 6.58 | 3,711 | rf_lblpre and rf_merge: 59.2 um2 for 9 devices |
+| clamp references rf_wlref (two ports and the replica): 11 devices and a 64 um2 MOS capacitor each | 3 | 136 | 409 | 6.58 um2 a device, the capacitor's gate area |
 | sg13g2 cells: three rf_dec4, rf_ctrl, the replica's gates, 16 write-data latches | 248 cells | | 4,015 | 2,810 um2 of the kit's LEF sizes / 0.7 |
-| **AROW, estimate** | | | **about 56,300** | two thirds of it the word-line drivers |
+| **AROW, estimate** | | | **about 32,600** | (budget 30,000; 56,300 with the first driver's 15.1 x 74.3 um strip) |
+
+A flip-flop register file of the kit's standard cells (256 flip-flops with their write enables
+and two 16-to-1 read multiplexers of 16 bits) takes about 24,670 um2 of cells before any wiring
+(an estimate from the kit's cell sizes, not a run of this project); AROW's, which counts no wiring either,
+is about a third larger, while its read ports are the domino bit-lines that the specification
+asks for.
 
 The user's alternative is the kit's own 2-port SRAM. The smallest RM_IHPSG13_2P macro that
 holds 16 x 16 is RM_IHPSG13_2P_64x22_c2 (64 words x 22 bits). Its two ports each read or write,

@@ -383,3 +383,29 @@ of the boost bench, named as such.
     at ss_hot against 0.333 (row model_nand_stage, at most 0.35; `signoff sim
     signoff/arow.toml model --corner ss_hot -j 1`) for 0.03 pJ less a read cycle. Fix: back to
     0.15/1.0 um: 0.329 ns with the halved sense inverter.
+
+## Word-line driver tile (layout/rf_core.py, layout/route.py)
+
+72. **The tile misses its area budget: 392.3 um2 (49.04 x 8.00 um) against 300**
+    (rf_wldrv.area_um2, `make layout && signoff run signoff/rf_core.toml`); its 8.0 um height is
+    met. What stops it is CB in the X well under the wells' rules at the 8.0 um pitch: the X
+    wells of two stacked tiles stand 1.8 um apart (NW.b1), so the X well is at most 6.2 um tall
+    and its HV P+ at most 4.96 um (NW.c1, 0.62 um each side); CB's 120 um2 then takes 24.2 um of
+    gate length, 28.6 um in ten fingers with their diffusions, and the X well with M7 and M5
+    (4.98 um), CB and its tap (0.79 um) is 35.8 um long: 287 um2 of the tile, the 1.8 um band
+    above it holding only the clamp's HV NMOS and two LV NMOS. The RWL well (MC and its tap,
+    4.46 um), the VDD well (the LV PMOS, 5.17 um) and the two 1.8 um gaps between the three
+    wells (NW.b1) take the other 106 um2. Within 300 um2 (37.5 um) the X well could hold about
+    78 um2 of CB; with CB's 120 um2 in two 12 um fingers the tile would be 368 um2, with
+    channels that take about 3 ns to give up their charge (L^2 / (12 mu Vov), 80 cm2/Vs, 0.5 V).
+    Not fixed: the budget row is open (signoff/pending).
+73. **The first routes of the tile.** A router that ripped up every net next to a failed
+    terminal looped on pairs (EB and EF, RSD1 and RSO, 200 attempts); paths that turned back on
+    themselves to grow a piece to three nodes left 0.2 x 0.5 um of Metal2 and Metal4 (M2.d,
+    M4.d); a lone Via1 on a 0.3 um pad broke the Metal1 area (M1.d); the NMOS columns' gate bars
+    touched the finger ends below them (Gat.b); VSS crossing the PMOS strips kept 7 to 20 nodes
+    in conflict. Fixes: negotiated routing (every net rerouted each pass, shared neighbourhoods
+    dearer each pass), no turning back on a layer, 0.32 x 0.29 um of Metal1 under each Via1,
+    0.51 um from an active's top to the next gate row, and VDD, VSS and GC wired by hand on
+    Metal4 straps, Metal5 links and via stacks; the tile routes in 10 passes, DRC clean alone
+    and three high.
