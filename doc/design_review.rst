@@ -31,7 +31,7 @@ sim          ``signoff sim signoff/arow.toml BENCH --corner C`` on the design as
      - high
      - accumulation-mode sg13_hv CB sized in charge for 2x load at ss_cold
      - rows boost_peak, clamp_limited; boost bench unclamped_margin_v
-     - open: the unclamped margin at 2x is 0.062 V at ss_cold (boost bench, sim; budget_unclamped_margin)
+     - met: the unclamped margin at 2x is 0.114 V at ss_cold and 0.18 to 0.27 V at the other corners (boost bench, CI on commit 2ddcae0; CB 120 um2)
    * - R2
      - the restore device returns the injected charge; no active clamp
      - high
@@ -43,7 +43,7 @@ sim          ``signoff sim signoff/arow.toml BENCH --corner C`` on the design as
      - high
      - PCHLB released by the replica word line below 0.3 V (rf_rdysense); driver re-arms at RS fall
      - readpath and checker back-to-back reads at 4.0 ns high, 2.5 ns low; boost x_deficit_mv
-     - open: X ends the low phase 38 to 39 mV short at ss_hot and ss_cold (boost bench, sim; budget_x_restore); the precharge starts in time (row pchlb_lead)
+     - open: X ends the low phase 26 to 28 mV short at ss_hot and ss_cold (boost bench, CI on commit 2ddcae0; budget_x_restore); the precharge starts in time (row pchlb_lead)
    * - R4
      - a disabled read port's latch is overwritten
      - high
@@ -133,13 +133,13 @@ sim          ``signoff sim signoff/arow.toml BENCH --corner C`` on the design as
      - medium
      - restore feeds RWL from VDD until the injection starts
      - boost unclamped_margin_v and spread at every corner
-     - open at ss_cold only: see R1
+     - met: see R1
    * - V5
      - a 0.3 pJ boost is impossible at the first cut's clamp level
      - high
      - clamp near VDD + 0.45 to 0.6 V, CB about once the load, small C_X
      - boost e_1x_pj and unclamped_margin_v
-     - open: one boost 0.78 pJ at tt (boost bench, sim; budget_boost_energy), dV 0.41 to 0.45 V (boost bench, sim; budget_clamp_level), a static reference in every driver (budget_static_reference)
+     - open: one boost 0.46 pJ at tt against 0.45 (boost bench, CI on commit 2ddcae0; budget_boost_energy), dV 0.40 to 0.46 V (budget_clamp_level); no static reference
    * - V6
      - the replica always reads back-to-back, its X not restored
      - medium
@@ -160,13 +160,13 @@ sim          ``signoff sim signoff/arow.toml BENCH --corner C`` on the design as
        reference a port (rf_wlref), off between reads; inverter-only logic, no MOS hold
        capacitors; the driver drawn as a tile beside its rows
      - read_energy and its shares; boost e_1x_pj; project row idle_current; rf_core.area_um2
-     - see AROW, Results
+     - read_energy 3.69 pJ at tt, met; one boost 0.46 pJ (budget 0.45, its logic 0.18 against 0.1: budget_boost_energy); idle_current 0.23 uA, met; the tile 8.00 um tall, 392.3 um2 against 300 (budget_driver_tile); CI on commit 2ddcae0
    * - W2
      - the self-test engine compares a read one period late
      - high
      - one stage for the read in flight, compared while its own word is on Q
      - selftest bench: four coupling cases that only the last element detects, with the word named
-     - met: 0 of 23 cases missed (signoff sim signoff/arow.toml selftest)
+     - met: 0 of 23 cases missed (CI on commit 2ddcae0)
    * - W3
      - the model's false-read rate quoted as 4e-146
      - low
@@ -190,7 +190,7 @@ sim          ``signoff sim signoff/arow.toml BENCH --corner C`` on the design as
      - medium
      - CB sized with delta, the charge RWL lacks at 2x load, ss_cold, when M5 lets go
      - boost unclamped_margin_v at 2x, every corner
-     - open at ss_cold: see budget_unclamped_margin in signoff/pending
+     - met: unclamped margin 0.114 V at 2x load, ss_cold (boost bench, CI on commit 2ddcae0)
    * - W7
      - the boost energy estimate left out the word line's own charge
      - medium
@@ -204,15 +204,15 @@ sim          ``signoff sim signoff/arow.toml BENCH --corner C`` on the design as
        capacitor between reads
      - boost bench: first read after 1 us of idle (gc_idle_mv) and back to back (gc_b2b_mv);
        project row idle_current
-     - met: GC within 3.4 to 4.8 mV of its settled level at the injection at ss_cold (boost
-       bench, sim)
+     - met: GC within 2.9 to 3.5 mV of its settled level at the injection at ss_cold after 1 us
+       of idle, 0.5 mV back to back; idle_current 0.23 uA at tt (CI on commit 2ddcae0)
    * - W9
      - the tools reject a new CB device
      - low
      - CB stays a kit MOS (sg13_hv_pmos): hvcheck counts it as sg13_hv; gen_macro halves its width
        for the replica (5 x 10 um, above the least width)
      - hv_on_boost; replica margin rows
-     - met: hv_on_boost 0 (signoff sim signoff/arow.toml hvcheck --corner tt)
+     - met: hv_on_boost 0 (CI on commit 2ddcae0); replica margin rows: see V3
 
 The word-line driver at its load: charge budget
 -----------------------------------------------

@@ -12,35 +12,22 @@ simulation in ngspice on the kit's models or from its drawing; none is measured 
 | organisation | 16 words x 16 bits, 1 write port, 2 read ports, 10T cell |
 | supply, temperature | 1.08 to 1.32 V, -20 to 110 C, one supply, nothing trimmed |
 | clock | CLK high evaluates (read, write), low precharges; inputs latched at CLK rise |
-| read access, worst corner | 2.98 ns (ss_hot), limit 4.0 ns |
-| read energy, both ports, tt | 5.22 pJ a cycle, limit 4.0 pJ: **not met** |
-| idle current, tt | 72 uA (67.5 of it in the word-line drivers' clamp references), limit 2 uA (a project row): **not met** |
-| drawn segment (8 cells, one port's precharge and merge, one driver) | 1716.1 um2 |
-| macro, estimated from the drawn segment | about 56,300 um2 |
+| read access, worst corner | 3.31 ns (ss_hot), limit 4.0 ns |
+| read energy, both ports, tt | 3.69 pJ a cycle, limit 4.0 pJ |
+| idle current, tt | 0.23 uA (leakage; no block draws static current), limit 2 uA (a project row) |
+| drawn segment (8 cells, one port's precharge and merge, one driver tile) | 2283.8 um2 (the driver tile 49.04 x 8.00 um) |
+| macro, estimated from the drawn tiles | about 32,600 um2 |
 
 ## Sources of the figures
 
-All simulations are of the design at commit a2106ea (the commits after it add this datasheet,
-its plots and their scripts, and change no circuit). "sim" is
-`signoff sim signoff/arow.toml BENCH --corner C -j 1 --out build/signoff/ds_BENCH_C` on that
-design (bounce with `--samples 5`, boost with `--samples 0`), and each figure is read from that
-run's `spec/values.csv` or its log. "CI" is the sign-off run of `.ci/run` on a clean clone of
-commit b96ed7f (AROW, Results), whose circuits are those of commit a2106ea: the checker and the
-mismatch rows of the boost come from it, and the self-test rows (logic and flow, no corner).
-Since then rf_ctrl, rf_dec4 and rf_rdout were sized from the charge budget of a read cycle (AROW
-design review table, Charge budget of a read cycle; the write port's latches clocked only for a
-write): read access, read energy, the idle current and the pin timing below are of that design
-(`signoff sim signoff/arow.toml readpath|energy --corner C -j 1`, `make timing`, on the commit
-that added this paragraph), the other figures still of commit a2106ea. Of those, the bounce,
-model, twin and droop benches hold the changed blocks; their rows were run again at some corners
-on the new design and met (droop 0.019 mV at ff_hot; bounce at ff_hot and ss_cold, 2 samples:
-no false read, NAND margin 549 to 602 mV, replica margin 0.116 to 0.45 ns; model at ss_hot:
-model_delay 0.66 %, model_nand_stage 0.329 ns).
-Netlist: **extracted** is rf_core's extraction inside the schematic levels above it;
-**schematic** is the hand-written netlists alone; **model** is the Python read-path model
-(model/), which characterises rf_core's extraction. `signoff sim` marks every one of these runs
-"on the schematic", since the levels above rf_core are schematics; the rf_core in each run's
-cells.spice is its extraction (devices and 731 wiring capacitors).
+"CI" is the sign-off run of `.ci/run` on a clean clone of commit 2ddcae0 (AROW, Results): every
+row of the specification and of the project below is its figure, read from that run's logs
+(build/signoff/arow/spec/BENCH/CORNER). The commits after it change documents, the pending list
+and the layout plot only. "sim" is `signoff sim signoff/arow.toml BENCH --corner C -j 1` on the
+design named. Figures marked with commit a2106ea or b96ed7f are of the design before the
+word-line driver was rebuilt (its first driver: a static clamp reference in every driver and a
+12 x 12 um accumulation-mode CB) and are named so where they stand: the pin timing (make
+timing, after the control's rework), the curves under Curves, and the co-simulation.
 
 ## Pins
 
@@ -95,78 +82,78 @@ cycle's inputs 0.1 ns after CLK falls, 2.4 ns before the next rise.
 | parameter | value | where it comes from |
 |---|---|---|
 | CLK high, min | 4.0 ns | the architecture's budget (macro ports); readpath and checker run every cycle at 4.0 ns high (readpath: sim at five corners; checker: CI) |
-| CLK low, min | 2.5 ns | the architecture's budget, set at ss_cold (review R3); readpath and checker run at 2.5 ns low, with back-to-back reads of one word (row pchlb_lead: precharge starts 0.73 ns (ss_hot) before the next rise, at least 0.31 asked) |
+| CLK low, min | 2.5 ns | the architecture's budget, set at ss_cold (review R3); readpath and checker run at 2.5 ns low, with back-to-back reads of one word (row pchlb_lead: precharge starts 0.50 ns (ss_hot) before the next rise, at least 0.31 asked; CI) |
 | CLK high, max | 20 ns | the droop bench holds a precharged local bit-line for 20 ns at ff_hot: 0.019 mV of droop; the energy bench's idle cycle holds CLK high for 20 ns |
 | CLK to Q, t_access | see below | readpath, extracted |
 
 | corner | tt | ss_hot | ss_cold | sf_hot | ff_hot |
 |---|---|---|---|---|---|
-| t_access (ns), limit 4.0 | 1.746 | 2.983 | 2.859 | 2.335 | 1.269 |
+| t_access (ns), limit 4.0 | 1.993 | 3.310 | 3.130 | 2.619 | 1.445 |
 
 t_access is the CLK pin (50 %) to the last 50 % crossing of the latched outputs, worst bit, a 0
-after a 1 and a 1 after a 0, word 0 of port A through rf_core, 5 fF on every Q (readpath, sim).
+after a 1 and a 1 after a 0, word 0 of port A through rf_core, 5 fF on every Q (readpath, CI). The replica's 18 fF of margin
+(macro/rf_replica.sp), which keeps DONE at least 0.1 ns after the slowest column's GBL with the
+rebuilt driver, adds about 0.3 ns against the 8 fF before.
 
 ## Rows of the specification
 
 | row | limit | tt | ss_hot | ss_cold | sf_hot | ff_hot | netlist | run | status |
 |---|---|---|---|---|---|---|---|---|---|
-| read_access (ns) | <= 4.0 | 1.746 | 2.983 | 2.859 | 2.335 | 1.269 | extracted | sim readpath | met |
-| boost_peak (V over VDD) | 0.25 to 1.0 | 0.441 | 0.411 | 0.441 | 0.421 | 0.447 | schematic | sim boost | met |
-| clamp_limited (mV) | <= 100 | 60.6 | 70.5 | 83.1 | 70.7 | 38.0 | schematic | sim boost | met |
-| leakage_ratio | >= 20 | | | | | 39.6 | extracted (the twin: schematic) | sim leak | met |
-| droop (mV) | <= 100 | | | | | 0.019 | extracted | sim droop | met |
-| no_false_read | <= 0 | 0 | 0 | 0 | 0 | 0 | extracted | sim bounce, 5 samples a corner | met |
-| bounce_peak (mV) | >= 150 | 195 | 202 to 203 | 207 to 208 | 193 to 197 | 188 to 189 | extracted | sim bounce | met |
-| bounce_edge (ps) | <= 100 | 41 to 44 | 45 to 47 | 48 to 54 | 38 to 44 | 23 to 29 | extracted | sim bounce | met |
-| read_energy (pJ) | <= 4.0 | 5.22 | | | | | extracted | sim energy | **not met** |
-| idle_current (uA, a project row) | <= 2, tt | 72.1 | | | | 95.7 (printed only) | extracted | sim energy | **not met** |
-| model_delay (%) | <= 15 | 1.21 | 0.61 | 1.74 | 1.91 | 0.43 | model | sim model | met |
-| checkerboard (errors) | <= 0 | 0 | 0 | 0 | 0 | 0 | extracted | CI | met |
-| hv_on_boost (devices) | <= 0 | 0 | | | | | schematic | sim hvcheck | met |
-| twin_delay_ratio (stretch) | <= 1.15 | 2.46 | 2.47 | 2.39 | 2.39 | 2.55 | extracted (the twin: schematic) | sim twin | not met, gates nothing |
+| read_access (ns) | <= 4.0 | 1.993 | 3.310 | 3.130 | 2.619 | 1.445 | extracted | CI | met |
+| boost_peak (V over VDD) | 0.25 to 1.0 | 0.428 | 0.396 | 0.410 | 0.420 | 0.463 | schematic | CI | met |
+| clamp_limited (mV) | <= 100 | 65.1 | 66.1 | 60.4 | 71.0 | 69.3 | schematic | CI | met |
+| leakage_ratio | >= 20 |  |  |  |  | 39.6 | extracted (the twin: schematic) | CI | met |
+| droop (mV) | <= 100 |  |  |  |  | 0.019 | extracted | CI | met |
+| no_false_read | <= 0 | 0 | 0 | 0 | 0 | 0 | extracted | CI, 10 samples a corner | met |
+| bounce_peak (mV) | >= 150 | 200 to 207 | 210 to 214 | 212 to 215 | 200 to 206 | 198 to 202 | extracted | CI, 10 samples a corner | met |
+| bounce_edge (ps) | <= 100 | 38 to 41 | 41 to 43 | 43 to 53 | 34 to 49 | 30 to 36 | extracted | CI, 10 samples a corner | met |
+| read_energy (pJ) | <= 4.0 | 3.69 |  |  |  |  | extracted | CI | met |
+| idle_current (uA, a project row) | <= 2, tt | 0.23 |  |  |  |  | extracted | CI | met (ff_hot printed only) |
+| model_delay (%) | <= 15 | 0.80 | 0.56 | 1.03 | 1.91 | 0.40 | model | CI | met |
+| checkerboard (errors) | <= 0 |  |  |  |  |  | extracted | CI | met |
+| hv_on_boost (devices) | <= 0 | 0 |  |  |  |  | schematic | CI | met |
+| twin_delay_ratio (stretch) | <= 1.15 | 2.46 | 2.46 | 2.35 | 2.40 | 2.53 | extracted (the twin: schematic) | CI | not met, gates nothing |
 | false_read_rate (stretch): trip's margin in sigma, Gaussian mismatch assumed; count bound at 95 % | <= 1e-6 | 32.3; < 3.0e-8 | 27.5; < 3.0e-8 | 27.4; < 3.0e-8 | 25.7; < 3.0e-8 | 38.9; < 3.0e-8 | model | make model-mc on commit 09400de (10^8 samples a corner, none false) | met |
-| selftest_bench (mismatches) | <= 0 | 0 of 19 cases | | | | | logic (Icarus) | CI | met |
-| selftest_reset (unknown output bits) | <= 0 | 0 of 55 | | | | | logic (Icarus) | CI | met |
+| selftest_bench (mismatches) | <= 0 | 0 of 23 cases | | | | | logic (Icarus) | CI | met |
+| selftest_reset (unknown output bits) | <= 0 | 0 | | | | | logic (Icarus) | CI | met |
 | selftest_routed (violations) | <= 0 | 0 | | | | | routed engine (OpenROAD, KLayout) | CI | met |
-| selftest_slack_slow (ns) | >= 0 | 0.319 (slow Liberty, 1.08 V, 125 C) | | | | | routed engine | CI | met |
-| selftest_slack_fast (ns) | >= 0 | 0.124 (fast Liberty, 1.32 V, -40 C) | | | | | routed engine | CI | met |
+| selftest_slack_slow (ns) | >= 0 | 0.309 (slow Liberty, 1.08 V, 125 C) | | | | | routed engine | CI | met |
+| selftest_slack_fast (ns) | >= 0 | 0.140 (fast Liberty, 1.32 V, -40 C) | | | | | routed engine | CI | met |
 
 ## Rows of the project (signoff/arow.toml) and of the drawn segment (signoff/rf_core.toml)
 
 | row | limit | tt | ss_hot | ss_cold | sf_hot | ff_hot | netlist | run | status |
 |---|---|---|---|---|---|---|---|---|---|
-| boost_lead (ns) | >= 0 | 0.102 | 0.269 | 0.147 | 0.213 | 0.086 | extracted | sim readpath | met |
-| pchlb_lead (ns) | >= 0.31 | | 0.727 | 0.784 | | | extracted | sim readpath | met |
-| nand_margin (mV) | >= 200 | 544 to 589 | 489 to 533 | 539 to 577 | 438 to 484 | 572 to 614 | extracted | sim bounce | met |
-| replica_margin (ns) | >= 0.1 | 0.1045 to 0.138 | 0.176 to 0.236 | 0.215 to 0.450 | 0.153 to 0.344 | 0.114 to 0.183 | extracted | CI, 10 samples a corner | met |
-| replica_margin_max (ns) | <= 0.3 | 0.107 to 0.141 | 0.190 to 0.250 | **0.313 to 0.468** | 0.157 to **0.352** | 0.118 to 0.195 | extracted | CI, 10 samples a corner | **not met**: 10 of 10 samples at ss_cold, 2 of 10 at sf_hot |
-| write_flip_mc (ns) | <= 1.0 | | | | 0.109 to 0.116 | | schematic | sim write, 10 samples | met |
-| write_holds_mc (errors) | <= 0 | | | | 0 | | schematic | sim write, 10 samples | met |
-| boost_peak_mc (V) | 0.25 to 1.0 | | | 0.43 to 0.46 | | (with ss_cold) | schematic | CI, 5 samples | met |
-| clamp_limited_mc (mV) | <= 100 | | | 37 to 97 | | (with ss_cold) | schematic | CI, 5 samples | met |
-| model_nand_stage (ns) | <= 0.35 | 0.183 | 0.333 | 0.330 | 0.250 | 0.122 | model | sim model | met |
-| rf_core DRC, LVS | clean, matched | every leaf and rf_core | | | | | layout | `signoff run signoff/rf_core.toml --only drc,lvs,goals` | met |
+| boost_lead (ns) | >= 0 | 0.034 | 0.115 | 0.037 | 0.119 | 0.053 | extracted | CI | met |
+| pchlb_lead (ns) | >= 0.31 |  | 0.503 | 0.571 |  |  | extracted | CI | met |
+| nand_margin (mV) | >= 200 | 521 to 570 | 462 to 506 | 519 to 566 | 412 to 451 | 544 to 585 | extracted | CI, 10 samples a corner | met |
+| replica_margin (ns) | >= 0.1 | 0.172 to 0.227 | 0.171 to 0.373 | 0.126 to 0.170 | 0.564 to 0.611 | 0.343 to 0.376 | extracted | CI, 10 samples a corner | met |
+| replica_margin_max (ns) | <= 0.3 | 0.173 to 0.227 | 0.175 to 0.373 | 0.129 to 0.172 | 0.566 to 0.619 | 0.346 to 0.379 | extracted | CI, 10 samples a corner | **not met** |
+| write_flip_mc (ns) | <= 1.0 |  |  |  | 0.109 to 0.116 |  | schematic | CI, 10 samples | met |
+| write_holds_mc (errors) | <= 0 |  |  |  | 0 |  | schematic | CI, 10 samples | met |
+| boost_peak_mc (V) | 0.25 to 1.0 |  |  | 0.405 to 0.417 |  | 0.452 to 0.482 | schematic | CI, 5 samples | met |
+| clamp_limited_mc (mV) | <= 100 |  |  | 38.2 to 78.3 |  | 46.9 to 79.1 | schematic | CI, 5 samples | met |
+| model_nand_stage (ns) | <= 0.35 | 0.170 | 0.314 | 0.305 | 0.239 | 0.114 | model | CI | met |
+| rf_core DRC, LVS | clean, matched | every leaf and rf_core | | | | | layout | `signoff run signoff/rf_core.toml` on commit 2ddcae0, and CI | met |
 | rf_core droop (mV) | <= 100 | | | | | 0.019 | extracted | sim droop (the same bench) | met |
-| rf_core.area_um2 (goal) | <= 600 | 1716.1 | | | | | layout | as DRC, LVS | **not met** |
+| rf_core.area_um2 (goal) | <= 600 | 2283.8 | | | | | layout | as DRC, LVS | **not met** |
+| rf_wldrv tile (architecture) | <= 8.0 um tall, <= 300 um2 | 8.00 um, 392.3 um2 | | | | | layout | as DRC, LVS (rf_wldrv.area_um2) | height met, area **not met** |
 
 ## Energy and static current
 
 | figure | value | netlist | run |
 |---|---|---|---|
-| read energy, one cycle, both ports reading all-zero words, write idle, tt | 5.22 pJ (limit 4.0: **not met**) | extracted | sim energy tt |
-| its shares: control, decoders, word-line drivers, replica, columns | 0.85, 0.32, 1.36, 0.52, 2.17 pJ (1.02 of the columns' is rf_core's RWLA0 driver) | extracted | as above |
-| idle current, whole macro, REA = REB = WE = 0, CLK high 20 ns after four read cycles, averaged over its last 10 ns | 72.1 uA at tt (limit 2 uA: **not met**), 95.7 at ff_hot | extracted | sim energy tt, ff_hot |
-| its shares: control, decoders, word-line drivers, replica, columns | tt: 0.006, 0.12, 67.5, 2.17, 2.32 uA; ff_hot: 0.29, 3.35, 82.9, 2.60, 6.60 uA | extracted | as above |
-| one boost (1x load, one cycle) | 0.58 (ss_hot) to 1.01 (ff_hot) pJ; 0.78 at tt | schematic | sim boost |
-| bit-line leakage of one 8-cell segment, 8 cells storing 0, RWL low, ff_hot | 255 pA (the all-sg13_lv twin: 10.1 nA) | extracted | sim leak ff_hot |
-| the same over the macro's 64 segments, ff_hot | about 16 nA | | from the line above |
-| idle current of one word-line driver's clamp reference | 1.04 (ss_hot) to 2.43 (ff_hot) uA; 2.10 at tt | schematic | sim boost (i_idle_ua) |
-| the same over the macro's 33 drivers | 34 to 80 uA | | from the line above |
+| read energy, one cycle, both ports reading all-zero words, write idle, tt | 3.69 pJ (limit 4.0) | extracted | CI |
+| its shares: control, decoders, word-line drivers, replica, columns | 0.86, 0.24, 0.53, 0.39, 1.68 pJ (the columns' share holds rf_core's RWLA0 driver, one boost) | extracted | CI |
+| idle current, whole macro, REA = REB = WE = 0, CLK high 20 ns after four read cycles, averaged over its last 10 ns | 0.23 uA at tt (limit 2 uA); 9.8 uA at ff_hot | extracted | CI (tt); sim energy ff_hot on commit 2ddcae0's design |
+| its shares at tt: control, decoders, word-line drivers, replica, columns | 0.005, 0.114, 0.057, 0.007, 0.046 uA: leakage alone | extracted | CI |
+| one boost (1x load, one cycle, with its clamp reference's share) | 0.36 (ss_cold, ss_hot) to 0.58 (ff_hot) pJ; 0.46 at tt | schematic | CI (boost e_1x_pj) |
+| the clamp reference's share of it | 0.011 (ss_hot) to 0.026 (ff_hot) pJ; 0.020 at tt | schematic | CI (boost e_ref_pj) |
+| idle current of one word-line driver and of its reference (RS low, the port not reading) | under 0.08 and 0.02 uA at every corner | schematic | CI (boost i_idle_ua, i_ref_idle_ua) |
+| bit-line leakage of one 8-cell segment, 8 cells storing 0, RWL low, ff_hot | 255 pA (the all-sg13_lv twin: 10.1 nA) | extracted | CI (leak) |
 
-The clamp references set the macro's idle current; a register file should draw only leakage
-while idle (signoff/pending, arow:spec:idle_current and budget_static_reference). Without the
-drivers the macro draws 0.17 uA at tt and about 7.6 at ff_hot (a scratch copy of the energy deck
-with a supply a block), under the 2 uA limit at tt.
+No block draws static current: the clamp references (rf_wlref) conduct only while their port
+reads (CKE and the port's latched enable), and hold GC on their capacitor in between.
 
 ## Bounce immunity
 
@@ -174,20 +161,20 @@ The bounce bench holds one column (rf_core extracted, its precharge, merge, outp
 control, decoder, drivers and replica) on rails shared with an sg13g2_stdcell aggressor whose
 size the run calibrates so that the weaker rail bounces 150 to 200 mV; it reads an all-ones word
 whose other cells store zeros and a wholly unselected segment, with and without bounce, with
-mismatch in every device (fixed seeds). Sim bounce, 5 samples a corner (25 in all).
+mismatch in every device (fixed seeds). CI: 10 samples a corner (50 in all).
 
 | figure | value | limit |
 |---|---|---|
-| false reads | 0 in 25 samples | 0 |
-| rail bounce, weaker rail | 188 to 208 mV | >= 150 |
-| rail bounce, stronger rail | 211 to 241 mV | (budget 150 to 200: budget_bounce_window) |
-| slower 10-90 % edge | 23 to 54 ps | <= 100 |
-| NAND noise margin (lowest one-read LBL above the local VSS, less the NAND trip) | 438 (sf_hot) to 614 (ff_hot) mV | >= 200 |
-| model: the NAND trip's margin under that bounce, in sigma of the trip (Gaussian mismatch assumed) | 25.7 (sf_hot) to 38.9 (ff_hot) | |
+| false reads | 0 in 50 samples | 0 |
+| rail bounce, weaker rail | 198 to 215 mV | >= 150 |
+| rail bounce, stronger rail | 215 to 255 mV | (budget 150 to 200: budget_bounce_window) |
+| slower 10-90 % edge | 30 to 53 ps | <= 100 |
+| NAND noise margin (lowest one-read LBL above the local VSS, less the NAND trip) | 412 (sf_hot) to 585 (ff_hot) mV | >= 200 |
+| model: the NAND trip's margin under that bounce, in sigma of the trip (Gaussian mismatch assumed) | 25.7 (sf_hot) to 38.9 (ff_hot) (model bench, CI) | |
 | model: long Monte Carlo, 10^8 samples a corner | no false read: below 3.0e-8 at 95 % confidence (one-sided) | <= 1e-6 (AROW read-path model, Long Monte Carlo: make model-mc on commit 09400de) |
-| model: long Monte Carlo, 1e8 samples a corner | no false read; lowest margin 307 mV (sf_hot) | AROW read-path model, Long Monte Carlo (`make model-mc`; not re-run here) |
 
-The histogram of the NAND margin over the 25 samples is under Curves.
+The histogram of the NAND margin under Curves is of the 25 samples (5 a corner) of commit a2106ea's
+design, with the first word-line driver.
 
 ## Area
 
@@ -255,26 +242,32 @@ with density fill). `make cosim` ran the engine against the transistor macro at 
 
 ## Stability
 
-AROW holds no feedback amplifier and no self-biased block, so no stability or start-up figure
-applies. Its only loops are the positive-feedback storage of the bit cells and latches and
-the word-line driver's clamp, a one-shot that stops the injection through a latch once a
-cycle (judged by boost_peak and clamp_limited); the clamp's reference is a diode on a static
-sink, with one operating point.
+AROW holds no feedback amplifier, so no stability figure applies. Its only loops are the
+positive-feedback storage of the bit cells and latches and the word-line driver's clamp, a
+one-shot that stops the injection through a latch once a cycle (judged by boost_peak and
+clamp_limited). The clamp references (rf_wlref) are a diode on a sink with one operating point,
+on only while their port reads; they hold GC on about 1 pF between reads. From power-up (GC at
+0 V) a reference enabled in every cycle comes within 10 mV of its level in about 0.37 us at
+ss_cold (a plain ngspice deck of rf_wlref with a port's 16 clamp gates, 4 ns enabled in every
+6.5 ns; not a project bench): until then its port's boost is lower and its reads slower, as
+is the replica's, whose own reference settles alike. A user gives each port that many read
+cycles after power-up before relying on the read access above.
 
 ## Unmet
 
 | item | figure | pending key |
 |---|---|---|
-| read energy | 5.22 pJ at tt against 4.0 | arow:spec:read_energy |
-| idle current | 72 uA at tt against 2 | arow:spec:idle_current |
-| replica margin, late limit | DONE follows GBL by up to 0.47 ns: 10 of 10 samples over 0.3 at ss_cold, 2 of 10 at sf_hot (CI) | arow:spec:replica_margin_max |
-| drawn segment area | 1716.1 um2 against the 600 planned | rf_core:goals:rf_core.area_um2 |
-| twin delay ratio (stretch) | 2.39 to 2.55 against 1.15 | stretch_twin_delay_ratio |
-| budgets | static reference current, boost energy, control energy, clamp level, unclamped margin, X restore, stage times, CI minutes | budget_* |
+| replica margin, late limit | DONE follows GBL by up to 0.62 ns: every sample over 0.3 at sf_hot and ff_hot, 1 of 10 at ss_hot (CI) | arow:spec:replica_margin_max |
+| drawn segment area | 2283.8 um2 against the 600 planned | rf_core:goals:rf_core.area_um2 |
+| word-line driver tile | 392.3 um2 against 300 (8.00 um tall, met) | budget_driver_tile |
+| macro area, estimated | about 32,600 um2 against 30,000 | budget_macro_area |
+| twin delay ratio (stretch) | 2.35 to 2.54 against 1.15 (CI) | stretch_twin_delay_ratio |
+| budgets | boost energy (0.46 pJ against 0.45, its logic 0.18 against 0.1), control energy, clamp level, X restore, stage times, CI minutes | budget_* |
 
 ## Curves
 
-Made by `make datasheet-plots` on commit 8fbf865 (doc/plot_datasheet.py, doc/plot_read.py, doc/plot_wave.py,
+Made by `make datasheet-plots` on commit 8fbf865, the design with the first word-line driver (the
+layout plot on commit 2ddcae0) (doc/plot_datasheet.py, doc/plot_read.py, doc/plot_wave.py,
 layout/plot_layout.py) from the runs named above; the boost and droop waveforms come from a
 second run of the deck that `signoff sim` ran, with a wrdata line added (doc/plot_wave.py).
 
@@ -306,5 +299,6 @@ rf_core extracted, against the 200 mV of the project's row nand_margin.*
 
 ![rf_core as drawn](plots/rf_core_layout.png)
 
-*rf_core as drawn by layout/rf_core.py, 23.10 x 74.29 um: the eight-cell column along the
-left edge, row 0's word-line driver to its right, CB the large square at the lower right.*
+*rf_core as drawn by layout/rf_core.py, 58.0 x 39.4 um: the eight-cell column along the left
+edge, row 0's word-line driver tile (49.04 x 8.00 um) beside rows 0 and 1, CB's ten fingers at
+its right end (layout/plot_layout.py on commit 2ddcae0).*

@@ -409,3 +409,20 @@ of the boost bench, named as such.
     0.51 um from an active's top to the next gate row, and VDD, VSS and GC wired by hand on
     Metal4 straps, Metal5 links and via stacks; the tile routes in 10 passes, DRC clean alone
     and three high.
+
+## Rebuilt driver in the macro benches
+
+74. **The clamp references started far from their level in the macro decks.** The macro
+    benches start with uic from the cells' .ic states; GC took whatever the first step gave
+    it (0.72 V at ss_cold against about 0.38 V settled), and a reference that moves its 1 pF by
+    1 to 2 uA only while its port reads would take tens of cycles to settle (readpath on a
+    scratch copy of the schematic macro, ss_cold). Fix: a bench fixture, benches/wlref_init.sp
+    (written by benches/gen_benches.py from rf_wlref's bias path at 50 times its fingers, the
+    same GC within 0.1 mV at ss_cold and tt), holds each GC through an ideal switch until 1 ns,
+    inside the first low phase; the bounce deck includes it too.
+75. **The replica's margin fell under 0.1 ns with the rebuilt driver on the drawn segment.**
+    With 8 fF on the replica's LBL, DONE followed the column's GBL by 0.088 ns at ss_cold
+    (bounce bench, nominal, sim): the half-scale replica driver now boosts later against its
+    row than the drawn rf_core's driver does against its own. 12 and 14 fF gave 0.104 ns in a
+    sample at ss_cold; 18 fF gives 0.126 ns there (CI on commit 2ddcae0), and pushes sf_hot and
+    ff_hot past the 0.3 ns upper limit, which was open already (pending, replica_margin_max).
