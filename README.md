@@ -70,7 +70,7 @@ it; "schematic" the hand-written netlists alone; "model" the Python read-path mo
 | bounce_edge | <= 100 ps | 30 to 53 | extracted | met |
 | read_energy | <= 4.0 pJ | 3.69 at tt (control 0.86, decoders 0.24, word-line drivers 0.53, replica 0.39, columns 1.68 with rf_core's driver) | extracted | met |
 | model_delay | <= 15 % | 0.40 (ff_hot) to 1.91 (sf_hot) | model against extracted | met |
-| checkerboard | <= 0 | CHECKER | extracted | CHECKERSTATUS |
+| checkerboard | <= 0 | 0 errors of 1072 port-bit reads at every corner | extracted | met |
 | hv_on_boost | <= 0 | 0 (the schematic netlists, the replica's driver included) | schematic | met |
 | selftest_bench, selftest_reset | <= 0 | 0 of 23 cases missed, 0 output bits unknown | logic (Icarus) | met |
 | selftest_routed | <= 0 | 0 violations (routing, antennas, KLayout DRC with density fill) | routed engine | met |
@@ -86,11 +86,11 @@ Rows of the project (signoff/arow.toml), from the architecture's budgets:
 | pchlb_lead | >= 0.31 ns, ss corners | 0.50 (ss_hot), 0.57 (ss_cold) | met |
 | nand_margin | >= 200 mV | 412 to 585 in 50 samples | met |
 | replica_margin | >= 0.1 ns | 0.126 (ss_cold) to 0.61 in 50 samples | met |
-| replica_margin_max | <= 0.3 ns | up to 0.62: every sample at sf_hot and ff_hot over, 1 of 10 at ss_hot | **not met** (pending, three attempts) |
+| replica_margin_max | <= 0.3 ns | up to 0.62: 22 of 50 samples over (every one at sf_hot and ff_hot, 2 of 10 at ss_hot) | **not met** (pending, three attempts) |
 | write_flip_mc, write_holds_mc | <= 1.0 ns, 0 errors | 0.109 to 0.116 ns, 0 (sf_hot, 10 samples) | met |
 | boost_peak_mc, clamp_limited_mc | as the specification's | 0.40 to 0.48 V, 38 to 78 mV (ss_cold, ff_hot, 5 samples each) | met |
 | model_nand_stage | <= 0.35 ns | 0.11 (ff_hot) to 0.31 (ss_hot) | met |
-| idle_current | <= 2 uA, tt | 0.23 uA (leakage; 9.8 at ff_hot, idle_current_ff_hot, printed only) | met |
+| idle_current | <= 2 uA, tt | 0.23 uA (leakage; 9.87 at ff_hot, idle_current_ff_hot, printed only) | met |
 
 The word-line driver (cells/rf_wldrv.sp) is rebuilt from a charge budget (AROW design review
 table, the word-line driver at its load): one boost costs 0.46 pJ at tt against 0.78 before

@@ -55,29 +55,23 @@ sides in the run below).
 
 ## Figures
 
-`make bounce-twin` on commit 3fc542e (6 min 40 s of wall time on 2 cores, 10 core-minutes),
-with the word-line driver rf_wldrv of that commit; AROW's rows are to be run again with each
-new driver:
+`make bounce-twin` on commit 6f3afe7 (the rebuilt word-line driver and its drawn tile; circuits
+as at commit 2ddcae0), the nominal run and samples 1 and 2 at each corner:
 
 | column | corner | runs | false reads | lost zeros | aggressor cells | bounce, weaker / stronger rail (mV) | NAND margin, nominal (mV) | NAND margin, lowest (mV) | replica margin (ns) |
 |---|---|---|---|---|---|---|---|---|---|
-| AROW (rf_core extracted) | sf_hot | 3 | 0 | 0 | 81 to 82 | 192 to 196 / 210 to 213 | 456 | 456 | 0.171 to 0.287 |
-| AROW (rf_core extracted) | ff_hot | 3 | 0 | 0 | 67 | 188 to 189 / 240 to 241 | 588 | 588 | 0.124 to 0.156 |
-| twin (all sg13_lv, unboosted) | sf_hot | 3 | 0 | 0 | 72 to 73 | 211 to 214 / 226 to 232 | 467 | 439 | 0.092 to 0.103 |
-| twin (all sg13_lv, unboosted) | ff_hot | 3 | 0 | 0 | 63 | 240 to 242 / 286 to 287 | 571 | 540 | 0.132 to 0.145 |
+| AROW (rf_core extracted) | sf_hot | 3 | 0 | 0 | 76 to 77 | 201 to 203 / 217 to 219 | 440 | 425 | 0.564 to 0.600 |
+| AROW (rf_core extracted) | ff_hot | 3 | 0 | 0 | 63 to 64 | 198 to 200 / 251 to 255 | 571 | 555 | 0.343 to 0.372 |
+| twin (all sg13_lv, unboosted) | sf_hot | 3 | 0 | 0 | 73 | 214 / 230 to 232 | 473 | 465 | 0.168 to 0.181 |
+| twin (all sg13_lv, unboosted) | ff_hot | 3 | 0 | 0 | 63 | 240 to 241 / 286 to 288 | 581 | 573 | 0.221 to 0.225 |
 
-*Runs: the nominal one and samples 1 and 2 at each corner. The twin's side alone (`make
-bounce-twin BT_SIDES=bounce_twin` on commit e156043) gave the same twin rows.*
+Neither column reads a one falsely or loses a zero under this bounce. With the rebuilt driver
+the twin's NAND margin is above AROW's: its lowest 465 mV at sf_hot and 573 mV at ff_hot against
+AROW's 425 and 555 mV, under a weaker-rail bounce 10 to 40 mV larger. The thick-oxide select's
+gain here is the leakage (row leakage_ratio: the twin's segment leaks 39.6 times as much at
+ff_hot), not the NAND margin under this bounce. The twin's replica follows its read by 0.168 ns
+at the least.
 
-Neither column reads a one falsely or loses a zero under this bounce. The twin keeps 439 mV of
-NAND margin or more at sf_hot and 540 mV at ff_hot, against AROW's 456 and 588 mV: within a read
-cycle the keeper holds the twin's LBL against its LV selects' leakage, and the margin is the
-LBL's level under the bounce less the trip of the merge NAND, which the two columns share. The
-calibration gives the twin a smaller aggressor for the same 160 mV (72 to 73 cells against 81
-to 82 at sf_hot, 63 against 67 at ff_hot), so its idle column decouples the rails less, and in
-the read cycles its weaker rail bounces 15 to 20 mV more at sf_hot and about 50 mV more at
-ff_hot. Over the three runs of a corner the thick-oxide select buys 17 mV of the lowest NAND
-margin at sf_hot and 48 mV at ff_hot, the twin's samples spreading more (at sf_hot's nominal run
-the twin is 11 mV ahead); what it buys above all is the leakage (row leakage_ratio: the twin's
-segment leaks 39.6 times as much at ff_hot). The twin's own replica follows its read by
-0.092 ns at the least, short of the 0.1 ns that AROW's row replica_margin asks of AROW.
+The run before the rebuild (`make bounce-twin` on commit 3fc542e, the first word-line driver)
+gave AROW 456 mV at sf_hot and 588 mV at ff_hot against the twin's 439 and 540 mV, the twin's
+rows as above but for its replica (0.092 ns at the least then).

@@ -8,7 +8,7 @@ capacitors opposite the transistors. A blank cell is a figure the bench did not 
 at that corner (a failed measure or a run that did not finish); "no row" a corner
 at which no row of the bench is judged, so it does not run there.
 
-Runs on commit f370090.
+Runs on commit 2ddcae0.
 
 ## write
 
@@ -62,46 +62,46 @@ Runs on commit f370090.
 | sf_cold_1v32 | no row | no row | no row |
 | fs_hot_1v08 | 42.991 | 89.745 | 3858.2 |
 | fs_cold_1v08 | no row | no row | no row |
-| fs_hot_1v32 | 39.761 | 109.63 | 4359.1 |
+| fs_hot_1v32 | 39.76 | 109.63 | 4359.1 |
 | fs_cold_1v32 | no row | no row | no row |
 
-- row leakage_ratio, met on the schematic: 20.33899 (at least 20) at ss_hot_bcs; 6 values from 20.339 to 42.991
+- row leakage_ratio, met on the schematic: 20.339 (at least 20) at ss_hot_bcs; 6 values from 20.339 to 42.991
 
 ## boost
 
 | corner | dv_v | spread_mv | unclamped_margin_v | e_1x_pj | x_deficit_mv | lead2_ns |
 |---|---|---|---|---|---|---|
-| ss_cold_bcs | 0.44865 | 69.427 | 0.094285 | 0.56713 | 36.96 | 0.16547 |
-| ss_hot_bcs | 0.41717 | 58.338 | 0.15567 | 0.5641 | 37.89 | 0.23903 |
-| ff_hot_1v08 | 0.39857 | 52.074 | 0.15612 | 0.64935 | 13.469 | 0.10879 |
-| ff_cold_1v32 | 0.46806 | 47.263 | 0.27324 | 1.0007 | 3.985 | 0.025358 |
-| ff_hot_wcs | 0.44399 | 49.995 | 0.26255 | 1.0288 | 7.572 | 0.089667 |
-| sf_cold_1v08 | 0.44371 | 72.822 | 0.091137 | 0.61822 | 15.188 | 0.14807 |
-| sf_hot_1v32 | 0.4753 | 53.016 | 0.25855 | 0.97576 | 9.513 | 0.11717 |
-| sf_cold_1v32 | 0.4978 | 60.88 | 0.23274 | 0.97408 | 5.373 | 0.072752 |
-| fs_hot_1v08 | 0.38271 | 57.287 | 0.15887 | 0.60303 | 25.637 | 0.15608 |
-| fs_cold_1v08 | 0.41107 | 69.159 | 0.099488 | 0.60294 | 22.392 | 0.080765 |
-| fs_hot_1v32 | 0.42752 | 44.538 | 0.2959 | 0.94543 | 11.89 | 0.090221 |
-| fs_cold_1v32 | 0.46026 | 57.178 | 0.24855 | 0.94814 | 7.146 | 0.034663 |
+| ss_cold_bcs | 0.42004 | 50.293 | 0.1766 | 0.34576 | 25.787 | 0.165 |
+| ss_hot_bcs | 0.40301 | 59.19 | 0.21855 | 0.34451 | 24.491 | 0.25 |
+| ff_hot_1v08 | 0.40691 | 58.623 | 0.20636 | 0.38006 | 12.048 | 0.125 |
+| ff_cold_1v32 | 0.46219 | 62.845 | 0.2904 | 0.58373 | 2.749 | 0.039 |
+| ff_hot_wcs | 0.45559 | 78.624 | 0.23946 | 0.60507 | 6.455 | 0.1 |
+| sf_cold_1v08 | 0.43034 | 60.996 | 0.19739 | 0.3801 | 13.576 | 0.152 |
+| sf_hot_1v32 | 0.47575 | 76.87 | 0.24584 | 0.57734 | 7.738 | 0.134 |
+| sf_cold_1v32 | 0.48143 | 67.262 | 0.27556 | 0.58357 | 3.898 | 0.084 |
+| fs_hot_1v08 | 0.37623 | 59.007 | 0.2147 | 0.36087 | 20.054 | 0.153 |
+| fs_cold_1v08 | 0.39066 | 51.714 | 0.16842 | 0.36264 | 19.639 | 0.064 |
+| fs_hot_1v32 | 0.43092 | 71.005 | 0.27267 | 0.5604 | 9.734 | 0.093 |
+| fs_cold_1v32 | 0.44461 | 62.834 | 0.27974 | 0.56618 | 5.957 | 0.032 |
 
-- row boost_peak, met on the schematic: 0.382714 V (at least 0.25, at most 1) at fs_hot_1v08; 12 values from 0.38271 to 0.4978
-- row clamp_limited, met on the schematic: 72.822 mV (at most 100) at sf_cold_1v08; 12 values from 44.538 to 72.822
+- row boost_peak, met on the schematic: 0.376233 V (at least 0.25, at most 1) at fs_hot_1v08; 12 values from 0.37623 to 0.48143
+- row clamp_limited, met on the schematic: 78.624 mV (at most 100) at ff_hot_wcs; 12 values from 50.293 to 78.624
 
 ## readpath
 
 | corner | t_access_ns | boost_lead_ns | pchlb_lead_ns |
 |---|---|---|---|
-| ss_cold_bcs | 2.6477 | 0.16435 | 0.79634 |
-| ss_hot_bcs | 2.7602 | 0.27308 | 0.74397 |
-| ff_hot_1v08 | 1.7418 | 0.13587 | 1.4257 |
-| ff_cold_1v32 | 1.0903 | 0.03457 | 1.8513 |
-| ff_hot_wcs | 1.3369 | 0.083781 | 1.7441 |
-| sf_cold_1v08 | 2.0813 | 0.13207 | 1.169 |
-| sf_hot_1v32 | 1.531 | 0.12312 | 1.5741 |
-| sf_cold_1v32 | 1.349 | 0.067005 | 1.6894 |
-| fs_hot_1v08 | 2.2838 | 0.17694 | 1.1651 |
-| fs_cold_1v08 | 2.1444 | 0.083284 | 1.2196 |
-| fs_hot_1v32 | 1.5659 | 0.09973 | 1.6028 |
-| fs_cold_1v32 | 1.3642 | 0.040477 | 1.7126 |
+| ss_cold_bcs | 2.9792 | 0.041231 | 0.59728 |
+| ss_hot_bcs | 3.1002 | 0.13665 | 0.54602 |
+| ff_hot_1v08 | 1.9802 | 0.075956 | 1.3388 |
+| ff_cold_1v32 | 1.2637 | 0.012537 | 1.7973 |
+| ff_hot_wcs | 1.5572 | 0.042755 | 1.6874 |
+| sf_cold_1v08 | 2.4146 | 0.071399 | 1.0305 |
+| sf_hot_1v32 | 1.7915 | 0.078125 | 1.5106 |
+| sf_cold_1v32 | 1.5756 | 0.038299 | 1.626 |
+| fs_hot_1v08 | 2.6088 | 0.03096 | 0.9997 |
+| fs_cold_1v08 | 2.4485 | -0.035184 | 1.0754 |
+| fs_hot_1v32 | 1.814 | 0.024459 | 1.5214 |
+| fs_cold_1v32 | 1.59 | -0.022056 | 1.6346 |
 
-- row read_access, met on the schematic: 2.76023 ns (at most 4) at ss_hot_bcs; 12 values from 1.0903 to 2.7602
+- row read_access, met on the schematic: 3.10022 ns (at most 4) at ss_hot_bcs; 12 values from 1.2637 to 3.1002

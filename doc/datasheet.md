@@ -110,7 +110,7 @@ rebuilt driver, adds about 0.3 ns against the 8 fF before.
 | read_energy (pJ) | <= 4.0 | 3.69 |  |  |  |  | extracted | CI | met |
 | idle_current (uA, a project row) | <= 2, tt | 0.23 |  |  |  |  | extracted | CI | met (ff_hot printed only) |
 | model_delay (%) | <= 15 | 0.80 | 0.56 | 1.03 | 1.91 | 0.40 | model | CI | met |
-| checkerboard (errors) | <= 0 |  |  |  |  |  | extracted | CI | met |
+| checkerboard (errors) | <= 0 | 0 | 0 | 0 | 0 | 0 | extracted | CI | met |
 | hv_on_boost (devices) | <= 0 | 0 |  |  |  |  | schematic | CI | met |
 | twin_delay_ratio (stretch) | <= 1.15 | 2.46 | 2.46 | 2.35 | 2.40 | 2.53 | extracted (the twin: schematic) | CI | not met, gates nothing |
 | false_read_rate (stretch): trip's margin in sigma, Gaussian mismatch assumed; count bound at 95 % | <= 1e-6 | 32.3; < 3.0e-8 | 27.5; < 3.0e-8 | 27.4; < 3.0e-8 | 25.7; < 3.0e-8 | 38.9; < 3.0e-8 | model | make model-mc on commit 09400de (10^8 samples a corner, none false) | met |
@@ -145,7 +145,7 @@ rebuilt driver, adds about 0.3 ns against the 8 fF before.
 |---|---|---|---|
 | read energy, one cycle, both ports reading all-zero words, write idle, tt | 3.69 pJ (limit 4.0) | extracted | CI |
 | its shares: control, decoders, word-line drivers, replica, columns | 0.86, 0.24, 0.53, 0.39, 1.68 pJ (the columns' share holds rf_core's RWLA0 driver, one boost) | extracted | CI |
-| idle current, whole macro, REA = REB = WE = 0, CLK high 20 ns after four read cycles, averaged over its last 10 ns | 0.23 uA at tt (limit 2 uA); 9.8 uA at ff_hot | extracted | CI (tt); sim energy ff_hot on commit 2ddcae0's design |
+| idle current, whole macro, REA = REB = WE = 0, CLK high 20 ns after four read cycles, averaged over its last 10 ns | 0.23 uA at tt (limit 2 uA); 9.87 uA at ff_hot | extracted | CI |
 | its shares at tt: control, decoders, word-line drivers, replica, columns | 0.005, 0.114, 0.057, 0.007, 0.046 uA: leakage alone | extracted | CI |
 | one boost (1x load, one cycle, with its clamp reference's share) | 0.36 (ss_cold, ss_hot) to 0.58 (ff_hot) pJ; 0.46 at tt | schematic | CI (boost e_1x_pj) |
 | the clamp reference's share of it | 0.011 (ss_hot) to 0.026 (ff_hot) pJ; 0.020 at tt | schematic | CI (boost e_ref_pj) |
@@ -172,6 +172,24 @@ mismatch in every device (fixed seeds). CI: 10 samples a corner (50 in all).
 | NAND noise margin (lowest one-read LBL above the local VSS, less the NAND trip) | 412 (sf_hot) to 585 (ff_hot) mV | >= 200 |
 | model: the NAND trip's margin under that bounce, in sigma of the trip (Gaussian mismatch assumed) | 25.7 (sf_hot) to 38.9 (ff_hot) (model bench, CI) | |
 | model: long Monte Carlo, 10^8 samples a corner | no false read: below 3.0e-8 at 95 % confidence (one-sided) | <= 1e-6 (AROW read-path model, Long Monte Carlo: make model-mc on commit 09400de) |
+
+AROW against its all-sg13_lv, unboosted twin under the same bounce (`make bounce-twin` on commit
+6f3afe7, whose circuits are those of commit 2ddcae0; the nominal run and 2 mismatch samples a
+corner; the twin's column, drivers and replica all sg13_lv, its rows with the twin's select
+gates; the method in the document AROW and its twin under the same bounce):
+
+| column | corner | runs | false reads | lost zeros | aggressor cells | bounce, weaker / stronger rail (mV) | NAND margin, nominal (mV) | NAND margin, lowest (mV) | replica margin (ns) |
+|---|---|---|---|---|---|---|---|---|---|
+| AROW (rf_core extracted) | sf_hot | 3 | 0 | 0 | 76 to 77 | 201 to 203 / 217 to 219 | 440 | 425 | 0.564 to 0.600 |
+| AROW (rf_core extracted) | ff_hot | 3 | 0 | 0 | 63 to 64 | 198 to 200 / 251 to 255 | 571 | 555 | 0.343 to 0.372 |
+| twin (all sg13_lv, unboosted) | sf_hot | 3 | 0 | 0 | 73 | 214 / 230 to 232 | 473 | 465 | 0.168 to 0.181 |
+| twin (all sg13_lv, unboosted) | ff_hot | 3 | 0 | 0 | 63 | 240 to 241 / 286 to 288 | 581 | 573 | 0.221 to 0.225 |
+
+The twin passes the same bounce as well: no false read, and its NAND margin is 30 mV above
+AROW's at sf_hot and 10 mV above at ff_hot in this run, under a weaker-rail bounce 10 to 40 mV
+larger. What the sg13_hv select buys here is the bit-line leakage (39.6 times less than the
+twin's at ff_hot, row leakage_ratio) and with it the droop over a long evaluate window, not the
+NAND margin under this bounce; the twin reads 2.35 to 2.54 times faster (twin_delay_ratio).
 
 The histogram of the NAND margin under Curves is of the 25 samples (5 a corner) of commit a2106ea's
 design, with the first word-line driver.
@@ -257,7 +275,7 @@ cycles after power-up before relying on the read access above.
 
 | item | figure | pending key |
 |---|---|---|
-| replica margin, late limit | DONE follows GBL by up to 0.62 ns: every sample over 0.3 at sf_hot and ff_hot, 1 of 10 at ss_hot (CI) | arow:spec:replica_margin_max |
+| replica margin, late limit | DONE follows GBL by up to 0.62 ns: 22 of 50 samples over 0.3 (every one at sf_hot and ff_hot, 2 of 10 at ss_hot; CI) | arow:spec:replica_margin_max |
 | drawn segment area | 2283.8 um2 against the 600 planned | rf_core:goals:rf_core.area_um2 |
 | word-line driver tile | 392.3 um2 against 300 (8.00 um tall, met) | budget_driver_tile |
 | macro area, estimated | about 32,600 um2 against 30,000 | budget_macro_area |
