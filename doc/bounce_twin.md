@@ -73,5 +73,5 @@ ff_hot), not the NAND margin under this bounce. The twin's replica follows its r
 at the least.
 
 The run before the rebuild (`make bounce-twin` on commit 3fc542e, the first word-line driver)
-gave AROW 456 mV at sf_hot and 588 mV at ff_hot against the twin's 439 and 540 mV, the twin's
-rows as above but for its replica (0.092 ns at the least then).
+gave AROW 456 mV at sf_hot and 588 mV at ff_hot against the twin's 439 and 540 mV (lowest), the twin's
+replica then 0.092 ns at the least.
