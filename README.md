@@ -116,12 +116,13 @@ the wrong way: selftest_bench), and in signoff/rf_core.toml merge_gate_contact_m
 ![one read at tt](doc/plots/read.png)
 
 *One read of word 0 on port A at tt, rf_core extracted (readpath bench, make plots on commit
-2a4cc9b; drawn by doc/plot_read.py): the boosted word line reaches its clamp level as the
+2a4cc9b, the first word-line driver; drawn by doc/plot_read.py): the boosted word line reaches its clamp level as the
 local bit-line falls through the NAND's trip.*
 
 ![rf_core as drawn](doc/plots/rf_core_layout.png)
 
-*rf_core as drawn by layout/rf_core.py (plot by layout/plot_layout.py).*
+*rf_core as drawn by layout/rf_core.py: the column and the driver tile beside rows 0 and 1 (plot by
+layout/plot_layout.py on commit 2ddcae0).*
 
 ## Use
 
@@ -190,7 +191,7 @@ test`, prints `signoff/pending` and its own wall time.
 | readpath | benches/readpath.sp (generated) | the macro with equivalent columns; word 0 on port A through rf_core; 0 after 1, back-to-back, 1 after 0 | t_access_ns, stage times, boost_lead_ns |
 | checker | benches/checker.sp (generated) | the macro with equivalent columns; checkerboard and inverse on both ports, disabled-port cycles, inputs disturbed at the hold and changed 100 ps after CLK falls | errors |
 | energy | benches/energy.sp (generated) | the whole macro, five supply groups: four read cycles, the third measured, then an idle cycle with CLK high for 20 ns; tt, and ff_hot for the idle current | energy_pj and shares, idle_ua and shares |
-| boost | benches/boost.sp | three rf_wldrv at 0.5x, 1x, 2x load | dv_v, spread_mv, unclamped margin, lead |
+| boost | benches/boost.sp | three rf_wldrv at 0.5x, 1x, 2x load, each with its clamp reference; the first read after 1 us of idle, then one back to back | dv_v, spread_mv, unclamped margin, lead, e_1x_pj, gc_idle_mv, gc_b2b_mv, idle currents |
 | leak | benches/leak.sp | rf_core and rf_core_lv, LBL held at VDD | ratio |
 | droop | benches/droop.sp | rf_core, 20 ns evaluate window | droop_mv |
 | bounce | benches/bounce.sp | one column with control, decoder, drivers and the replica, an sg13g2 aggressor calibrated in the run on shared rails (one inv_8 a bank with the bank's rail currents), 10 mismatch samples | false_reads, bounce_mv, edge_ps, nand and replica margins |
@@ -202,14 +203,15 @@ test`, prints `signoff/pending` and its own wall time.
 | flow | flow/run_flow.sh | the kit's stock OpenROAD flow on the engine, density fill, KLayout DRC, OpenSTA at slow and fast | violations, slack_slow_ns, slack_fast_ns |
 
 The generated decks come from `benches/gen_benches.py` and the schedules in
-`benches/arowbench.py`; the post scripts `benches/post_*.py` judge their waveforms.
+`benches/arowbench.py`, with the bench fixture benches/wlref_init.sp (the clamp references start
+settled); the post scripts `benches/post_*.py` judge their waveforms.
 
-Minutes on one core in the CI run of commit b96ed7f (from its run folders): bounce 58.8 for 50
-samples (1.2 a sample), checker 56.3 for five corners, readpath 9.8, boost 9.2 (15 runs), model
-2.8, twin 2.2, energy 1.9 (2.6 a corner since its idle cycle, at tt and ff_hot), flow 1.9 of wall time on 2 cores, write 0.9, the rest under 0.2:
-about 144 core-minutes of simulation; the whole of CI took 149 minutes of user CPU time and 23
-minutes of wall time on 8 cores, at review R10's budget of 150 with no margin (signoff/pending,
-budget_ci_minutes). An earlier run on a machine loaded by other work took about 160.
+Minutes of simulation in the CI run of commit 2ddcae0, from its run folders, in wall time on a
+machine that also ran the crossings (load 12 to 16 on 8 cores): bounce 83 for 50 samples, checker
+65 for five corners, readpath 12, boost 11 (15 runs), energy 6 (two corners), twin 4, flow 2.5,
+write 2, the rest under 1; 1852 s of wall time for the whole of CI. On an unloaded machine the
+single runs (a bounce sample 1.15 minutes, a checker corner about 10.5) put the whole at about
+150 core-minutes, review R10's budget, with no margin (signoff/pending, budget_ci_minutes).
 
 ## Files
 
@@ -217,11 +219,13 @@ budget_ci_minutes). An earlier run on a machine loaded by other work took about 
   and scripts; `signoff/arow.toml` the sign-off configuration, `signoff/arow.limits.toml` the
   equal copy of the locked limits, `signoff/pending` the open items; `tests/faults/` the planted
   faults (patches); `tests/unit/` the unit tests of the benches' scripts and the model (`make
-  unit`); `layout/` the drawing of rf_core and its plot; `signoff/rf_core.toml` the drawn
+  unit`); `layout/` the drawing of rf_core (its driver tile routed by layout/route.py) and its
+  plot; `signoff/rf_core.toml` the drawn
   segment's sign-off; `model/` the read-path model; `rtl/` the self-test engine, its bench and
   co-simulation; `flow/` its OpenROAD flow; `crossings/` the crossings of the specification's
-  ranges.
+  ranges; `bounce_twin/` the twin's bounce deck generator and configuration (make bounce-twin).
 - Documents in doc/: the [AROW datasheet](doc/datasheet.md), [Design failures](doc/failures.md),
   the [AROW design review table](doc/design_review.rst), [Crossings of the specification's
   ranges](doc/crossings.md), the [AROW read-path model](doc/model.md), the [March C- self-test
-  engine](doc/selftest.md); the plots in doc/plots/.
+  engine](doc/selftest.md), [AROW and its twin under the same bounce](doc/bounce_twin.md); the
+  plots in doc/plots/.
