@@ -197,10 +197,12 @@ design, with the first word-line driver.
 ## Area
 
 The drawn segment rf_core (layout/rf_core.py; DRC clean in KLayout, LVS matched in netgen:
-`signoff run signoff/rf_core.toml --only drc,lvs,goals` on commit a2106ea) is 23.10 x 74.29 um
-= 1716.1 um2: the column (8 cells, rf_lblpre, rf_merge) 8.0 um wide and 39.4 um tall, and
-row 0's word-line driver beside it, 15.1 um wide over the full height. Drawn leaves: rf_bitcell
-8.0 x 4.0 um (32.0 um2), rf_lblpre 28.8 um2, rf_merge 30.4 um2.
+`signoff run signoff/rf_core.toml` on commit 2ddcae0, and CI) is 58.0 x 39.4 um = 2283.8 um2:
+the column (8 cells, rf_lblpre, rf_merge) 8.0 um wide and 39.4 um tall, and row 0's word-line
+driver tile, 49.04 x 8.00 um (392.3 um2), beside rows 0 and 1; the box's space above the tile is
+where the macro stacks the other rows' tiles. The tile abuts itself by translation (rails, the
+VDD well and the VDD, VSS and GC straps run its full height). Drawn leaves: rf_bitcell 8.0 x
+4.0 um (32.0 um2), rf_lblpre 28.8 um2, rf_merge 30.4 um2.
 
 The macro's area is estimated as the sum of its blocks' footprints: drawn blocks at their drawn
 size (the word-line driver is drawn as a tile, 49.04 x 8.00 um, that stacks beside two rows:
@@ -243,9 +245,10 @@ datasheet (RM_IHPSG13_2P_64x32_c2, 52,621 um2) describes the family.
 | leakage, one instance (nW) | 163.8 | 27.4 | 77.6 |
 | minimum clock pulse width (ns) | 0.40 | 0.21 | 0.12 |
 
-Against it AROW reads in 2.98 ns at ss_hot (1.08 V, 110 C) and 1.75 ns at tt, both ports
-together for 5.22 pJ at tt against two reads' 29.0 pJ, in about 56,300 um2 against 78,768;
-its idle current (72 uA at tt, 96 at ff_hot) is far above the SRAM's leakage. The corners are not the same
+Against it AROW reads in 3.31 ns at ss_hot (1.08 V, 110 C) and 1.99 ns at tt, both ports
+together for 3.69 pJ at tt against two reads' 29.0 pJ, in about 32,600 um2 against 78,768;
+its idle current (0.23 uA at tt, 9.9 at ff_hot: 0.28 uW at tt) is of the SRAM's leakage's order
+at tt and above it hot. The corners are not the same
 (the kit's libraries are at 125 C and -55 C).
 
 ## Self-test
@@ -254,9 +257,12 @@ The March C- engine rtl/arow_bist.sv (AROW self-test engine: ports, March elemen
 flow) drives the write port and both read ports at the macro's minimum period and reports
 done, fail, the failing address and port. The self-test rows above stand at one corner: the
 bench is logic simulation, and the flow times the slow and fast Liberty in one run (`signoff
-sim signoff/arow.toml selftest` and `... flow`; the routed engine is 351 cells in 156 x 156 um
-with density fill). `make cosim` ran the engine against the transistor macro at tt over words
-0 to 3: done, no fail (AROW self-test engine, Co-simulation).
+sim signoff/arow.toml selftest` and `... flow`; the routed engine is 340 cells with density
+fill). The engine compares each read while its own word is on Q; 23 bench cases, four of them
+coupling faults that only the last March element detects, with the failing word named. `make
+cosim` ran the engine of the two-stage compare (before that fix) against the transistor macro
+of the first word-line driver at tt over words 0 to 3: done, no fail (AROW self-test engine,
+Co-simulation); it was not run again.
 
 ## Stability
 
