@@ -248,7 +248,8 @@ datasheet (RM_IHPSG13_2P_64x32_c2, 52,621 um2) describes the family.
 Against it AROW reads in 3.31 ns at ss_hot (1.08 V, 110 C) and 1.99 ns at tt, both ports
 together for 3.69 pJ at tt against two reads' 29.0 pJ, in about 32,600 um2 against 78,768;
 its idle current (0.23 uA at tt, 9.9 at ff_hot) is 0.28 uW at tt, about ten times one SRAM
-instance's 27 nW there, and about a flip-flop register file's of the kit's cells. The corners are not the same
+instance's 27 nW there, and about what the architecture states for a flip-flop register file of
+the kit's cells (0.28 uW at typical). The corners are not the same
 (the kit's libraries are at 125 C and -55 C).
 
 ## Self-test
