@@ -47,15 +47,21 @@ def rows(path, name):
 
 def boost(out, dat):
     names, col = ab.read_wrdata(dat)
-    t = [x * 1e9 for x in col[names[0]]]
+    vdd = col["v(vdd)"][0]
+    # time from the first rise of RS through VDD/2: the bench's first read follows an idle
+    rs = col["v(rs)"]
+    k = next((i for i in range(1, len(rs)) if rs[i - 1] < vdd / 2 <= rs[i]), None)
+    if k is None:
+        raise SystemExit(f"{dat}: RS never rises through VDD/2")
+    t0 = col[names[0]][k]
+    t = [(x - t0) * 1e9 for x in col[names[0]]]
     f, ax = fig()
     for node, label in (("v(rs)", "RS"), ("v(rwl05)", "RWL, 0.5x load"),
                         ("v(rwl1)", "RWL, 1x"), ("v(rwl2)", "RWL, 2x")):
         ax.plot(t, col[node], label=label, lw=1.1)
-    vdd = col["v(vdd)"][0]
     ax.axhline(vdd, color="k", lw=0.6, ls=":")
-    ax.set_xlim(0.4, 2.4)
-    ax.set_xlabel("time (ns)")
+    ax.set_xlim(-0.2, 1.8)
+    ax.set_xlabel("time after RS rises (ns), the first read after 1 us of idle")
     ax.set_ylabel("V")
     ax.set_title("Boosted word line at three loads, tt (boost bench)")
     ax.legend(fontsize=7, loc="center right")

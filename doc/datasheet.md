@@ -27,7 +27,7 @@ and the layout plot only. "sim" is `signoff sim signoff/arow.toml BENCH --corner
 design named. Figures marked with commit a2106ea or b96ed7f are of the design before the
 word-line driver was rebuilt (its first driver: a static clamp reference in every driver and a
 12 x 12 um accumulation-mode CB) and are named so where they stand: the pin timing (make
-timing, after the control's rework), the curves under Curves, and the co-simulation.
+timing, after the control's rework) and the co-simulation.
 
 ## Pins
 
@@ -191,8 +191,7 @@ larger. What the sg13_hv select buys here is the bit-line leakage (39.6 times le
 twin's at ff_hot, row leakage_ratio) and with it the droop over a long evaluate window, not the
 NAND margin under this bounce; the twin reads 2.35 to 2.54 times faster (twin_delay_ratio).
 
-The histogram of the NAND margin under Curves is of the 25 samples (5 a corner) of commit a2106ea's
-design, with the first word-line driver.
+The histogram of the NAND margin under Curves is of 3 runs a corner (make datasheet-plots).
 
 ## Area
 
@@ -291,20 +290,21 @@ cycles after power-up before relying on the read access above.
 
 ## Curves
 
-Made by `make datasheet-plots` on commit 8fbf865, the design with the first word-line driver (the
-layout plot on commit 2ddcae0) (doc/plot_datasheet.py, doc/plot_read.py, doc/plot_wave.py,
+Made by `make -j 8 datasheet-plots DS_BOUNCE_SAMPLES=2` on commit add7103, whose circuits are those
+of commit 2ddcae0 (doc/plot_datasheet.py, doc/plot_read.py, doc/plot_wave.py,
 layout/plot_layout.py) from the runs named above; the boost and droop waveforms come from a
 second run of the deck that `signoff sim` ran, with a wrdata line added (doc/plot_wave.py).
 
 ![boosted word line at three loads](plots/boost.png)
 
-*The boosted word line at 0.5x, 1x and 2x the design load, tt (boost bench, schematic): the
-clamp sets the peak, 0.40 to 0.46 V over VDD, whatever the load.*
+*The boosted word line at 0.5x, 1x and 2x the design load, tt, in the first read after 1 us of
+idle (boost bench, schematic): the clamp sets the peak, 0.39 to 0.45 V over VDD at the three
+loads.*
 
 ![one read at ss_cold](plots/read_ss_cold.png)
 
 *One read of word 0 on port A at ss_cold, rf_core extracted (readpath bench): the word line
-passes VDD + 0.9 dV 0.15 ns before the local bit-line reaches the NAND trip.*
+passes VDD + 0.9 dV 0.04 ns before the local bit-line reaches the NAND trip.*
 
 ![read access over the corners](plots/read_access.png)
 
@@ -319,8 +319,9 @@ brings it back and holds it 0.019 mV below VDD.*
 
 ![NAND margin histogram](plots/nand_margin.png)
 
-*NAND noise margin under rail bounce over the bounce bench's mismatch samples (5 a corner),
-rf_core extracted, against the 200 mV of the project's row nand_margin.*
+*NAND noise margin under rail bounce over the bounce bench's runs (the nominal one and 2
+mismatch samples a corner), rf_core extracted, against the 200 mV of the project's row
+nand_margin.*
 
 ![rf_core as drawn](plots/rf_core_layout.png)
 
