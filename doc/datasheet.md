@@ -298,7 +298,7 @@ second run of the deck that `signoff sim` ran, with a wrdata line added (doc/plo
 ![boosted word line at three loads](plots/boost.png)
 
 *The boosted word line at 0.5x, 1x and 2x the design load, tt, in the first read after 1 us of
-idle (boost bench, schematic): the clamp sets the peak, 0.39 to 0.45 V over VDD at the three
+idle (boost bench, schematic): the clamp sets the peak, 0.39 to 0.46 V over VDD at the three
 loads.*
 
 ![one read at ss_cold](plots/read_ss_cold.png)
