@@ -266,20 +266,20 @@ def energy():
     lines.append(".control")
     lines.append("run")
     lines.append("let vs = v(VDDA)[0]")
-    groups = GROUPS
-    for g, src in groups:
-        lines.append(f"meas tran q_{g} integ i({src}) from={ab.fmt(t0)} to={ab.fmt(t1)}")
-        lines.append(f"let e_{g}_pj = -q_{g} * vs * 1e12")
-        lines.append(f"print e_{g}_pj")
-    lines.append("let energy_pj = " + " + ".join(f"e_{g}_pj" for g, _ in groups))
-    lines.append("print energy_pj")
+
+    def per_group(meas, kind, fig, scale, a, b):
+        """One measure a supply group over a..b, its figure, and their sum."""
+        for g, src in GROUPS:
+            lines.append(f"meas tran {meas}_{g} {kind} i({src}) from={ab.fmt(a)} to={ab.fmt(b)}")
+            lines.append(f"let {fig(g)} = -{meas}_{g} * {scale}")
+            lines.append(f"print {fig(g)}")
+        total = fig(None)
+        lines.append(f"let {total} = " + " + ".join(fig(g) for g, _ in GROUPS))
+        lines.append(f"print {total}")
+
+    per_group("q", "integ", lambda g: f"e_{g}_pj" if g else "energy_pj", "vs * 1e12", t0, t1)
     lines.append("* idle current, each group and in all (uA drawn from the supply)")
-    for g, src in groups:
-        lines.append(f"meas tran a_{g} avg i({src}) from={ab.fmt(q0)} to={ab.fmt(q1)}")
-        lines.append(f"let idle_{g}_ua = -a_{g} * 1e6")
-        lines.append(f"print idle_{g}_ua")
-    lines.append("let idle_ua = " + " + ".join(f"idle_{g}_ua" for g, _ in groups))
-    lines.append("print idle_ua")
+    per_group("a", "avg", lambda g: f"idle_{g}_ua" if g else "idle_ua", "1e6", q0, q1)
     lines.append(".endc")
     lines.append(".end")
     return "\n".join(lines) + "\n"
