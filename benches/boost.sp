@@ -7,9 +7,11 @@
 * and 13 fF; 2x: 32 gates and 52 fF.  The segment: eight rf_bitcell storing 0 (written by WWL at
 * the start), row 0 on the driven word line, rows 1..7 unselected; rf_lblpre; 6.4 fF of LBL
 * wire; rf_merge with its other bit-line idle high, 2 fF of GBL.  RS comes from an sg13g2_buf_4
-* fed by a 100 ps pulse, as from the decoder's last gate.  Two read cycles: 4.0 ns high, 2.5 ns
-* low, 4.0 ns high (back-to-back, re-arm).  PCHLB releases the bit-lines before each RS rise
-* and precharges them again from 0.75 ns after RS falls (5.3 ns) to 6.9 ns.
+* fed by a 100 ps pulse, as from the decoder's last gate.  After 1 us of idle (T0, below), two
+* read cycles: 4.0 ns high, 2.5 ns low, 4.0 ns high (back-to-back, re-arm).  PCHLB releases the
+* bit-lines before each RS rise and precharges them again from 0.75 ns after RS falls (T0 + 5.3
+* ns) to T0 + 6.9 ns.  Each driver has its own clamp reference (rf_wlref), as a port's firing
+* driver has in the macro.
 *
 * Each driver has its own supply (VD05, VD1, VD2) so that its energy is measured alone.
 * Peaks are taken over the whole first cycle (rise, hold and fall), so a kick at RS fall counts.
@@ -138,7 +140,7 @@ XL2c RWL2 LBL VSS rsel8
 XL2d RWL2 LBL VSS rsel7
 XS2 RWL2 WWL LBL2 GBL2 PCHLB LBL VDD VSS seg8
 
-.save v(GC) i(VDR) v(xd1.d) v(xd1.p) v(xd1.gy) v(xd1.rsd) v(xd1.rsb) v(xd1.ef)
+.save v(GC) i(VDR)
 .save v(VDD) v(RS) v(RWL05) v(RWL1) v(RWL2) v(xd1.x) v(xd1.y) i(VD1)
 .save v(xs05.xm.n) v(xs1.xm.n) v(xs2.xm.n)
 * the step is allowed to grow to 1 ns through the quiet idle; the edges are refined by the
@@ -155,7 +157,6 @@ let ta = t0c + 0.5e-9
 let tb = t0c + 7.0e-9
 let tc = t0c + 11.0e-9
 let tf = t0c + 4.5e-9
-let tq = t0c + 0.3e-9
 meas tran pk05 max v(RWL05) from=$&ta to=$&tb
 meas tran pk1 max v(RWL1) from=$&ta to=$&tb
 meas tran pk2 max v(RWL2) from=$&ta to=$&tb
@@ -220,10 +221,8 @@ print dv_v spread_mv t_rs_rwl_ns t_peak_ns
 print dv05_v dv2x_v e_1x_pj rwl_lo_v y_lo_v x_deficit_mv dv2_v
 print lead05_ns lead_ns lead2_ns t_rwl_low_ns i_idle_ua i_ref_idle_ua e_ref_pj
 print gc_idle_mv gc_b2b_mv
-* second run: clamp actuator inert in all three drivers, first cycle only, no idle (T0 = 0)
-alter @n.xd05.xms.nsg13_hv_nmos[mult]=1e-6
-alter @n.xd1.xms.nsg13_hv_nmos[mult]=1e-6
-alter @n.xd2.xms.nsg13_hv_nmos[mult]=1e-6
+* second run: clamp actuator inert in all three drivers, first cycle only, no idle (T0 = 0);
+* reset rebuilds the circuit with the new T0, so the alters follow it
 alterparam t0=0
 reset
 alter @n.xd05.xms.nsg13_hv_nmos[mult]=1e-6
