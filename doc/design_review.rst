@@ -160,7 +160,7 @@ sim          ``signoff sim signoff/arow.toml BENCH --corner C`` on the design as
        reference a port (rf_wlref), off between reads; inverter-only logic, no MOS hold
        capacitors; the driver drawn as a tile beside its rows
      - read_energy and its shares; boost e_1x_pj; project row idle_current; rf_core.area_um2
-     - read_energy 3.69 pJ at tt, met; one boost 0.46 pJ (budget 0.45, its logic 0.18 against 0.1: budget_boost_energy); idle_current 0.23 uA, met; the tile 8.00 um tall, 392.3 um2 against 300 (budget_driver_tile); CI on commit 2ddcae0
+     - read_energy 3.69 pJ at tt (the same two words every cycle), met; one boost 0.46 pJ (budget 0.45, its logic 0.18 against 0.1: budget_boost_energy); idle_current 0.23 uA, met; the tile 8.00 um tall, 392.3 um2 against 300 (budget_driver_tile); CI on commit 2ddcae0
    * - W2
      - the self-test engine compares a read one period late
      - high
@@ -213,6 +213,13 @@ sim          ``signoff sim signoff/arow.toml BENCH --corner C`` on the design as
        for the replica (5 x 10 um, above the least width)
      - hv_on_boost; replica margin rows
      - met: hv_on_boost 0 (CI on commit 2ddcae0); replica margin rows: see V3
+   * - W10
+     - the documents claimed more than the benches measure: GC at power-up, clamp_limited's
+       load, read_energy's address pattern
+     - high
+     - each figure narrowed to its bench's conditions
+     - the datasheet against the decks
+     - open: clamp_after_idle, energy_address_change
 
 The word-line driver at its load: charge budget
 -----------------------------------------------
@@ -266,14 +273,15 @@ Charge budget of a read cycle
 -----------------------------
 
 Every net outside the word-line drivers that swings in the energy bench's cycle (tt, both ports
-reading all-zero words, write port idle), with its loads: the kit's Liberty input pins (typical,
-1.20 V) for the sg13g2 gates; for the hand-written devices, the charge of a full 1.2 V swing from
-single-device runs of the kit's models at tt (gate of an inverter input: LV NMOS 2.25 fF/um, LV
-PMOS 1.85; drain: LV NMOS 0.59 fF/um of width and 0.83 fF/um2 of junction, LV PMOS 0.45 and
-0.72, HV NMOS 0.38 and 0.74); the wires of macro/gen_macro.py; LBLA of the extracted rf_core (7.9
-fF of wire). E is C VDD\ :sup:`2` times the nets that swing. *Measured* is the energy drawn by
-the net's driving block in a scratch copy of the energy deck with a supply a block (tt); the
-shares of the five groups are those of ``signoff sim signoff/arow.toml energy --corner tt -j 1``.
+reading all-zero words, the same two in every cycle, write port idle), with its loads: the kit's
+Liberty input pins (typical, 1.20 V) for the sg13g2 gates; for the hand-written devices, the
+charge of a full 1.2 V swing from single-device runs of the kit's models at tt (gate of an
+inverter input: LV NMOS 2.25 fF/um, LV PMOS 1.85; drain: LV NMOS 0.59 fF/um of width and 0.83
+fF/um2 of junction, LV PMOS 0.45 and 0.72, HV NMOS 0.38 and 0.74); the wires of
+macro/gen_macro.py; LBLA of the extracted rf_core (7.9 fF of wire). E is C VDD\ :sup:`2` times
+the nets that swing. *Measured* is the energy drawn by the net's driving block in a scratch copy
+of the energy deck with a supply a block (tt); the shares of the five groups are those of
+``signoff sim signoff/arow.toml energy --corner tt -j 1``.
 
 .. list-table::
    :header-rows: 1

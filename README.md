@@ -61,14 +61,14 @@ it; "schematic" the hand-written netlists alone; "model" the Python read-path mo
 | row | limit | result (CI) | source | status |
 |---|---|---|---|---|
 | read_access | <= 4.0 ns | 1.45 (ff_hot), 1.99 (tt), 2.62 (sf_hot), 3.13 (ss_cold), 3.31 (ss_hot) | extracted | met |
-| boost_peak | 0.25 to 1.0 V | 0.40 (ss_hot) to 0.46 (ff_hot) | schematic | met |
-| clamp_limited | <= 100 mV | 60 (ss_cold) to 71 (sf_hot); 78 in a mismatch sample at ss_cold | schematic | met |
+| boost_peak | 0.25 to 1.0 V | 0.40 (ss_hot) to 0.46 (ff_hot), a port that read within the last 1 us; after 1 ms of idle the first boosts are higher, 0.51 to 0.79 (datasheet, Stability) | schematic | met |
+| clamp_limited | <= 100 mV | 60 (ss_cold) to 71 (sf_hot); 78 in a mismatch sample at ss_cold; one bit-line of the row discharging, the others held at VDD (a row reading all zeros spreads more), a port that read within the last 1 us; after 1 ms of idle 108 at sf_hot (datasheet, Stability) | schematic | met as benched; **not met** after 1 ms of idle (pending) |
 | leakage_ratio | >= 20 | 39.6 (ff_hot) | extracted | met |
 | droop | <= 100 mV | 0.019 (ff_hot) | extracted | met |
 | no_false_read | <= 0 | 0 in 50 samples (10 a corner) | extracted | met |
 | bounce_peak | >= 150 mV | 199 to 215 | extracted | met |
 | bounce_edge | <= 100 ps | 30 to 53 | extracted | met |
-| read_energy | <= 4.0 pJ | 3.69 at tt (control 0.86, decoders 0.24, word-line drivers 0.53, replica 0.39, columns 1.68 with rf_core's driver) | extracted | met |
+| read_energy | <= 4.0 pJ | 3.69 at tt (control 0.86, decoders 0.24, word-line drivers 0.53, replica 0.39, columns 1.68 with rf_core's driver), the same two all-zero words every cycle, no input change; more when the read addresses change: 4.09 with every address bit changing (datasheet, Energy) | extracted | met as benched; **not met** with every address bit changing (pending) |
 | model_delay | <= 15 % | 0.40 (ff_hot) to 1.91 (sf_hot) | model against extracted | met |
 | checkerboard | <= 0 | 0 errors of 1072 port-bit reads at every corner | extracted | met |
 | hv_on_boost | <= 0 | 0 (the schematic netlists, the replica's driver included) | schematic | met |
@@ -96,9 +96,10 @@ The word-line driver (cells/rf_wldrv.sp) is rebuilt from a charge budget (AROW d
 table, the word-line driver at its load): one boost costs 0.46 pJ at tt against 0.78 before
 (boost bench e_1x_pj, with its reference's share), the clamp reference draws current only while
 its port reads, and GC holds within 3.5 mV at ss_cold through 1 us of idle (boost bench
-gc_idle_mv; 11.8 mV at ff_hot). Read energy went from 6.08 to 3.69 pJ: the driver (boost, no
-static reference), the write port's latches clocked only for a write, lighter control, output
-latch and GBL sense (AROW design review table, Charge budget of a read cycle).
+gc_idle_mv; 11.8 mV at ff_hot). Read energy (the same two words every cycle) went from 6.08 to
+3.69 pJ: the driver (boost, no static reference), the write port's latches clocked only for a
+write, lighter control, output latch and GBL sense (AROW design review table, Charge budget of a
+read cycle).
 
 The drawn segment (signoff/rf_core.toml; `signoff run signoff/rf_core.toml` on commit 2ddcae0):
 every leaf and rf_core DRC clean in KLayout and LVS matched in netgen; the droop on its
@@ -190,8 +191,8 @@ test`, prints `signoff/pending` and its own wall time.
 |---|---|---|---|
 | readpath | benches/readpath.sp (generated) | the macro with equivalent columns; word 0 on port A through rf_core; 0 after 1, back-to-back, 1 after 0 | t_access_ns, stage times, boost_lead_ns |
 | checker | benches/checker.sp (generated) | the macro with equivalent columns; checkerboard and inverse on both ports, disabled-port cycles, inputs disturbed at the hold and changed 100 ps after CLK falls | errors |
-| energy | benches/energy.sp (generated) | the whole macro, five supply groups: four read cycles, the third measured, then an idle cycle with CLK high for 20 ns; tt, and ff_hot for the idle current | energy_pj and shares, idle_ua and shares |
-| boost | benches/boost.sp | three rf_wldrv at 0.5x, 1x, 2x load, each with its clamp reference; the first read after 1 us of idle, then one back to back | dv_v, spread_mv, unclamped margin, lead, e_1x_pj, gc_idle_mv, gc_b2b_mv, idle currents |
+| energy | benches/energy.sp (generated) | the whole macro, five supply groups: four read cycles of word 0 on A and word 1 on B (all zeros, no input change), the third measured, then an idle cycle with CLK high for 20 ns; tt, and ff_hot for the idle current | energy_pj and shares, idle_ua and shares |
+| boost | benches/boost.sp | three rf_wldrv at 0.5x, 1x, 2x load (read stacks on bit-lines held at VDD, one real segment row: one bit-line of the row discharging), each with its clamp reference; the first read after 1 us of idle, then one back to back | dv_v, spread_mv, unclamped margin, lead, e_1x_pj, gc_idle_mv, gc_b2b_mv, idle currents |
 | leak | benches/leak.sp | rf_core and rf_core_lv, LBL held at VDD | ratio |
 | droop | benches/droop.sp | rf_core, 20 ns evaluate window | droop_mv |
 | bounce | benches/bounce.sp | one column with control, decoder, drivers and the replica, an sg13g2 aggressor calibrated in the run on shared rails (one inv_8 a bank with the bank's rail currents), 10 mismatch samples | false_reads, bounce_mv, edge_ps, nand and replica margins |

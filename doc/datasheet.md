@@ -13,7 +13,7 @@ simulation in ngspice on the kit's models or from its drawing; none is measured 
 | supply, temperature | 1.08 to 1.32 V, -20 to 110 C, one supply, nothing trimmed |
 | clock | CLK high evaluates (read, write), low precharges; inputs latched at CLK rise |
 | read access, worst corner | 3.31 ns (ss_hot), limit 4.0 ns |
-| read energy, both ports, tt | 3.69 pJ a cycle, limit 4.0 pJ |
+| read energy, tt, both ports reading the same two all-zero words every cycle, no input change | 3.69 pJ a cycle, limit 4.0 pJ; more when the read addresses change: 4.09, over the limit, with every address bit changing (Energy) |
 | idle current, tt | 0.23 uA (leakage; no block draws static current), limit 2 uA (a project row) |
 | drawn segment (8 cells, one port's precharge and merge, one driver tile) | 2283.8 um2 (the driver tile 49.04 x 8.00 um) |
 | macro, estimated from the drawn tiles | about 32,600 um2 |
@@ -100,14 +100,14 @@ rebuilt driver, adds about 0.3 ns against the 8 fF before.
 | row | limit | tt | ss_hot | ss_cold | sf_hot | ff_hot | netlist | run | status |
 |---|---|---|---|---|---|---|---|---|---|
 | read_access (ns) | <= 4.0 | 1.993 | 3.310 | 3.130 | 2.619 | 1.445 | extracted | CI | met |
-| boost_peak (V over VDD) | 0.25 to 1.0 | 0.428 | 0.396 | 0.410 | 0.420 | 0.463 | schematic | CI | met |
-| clamp_limited (mV) | <= 100 | 65.1 | 66.1 | 60.4 | 71.0 | 69.3 | schematic | CI | met |
+| boost_peak (V over VDD), a port that read within the last 1 us; after 1 ms of idle the first boosts are higher (Stability) | 0.25 to 1.0 | 0.428 | 0.396 | 0.410 | 0.420 | 0.463 | schematic | CI | met |
+| clamp_limited (mV), one bit-line of the row discharging, the others held at VDD, a port that read within the last 1 us; a row reading all zeros spreads more | <= 100 | 65.1 | 66.1 | 60.4 | 71.0 | 69.3 | schematic | CI | met as benched; **not met** after 1 ms of idle: 108 at sf_hot (Stability) |
 | leakage_ratio | >= 20 |  |  |  |  | 39.6 | extracted (the twin: schematic) | CI | met |
 | droop (mV) | <= 100 |  |  |  |  | 0.019 | extracted | CI | met |
 | no_false_read | <= 0 | 0 | 0 | 0 | 0 | 0 | extracted | CI, 10 samples a corner | met |
 | bounce_peak (mV) | >= 150 | 200 to 207 | 210 to 214 | 212 to 215 | 200 to 206 | 198 to 202 | extracted | CI, 10 samples a corner | met |
 | bounce_edge (ps) | <= 100 | 38 to 41 | 41 to 43 | 43 to 53 | 34 to 49 | 30 to 36 | extracted | CI, 10 samples a corner | met |
-| read_energy (pJ) | <= 4.0 | 3.69 |  |  |  |  | extracted | CI | met |
+| read_energy (pJ), the same two all-zero words every cycle, no input change | <= 4.0 | 3.69 |  |  |  |  | extracted | CI | met as benched; **not met** with every address bit changing: 4.09 (Energy) |
 | idle_current (uA, a project row) | <= 2, tt | 0.23 |  |  |  |  | extracted | CI | met (ff_hot printed only) |
 | model_delay (%) | <= 15 | 0.80 | 0.56 | 1.03 | 1.91 | 0.40 | model | CI | met |
 | checkerboard (errors) | <= 0 | 0 | 0 | 0 | 0 | 0 | extracted | CI | met |
@@ -131,8 +131,8 @@ rebuilt driver, adds about 0.3 ns against the 8 fF before.
 | replica_margin_max (ns) | <= 0.3 | 0.173 to 0.227 | 0.175 to 0.373 | 0.129 to 0.172 | 0.566 to 0.619 | 0.346 to 0.379 | extracted | CI, 10 samples a corner | **not met** |
 | write_flip_mc (ns) | <= 1.0 |  |  |  | 0.109 to 0.116 |  | schematic | CI, 10 samples | met |
 | write_holds_mc (errors) | <= 0 |  |  |  | 0 |  | schematic | CI, 10 samples | met |
-| boost_peak_mc (V) | 0.25 to 1.0 |  |  | 0.405 to 0.417 |  | 0.452 to 0.482 | schematic | CI, 5 samples | met |
-| clamp_limited_mc (mV) | <= 100 |  |  | 38.2 to 78.3 |  | 46.9 to 79.1 | schematic | CI, 5 samples | met |
+| boost_peak_mc (V), conditions as boost_peak's | 0.25 to 1.0 |  |  | 0.405 to 0.417 |  | 0.452 to 0.482 | schematic | CI, 5 samples | met |
+| clamp_limited_mc (mV), load as clamp_limited's | <= 100 |  |  | 38.2 to 78.3 |  | 46.9 to 79.1 | schematic | CI, 5 samples | met |
 | model_nand_stage (ns) | <= 0.35 | 0.170 | 0.314 | 0.305 | 0.239 | 0.114 | model | CI | met |
 | rf_core DRC, LVS | clean, matched | every leaf and rf_core | | | | | layout | `signoff run signoff/rf_core.toml` on commit 2ddcae0, and CI | met |
 | rf_core droop (mV) | <= 100 | | | | | 0.019 | extracted | sim droop (the same bench) | met |
@@ -143,7 +143,7 @@ rebuilt driver, adds about 0.3 ns against the 8 fF before.
 
 | figure | value | netlist | run |
 |---|---|---|---|
-| read energy, one cycle, both ports reading all-zero words, write idle, tt | 3.69 pJ (limit 4.0) | extracted | CI |
+| read energy, one cycle, tt, write idle: word 0 on A and word 1 on B, both all zeros, read in every cycle, no input change | 3.69 pJ (limit 4.0) | extracted | CI |
 | its shares: control, decoders, word-line drivers, replica, columns | 0.86, 0.24, 0.53, 0.39, 1.68 pJ (the columns' share holds rf_core's RWLA0 driver, one boost) | extracted | CI |
 | idle current, whole macro, REA = REB = WE = 0, CLK high 20 ns after four read cycles, averaged over its last 10 ns | 0.23 uA at tt (limit 2 uA); 9.87 uA at ff_hot | extracted | CI |
 | its shares at tt: control, decoders, word-line drivers, replica, columns | 0.005, 0.114, 0.057, 0.007, 0.046 uA: leakage alone | extracted | CI |
@@ -151,6 +151,12 @@ rebuilt driver, adds about 0.3 ns against the 8 fF before.
 | the clamp reference's share of it | 0.011 (ss_hot) to 0.026 (ff_hot) pJ; 0.020 at tt | schematic | CI (boost e_ref_pj) |
 | idle current of one word-line driver and of its reference (RS low, the port not reading) | under 0.08 and 0.02 uA at every corner | schematic | CI (boost i_idle_ua, i_ref_idle_ua) |
 | bit-line leakage of one 8-cell segment, 8 cells storing 0, RWL low, ff_hot | 255 pA (the all-sg13_lv twin: 10.1 nA) | extracted | CI (leak) |
+
+A cycle in which the read addresses change costs more, the decoders' share most; with every
+address bit changing on both ports it exceeds the 4.0 pJ limit: 4.09 pJ at tt, decoders 0.63
+(a copy of the energy deck reading words 0, 15, 0, 15 on A and 15, 0, 15, 0 on B, `signoff sim
+signoff/arow.toml energy --corner tt` on commit 4b3eeab; signoff/pending,
+energy_address_change). The committed energy bench does not measure it.
 
 No block draws static current: the clamp references (rf_wlref) conduct only while their port
 reads (CKE and the port's latched enable), and hold GC on their capacitor in between.
@@ -245,11 +251,11 @@ datasheet (RM_IHPSG13_2P_64x32_c2, 52,621 um2) describes the family.
 | minimum clock pulse width (ns) | 0.40 | 0.21 | 0.12 |
 
 Against it AROW reads in 3.31 ns at ss_hot (1.08 V, 110 C) and 1.99 ns at tt, both ports
-together for 3.69 pJ at tt against two reads' 29.0 pJ, in about 32,600 um2 against 78,768;
-its idle current (0.23 uA at tt, 9.9 at ff_hot) is 0.28 uW at tt, about ten times one SRAM
-instance's 27 nW there, and about what the architecture states for a flip-flop register file of
-the kit's cells (0.28 uW at typical). The corners are not the same
-(the kit's libraries are at 125 C and -55 C).
+together for 3.69 pJ at tt (the same two words every cycle) against two reads' 29.0 pJ, in
+about 32,600 um2 against 78,768; its idle current (0.23 uA at tt, 9.9 at ff_hot) is 0.28 uW
+at tt, about ten times one SRAM instance's 27 nW there, and about what the architecture states
+for a flip-flop register file of the kit's cells (0.28 uW at typical). The corners are not the
+same (the kit's libraries are at 125 C and -55 C).
 
 ## Self-test
 
@@ -270,12 +276,27 @@ AROW holds no feedback amplifier, so no stability figure applies. Its only loops
 positive-feedback storage of the bit cells and latches and the word-line driver's clamp, a
 one-shot that stops the injection through a latch once a cycle (judged by boost_peak and
 clamp_limited). The clamp references (rf_wlref) are a diode on a sink with one operating point,
-on only while their port reads; they hold GC on about 1 pF between reads. From power-up (GC at
-0 V) a reference enabled in every cycle comes within 10 mV of its level in about 0.37 us at
-ss_cold (a plain ngspice deck of rf_wlref with a port's 16 clamp gates, 4 ns enabled in every
-6.5 ns; not a project bench): until then its port's boost is lower and its reads slower, as
-is the replica's, whose own reference settles alike. A user gives each port that many read
-cycles after power-up before relying on the read access above.
+on only while their port reads; they hold GC on about 1 pF between reads. That capacitor is a
+PMOS to VDD, so GC (the replica's as well) starts near VDD at power-up and drifts toward VDD
+while its port does not read. The clamp trips at GC plus a threshold: the first boosts after
+power-up or a long idle are higher, the reads faster and the read energy higher than the
+settled figures above, until the port's reads have brought GC back to its level. The project's
+benches start GC settled and read after 1 us of idle at most. After 1 ms of idle (a copy of the
+boost bench with T0 = 1 ms and a 100 ns step ceiling through the idle, `signoff sim
+signoff/arow.toml boost --corner tt,ss_hot,ss_cold,sf_hot,ff_hot --samples 0` on commit
+4b3eeab; a 10 ns ceiling gave the same figures at sf_hot):
+
+| figure, first read after 1 ms of idle | tt | ss_hot | ss_cold | sf_hot | ff_hot | settled (CI) |
+|---|---|---|---|---|---|---|
+| GC above its settled level at the injection (mV) | 249 | 152 | 129 | 529 | 489 | at most 11.8 after 1 us (ff_hot) |
+| boost, 1x load (V over VDD), limit 0.25 to 1.0 | 0.616 | 0.510 | 0.515 | 0.710 | 0.795 | 0.396 to 0.463 |
+| spread over 0.5x to 2x load (mV), limit 100 | 69.7 | 73.5 | 77.1 | **108.1** | 86.8 | 60.4 to 71.0 |
+| one 1x boost with its reference (pJ) | 0.50 | 0.38 | 0.38 | 0.43 | 0.64 | 0.46 at tt |
+| back-to-back second boost, 1x (V over VDD) | 0.602 | 0.498 | 0.504 | 0.690 | 0.760 | |
+
+The 2x load no longer reaches the raised clamp level at sf_hot and ff_hot (the unclamped 2x
+boost 0.124 and 0.079 V below the 0.5x boost), so its spread follows the load: clamp_limited is
+not met there after a long idle (signoff/pending, clamp_after_idle).
 
 ## Unmet
 
@@ -285,6 +306,8 @@ cycles after power-up before relying on the read access above.
 | drawn segment area | 2283.8 um2 against the 600 planned | rf_core:goals:rf_core.area_um2 |
 | word-line driver tile | 392.3 um2 against 300 (8.00 um tall, met) | budget_driver_tile |
 | macro area, estimated | about 32,600 um2 against 30,000 | budget_macro_area |
+| clamp_limited after 1 ms of idle | 108.1 mV at sf_hot against 100 (a copy of the boost bench; Stability) | clamp_after_idle |
+| read energy, changing addresses | 4.09 pJ at tt with every address bit changing on both ports, against 4.0 (a copy of the energy deck; Energy) | energy_address_change |
 | twin delay ratio (stretch) | 2.35 to 2.54 against 1.15 (CI) | stretch_twin_delay_ratio |
 | budgets | boost energy (0.46 pJ against 0.45, its logic 0.18 against 0.1), control energy, clamp level, X restore, stage times, CI minutes | budget_* |
 

@@ -426,3 +426,19 @@ of the boost bench, named as such.
     row than the drawn rf_core's driver does against its own. 12 and 14 fF gave 0.104 ns in a
     sample at ss_cold; 18 fF gives 0.126 ns there (CI on commit 2ddcae0), and pushes sf_hot and
     ff_hot past the 0.3 ns upper limit, which was open already (pending, replica_margin_max).
+
+## Datasheet conditions
+
+76. **Three figures were stated wider than their benches.** The Stability section took GC to
+    start at 0 V at power-up and the boost to be lower until it settled; XCG is a PMOS
+    capacitor to VDD, so GC starts near VDD and drifts toward it while its port does not read,
+    and the first boosts after power-up or a long idle are higher. clamp_limited was given
+    without its load: the boost bench's read stacks sit on bit-lines held at VDD, so one
+    bit-line of the row discharges, and a row reading all zeros spreads more. read_energy was
+    given without its pattern: the energy bench reads the same two words in every cycle, and a
+    cycle whose addresses change costs more. Fix: each figure narrowed to its bench's
+    conditions in the datasheet and README. Copies of the two benches then showed two rows
+    missed outside those conditions: after 1 ms of idle clamp_limited is 108.1 mV at sf_hot
+    (boost bench copy), and with every address bit changing read_energy is 4.09 pJ at tt
+    (energy deck copy), both on commit 4b3eeab. Not fixed: pending (clamp_after_idle,
+    energy_address_change).
