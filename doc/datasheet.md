@@ -24,7 +24,10 @@ simulation in ngspice on the kit's models or from its drawing; none is measured 
 row of the specification and of the project below is its figure, read from that run's logs
 (build/signoff/arow/spec/BENCH/CORNER). The commits after it change documents, the pending list
 and the layout plot only. "sim" is `signoff sim signoff/arow.toml BENCH --corner C -j 1` on the
-design named. Figures marked with commit a2106ea or b96ed7f are of the design before the
+design named. "A copy of the BENCH bench" is `signoff sim` on an uncommitted copy of that
+bench on the commit named, changed only as its sentence says (the 1 ms copy of the boost bench
+also writes its measure windows as numbers, since ngspice rounds a substituted time to six
+digits; its lead and stage times were void and are not quoted). Figures marked with commit a2106ea or b96ed7f are of the design before the
 word-line driver was rebuilt (its first driver: a static clamp reference in every driver and a
 12 x 12 um accumulation-mode CB) and are named so where they stand: the pin timing (make
 timing, after the control's rework) and the co-simulation.
