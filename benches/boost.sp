@@ -93,7 +93,7 @@ VD2 VD2 0 {vdd}
 * Timing: every source below is offset by T0.  The run that gives the figures has T0 = 1 us: the
 * references are enabled (CKE high) at the operating point and through the first 1 ns, then
 * the port idles for 1 us with CKE low, GC held on its capacitor, before the first read
-* (W8: the first read after a long idle); the second read follows back-to-back.  The
+* (W8; a longer idle raises GC: AROW datasheet, Stability); the second read follows back-to-back.  The
 * unclamped run (below) has T0 = 0, its reference enabled from the start.
 .param t0=1u
 .csparam t0c={t0}

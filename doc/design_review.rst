@@ -215,7 +215,7 @@ sim          ``signoff sim signoff/arow.toml BENCH --corner C`` on the design as
      - met: hv_on_boost 0 (CI on commit 2ddcae0); replica margin rows: see V3
    * - W10
      - the documents claimed more than the benches measure: GC at power-up, clamp_limited's
-       load, read_energy's address pattern
+       load and reach after an idle, read_energy's address pattern
      - high
      - each figure narrowed to its bench's conditions
      - the datasheet against the decks

@@ -61,8 +61,8 @@ it; "schematic" the hand-written netlists alone; "model" the Python read-path mo
 | row | limit | result (CI) | source | status |
 |---|---|---|---|---|
 | read_access | <= 4.0 ns | 1.45 (ff_hot), 1.99 (tt), 2.62 (sf_hot), 3.13 (ss_cold), 3.31 (ss_hot) | extracted | met |
-| boost_peak | 0.25 to 1.0 V | 0.40 (ss_hot) to 0.46 (ff_hot), a port that read within the last 1 us; after 1 ms of idle the first boosts are higher, 0.51 to 0.79 (datasheet, Stability) | schematic | met |
-| clamp_limited | <= 100 mV | 60 (ss_cold) to 71 (sf_hot); 78 in a mismatch sample at ss_cold; one bit-line of the row discharging, the others held at VDD (a row reading all zeros spreads more), a port that read within the last 1 us; after 1 ms of idle 108 at sf_hot (datasheet, Stability) | schematic | met as benched; **not met** after 1 ms of idle (pending) |
+| boost_peak | 0.25 to 1.0 V | 0.40 (ss_hot) to 0.46 (ff_hot), a port that read within the last 1 us; after an idle the first boosts are higher, 0.51 to 0.79 after 1 ms and more after a longer idle (datasheet, Stability) | schematic | met |
+| clamp_limited | <= 100 mV | 60 (ss_cold) to 71 (sf_hot); 78 in a mismatch sample at ss_cold; one bit-line of the row discharging, the others held at VDD (a row reading all zeros spreads more), a port that read within the last 1 us (datasheet, Stability) | schematic | met as benched; **not met** after a long idle at tt, ss_hot, ss_cold and sf_hot (pending) |
 | leakage_ratio | >= 20 | 39.6 (ff_hot) | extracted | met |
 | droop | <= 100 mV | 0.019 (ff_hot) | extracted | met |
 | no_false_read | <= 0 | 0 in 50 samples (10 a corner) | extracted | met |

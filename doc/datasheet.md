@@ -103,8 +103,8 @@ rebuilt driver, adds about 0.3 ns against the 8 fF before.
 | row | limit | tt | ss_hot | ss_cold | sf_hot | ff_hot | netlist | run | status |
 |---|---|---|---|---|---|---|---|---|---|
 | read_access (ns) | <= 4.0 | 1.993 | 3.310 | 3.130 | 2.619 | 1.445 | extracted | CI | met |
-| boost_peak (V over VDD), a port that read within the last 1 us; after 1 ms of idle the first boosts are higher (Stability) | 0.25 to 1.0 | 0.428 | 0.396 | 0.410 | 0.420 | 0.463 | schematic | CI | met |
-| clamp_limited (mV), one bit-line of the row discharging, the others held at VDD, a port that read within the last 1 us; a row reading all zeros spreads more | <= 100 | 65.1 | 66.1 | 60.4 | 71.0 | 69.3 | schematic | CI | met as benched; **not met** after 1 ms of idle: 108 at sf_hot (Stability) |
+| boost_peak (V over VDD), a port that read within the last 1 us; after a long idle the first boosts are higher (Stability) | 0.25 to 1.0 | 0.428 | 0.396 | 0.410 | 0.420 | 0.463 | schematic | CI | met |
+| clamp_limited (mV), one bit-line of the row discharging, the others held at VDD, a port that read within the last 1 us; a row reading all zeros spreads more | <= 100 | 65.1 | 66.1 | 60.4 | 71.0 | 69.3 | schematic | CI | met as benched; **not met** after a long idle at tt, ss_hot, ss_cold and sf_hot (Stability) |
 | leakage_ratio | >= 20 |  |  |  |  | 39.6 | extracted (the twin: schematic) | CI | met |
 | droop (mV) | <= 100 |  |  |  |  | 0.019 | extracted | CI | met |
 | no_false_read | <= 0 | 0 | 0 | 0 | 0 | 0 | extracted | CI, 10 samples a corner | met |
@@ -298,8 +298,11 @@ signoff/arow.toml boost --corner tt,ss_hot,ss_cold,sf_hot,ff_hot --samples 0` on
 | back-to-back second boost, 1x (V over VDD) | 0.602 | 0.498 | 0.504 | 0.690 | 0.760 | |
 
 The 2x load no longer reaches the raised clamp level at sf_hot and ff_hot (the unclamped 2x
-boost 0.124 and 0.079 V below the 0.5x boost), so its spread follows the load: clamp_limited is
-not met there after a long idle (signoff/pending, clamp_after_idle).
+boost 0.124 and 0.079 V below the 0.5x boost), so its spread follows the load. These 1 ms
+figures are not the worst: GC keeps drifting for seconds at the cold corners, until it reaches
+its idle level near VDD. After such a long idle clamp_limited fails at tt, ss_hot, ss_cold and
+sf_hot, and at ss_cold the clamp no longer fires at the design load, so the boost there is set
+by the word line's load (signoff/pending, clamp_after_idle).
 
 ## Unmet
 
@@ -309,7 +312,7 @@ not met there after a long idle (signoff/pending, clamp_after_idle).
 | drawn segment area | 2283.8 um2 against the 600 planned | rf_core:goals:rf_core.area_um2 |
 | word-line driver tile | 392.3 um2 against 300 (8.00 um tall, met) | budget_driver_tile |
 | macro area, estimated | about 32,600 um2 against 30,000 | budget_macro_area |
-| clamp_limited after 1 ms of idle | 108.1 mV at sf_hot against 100 (a copy of the boost bench; Stability) | clamp_after_idle |
+| clamp_limited after a long idle | fails at tt, ss_hot, ss_cold and sf_hot; at ss_cold the clamp does not fire at the design load (Stability) | clamp_after_idle |
 | read energy, changing addresses | 4.09 pJ at tt with every address bit changing on both ports, against 4.0 (a copy of the energy deck; Energy) | energy_address_change |
 | twin delay ratio (stretch) | 2.35 to 2.54 against 1.15 (CI) | stretch_twin_delay_ratio |
 | budgets | boost energy (0.46 pJ against 0.45, its logic 0.18 against 0.1), control energy, clamp level, X restore, stage times, CI minutes | budget_* |

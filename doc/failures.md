@@ -442,3 +442,13 @@ of the boost bench, named as such.
     (boost bench copy), and with every address bit changing read_energy is 4.09 pJ at tt
     (energy deck copy), both on commit 4b3eeab. Not fixed: pending (clamp_after_idle,
     energy_address_change).
+
+77. **The reach of the idle miss was taken from a 1 ms run.** The documents gave clamp_limited
+    after an idle as one corner over its limit, 108.1 mV at sf_hot, from a copy of the boost
+    bench that stopped at 1 ms of idle, as if 1 ms were the worst. GC keeps drifting for seconds
+    at the cold corners until it reaches its idle level near VDD; after such an idle
+    clamp_limited fails at tt, ss_hot, ss_cold and sf_hot, and at ss_cold the clamp no longer
+    fires at the design load, so the boost there is set by the word line's load. Cause: the
+    idle's length was not taken to the end of GC's drift. Fix: the datasheet, README and pending
+    row state the reach after a long idle; the repair (clamp_after_idle) must hold with GC at
+    its idle level, the operating point with the reference disabled.
