@@ -212,7 +212,9 @@ machine that also ran the crossings (load 12 to 16 on 8 cores): bounce 83 for 50
 65 for five corners, readpath 12, boost 11 (15 runs), energy 6 (two corners), twin 4, flow 2.5,
 write 2, the rest under 1; 1852 s of wall time for the whole of CI. On an unloaded machine the
 single runs (a bounce sample 1.15 minutes, a checker corner about 10.5) put the whole at about
-150 core-minutes, review R10's budget, with no margin (signoff/pending, budget_ci_minutes).
+150 core-minutes, review R10's budget, with no margin. Measured on a clean clone of commit
+8c7cdf0 on an unloaded machine: 1636 s of wall time and about 170 minutes of CPU time, over
+the budget (signoff/pending, budget_ci_minutes).
 
 ## Files
 
