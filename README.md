@@ -214,7 +214,8 @@ write 2, the rest under 1; 1852 s of wall time for the whole of CI. On an unload
 single runs (a bounce sample 1.15 minutes, a checker corner about 10.5) put the whole at about
 150 core-minutes, review R10's budget, with no margin. Measured on a clean clone of commit
 8c7cdf0 on an unloaded machine: 1636 s of wall time and about 170 minutes of CPU time, over
-the budget (signoff/pending, budget_ci_minutes).
+the budget; a second run, on commit 0d54515, 1480 s and about 156 (signoff/pending,
+budget_ci_minutes).
 
 ## Files
 
